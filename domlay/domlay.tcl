@@ -1,0 +1,161 @@
+namespace eval domlay {
+    variable root [file dirname [file normalize [info script]]]
+    variable kit ""
+    variable rules [dict create]
+    variable rulenames [dict create]
+}
+
+proc domlay::kits {} {
+    variable root
+    set kits {}
+    foreach path [lsort [glob -nocomplain -directory [file join $root rules] *.tcl]] {
+        lappend kits [file rootname [file tail $path]]
+    }
+    return $kits
+}
+
+# The table is read in a safe interpreter that knows only `key`, so a table
+# can set values and nothing else.
+proc domlay::read_table {kit path} {
+    if {![file readable $path]} {
+        error "domlay: kit '$kit' has no rule table (tables exist for: [join [kits] {, }])"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set reader [interp create -safe]
+    interp alias $reader key {} domlay::table_key $kit
+    variable loading [dict create]
+    variable loading_names [dict create]
+    set failed [catch {$reader eval $text} message]
+    interp delete $reader
+    if {$failed} {
+        error "domlay: rule table of kit '$kit' is garbled: $message"
+    }
+    return [list $loading $loading_names]
+}
+
+proc domlay::table_key {kit args} {
+    variable loading
+    variable loading_names
+    if {[llength $args] < 2 || [llength $args] > 3} {
+        error "key takes a name, a value and an optional rule name, got '$args'"
+    }
+    lassign $args name value rulename
+    if {![regexp {^[a-z0-9_]+(\.[a-z0-9_]+)*$} $name]} {
+        error "bad key name '$name'"
+    }
+    if {[dict exists $loading $name]} {
+        error "key '$name' is given twice"
+    }
+    dict set loading $name $value
+    dict set loading_names $name $rulename
+}
+
+proc domlay::use {kit} {
+    variable root
+    variable rules
+    variable rulenames
+    lassign [read_table $kit [file join $root rules $kit.tcl]] table names
+    set domlay::kit $kit
+    set rules $table
+    set rulenames $names
+    return $kit
+}
+
+proc domlay::rule {name} {
+    variable rules
+    variable kit
+    if {$kit eq ""} {
+        error "domlay: no kit in use (call domlay::use first)"
+    }
+    if {![dict exists $rules $name]} {
+        error "domlay: rule table of kit '$kit' has no key '$name'"
+    }
+    return [dict get $rules $name]
+}
+
+proc domlay::rulename {name} {
+    variable rulenames
+    rule $name
+    set text [dict get $rulenames $name]
+    if {$text eq ""} {
+        return $name
+    }
+    return $text
+}
+
+# A rule in nm becomes grid steps here, once. A value off the grid is a
+# table error, not something to round.
+proc domlay::steps {name} {
+    set value [rule $name]
+    set grid [rule grid.nm]
+    if {![string is integer -strict $value]} {
+        error "domlay: key '$name' of kit '$domlay::kit' is not a whole number of nm: '$value'"
+    }
+    if {$value % $grid != 0} {
+        error "domlay: key '$name' of kit '$domlay::kit' ($value nm) is off the $grid nm grid"
+    }
+    return [expr {$value / $grid}]
+}
+
+proc domlay::snap {um} {
+    set grid [rule grid.nm]
+    return [expr {int(round($um * 1000.0 / $grid))}]
+}
+
+proc domlay::um {steps} {
+    return [expr {$steps * [rule grid.nm] / 1000.0}]
+}
+
+proc domlay::format_um {steps} {
+    return [string trimright [string trimright [format %.4f [um $steps]] 0] .]
+}
+
+foreach part {geometry netlist mos guard mirror paint} {
+    source [file join $domlay::root $part.tcl]
+}
+unset part
+
+proc domlay::gallery {kit} {
+    variable root
+    set path [file join [file dirname $root] gallery $kit.tcl]
+    if {![file readable $path]} {
+        error "domlay: kit '$kit' has no gallery"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set reader [interp create -safe]
+    variable cells {}
+    interp alias $reader cell {} apply {{name generator parameters} {
+        lappend domlay::cells [list $name $generator $parameters]
+    }}
+    set failed [catch {$reader eval $text} message]
+    interp delete $reader
+    if {$failed} {
+        error "domlay: gallery of kit '$kit' is garbled: $message"
+    }
+    return $cells
+}
+
+proc domlay::write_netlists {kit folder} {
+    use $kit
+    file mkdir $folder
+    foreach entry [gallery $kit] {
+        lassign $entry name generator parameters
+        set channel [open [file join $folder $name.spice] w]
+        puts -nonewline $channel [${generator}::netlist $name $parameters]
+        close $channel
+    }
+}
+
+proc domlay::write_layouts {kit folder} {
+    use $kit
+    file mkdir $folder
+    foreach entry [gallery $kit] {
+        lassign $entry name generator parameters
+        ${generator}::draw $name $parameters
+        gds write [file join $folder $name.gds]
+    }
+}

@@ -1,0 +1,69 @@
+namespace eval domlay::mirror {}
+
+# The unit device is two fingers that share a drain. The input is one unit
+# and the output ratio units, with the input unit in the middle of the row.
+proc domlay::mirror::defaults {} {
+    return {type n w 2.0 l 1.0 ratio 4 dummies 2 bus 0.5 guard 0.29}
+}
+
+proc domlay::mirror::check {parameters} {
+    set parameters [dict merge [defaults] $parameters]
+    dict with parameters {}
+    domlay::mos::check_size mirror $type $w $l
+    if {![string is integer -strict $ratio] || $ratio < 1} {
+        error "domlay::mirror: ratio '$ratio' must be a whole number of units, at least 1"
+    }
+    if {![string is integer -strict $dummies] || $dummies < 0} {
+        error "domlay::mirror: dummies '$dummies' must be a whole number of fingers, at least 0"
+    }
+    if {![string is double -strict $bus] || $bus <= 0} {
+        error "domlay::mirror: bus '$bus' must be a width in um"
+    }
+    domlay::guard::check [list type $type width $guard]
+    return $parameters
+}
+
+proc domlay::mirror::plan {parameters} {
+    dict with parameters {}
+    set left [expr {$ratio / 2}]
+    set units [concat [lrepeat $left OUT] IN [lrepeat [expr {$ratio - $left}] OUT]]
+    set nets [lrepeat $dummies S]
+    set gates [lrepeat $dummies S]
+    foreach unit $units {
+        lappend nets S $unit
+        lappend gates IN IN
+    }
+    lappend nets {*}[lrepeat [expr {$dummies + 1}] S]
+    lappend gates {*}[lrepeat $dummies S]
+    return [list $nets $gates]
+}
+
+proc domlay::mirror::geometry {parameters} {
+    set parameters [check $parameters]
+    lassign [plan $parameters] nets gates
+    dict with parameters {}
+    set array [domlay::mos::array $type [domlay::snap $w] [domlay::snap $l] $nets $gates \
+                   S {OUT IN} IN S [domlay::snap $bus]]
+    set shapes [dict get $array shapes]
+    set inner [domlay::geometry::grow [domlay::geometry::bbox $shapes] [domlay::guard::clearance]]
+    set ring [domlay::guard::geometry [list type $type width $guard net B] $inner]
+    return [dict create shapes [concat [dict get $ring shapes] $shapes] \
+                labels [concat [dict get $array labels] [dict get $ring labels]] \
+                ports {IN OUT S B}]
+}
+
+proc domlay::mirror::netlist {name parameters} {
+    set parameters [check $parameters]
+    lassign [plan $parameters] nets gates
+    dict with parameters {}
+    set devices {}
+    foreach gate $gates left [lrange $nets 0 end-1] right [lrange $nets 1 end] {
+        set drain [expr {$left eq "S" ? $right : $left}]
+        lappend devices [list $drain $gate S B]
+    }
+    return [domlay::netlist::subcircuit $name {IN OUT S B} $type $w $l $devices]
+}
+
+proc domlay::mirror::draw {name parameters} {
+    domlay::paint::cell $name [geometry $parameters]
+}

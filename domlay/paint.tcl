@@ -1,0 +1,26 @@
+namespace eval domlay::paint {}
+
+proc domlay::paint::cell {name geometry} {
+    set scale [domlay::rule grid.magic_units]
+    snap internal
+    load $name -silent
+    box values 0 0 0 0
+    select top cell
+    erase *
+    foreach shape [dict get $geometry shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
+        paint $layer
+    }
+    set ports [dict get $geometry ports]
+    foreach entry [dict get $geometry labels] {
+        lassign $entry text layer x1 y1 x2 y2
+        box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
+        label $text c $layer
+        set index [lsearch -exact $ports $text]
+        if {$index >= 0} {
+            port make [expr {$index + 1}]
+        }
+    }
+    select top cell
+}

@@ -1,0 +1,77 @@
+# Rule values are in nm and come from the drc section of the sky130A Magic
+# technology file (open_pdks), whose messages carry the rule names of the
+# SkyWater SKY130 design rules (periphery rules). Magic layer names come from
+# the types section of the same file.
+
+# grid
+key grid.nm 5
+key grid.magic_units 1
+
+# layers
+key layer.poly poly
+key layer.polycontact polycont
+key layer.li locali
+key layer.m1 metal1
+key layer.via1 m2contact
+key layer.m2 metal2
+key layer.nwell nwell
+
+# devices
+key mos.n.model sky130_fd_pr__nfet_01v8
+key mos.p.model sky130_fd_pr__pfet_01v8
+key mos.prefix X
+key mos.size_suffix ""
+key mos.n.diff ndiff
+key mos.p.diff pdiff
+key mos.n.contact ndiffc
+key mos.p.contact pdiffc
+key mos.n.tap psubdiff
+key mos.p.tap nsubdiff
+key mos.n.tapcontact psubdiffcont
+key mos.p.tapcontact nsubdiffcont
+key mos.n.well ""
+key mos.p.well nwell
+key mos.n.w_min 420 diff/tap.2
+key mos.p.w_min 420 diff/tap.2
+key mos.n.l_min 150 poly.1a
+key mos.p.l_min 150 poly.1a
+
+# diffusion and poly
+key diff.space 270 diff/tap.3
+key poly.width 150 poly.1a
+key poly.space 210 poly.2
+key gate.diff_extension 250 poly.7
+key gate.poly_extension 130 poly.8
+
+# contacts
+key contact.size 170 licon.1
+key contact.space 170 licon.2
+key contact.gate_space 55 licon.11
+key contact.diff_enclosure 60 licon.5c
+key contact.tap_enclosure 120 licon.7
+key contact.poly_enclosure 50 licon.8
+key contact.poly_enclosure_end 80 licon.8a
+key mos.n.polycontact_space 190 licon.14
+key mos.p.polycontact_space 235 licon.9+psdm.5a
+
+# stacks from a contact up to metal1, each layer with its enclosure of the
+# contact across and along a strap
+key stack.diff {{locali 0 80} {viali 0 0} {metal1 30 60}} li.5+met1.4+met1.5
+key stack.tap {{locali 0 80} {viali 0 0} {metal1 30 60}} li.5+met1.4+met1.5
+key stack.poly {{locali 0 80}} li.5
+
+# metals
+key li.width 170 li.1
+key li.space 170 li.3
+key m1.width 140 met1.1
+key m1.space 140 met1.2
+key via1.size 260 via.1a+2*via.4a
+key via1.m1_enclosure 30 via.5a-via.4a
+key via1.m2_enclosure 30 met2.5-met2.4
+key m2.width 140 met2.1
+key m2.space 140 met2.2
+
+# wells and taps
+key well.diff_enclosure 180 diff/tap.8
+key well.tap_enclosure 180 diff/tap.10
+key tap.diff_space 270 diff/tap.3
