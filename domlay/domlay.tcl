@@ -52,11 +52,14 @@ proc domlay::table_key {kit args} {
     dict set loading_names $name $rulename
 }
 
-proc domlay::use {kit} {
+proc domlay::use {kit {path ""}} {
     variable root
     variable rules
     variable rulenames
-    lassign [read_table $kit [file join $root rules $kit.tcl]] table names
+    if {$path eq ""} {
+        set path [file join $root rules $kit.tcl]
+    }
+    lassign [read_table $kit $path] table names
     set domlay::kit $kit
     set rules $table
     set rulenames $names

@@ -1,0 +1,2 @@
+key grid.nm 5
+key contact.size 172
