@@ -9,9 +9,9 @@ that covers it. Severity is as the review gave it.
 
 Issue 2 built the SKY130 rule table, the finger rows of ``domlay/mos.tcl``,
 the tie rings of ``domlay/guard.tcl``, the mirror of ``domlay/mirror.tcl``,
-the SKY130 gallery, its sign-off configuration and the mirror benches. Only
-findings 5 and 8 are covered in part or in whole by what is built now. Where
-the covering part is not built yet, the row names that part and its row in
+the SKY130 gallery, its sign-off configuration and the mirror benches. Of the
+twelve findings only 5 and 8 are covered now, and 5 only in part. Where the
+covering part is not built yet, the row names that part and its row in
 ``signoff/pending``.
 
 .. list-table::
@@ -81,10 +81,10 @@ the covering part is not built yet, the row names that part and its row in
        configuration, plus faults, did not fit 60 minutes on 2 cores under
        the plan's wall-clock budget.
      - blocking
-     - The budget is counted in core-minutes, 90 in all. Two settling
-       periods with the DC photocurrent in the operating point, a five-step
-       bisection inside one ngspice process, and each fault rebuilds only
-       its cell and kit.
+     - The budget is counted in core-minutes, 90 in all. Transients settle
+       in two periods with the DC photocurrent in the operating point, the
+       range search is a five-step bisection inside one ngspice process, and
+       each fault rebuilds only its cell and kit.
      - ``doc/build_times.rst`` records the build and test step times with
        the run that made them. The ``.ci/run`` timed on two cores before the
        first TIA lands is still open, pending
@@ -106,12 +106,12 @@ the covering part is not built yet, the row names that part and its row in
        connectivity. A CT underpass under a marker is an open, and a shorting
        bridge under a marker passes LVS unseen.
      - blocking
-     - A marker on each arc stops the kit's deck, so the whole SG13G2 T-coil
-       is marked as one inductor3. An own connectivity check with IND
+     - An inductor2 marker on each arc stops the kit's deck, so the whole
+       SG13G2 T-coil is marked as one inductor3. An own connectivity check with IND
        ignored, against the geometry record, is a standing SG13G2 check. The
        SG13G2 transformer's LVS is expected to stay open under a 'tool:' row
        unless the trial finds a scheme that is served.
-     - The trial on the smallest T-coil in the first SG13G2 coil issue, and
+     - The trial on the smallest T-coil in the SG13G2 coil issue, and
        the shorted_turn fault planted on a marked side and on plain metal.
        Not built yet, pending ``domlay:check:coil_connectivity``,
        ``domlay:fault:shorted_turn`` and

@@ -1,0 +1,45 @@
+# domlay
+
+domlay is a Magic Tcl library of analog layout primitives. It draws the same circuits on SKY130 (sky130A) and IHP SG13G2 from one source, and every number of a kit comes from that kit's rule table in `domlay/rules/`. Each generator draws one Magic cell and writes its schematic as a SPICE subcircuit from the same parameters. The design is described in `doc/`, and the reference page of each cell gives its ports, parameters and signed-off figures.
+
+This release carries the SKY130 rule table, NMOS and PMOS finger rows, p-substrate and n-well tie rings, and the current mirror with dummies inside its guard ring.
+
+## Use
+
+Load the library into Magic, choose a kit, and call a generator with its parameters in um.
+
+```tcl
+source domlay/domlay.tcl
+domlay::use sky130
+domlay::mirror::draw mirror_n_1x4 {type n w 4.0 l 4.0 ratio 4 dummies 2}
+set schematic [domlay::mirror::netlist mirror_n_1x4 {type n w 4.0 l 4.0 ratio 4 dummies 2}]
+```
+
+Each generator has `defaults`, `check`, `geometry`, `draw` and `netlist`. `check` refuses a value below a rule of the kit and names the parameter, its value, the rule and the kit. `geometry` runs in plain tclsh.
+
+## Build and test
+
+On a fresh machine these two commands do all the set-up.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds every layout (GDS) and schematic of the gallery of each kit into `build/` |
+| `make test` | Builds, runs the unit tests, then `signoff run` on every configuration in `signoff/`, whole |
+
+`.ci/run` installs pytest and any missing Debian package, then calls `make test` and prints `signoff/pending` and `tests/misses`. It needs `PDK_ROOT` to point at the kits (it defaults to `/opt/pdk`).
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off: DRC, LVS, extraction and the benches. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on `signoff/pending` |
+| Magic 8.3 | Draws the layouts, with the kit's start-up file |
+| ngspice | Runs the benches under `signoff` and the bench test |
+| tclsh 8.6 | Runs the geometry and netlists outside Magic |
+| Python 3 with pytest | Runs the tests |
+
+Every package that the project needs is served on this machine, so no stand-in package is used.
+
+## Open items
+
+`signoff/pending` lists every figure not met yet and every part not built yet, one exact item a row. `tests/misses` lists the project's own test cases that fail now. CI prints both.
