@@ -1,9 +1,5 @@
 namespace eval domlay::mos {}
 
-proc domlay::mos::defaults {} {
-    return {type n w 1.0 l 0.5 fingers 2 bus 0.5}
-}
-
 proc domlay::mos::check_size {generator type w l} {
     if {$type ni {n p}} {
         error "domlay::$generator: type '$type' is neither n nor p"
@@ -86,6 +82,7 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
     set pcspace [domlay::steps mos.$type.polycontact_space]
     set pcenclosure [domlay::steps contact.poly_enclosure]
     set pcend [domlay::steps contact.poly_enclosure_end]
+    set overhang [domlay::steps gate.poly_extension]
     set busheight [expr {$contact + 2 * $pcenclosure}]
     set contacts [dict get $row contacts]
     set stacks [dict get $row stacks]
@@ -94,36 +91,57 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
     set extra [list]
 
     # top gate bus
-    set top [expr {$w + $pcspace + $busheight}]
     set topfingers [lsearch -all -exact $gates $topgate]
+    set anchors [dict create]
+    set top $w
     if {[llength $topfingers]} {
         set x1 [lindex $gateboxes [lindex $topfingers 0] 0]
         set x2 [lindex $gateboxes [lindex $topfingers end] 1]
-        lappend shapes [domlay::geometry::rect $poly $x1 [expr {$w + $pcspace}] $x2 $top]
+        set tied {}
+        for {set c 0} {$c <= $fingers} {incr c} {
+            lassign [lindex $contacts $c] cx1 - cx2 -
+            if {[lindex $nets $c] eq $topgate && $cx1 >= $x1 + $pcend && $cx2 <= $x2 - $pcend} {
+                lappend tied $c
+            }
+        }
+        set busbottom [expr {$w + $pcspace}]
+        if {![llength $tied] && [lindex $topfingers end] < $fingers - 1} {
+            # the bus runs on to a contact past the end and crosses the tops of the dummy gates
+            set busbottom [expr {max($busbottom, $w + $overhang + [domlay::steps poly.space])}]
+        }
+        set top [expr {$busbottom + $busheight}]
+        set y1 [expr {$busbottom + $pcenclosure}]
         foreach f $topfingers {
             lassign [lindex $gateboxes $f] gx1 gx2
             lappend shapes [domlay::geometry::rect $poly $gx1 $w $gx2 $top]
         }
-        set tied 0
-        for {set c 0} {$c <= $fingers} {incr c} {
-            if {[lindex $nets $c] ne $topgate} {
-                continue
-            }
+        foreach c $tied {
             lassign [lindex $contacts $c] cx1 - cx2 -
-            if {$cx1 < $x1 + $pcend || $cx2 > $x2 - $pcend} {
-                continue
-            }
-            set y1 [expr {$w + $pcspace + $pcenclosure}]
             set stack [domlay::geometry::stack $pc stack.poly [list $cx1 $y1 $cx2 [expr {$y1 + $contact}]] vertical]
             lappend shapes {*}$stack
             lassign [layer_box [lindex $stacks $c] $li] lx1 ly1 lx2 -
             lassign [layer_box $stack $li] - - - ly2
             lappend shapes [domlay::geometry::rect $li $lx1 $ly1 $lx2 $ly2]
-            incr tied
         }
-        if {!$tied} {
-            error "domlay::mos: gate net $topgate has no column inside its bus to be contacted at"
+        if {![llength $tied]} {
+            # no column of the gate net: a contact to metal1 past the last column,
+            # clear of that column's strap and of the via pads above it
+            set last [lindex $stacks end]
+            set stack [domlay::geometry::stack $pc stack.polymetal [list 0 $y1 $contact [expr {$y1 + $contact}]] vertical]
+            set pad [expr {[domlay::steps via1.size] / 2 + [domlay::steps via1.m1_enclosure]}]
+            lassign [layer_box $last $li] - - lastli -
+            lassign [layer_box $stack $li] ownli - - -
+            set shift [expr {$lastli + [domlay::steps li.space] - $ownli}]
+            lassign [layer_box $last $m1] mx1 - mx2 -
+            lassign [layer_box $stack $m1] ox1 - ox2 -
+            set reach [expr {max(($mx2 - $mx1) / 2, $pad) + [domlay::steps m1.space] + max(($ox2 - $ox1) / 2, $pad)}]
+            set shift [expr {max($shift, ($mx1 + $mx2) / 2 + $reach - ($ox1 + $ox2) / 2)}]
+            set stack [domlay::geometry::move $stack $shift 0]
+            lappend shapes {*}$stack
+            set x2 [expr {max($x2, $shift + $contact + $pcend)}]
+            dict lappend anchors $topgate [layer_box $stack $m1]
         }
+        lappend shapes [domlay::geometry::rect $poly $x1 $busbottom $x2 $top]
     }
 
     # bottom gate buses
@@ -195,35 +213,30 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
     set m2 [domlay::rule layer.m2]
     set viasize [domlay::steps via1.size]
     set viam1 [domlay::steps via1.m1_enclosure]
+    set viam2 [domlay::steps via1.m2_enclosure]
     set m2space [domlay::steps m2.space]
-    if {$bus < $viasize + 2 * [domlay::steps via1.m2_enclosure]} {
+    if {$bus < $viasize + 2 * $viam2} {
         error "domlay::mos: bus [domlay::format_um $bus] um is too narrow for a via\
                ([domlay::rulename via1.size] and [domlay::rulename via1.m2_enclosure] on $domlay::kit)"
     }
-    set ceiling [expr {max($top, $w)}]
-    foreach stack $stacks {
-        set ceiling [expr {max($ceiling, [lindex [layer_box $stack $m1] 3])}]
+    for {set c 0} {$c <= $fingers} {incr c} {
+        if {[lindex $nets $c] in $up} {
+            dict lappend anchors [lindex $nets $c] [layer_box [lindex $stacks $c] $m1]
+        }
     }
-    set track [expr {$ceiling + $m2space}]
+    set ceiling [expr {max($top, $w)}]
+    set tx1 {}
+    set tx2 {}
     foreach net $up {
-        set columns [lsearch -all -exact $nets $net]
-        if {![llength $columns]} {
+        if {![dict exists $anchors $net]} {
             error "domlay::mos: net $net has no column"
         }
-        set vy1 [expr {$track + ($bus - $viasize) / 2}]
-        set vy2 [expr {$vy1 + $viasize}]
-        set tx1 {}
-        set tx2 {}
-        foreach c $columns {
-            lassign [lindex $contacts $c] cx1 - cx2 -
-            set centre [expr {($cx1 + $cx2) / 2}]
-            set vx1 [expr {$centre - $viasize / 2}]
-            set vx2 [expr {$vx1 + $viasize}]
-            lassign [layer_box [lindex $stacks $c] $m1] sx1 sy1 sx2 -
-            lappend shapes [domlay::geometry::rect $m1 $sx1 $sy1 $sx2 $vy2]
-            lappend shapes [domlay::geometry::rect $m1 [expr {$vx1 - $viam1}] [expr {$vy1 - $viam1}] \
-                                [expr {$vx2 + $viam1}] [expr {$vy2 + $viam1}]]
-            lappend extra [domlay::geometry::rect $via $vx1 $vy1 $vx2 $vy2]
+        foreach box [dict get $anchors $net] {
+            lassign $box ax1 - ax2 ay2
+            set ceiling [expr {max($ceiling, $ay2)}]
+            set centre [expr {($ax1 + $ax2) / 2}]
+            set vx1 [expr {$centre - $viasize / 2 - $viam2}]
+            set vx2 [expr {$centre - $viasize / 2 + $viasize + $viam2}]
             if {$tx1 eq "" || $vx1 < $tx1} {
                 set tx1 $vx1
             }
@@ -231,11 +244,94 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
                 set tx2 $vx2
             }
         }
-        set tx1 [expr {$tx1 - [domlay::steps via1.m2_enclosure]}]
-        set tx2 [expr {$tx2 + [domlay::steps via1.m2_enclosure]}]
+    }
+    # every track spans all the columns it serves and those of the others
+    set track [expr {$ceiling + $m2space}]
+    foreach net $up {
+        set vy1 [expr {$track + ($bus - $viasize) / 2}]
+        set vy2 [expr {$vy1 + $viasize}]
+        foreach box [dict get $anchors $net] {
+            lassign $box sx1 sy1 sx2 -
+            set centre [expr {($sx1 + $sx2) / 2}]
+            set vx1 [expr {$centre - $viasize / 2}]
+            set vx2 [expr {$vx1 + $viasize}]
+            lappend shapes [domlay::geometry::rect $m1 $sx1 $sy1 $sx2 $vy2]
+            lappend shapes [domlay::geometry::rect $m1 [expr {$vx1 - $viam1}] [expr {$vy1 - $viam1}] \
+                                [expr {$vx2 + $viam1}] [expr {$vy2 + $viam1}]]
+            lappend extra [domlay::geometry::rect $via $vx1 $vy1 $vx2 $vy2]
+        }
         lappend extra [domlay::geometry::rect $m2 $tx1 $track $tx2 [expr {$track + $bus}]]
         lappend labels [domlay::geometry::label $net $m2 $tx1 $track $tx2 [expr {$track + $bus}]]
         set track [expr {$track + $bus + $m2space}]
     }
     return [dict create shapes [concat $shapes $extra] labels $labels]
+}
+
+# A single device of fingers with shared source and drain columns, dummies
+# at both ends, inside its guard ring.
+proc domlay::mos::defaults {} {
+    return {type n w 1.0 l 0.5 fingers 4 dummies 1 bus 0.5 guard 0.29}
+}
+
+proc domlay::mos::check {parameters} {
+    set parameters [dict merge [defaults] $parameters]
+    dict with parameters {}
+    check_size mos $type $w $l
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "domlay::mos: fingers '$fingers' must be a whole number, at least 1"
+    }
+    if {![string is integer -strict $dummies] || $dummies < 0} {
+        error "domlay::mos: dummies '$dummies' must be a whole number of fingers, at least 0"
+    }
+    if {$fingers % 2 && $dummies} {
+        error "domlay::mos: $fingers fingers end on a drain column, which a dummy can't share (use an even count or no dummies)"
+    }
+    if {![string is double -strict $bus] || $bus <= 0} {
+        error "domlay::mos: bus '$bus' must be a width in um"
+    }
+    domlay::guard::check [list type $type width $guard]
+    return $parameters
+}
+
+proc domlay::mos::plan {parameters} {
+    dict with parameters {}
+    set nets [lrepeat $dummies S]
+    set gates [lrepeat $dummies S]
+    for {set f 0} {$f < $fingers} {incr f} {
+        lappend nets [expr {$f % 2 ? "D" : "S"}]
+        lappend gates G
+    }
+    lappend nets [expr {$fingers % 2 ? "D" : "S"}]
+    lappend nets {*}[lrepeat $dummies S]
+    lappend gates {*}[lrepeat $dummies S]
+    return [list $nets $gates]
+}
+
+proc domlay::mos::geometry {parameters} {
+    set parameters [check $parameters]
+    lassign [plan $parameters] nets gates
+    dict with parameters {}
+    set array [array $type [domlay::snap $w] [domlay::snap $l] $nets $gates S {D G} G S [domlay::snap $bus]]
+    set shapes [dict get $array shapes]
+    set inner [domlay::geometry::grow [domlay::geometry::bbox $shapes] [domlay::guard::clearance]]
+    set ring [domlay::guard::geometry [list type $type width $guard net B] $inner]
+    return [dict create shapes [concat [dict get $ring shapes] $shapes] \
+                labels [concat [dict get $array labels] [dict get $ring labels]] \
+                ports {D G S B}]
+}
+
+proc domlay::mos::netlist {name parameters} {
+    set parameters [check $parameters]
+    lassign [plan $parameters] nets gates
+    dict with parameters {}
+    set devices {}
+    foreach gate $gates left [lrange $nets 0 end-1] right [lrange $nets 1 end] {
+        set drain [expr {$left eq "S" ? $right : $left}]
+        lappend devices [list $drain $gate S B]
+    }
+    return [domlay::netlist::subcircuit $name {D G S B} $type $w $l $devices]
+}
+
+proc domlay::mos::draw {name parameters} {
+    domlay::paint::cell $name [geometry $parameters]
 }

@@ -59,6 +59,7 @@ key mos.p.polycontact_space 235 licon.9+psdm.5a
 key stack.diff {{locali 0 80} {viali 0 0} {metal1 30 60}} li.5+met1.4+met1.5
 key stack.tap {{locali 0 80} {viali 0 0} {metal1 30 60}} li.5+met1.4+met1.5
 key stack.poly {{locali 0 80}} li.5
+key stack.polymetal {{locali 0 80} {viali 0 0} {metal1 30 60}} li.5+met1.4+met1.5
 
 # metals
 key li.width 170 li.1

@@ -1,0 +1,139 @@
+import pytest
+
+from conftest import accepted, refused
+
+GALLERY = {
+    "mirror_n_1x4": ("mirror", "type n w 4.0 l 4.0 ratio 4 dummies 2"),
+    "mirror_p_1x3": ("mirror", "type p w 1.0 l 0.5 ratio 3 dummies 1"),
+    "mirror_n_1x1_min": ("mirror", "type n w 0.42 l 0.15 ratio 1 dummies 0"),
+    "nmos_4f": ("mos", "type n w 1.0 l 0.5 fingers 4 dummies 1"),
+}
+
+
+def shapes(tcl, generator, parameters):
+    result = tcl(f"""domlay::use sky130
+set geometry [domlay::{generator}::geometry {{{parameters}}}]
+foreach shape [dict get $geometry shapes] {{ puts "shape $shape" }}
+foreach label [dict get $geometry labels] {{ puts "label $label" }}""")
+    accepted(result)
+    found, labels = [], []
+    for line in result.stdout.splitlines():
+        kind, *fields = line.split()
+        if kind == "shape":
+            found.append((fields[0], *[int(value) for value in fields[1:]]))
+        else:
+            labels.append((fields[0], fields[1], *[int(value) for value in fields[2:]]))
+    return found, labels
+
+
+def netlist(tcl, generator, parameters):
+    result = tcl(f"domlay::use sky130; puts [domlay::{generator}::netlist cell {{{parameters}}}]")
+    accepted(result)
+    return [line.split() for line in result.stdout.splitlines() if line.startswith("XM")]
+
+
+@pytest.mark.parametrize("cell", sorted(GALLERY))
+def test_every_coordinate_is_a_whole_grid_step(tcl, cell):
+    found, labels = shapes(tcl, *GALLERY[cell])
+    assert found and labels
+    for shape in found:
+        assert shape[1] < shape[3] and shape[2] < shape[4], shape
+
+
+def covered(rectangles, x, y):
+    return any(x1 <= x <= x2 and y1 <= y <= y2 for _, x1, y1, x2, y2 in rectangles)
+
+
+@pytest.mark.parametrize("cell,tap", [("mirror_n_1x4", "psubdiff"), ("mirror_p_1x3", "nsubdiff")])
+def test_guard_ring_is_closed(tcl, cell, tap):
+    found, _ = shapes(tcl, *GALLERY[cell])
+    for layer in (tap, "locali", "metal1"):
+        ring = [shape for shape in found if shape[0] == layer]
+        x1 = min(shape[1] for shape in found if shape[0] == tap)
+        y1 = min(shape[2] for shape in found if shape[0] == tap)
+        x2 = max(shape[3] for shape in found if shape[0] == tap)
+        y2 = max(shape[4] for shape in found if shape[0] == tap)
+        inset = 10
+        path = [(x, y1 + inset) for x in range(x1 + inset, x2 - inset)] \
+            + [(x, y2 - inset) for x in range(x1 + inset, x2 - inset)] \
+            + [(x1 + inset, y) for y in range(y1 + inset, y2 - inset)] \
+            + [(x2 - inset, y) for y in range(y1 + inset, y2 - inset)]
+        gaps = [point for point in path if not covered(ring, *point)]
+        assert not gaps, f"{layer} ring open at {gaps[:3]}"
+
+
+def test_nwell_covers_the_p_tie_ring(tcl):
+    found, _ = shapes(tcl, *GALLERY["mirror_p_1x3"])
+    wells = [shape for shape in found if shape[0] == "nwell"]
+    assert len(wells) == 1
+    _, wx1, wy1, wx2, wy2 = wells[0]
+    for shape in found:
+        if shape[0] != "nwell":
+            assert wx1 < shape[1] and wy1 < shape[2] and shape[3] < wx2 and shape[4] < wy2
+
+
+def test_no_well_around_n_devices(tcl):
+    found, _ = shapes(tcl, *GALLERY["mirror_n_1x4"])
+    assert not [shape for shape in found if shape[0] == "nwell"]
+
+
+def test_even_ratio_mirror_is_mirror_symmetric(tcl):
+    found, _ = shapes(tcl, *GALLERY["mirror_n_1x4"])
+    diff = [shape for shape in found if shape[0] == "ndiff"]
+    axis2 = diff[0][1] + diff[0][3]
+    mirrored = {(layer, axis2 - x2, y1, axis2 - x1, y2) for layer, x1, y1, x2, y2 in found}
+    assert mirrored == set(found)
+
+
+def test_odd_ratio_mirror_is_not_symmetric(tcl):
+    found, _ = shapes(tcl, *GALLERY["mirror_p_1x3"])
+    diff = [shape for shape in found if shape[0] == "pdiff"]
+    axis2 = diff[0][1] + diff[0][3]
+    mirrored = {(layer, axis2 - x2, y1, axis2 - x1, y2) for layer, x1, y1, x2, y2 in found}
+    assert mirrored != set(found)
+
+
+def test_ports_are_labelled_on_metal(tcl):
+    for cell, ports in (("mirror_n_1x4", {"IN", "OUT", "S", "B"}), ("nmos_4f", {"D", "G", "S", "B"})):
+        found, labels = shapes(tcl, *GALLERY[cell])
+        assert {label[0] for label in labels} == ports
+        for name, layer, *box in labels:
+            assert layer in ("metal1", "metal2")
+            assert any(shape[0] == layer and shape[1] <= box[0] and shape[3] >= box[2]
+                       and shape[2] <= box[1] and shape[4] >= box[3] for shape in found), name
+
+
+def test_mirror_schematic_counts_fingers(tcl):
+    devices = netlist(tcl, *GALLERY["mirror_n_1x4"])
+    drains = [device[1] for device in devices]
+    assert drains.count("OUT") == 8
+    assert drains.count("IN") == 2
+    assert drains.count("S") == 4
+    for device in devices:
+        name, drain, gate, source, body, model, width, length = device
+        assert source == "S" and body == "B"
+        assert gate == ("S" if drain == "S" else "IN")
+        assert model == "sky130_fd_pr__nfet_01v8"
+        assert (width, length) == ("w=4.0", "l=4.0")
+
+
+def test_mirror_input_unit_sits_in_the_middle(tcl):
+    result = tcl("domlay::use sky130; puts [lindex [domlay::mirror::plan {type n ratio 4 dummies 2}] 0]")
+    accepted(result)
+    assert result.stdout.split() == ["S", "S", "S", "OUT", "S", "OUT", "S", "IN", "S", "OUT", "S", "OUT",
+                                     "S", "S", "S"]
+
+
+def test_mos_schematic(tcl):
+    devices = netlist(tcl, *GALLERY["nmos_4f"])
+    assert [device[1:5] for device in devices] == [
+        ["S", "S", "S", "B"], ["D", "G", "S", "B"], ["D", "G", "S", "B"],
+        ["D", "G", "S", "B"], ["D", "G", "S", "B"], ["S", "S", "S", "B"]]
+
+
+def test_mos_parameters(tcl):
+    accepted(tcl("domlay::use sky130; domlay::mos::check {fingers 1 dummies 0}"))
+    refused(tcl("domlay::use sky130; domlay::mos::check {fingers 0}"), "fingers '0'")
+    refused(tcl("domlay::use sky130; domlay::mos::check {fingers 3 dummies 1}"), "drain column")
+    refused(tcl("domlay::use sky130; domlay::mos::check {w 0.415}"), "diff/tap.2")
+    refused(tcl("domlay::use sky130; domlay::mos::check {l 0.145}"), "poly.1a")
