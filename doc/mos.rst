@@ -1,0 +1,67 @@
+MOS finger row
+==============
+
+``domlay::mos`` draws a row of fingers in one diffusion strip, with each
+source and drain column shared by its two neighbouring fingers. It is the
+device array that the mirror places, and it also draws a single device with
+ports D, G, S and B inside its guard ring.
+
+Every column is contacted over the whole finger width and strapped on metal1.
+Source columns join a metal1 bus below the row. Drain columns and the gate
+each get a metal2 track above the row, with the drain track lowest. Active
+gates join a poly bus above the row, and dummy gates join poly buses below
+the row that are contacted to the source at the outer columns.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - D
+     - metal2
+     - Drain
+   * - G
+     - metal2
+     - Gate, contacted past the last column
+   * - S
+     - metal1
+     - Source, and every terminal of the dummies
+   * - B
+     - metal1
+     - Body, on the guard ring
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - type
+     - n
+     - n for nfet_01v8, p for pfet_01v8 on SKY130
+   * - w, l
+     - 1.0, 0.5
+     - Finger width and length in um, at least the kit's least W and L
+   * - fingers
+     - 4
+     - Active fingers, at least 1
+   * - dummies
+     - 1
+     - Dummy fingers at each end, shorted to S
+   * - bus
+     - 0.5
+     - Width of the source bus and of the metal2 tracks in um
+   * - guard
+     - 0.29
+     - Width of the guard ring in um
+
+An odd finger count ends on a drain column, which a dummy can't share, so
+dummies need an even finger count. A bus narrower than a via with its metal2
+enclosure is refused.
