@@ -41,27 +41,13 @@ proc domlay::mirror::plan {parameters} {
 proc domlay::mirror::geometry {parameters} {
     set parameters [check $parameters]
     lassign [plan $parameters] nets gates
-    dict with parameters {}
-    set array [domlay::mos::array $type [domlay::snap $w] [domlay::snap $l] $nets $gates \
-                   S {OUT IN} IN S [domlay::snap $bus]]
-    set shapes [dict get $array shapes]
-    set inner [domlay::geometry::grow [domlay::geometry::bbox $shapes] [domlay::guard::clearance]]
-    set ring [domlay::guard::geometry [list type $type width $guard net B] $inner]
-    return [dict create shapes [concat [dict get $ring shapes] $shapes] \
-                labels [concat [dict get $array labels] [dict get $ring labels]] \
-                ports {IN OUT S B}]
+    return [domlay::mos::ringed $parameters $nets $gates {OUT IN} IN {IN OUT S B}]
 }
 
 proc domlay::mirror::netlist {name parameters} {
     set parameters [check $parameters]
     lassign [plan $parameters] nets gates
-    dict with parameters {}
-    set devices {}
-    foreach gate $gates left [lrange $nets 0 end-1] right [lrange $nets 1 end] {
-        set drain [expr {$left eq "S" ? $right : $left}]
-        lappend devices [list $drain $gate S B]
-    }
-    return [domlay::netlist::subcircuit $name {IN OUT S B} $type $w $l $devices]
+    return [domlay::mos::schematic $name $parameters $nets $gates {IN OUT S B}]
 }
 
 proc domlay::mirror::draw {name parameters} {

@@ -307,29 +307,39 @@ proc domlay::mos::plan {parameters} {
     return [list $nets $gates]
 }
 
-proc domlay::mos::geometry {parameters} {
-    set parameters [check $parameters]
-    lassign [plan $parameters] nets gates
+# The array of a plan inside its guard ring, and the schematic of the same
+# plan with one device a finger. Both are shared by every generator of a row.
+proc domlay::mos::ringed {parameters nets gates up topgate ports} {
     dict with parameters {}
-    set array [array $type [domlay::snap $w] [domlay::snap $l] $nets $gates S {D G} G S [domlay::snap $bus]]
+    set array [array $type [domlay::snap $w] [domlay::snap $l] $nets $gates S $up $topgate S [domlay::snap $bus]]
     set shapes [dict get $array shapes]
     set inner [domlay::geometry::grow [domlay::geometry::bbox $shapes] [domlay::guard::clearance]]
     set ring [domlay::guard::geometry [list type $type width $guard net B] $inner]
     return [dict create shapes [concat [dict get $ring shapes] $shapes] \
                 labels [concat [dict get $array labels] [dict get $ring labels]] \
-                ports {D G S B}]
+                ports $ports]
 }
 
-proc domlay::mos::netlist {name parameters} {
-    set parameters [check $parameters]
-    lassign [plan $parameters] nets gates
-    dict with parameters {}
+proc domlay::mos::schematic {name parameters nets gates ports} {
     set devices {}
     foreach gate $gates left [lrange $nets 0 end-1] right [lrange $nets 1 end] {
         set drain [expr {$left eq "S" ? $right : $left}]
         lappend devices [list $drain $gate S B]
     }
-    return [domlay::netlist::subcircuit $name {D G S B} $type $w $l $devices]
+    return [domlay::netlist::subcircuit $name $ports [dict get $parameters type] \
+                [dict get $parameters w] [dict get $parameters l] $devices]
+}
+
+proc domlay::mos::geometry {parameters} {
+    set parameters [check $parameters]
+    lassign [plan $parameters] nets gates
+    return [ringed $parameters $nets $gates {D G} G {D G S B}]
+}
+
+proc domlay::mos::netlist {name parameters} {
+    set parameters [check $parameters]
+    lassign [plan $parameters] nets gates
+    return [schematic $name $parameters $nets $gates {D G S B}]
 }
 
 proc domlay::mos::draw {name parameters} {

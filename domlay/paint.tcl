@@ -4,9 +4,6 @@ proc domlay::paint::cell {name geometry} {
     set scale [domlay::rule grid.magic_units]
     snap internal
     load $name -silent
-    box values 0 0 0 0
-    select top cell
-    erase *
     foreach shape [dict get $geometry shapes] {
         lassign $shape layer x1 y1 x2 y2
         box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
@@ -22,5 +19,4 @@ proc domlay::paint::cell {name geometry} {
             port make [expr {$index + 1}]
         }
     }
-    select top cell
 }
