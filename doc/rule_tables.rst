@@ -24,14 +24,14 @@ table can't run commands.
        units for each grid step)
    * - layers
      - ``layer.poly``, ``layer.polycontact``, ``layer.li``, ``layer.m1``,
-       ``layer.via1``, ``layer.m2``, ``layer.nwell``
+       ``layer.via1``, ``layer.m2``
    * - devices
      - ``mos.n.*`` and ``mos.p.*``: model, diffusion, contact, tap, tap
        contact and well layers, least W and L, poly contact spacing to
        diffusion, and ``mos.prefix`` and ``mos.size_suffix`` for the
        schematic
    * - rules
-     - ``diff.*``, ``poly.*``, ``gate.*``, ``contact.*``, ``li.*``, ``m1.*``,
+     - ``poly.*``, ``gate.*``, ``contact.*``, ``li.*``, ``m1.*``,
        ``via1.*``, ``m2.*``, ``well.*``, ``tap.*``
    * - stacks
      - ``stack.diff``, ``stack.tap``, ``stack.poly``, ``stack.polymetal``:

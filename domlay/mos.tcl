@@ -25,7 +25,7 @@ proc domlay::mos::row {type w l nets gates} {
     }
     set contact [domlay::steps contact.size]
     set gap [expr {max([domlay::steps contact.gate_space], [domlay::steps contact.diff_enclosure])}]
-    set column [expr {$contact + 2 * $gap}]
+    set column [expr {max($contact + 2 * $gap, [domlay::steps gate.diff_extension])}]
     set pitch [expr {$column + $l}]
     set inset [domlay::steps contact.diff_enclosure]
     if {$w - 2 * $inset < $contact} {

@@ -14,7 +14,6 @@ key layer.li locali
 key layer.m1 metal1
 key layer.via1 m2contact
 key layer.m2 metal2
-key layer.nwell nwell
 
 # devices
 key mos.n.model sky130_fd_pr__nfet_01v8
@@ -36,9 +35,7 @@ key mos.p.w_min 420 diff/tap.2
 key mos.n.l_min 150 poly.1a
 key mos.p.l_min 150 poly.1a
 
-# diffusion and poly
-key diff.space 270 diff/tap.3
-key poly.width 150 poly.1a
+# poly and gate
 key poly.space 210 poly.2
 key gate.diff_extension 250 poly.7
 key gate.poly_extension 130 poly.8
@@ -62,17 +59,13 @@ key stack.poly {{locali 0 80}} li.5
 key stack.polymetal {{locali 0 80} {viali 0 0} {metal1 30 60}} li.5+met1.4+met1.5
 
 # metals
-key li.width 170 li.1
 key li.space 170 li.3
-key m1.width 140 met1.1
 key m1.space 140 met1.2
 key via1.size 260 via.1a+2*via.4a
 key via1.m1_enclosure 30 via.5a-via.4a
 key via1.m2_enclosure 30 met2.5-met2.4
-key m2.width 140 met2.1
 key m2.space 140 met2.2
 
 # wells and taps
-key well.diff_enclosure 180 diff/tap.8
 key well.tap_enclosure 180 diff/tap.10
 key tap.diff_space 270 diff/tap.3
