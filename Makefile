@@ -5,12 +5,16 @@ MAGIC = magic -dnull -noconsole
 MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES = $(wildcard domlay/*.tcl domlay/rules/*.tcl)
 
-# Each configuration is run once for each value of its variant; the mirror
-# benches of the two polarities can't share a run, because a 3-sigma row takes
-# one value a sample.
-SIGNOFF_RUNS = domlay_sky130:polarity=n domlay_sky130:polarity=p
+# Every configuration in signoff/ is run, once for each value listed for it
+# here and once without -D where none is. The mirror benches of the two
+# polarities can't share a run, because a 3-sigma row takes one value a sample.
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VARIANTS_domlay_sky130 = polarity=n polarity=p
 
 export TIMEFORMAT = step %R s
+
+signoff_run = echo "signoff $(1) $(2)"; time signoff run $(1) $(if $(2),-D $(2)) || status=1;
+signoff_runs = $(if $(2),$(foreach variant,$(2),$(call signoff_run,$(1),$(variant))),$(call signoff_run,$(1),))
 
 all: $(foreach kit,$(KITS),build/$(kit)/layouts.done build/$(kit)/netlists.done)
 
@@ -33,11 +37,7 @@ unit:
 	@time python3 -m pytest -q tests
 
 signoff: all
-	@status=0; for run in $(SIGNOFF_RUNS); do \
-	    config=$${run%%:*}; variant=$${run#*:}; \
-	    echo "signoff $$config $$variant"; \
-	    time signoff run signoff/$$config.toml -D $$variant || status=1; \
-	done; exit $$status
+	@status=0; $(foreach config,$(CONFIGS),$(call signoff_runs,$(config),$(VARIANTS_$(basename $(notdir $(config)))))) exit $$status
 
 test: all unit signoff
 

@@ -3,14 +3,17 @@ import pytest
 from conftest import refused, accepted
 
 
-def mirror(tcl, **values):
+def check(tcl, generator, **values):
     parameters = " ".join(f"{key} {value}" for key, value in values.items())
-    return tcl(f"domlay::use sky130; domlay::mirror::check {{{parameters}}}")
+    return tcl(f"domlay::use sky130; domlay::{generator}::check {{{parameters}}}")
+
+
+def mirror(tcl, **values):
+    return check(tcl, "mirror", **values)
 
 
 def guard(tcl, **values):
-    parameters = " ".join(f"{key} {value}" for key, value in values.items())
-    return tcl(f"domlay::use sky130; domlay::guard::check {{{parameters}}}")
+    return check(tcl, "guard", **values)
 
 
 @pytest.mark.parametrize("kind", ["n", "p"])
