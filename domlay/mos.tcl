@@ -72,8 +72,28 @@ proc domlay::mos::layer_box {stack layer} {
 # are contacted at the outer column of each run.
 proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
     set row [row $type $w $l $nets $gates]
-    set shapes [dict get $row shapes]
-    set labels {}
+    set topbus [top_gate_bus $row $topgate]
+    set bottombuses [bottom_gate_buses $row $bottomgate]
+    set sourcebus [source_bus $row $down $bus]
+    set wiring [tracks $row $up [dict get $topbus anchors] [dict get $topbus top] $bus]
+    set shapes [concat [dict get $row shapes] [dict get $topbus shapes] [dict get $bottombuses shapes] \
+                    [dict get $sourcebus shapes] [dict get $wiring shapes]]
+    set labels [concat [dict get $sourcebus labels] [dict get $wiring labels]]
+    return [dict create shapes $shapes labels $labels]
+}
+
+# The poly bus above the row, with top its upper edge (w without a bus).
+# anchors holds the metal1 box of the contact past the last column, which
+# the bus gets when no column of its net lies under it.
+proc domlay::mos::top_gate_bus {row topgate} {
+    set type [dict get $row type]
+    set w [dict get $row w]
+    set nets [dict get $row nets]
+    set gates [dict get $row gatenets]
+    set contacts [dict get $row contacts]
+    set stacks [dict get $row stacks]
+    set gateboxes [dict get $row gates]
+    set fingers [llength $gates]
     set poly [domlay::rule layer.poly]
     set li [domlay::rule layer.li]
     set m1 [domlay::rule layer.m1]
@@ -84,13 +104,7 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
     set pcend [domlay::steps contact.poly_enclosure_end]
     set overhang [domlay::steps gate.poly_extension]
     set busheight [expr {$contact + 2 * $pcenclosure}]
-    set contacts [dict get $row contacts]
-    set stacks [dict get $row stacks]
-    set gateboxes [dict get $row gates]
-    set fingers [llength $gates]
-    set extra [list]
-
-    # top gate bus
+    set shapes {}
     set topfingers [lsearch -all -exact $gates $topgate]
     set anchors [dict create]
     set top $w
@@ -143,8 +157,26 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
         }
         lappend shapes [domlay::geometry::rect $poly $x1 $busbottom $x2 $top]
     }
+    return [dict create shapes $shapes top $top anchors $anchors]
+}
 
-    # bottom gate buses
+proc domlay::mos::bottom_gate_buses {row bottomgate} {
+    set type [dict get $row type]
+    set nets [dict get $row nets]
+    set gates [dict get $row gatenets]
+    set contacts [dict get $row contacts]
+    set stacks [dict get $row stacks]
+    set gateboxes [dict get $row gates]
+    set fingers [llength $gates]
+    set poly [domlay::rule layer.poly]
+    set li [domlay::rule layer.li]
+    set pc [domlay::rule layer.polycontact]
+    set contact [domlay::steps contact.size]
+    set pcspace [domlay::steps mos.$type.polycontact_space]
+    set pcenclosure [domlay::steps contact.poly_enclosure]
+    set pcend [domlay::steps contact.poly_enclosure_end]
+    set busheight [expr {$contact + 2 * $pcenclosure}]
+    set shapes {}
     set runs {}
     for {set f 0} {$f < $fingers} {incr f} {
         if {[lindex $gates $f] ne $bottomgate} {
@@ -184,9 +216,16 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
         lassign [layer_box [lindex $stacks $c] $li] - - - ly2
         lappend shapes [domlay::geometry::rect $li $lx1 $ly1 $lx2 $ly2]
     }
+    return [dict create shapes $shapes]
+}
 
-    # source bus below
+proc domlay::mos::source_bus {row down bus} {
+    set nets [dict get $row nets]
+    set stacks [dict get $row stacks]
+    set m1 [domlay::rule layer.m1]
     set m1space [domlay::steps m1.space]
+    set shapes {}
+    set labels {}
     set lowest {}
     foreach stack $stacks {
         set y [lindex [layer_box $stack $m1] 1]
@@ -207,8 +246,18 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
             lappend shapes [domlay::geometry::rect $m1 $sx1 $busbottom $sx2 $sy2]
         }
     }
+    return [dict create shapes $shapes labels $labels]
+}
 
-    # drain tracks above
+# The drain and gate tracks on metal2 above everything drawn up to top.
+# anchors holds the metal1 boxes that earlier steps made for nets in up,
+# and every column of such a net is added to them.
+proc domlay::mos::tracks {row up anchors top bus} {
+    set w [dict get $row w]
+    set nets [dict get $row nets]
+    set stacks [dict get $row stacks]
+    set fingers [llength [dict get $row gatenets]]
+    set m1 [domlay::rule layer.m1]
     set via [domlay::rule layer.via1]
     set m2 [domlay::rule layer.m2]
     set viasize [domlay::steps via1.size]
@@ -219,6 +268,9 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
         error "domlay::mos: bus [domlay::format_um $bus] um is too narrow for a via\
                ([domlay::rulename via1.size] and [domlay::rulename via1.m2_enclosure] on $domlay::kit)"
     }
+    set shapes {}
+    set extra {}
+    set labels {}
     for {set c 0} {$c <= $fingers} {incr c} {
         if {[lindex $nets $c] in $up} {
             dict lappend anchors [lindex $nets $c] [layer_box [lindex $stacks $c] $m1]
