@@ -32,9 +32,16 @@ build/%/layouts.done: gallery/%.tcl $(SOURCES)
 	@grep -q "^built " build/$*/magic.log || (cat build/$*/magic.log; exit 1)
 	@touch $@
 
+# pytest goes into build/python when python3 lacks it, so that the tests need
+# neither root nor a writable HOME
+PYTHON_PACKAGES = build/python
+
 unit:
 	@echo "unit tests"
-	@time python3 -m pytest -q tests
+	@PYTHONPATH=$(PYTHON_PACKAGES) python3 -c "import pytest" 2>/dev/null \
+	    || python3 -m pip install -q --disable-pip-version-check --no-cache-dir --root-user-action=ignore \
+	        --target $(PYTHON_PACKAGES) pytest
+	@time PYTHONPATH=$(PYTHON_PACKAGES) python3 -m pytest -q -p no:cacheprovider tests
 
 signoff: all
 	@status=0; $(foreach config,$(CONFIGS),$(call signoff_runs,$(config),$(VARIANTS_$(basename $(notdir $(config)))))) exit $$status
