@@ -5,11 +5,23 @@ Guard ring
 gives the p-substrate tie that surrounds NMOS devices, and type p the n-well
 tie that surrounds PMOS devices, with the n-well grown over the ring by the
 kit's well enclosure of a tap. The tap, the local interconnect and metal1
-each form a closed ring, and the contacts run along each side.
+each form a closed ring. Contact rows run along each side, as many as the
+width holds with the kit's diffusion enclosure on both edges. Each row is one
+contact wide and carries its own metal1 contact row over it, and the rows are
+spaced by the larger of the two contact spacings. On SKY130 a ring of 0.29 to
+0.645 um has one row, from 0.65 um two, and from 1.01 um three.
+
+The rows on the four sides sit at the same offset from the outer edge of the
+bottom and left sides and from the inner edge of the top and right sides, and
+the rows of the left and right sides stop one contact spacing short of the
+rows above and below them. Where the width leaves an odd number of grid steps
+beside the rows, the extra step falls on the upper or right edge of each row.
 
 The generators that use it place the ring at a clearance of the largest of
 the diffusion-to-tap, metal1 and poly spacings from everything they draw, and
-label the ring B on metal1.
+label the ring B on metal1. A ring at least as wide as the kit's wide-metal
+width (3.005 um on SKY130, rule met1.3b) keeps the wide-metal spacing of
+0.28 um instead of the metal1 spacing.
 
 .. list-table::
    :header-rows: 1
@@ -23,10 +35,26 @@ label the ring B on metal1.
    * - width
      - 0.29
      - Ring width in um, at least a contact with the kit's diffusion
-       enclosure on both sides (0.29 um on SKY130)
+       enclosure on both sides (0.29 um on SKY130). There is no upper bound
    * - net
      - B
      - The label on the ring
+
+Wide rings
+----------
+
+Issue 11 found that rings of 0.55 um and wider failed the kit's DRC. The
+metal1 contact layer (Magic's viali) was painted over the whole ring, and
+Magic fills a contact area with as many cuts as fit, which left the cuts of a
+0.55 um ring 0.01 um inside the metal1 edge against 0.03 um (met1.4). A width
+with an odd number of grid steps beside the contact also put the side rows
+0.165 um from the rows above them (licon.2). The contact layers now stay on
+their rows, and the side rows are placed from the rows they meet.
+
+The gallery holds the four failing cells of that issue on both polarities,
+a ring of 1.0 um with two contact rows and a ring of 3.5 um that keeps the
+wide-metal spacing. All pass drc, lvs and pex in ``signoff run
+signoff/domlay_sky130.toml`` with ``-D polarity=n`` and ``-D polarity=p``.
 
 The planted fault ``tests/faults/guard_ring_removed.patch`` removes every
 shape of the ring. ``signoff run`` catches it in lvs, because the ring is the

@@ -65,7 +65,9 @@ Parameters
      - Width of the guard ring in um
 
 ``domlay::mirror::check`` refuses a ratio below 1, a negative dummy count,
-and a W or L below the kit's least value, and names the rule and the kit.
+a W or L below the kit's least value, and a bus as wide as the kit's
+wide-metal width or wider (3.005 um on SKY130), and names the rule and the
+kit.
 
 Gallery
 -------

@@ -64,4 +64,6 @@ Parameters
 
 An odd finger count ends on a drain column, which a dummy can't share, so
 dummies need an even finger count. A bus narrower than a via with its metal2
-enclosure is refused.
+enclosure is refused. So is a bus as wide as the kit's wide-metal width or
+wider (3.005 um on SKY130, rule met1.3b), because the row keeps only the
+ordinary metal spacing around its bus and tracks.

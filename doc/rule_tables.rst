@@ -32,11 +32,15 @@ table can't run commands.
        schematic
    * - rules
      - ``poly.*``, ``gate.*``, ``contact.*``, ``li.*``, ``m1.*``,
-       ``via1.*``, ``m2.*``, ``well.*``, ``tap.*``
+       ``via1.*``, ``m2.*``, ``well.*``, ``tap.*``. ``m1.wide_width`` and
+       ``m1.wide_space`` give the width from which metal1 keeps the
+       wide-metal spacing
    * - stacks
      - ``stack.diff``, ``stack.tap``, ``stack.poly``, ``stack.polymetal``:
        the layers from a contact up to its top layer, each with its
-       enclosure of the contact across and along a strap
+       enclosure of the contact across and along a strap.
+       ``stack.tap_row_space``: the space between two parallel contact rows
+       of a tap, the larger spacing of the contact and its metal1 contact
 
 The SKY130 values come from the drc section of the sky130A Magic technology
 file, whose messages name the rules of the SkyWater SKY130 periphery design

@@ -51,33 +51,69 @@ proc domlay::guard::geometry {parameters inner} {
     set contact [domlay::rule mos.$type.tapcontact]
     set size [domlay::steps contact.size]
     set end [domlay::steps contact.tap_enclosure]
-    set space [domlay::steps contact.space]
-    set across [expr {($width - $size) / 2}]
-    set strips [list \
-        [list [expr {$ox1 + $end}] [expr {$oy1 + $across}] [expr {$ox2 - $end}] [expr {$oy1 + $across + $size}]] \
-        [list [expr {$ox1 + $end}] [expr {$y2 + $across}] [expr {$ox2 - $end}] [expr {$y2 + $across + $size}]] \
-        [list [expr {$ox1 + $across}] [expr {$oy1 + $across + $size + $space}] \
-             [expr {$ox1 + $across + $size}] [expr {$oy2 - $across - $size - $space}]] \
-        [list [expr {$x2 + $across}] [expr {$oy1 + $across + $size + $space}] \
-             [expr {$x2 + $across + $size}] [expr {$oy2 - $across - $size - $space}]]]
-    set stacklayers {}
-    foreach strip $strips direction {horizontal horizontal vertical vertical} {
-        set stack [domlay::geometry::stack $contact stack.tap $strip $direction]
-        lappend shapes [lindex $stack 0]
-        lappend stacklayers {*}[lrange $stack 1 end]
+    set gap [domlay::steps stack.tap_row_space]
+    set offsets [rows $width]
+    set first [lindex $offsets 0]
+    set last [expr {[lindex $offsets end] + $size}]
+    set low [expr {$oy1 + $last + $gap}]
+    set high [expr {$y2 + $first - $gap}]
+    if {$high - $low < $size} {
+        error "domlay::guard: the box inside the ring is too short for contacts on its sides"
     }
-    # the layers above the contacts follow the whole ring so it stays closed
-    foreach layer [lsort -unique [lmap shape $stacklayers {lindex $shape 0}]] {
+    set strips {}
+    foreach offset $offsets {
+        lappend strips \
+            [list horizontal [expr {$ox1 + $end}] [expr {$oy1 + $offset}] [expr {$ox2 - $end}] [expr {$oy1 + $offset + $size}]] \
+            [list horizontal [expr {$ox1 + $end}] [expr {$y2 + $offset}] [expr {$ox2 - $end}] [expr {$y2 + $offset + $size}]] \
+            [list vertical [expr {$ox1 + $offset}] $low [expr {$ox1 + $offset + $size}] $high] \
+            [list vertical [expr {$x2 + $offset}] $low [expr {$x2 + $offset + $size}] $high]
+    }
+    # Only the wiring layers run around the whole ring. A cut layer stays on
+    # its contact rows, because Magic fills a cut area with as many cuts as
+    # fit and a ring-wide area leaves them no enclosure.
+    set wiring {}
+    foreach layer [lmap entry [domlay::rule stack.tap] {lindex $entry 0}] {
+        if {$layer in [list [domlay::rule layer.li] [domlay::rule layer.m1]]} {
+            lappend wiring $layer
+        }
+    }
+    foreach layer $wiring {
         foreach side $sides {
             lappend shapes [domlay::geometry::rect $layer {*}$side]
         }
     }
-    lappend shapes {*}$stacklayers
+    foreach strip $strips {
+        set stack [domlay::geometry::stack $contact stack.tap [lrange $strip 1 4] [lindex $strip 0]]
+        foreach shape $stack {
+            if {[lindex $shape 0] ni $wiring} {
+                lappend shapes $shape
+            }
+        }
+    }
     set top [domlay::geometry::stack_top stack.tap]
     set labels [list [domlay::geometry::label $net $top $ox1 $oy1 $ox2 $y1]]
     return [dict create shapes $shapes labels $labels outer $outer]
 }
 
-proc domlay::guard::clearance {} {
-    return [expr {max([domlay::steps tap.diff_space], [domlay::steps m1.space], [domlay::steps poly.space])}]
+# Offsets of the contact rows from the ring's outer edge, as many rows as
+# fit the width with the kit's diffusion enclosure on both sides.
+proc domlay::guard::rows {width} {
+    set size [domlay::steps contact.size]
+    set gap [domlay::steps stack.tap_row_space]
+    set count [expr {1 + ($width - 2 * [domlay::steps contact.diff_enclosure] - $size) / ($size + $gap)}]
+    set first [expr {($width - $count * $size - ($count - 1) * $gap) / 2}]
+    set offsets {}
+    for {set row 0} {$row < $count} {incr row} {
+        lappend offsets [expr {$first + $row * ($size + $gap)}]
+    }
+    return $offsets
+}
+
+# A ring wider than the kit's wide-metal width keeps the wide-metal spacing.
+proc domlay::guard::clearance {width} {
+    set metal [domlay::steps m1.space]
+    if {[domlay::snap $width] >= [domlay::steps m1.wide_width]} {
+        set metal [domlay::steps m1.wide_space]
+    }
+    return [expr {max([domlay::steps tap.diff_space], $metal, [domlay::steps poly.space])}]
 }

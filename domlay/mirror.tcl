@@ -16,9 +16,7 @@ proc domlay::mirror::check {parameters} {
     if {![string is integer -strict $dummies] || $dummies < 0} {
         error "domlay::mirror: dummies '$dummies' must be a whole number of fingers, at least 0"
     }
-    if {![string is double -strict $bus] || $bus <= 0} {
-        error "domlay::mirror: bus '$bus' must be a width in um"
-    }
+    domlay::mos::check_bus mirror $bus
     domlay::guard::check [list type $type width $guard]
     return $parameters
 }

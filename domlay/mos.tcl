@@ -16,6 +16,19 @@ proc domlay::mos::check_size {generator type w l} {
     }
 }
 
+# The row keeps the ordinary metal spacing around its bus, so a bus as wide
+# as the kit's wide-metal width is refused.
+proc domlay::mos::check_bus {generator bus} {
+    if {![string is double -strict $bus] || $bus <= 0} {
+        error "domlay::$generator: bus '$bus' must be a width in um"
+    }
+    set wide [domlay::steps m1.wide_width]
+    if {[domlay::snap $bus] >= $wide} {
+        error "domlay::$generator: bus $bus um is not below [domlay::format_um $wide] um,\
+               where the wide-metal spacing applies ([domlay::rulename m1.wide_width] on $domlay::kit)"
+    }
+}
+
 # One diffusion strip of fingers that share their source and drain columns.
 # nets names the net of each column and gates the gate net of each finger.
 proc domlay::mos::row {type w l nets gates} {
@@ -338,9 +351,7 @@ proc domlay::mos::check {parameters} {
     if {$fingers % 2 && $dummies} {
         error "domlay::mos: $fingers fingers end on a drain column, which a dummy can't share (use an even count or no dummies)"
     }
-    if {![string is double -strict $bus] || $bus <= 0} {
-        error "domlay::mos: bus '$bus' must be a width in um"
-    }
+    check_bus mos $bus
     domlay::guard::check [list type $type width $guard]
     return $parameters
 }
@@ -365,7 +376,7 @@ proc domlay::mos::ringed {parameters nets gates up topgate ports} {
     dict with parameters {}
     set array [array $type [domlay::snap $w] [domlay::snap $l] $nets $gates S $up $topgate S [domlay::snap $bus]]
     set shapes [dict get $array shapes]
-    set inner [domlay::geometry::grow [domlay::geometry::bbox $shapes] [domlay::guard::clearance]]
+    set inner [domlay::geometry::grow [domlay::geometry::bbox $shapes] [domlay::guard::clearance $guard]]
     set ring [domlay::guard::geometry [list type $type width $guard net B] $inner]
     return [dict create shapes [concat [dict get $ring shapes] $shapes] \
                 labels [concat [dict get $array labels] [dict get $ring labels]] \

@@ -4,3 +4,15 @@ cell mirror_n_1x1_min mirror {type n w 0.42 l 0.15 ratio 1 dummies 0 guard 0.29}
 cell mirror_p_1x3 mirror {type p w 1.0 l 0.5 ratio 3 dummies 1}
 cell nmos_4f mos {type n w 1.0 l 0.5 fingers 4 dummies 1}
 cell pmos_3f mos {type p w 2.0 l 0.15 fingers 3 dummies 0}
+cell nmos_2f_ring_0p55 mos {type n w 5.84 l 2.89 fingers 2 dummies 1 bus 0.7 guard 0.55}
+cell pmos_2f_ring_0p55 mos {type p w 5.84 l 2.89 fingers 2 dummies 1 bus 0.7 guard 0.55}
+cell nmos_2f_ring_0p595 mos {type n w 5.84 l 2.89 fingers 2 dummies 1 bus 0.5 guard 0.595}
+cell pmos_2f_ring_0p595 mos {type p w 5.84 l 2.89 fingers 2 dummies 1 bus 0.5 guard 0.595}
+cell mirror_n_1x3_ring_0p575 mirror {type n w 2.33 l 3.03 ratio 3 dummies 1 bus 0.605 guard 0.575}
+cell mirror_p_1x3_ring_0p575 mirror {type p w 2.33 l 3.03 ratio 3 dummies 1 bus 0.605 guard 0.575}
+cell mirror_n_1x1_ring_0p6 mirror {type n w 5.02 l 3.175 ratio 1 dummies 1 bus 0.775 guard 0.6}
+cell mirror_p_1x1_ring_0p6 mirror {type p w 5.02 l 3.175 ratio 1 dummies 1 bus 0.775 guard 0.6}
+cell nmos_2f_ring_1p0 mos {type n w 5.84 l 2.89 fingers 2 dummies 1 bus 0.7 guard 1.0}
+cell pmos_2f_ring_1p0 mos {type p w 5.84 l 2.89 fingers 2 dummies 1 bus 0.7 guard 1.0}
+cell nmos_2f_ring_3p5 mos {type n w 2.0 l 0.5 fingers 2 dummies 1 bus 0.5 guard 3.5}
+cell pmos_2f_ring_3p5 mos {type p w 2.0 l 0.5 fingers 2 dummies 1 bus 0.5 guard 3.5}

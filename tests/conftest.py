@@ -32,3 +32,19 @@ def refused(result, *words):
 def accepted(result):
     assert result.returncode == 0, result.stderr
     return True
+
+
+def shapes(tcl, generator, parameters):
+    result = tcl(f"""domlay::use sky130
+set geometry [domlay::{generator}::geometry {{{parameters}}}]
+foreach shape [dict get $geometry shapes] {{ puts "shape $shape" }}
+foreach label [dict get $geometry labels] {{ puts "label $label" }}""")
+    accepted(result)
+    found, labels = [], []
+    for line in result.stdout.splitlines():
+        kind, *fields = line.split()
+        if kind == "shape":
+            found.append((fields[0], *[int(value) for value in fields[1:]]))
+        else:
+            labels.append((fields[0], fields[1], *[int(value) for value in fields[2:]]))
+    return found, labels

@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import accepted, refused
+from conftest import accepted, refused, shapes
 
 GALLERY = {
     "mirror_n_1x4": ("mirror", "type n w 4.0 l 4.0 ratio 4 dummies 2"),
@@ -8,22 +8,6 @@ GALLERY = {
     "mirror_n_1x1_min": ("mirror", "type n w 0.42 l 0.15 ratio 1 dummies 0"),
     "nmos_4f": ("mos", "type n w 1.0 l 0.5 fingers 4 dummies 1"),
 }
-
-
-def shapes(tcl, generator, parameters):
-    result = tcl(f"""domlay::use sky130
-set geometry [domlay::{generator}::geometry {{{parameters}}}]
-foreach shape [dict get $geometry shapes] {{ puts "shape $shape" }}
-foreach label [dict get $geometry labels] {{ puts "label $label" }}""")
-    accepted(result)
-    found, labels = [], []
-    for line in result.stdout.splitlines():
-        kind, *fields = line.split()
-        if kind == "shape":
-            found.append((fields[0], *[int(value) for value in fields[1:]]))
-        else:
-            labels.append((fields[0], fields[1], *[int(value) for value in fields[2:]]))
-    return found, labels
 
 
 def netlist(tcl, generator, parameters):

@@ -81,3 +81,18 @@ def test_garbled_numbers(tcl):
 
 def test_narrow_bus_refused_at_geometry(tcl):
     refused(tcl("domlay::use sky130; domlay::mirror::geometry {bus 0.3}"), "via.1a")
+
+
+@pytest.mark.parametrize("generator", ["mirror", "mos"])
+def test_bus_below_the_wide_metal_width(tcl, generator):
+    accepted(check(tcl, generator, bus=3.0))
+
+
+@pytest.mark.parametrize("generator", ["mirror", "mos"])
+def test_bus_at_the_wide_metal_width(tcl, generator):
+    refused(check(tcl, generator, bus=3.005), "bus 3.005", "met1.3b", "sky130")
+
+
+def test_wide_guard_width_accepted(tcl):
+    accepted(guard(tcl, width=3.5))
+    accepted(mirror(tcl, guard=1.0))

@@ -56,11 +56,14 @@ key mos.p.polycontact_space 235 licon.9+psdm.5a
 key stack.diff {{locali 0 80} {viali 0 0} {metal1 30 60}} li.5+met1.4+met1.5
 key stack.tap {{locali 0 80} {viali 0 0} {metal1 30 60}} li.5+met1.4+met1.5
 key stack.poly {{locali 0 80}} li.5
+key stack.tap_row_space 190 licon.2+mcon.2
 key stack.polymetal {{locali 0 80} {viali 0 0} {metal1 30 60}} li.5+met1.4+met1.5
 
 # metals
 key li.space 170 li.3
 key m1.space 140 met1.2
+key m1.wide_width 3005 met1.3b
+key m1.wide_space 280 met1.3b
 key via1.size 260 via.1a+2*via.4a
 key via1.m1_enclosure 30 via.5a-via.4a
 key via1.m2_enclosure 30 met2.5-met2.4

@@ -2,7 +2,7 @@
 
 domlay is a Magic Tcl library of analog layout primitives. It draws the same circuits on SKY130 (sky130A) and IHP SG13G2 from one source, and every number of a kit comes from that kit's rule table in `domlay/rules/`. Each generator draws one Magic cell and writes its schematic as a SPICE subcircuit from the same parameters. The design is described in `doc/`, and the reference page of each cell gives its ports, parameters and signed-off figures.
 
-This release carries the SKY130 rule table, NMOS and PMOS finger rows, p-substrate and n-well tie rings, and the current mirror with dummies inside its guard ring.
+This release carries the SKY130 rule table, NMOS and PMOS finger rows, p-substrate and n-well tie rings of any width with as many contact rows as fit, and the current mirror with dummies inside its guard ring.
 
 ## Use
 
@@ -26,7 +26,7 @@ On a fresh machine these two commands do all the set-up.
 | `make` | Builds every layout (GDS) and schematic of the gallery of each kit into `build/` |
 | `make test` | Builds, runs the unit tests, then `signoff run` on every configuration in `signoff/`, whole |
 
-`.ci/run` installs pytest and any missing Debian package, then calls `make test` and prints `signoff/pending` and `tests/misses`. It needs `PDK_ROOT` to point at the kits (it defaults to `/opt/pdk`).
+`make test` installs pytest from PyPI into `build/python` when python3 can't import it, so it needs neither root nor a writable HOME. `.ci/run` installs tcl, make, python3 and pip from Debian where they are missing, then calls `make test` and prints `signoff/pending` and `tests/misses`. It needs `PDK_ROOT` to point at the kits (it defaults to `/opt/pdk`).
 
 ## Tools
 
