@@ -121,3 +121,18 @@ def test_mos_parameters(tcl):
     refused(tcl("domlay::use sky130; domlay::mos::check {fingers 3 dummies 1}"), "drain column")
     refused(tcl("domlay::use sky130; domlay::mos::check {w 0.415}"), "diff/tap.2")
     refused(tcl("domlay::use sky130; domlay::mos::check {l 0.145}"), "poly.1a")
+
+
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses")
+def test_top_gate_bus_clears_the_gates_of_other_nets_under_it(tcl):
+    # a common-centroid row interleaves its gates; the bus of G spans the X fingers
+    result = tcl("""domlay::use sky130
+set array [domlay::mos::array n 200 100 {S D S D S} {G X X G} S {D} G none 100]
+foreach shape [dict get $array shapes] { puts $shape }""")
+    accepted(result)
+    poly = [tuple(int(v) for v in line.split()[1:]) for line in result.stdout.splitlines() if line.startswith("poly ")]
+    fingers = sorted({box for box in poly if box[1] < 0})
+    other = fingers[1:3]
+    bus = max(poly, key=lambda box: (box[2] - box[0], box[3]))
+    for box in other:
+        assert bus[1] - box[3] >= 42, (bus, box)
