@@ -4,15 +4,20 @@ Design review
 The architecture of domlay was reviewed once before any design work, against
 the requirements and the locked specification. The review found twelve faults,
 and the architecture was fixed for each without easing a requirement or a
-limit. This table keeps each finding with its fix and with the test or run
-that covers it. Severity is as the review gave it.
+limit. Three cases read from the plan outside that review, in issue 9, then
+changed the TIA description and brought the zt_low rows and the two-point
+bw_low into the lock. A second round on the TIA read the changed description
+and the locked rows and found eight more faults, numbered 13 to 20. The two
+tables keep each finding with its fix and with the test or run that covers
+it. Severity is as the review gave it.
 
 Issue 2 built the SKY130 rule table, the finger rows of ``domlay/mos.tcl``,
 the tie rings of ``domlay/guard.tcl``, the mirror of ``domlay/mirror.tcl``,
 the SKY130 gallery, its sign-off configuration and the mirror benches. Of the
-twelve findings only 5 and 8 are covered now, and 5 only in part. Where the
-covering part is not built yet, the row names that part and its row in
-``signoff/pending``.
+twelve findings of the first round only 5 and 8 are covered now, and 5 only
+in part. Findings 13 to 20 concern the TIA, which is not built, so none of
+them is covered yet. Where the covering part is not built yet, the row names
+that part and its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +178,186 @@ covering part is not built yet, the row names that part and its row in
      - A planted P1/P2 exchange that the coil check rejects, and the LVS
        case in ``tests/misses``. Not built yet, pending
        ``domlay:cells:coil`` and ``domlay:check:coil_connectivity``.
+
+Second round
+------------
+
+One reviewer who had no part in the plan read sections 8 to 10 of the domlay
+architecture after the changes of issue 9, with the locked rows, and checked
+a few numbers with single operating-point and AC runs of the kits' models.
+The findings are those of Design review of the domlay architecture, section
+Second round: the TIA after the outside cases. psrr_high is a stretch row,
+which signoff prints and does not gate, so it has no row in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - No row measured the low range's gain. A low-range branch that never
+       conducts leaves the low range at 1 kohm, so its bandwidth, THD and
+       current repeat the high range, and dr still passes, because 125 uA
+       rms is 0.354 Vpp at 1 kohm.
+     - serious
+     - The lock holds zt_low and zt_low_mc, 46.5 to 49.5 dBOhm on both kits.
+       range_switch_open, which leaves the low-range branch unconnected, is
+       added with the TIA as a fault of the project's own.
+     - The ac bench's zt_low figure, and the range_switch_open fault, which
+       spec:zt_low must fail. Not built yet, pending
+       ``tia_sky130:spec:zt_low``, ``tia_sky130:spec:zt_low_mc`` and the
+       same rows of tia_sg13g2.
+   * - 14
+     - bw_low was found at zero photocurrent only. At full scale the low
+       range sinks 0.6 mA and its output sits 150 mV lower, which on a
+       1.14 V supply can cut the bandwidth unseen.
+     - serious
+     - bw_low is the lesser of the bandwidths at zero and at full-scale DC
+       photocurrent, 0.15 V over the measured low-range transimpedance. The
+       sizing code budgets loop gain and bandwidth at both points.
+     - The ac bench's bw_low at both points, and a bench test that the
+       second point moves the output by 150 mV. Not built yet, pending
+       ``tia_sky130:spec:bw_low``, ``tia_sky130:spec:bw_low_mc`` and the
+       same rows of tia_sg13g2.
+   * - 15
+     - At 10 MHz the feedback resistor holds the self-biased inverter's
+       input at its output, so the output carries gmp/(gmn + gmp) of the
+       supply ripple. That is about 6 dB of rejection against the 20 dB
+       psrr_high row, and no sizing of the inverter lifts it.
+     - minor (stretch row)
+     - A common-source core with a vdd-referenced current-source load is
+       preferred wherever it meets the binding rows. The sizing study
+       prints supply rejection at 10 MHz for every candidate core.
+     - The sizing study's printout, and psrr_high. Not built yet, pending
+       ``domlay:tia:sky130`` and ``domlay:tia:sg13g2``.
+   * - 16
+     - The load's gate comes from an on-chip diode and reference, which
+       passes about a quarter of the supply ripple to the gate. Rejection
+       is then 14.4 dB on SG13G2 and 13.2 dB on SKY130 at ss_hot, even with
+       a loop gain of 13.
+     - serious for the reason of the change
+     - The gate is filtered to vdd. 50 kohm with 2 pF to vdd gave 26.4 dB
+       on SG13G2 at ss_hot. The sizing code computes supply rejection on
+       the whole schematic with its bias and output.
+     - The sizing study, and psrr_high. Not built yet, pending
+       ``domlay:tia:sky130`` and ``domlay:tia:sg13g2``.
+   * - 17
+     - No follower fits after the loop at ss_hot. The loop holds the core's
+       drain near the NMOS Vgs, 0.8 V on SKY130 and 0.55 V on SG13G2, so a
+       PMOS follower needs 1.18 V of a 1.14 V supply on SG13G2 and about
+       2.0 V of 1.71 V on SKY130. An NMOS follower's output falls below
+       ground at the bottom of the swing.
+     - serious
+     - The output is taken at the core's drain with the 50 fF load inside
+       the loop's budget, unless an AC-coupled or level-shifted stage is
+       shown to keep 100 mV above saturation at both ends of the swing.
+     - The headroom budget of ``tia/size.py`` at both ends of the THD
+       swing, tested with a case just past it. Not built yet, pending
+       ``domlay:tia:sky130`` and ``domlay:tia:sg13g2``.
+   * - 18
+     - The zt_low budget counted only the resistor's temperature
+       coefficient. rppd moves by about 10 % either way with the SG13G2
+       resistor corners, and an NMOS switch at the amplifier input is near
+       threshold at ss_hot, where 100 um of it spreads the low range by
+       4.4 dB.
+     - serious
+     - The budget takes each corner's own resistor model and the switch's
+       on-resistance at the slow and at the fast corner. A PMOS switch and
+       a transmission gate are compared with the NMOS switch.
+     - The zt_low budget of ``tia/size.py``, tested with a case just past
+       it, and spec:zt_low at every corner. Not built yet, pending
+       ``domlay:tia:sky130``, ``domlay:tia:sg13g2``,
+       ``tia_sky130:spec:zt_low`` and ``tia_sg13g2:spec:zt_low``.
+   * - 19
+     - The plan claimed that a 100 ohm switch fails zt_low. With Rf of
+       1165 ohm and a 384 ohm branch, 100 ohm gives 48.7 dBOhm at tt,
+       inside the window. About 160 ohm is caught.
+     - minor
+     - The claim is removed. The TIA reference page states the switch
+       resistance that spec:zt_low catches for the final sizing.
+     - The TIA reference page. Not built yet, pending
+       ``domlay:tia:sky130`` and ``domlay:tia:sg13g2``.
+   * - 20
+     - The DC photocurrent of thd_low was a fixed 0.6 mA. It is 0.15 V over
+       the low range's transimpedance, 0.72 mA at 46.4 dBOhm.
+     - minor
+     - The thd and ac benches and the sizing code define it so.
+     - The thd and ac benches. Not built yet, pending
+       ``tia_sky130:spec:thd_low``, ``tia_sky130:spec:bw_low`` and the same
+       rows of tia_sg13g2.
+
+Probes of the outside cases
+---------------------------
+
+Issue 9 asked for the shortest simulation that shows each of its three
+cases. The decks in ``tia/probes/`` are probes of plan-level cores on SKY130
+at the typical corner and 1.8 V, not the TIA, and every TIA row stays on
+``signoff/pending``. Each deck has the 200 fF photodiode with its current
+source, the 50 fF load and 1 kohm of feedback, and prints a hand calculation
+from its operating point beside each simulated figure.
+
+The common-source core is a 100 um by 0.15 um nfet_01v8 with a 160 um by
+0.5 um pfet_01v8 load. The load's gate comes from a 10 um by 0.5 um PMOS
+diode over 1 kohm, through 50 kohm with 2 pF to vdd. The inverter core is a
+120 um nfet_01v8 and a 240 um pfet_01v8, both 0.15 um long. Each core draws
+about 3.5 mA. The low range adds a 285 ohm branch through a 100 um by
+0.15 um NMOS switch at the end facing the input, 250 ohm in all with the
+switch's 48 ohm. The decks draw no junction areas, T-coil or wiring, so
+their bandwidths lie far above the TIA's and only a change between two runs
+counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 27 22 28
+
+   * - Case
+     - Deck
+     - Figure
+     - Hand calculation
+     - What it shows
+   * - 1
+     - ``range_switch.sp``
+     - zt_low 46.12 dBOhm with the switch on and 59.11 dBOhm with it dead.
+       At 125 uA rms the dead range gives 0.318 Vpp at 0.12 % THD.
+     - 47.96 and 60 dBOhm for the feedback network alone, 46.14 and
+       59.13 dBOhm with the core's gm and ro. 0.354 Vpp at 1 kohm.
+     - The case holds. A dead switch leaves the low range 9.6 dB above the
+       49.5 dBOhm limit, which zt_low catches. At the input that dr needs
+       the dead range stays far below 1 % THD, so thd_low and dr pass it.
+       The working range lies 1.8 dB under its network because gm R is only
+       about 7.5 at 250 ohm, so the sizing must set the resistors from the
+       loop gain.
+   * - 2
+     - ``low_range_photocurrent.sp``
+     - Full-scale photocurrent 0.742 mA, output 0.154 V lower. bw_low
+       7.81 GHz at zero and 7.93 GHz at full scale.
+     - 0.6 mA at 250 ohm, and 0.15 V. A transient with a 1 uA sine at
+       7.81 GHz gives 42.81 dBOhm, against 43.12 dBOhm 3 dB below the
+       10 MHz figure.
+     - The case does not show on this core at tt. The NMOS carries the
+       extra current with gm rising from 30.0 to 32.5 mS, so bandwidth
+       rises and the zero point is the lesser. The current is 0.15 V over
+       the measured 46.1 dBOhm, as finding 20 says.
+   * - 3
+     - ``supply_rejection.sp``
+     - Supply rejection 7.38 dB for the inverter core and 30.82 dB for the
+       common-source core.
+     - 7.67 dB from gmp/(gmn + gmp). 30.87 dB from the load's output
+       conductance and the filtered gate's ripple.
+     - The case holds. The inverter core falls 12.6 dB short of the 20 dB
+       row, and the common-source core with its filtered load clears it by
+       10.8 dB.
+
+The figures are from ngspice 45 with the kit's combined model library, run
+from the top of the repository by::
+
+   for deck in range_switch low_range_photocurrent supply_rejection; do
+       PDK_ROOT=/opt/pdk OMP_NUM_THREADS=1 ngspice -b tia/probes/$deck.sp
+   done
+
+The slow corner and SG13G2, where case 2 has less headroom, were not probed.
