@@ -95,8 +95,8 @@ proc domlay::guard::geometry {parameters inner} {
     return [dict create shapes $shapes labels $labels outer $outer]
 }
 
-# Offsets of the contact rows from the ring's outer edge, as many rows as
-# fit the width with the kit's diffusion enclosure on both sides.
+# Offsets of the contact rows across a side, from its lower or left edge, as
+# many rows as fit the width with the kit's diffusion enclosure on both edges.
 proc domlay::guard::rows {width} {
     set size [domlay::steps contact.size]
     set gap [domlay::steps stack.tap_row_space]
@@ -109,7 +109,7 @@ proc domlay::guard::rows {width} {
     return $offsets
 }
 
-# A ring wider than the kit's wide-metal width keeps the wide-metal spacing.
+# A ring as wide as the kit's wide-metal width keeps the wide-metal spacing.
 proc domlay::guard::clearance {width} {
     set metal [domlay::steps m1.space]
     if {[domlay::snap $width] >= [domlay::steps m1.wide_width]} {
