@@ -115,7 +115,7 @@ proc domlay::format_um {steps} {
     return [string trimright [string trimright [format %.4f [um $steps]] 0] .]
 }
 
-foreach part {geometry netlist mos guard mirror paint} {
+foreach part {geometry netlist mos guard mirror coil paint} {
     source [file join $domlay::root $part.tcl]
 }
 unset part
@@ -160,5 +160,10 @@ proc domlay::write_layouts {kit folder} {
         lassign $entry name generator parameters
         ${generator}::draw $name $parameters
         gds write [file join $folder $name.gds]
+        if {[info commands ${generator}::record] ne ""} {
+            set channel [open [file join $folder $name.json] w]
+            puts -nonewline $channel [${generator}::record $name $parameters]
+            close $channel
+        }
     }
 }

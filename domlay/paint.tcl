@@ -4,6 +4,11 @@ proc domlay::paint::cell {name geometry} {
     set scale [domlay::rule grid.magic_units]
     snap internal
     load $name -silent
+    if {[dict exists $geometry polygons]} {
+        foreach entry [dict get $geometry polygons] {
+            polygon [lindex $entry 0] {*}[lmap value [lrange $entry 1 end] {expr {$value * $scale}}]
+        }
+    }
     foreach shape [dict get $geometry shapes] {
         lassign $shape layer x1 y1 x2 y2
         box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]

@@ -72,3 +72,22 @@ key m2.space 140 met2.2
 # wells and taps
 key well.tap_enclosure 180 diff/tap.10
 key tap.diff_space 270 diff/tap.3
+
+# coil: winding on metal5, underpass on metal4, their via and the metal5
+# resistor marker, with the GDS layers that the coil checks read
+key coil.winding_layer metal5
+key coil.underpass_layer metal4
+key coil.via_layer via4
+key coil.marker_layer rm5
+key coil.winding_gds 72/20
+key coil.underpass_gds 71/20
+key coil.via_gds 71/44
+key coil.marker_gds 72/13
+key coil.width 1600 met5.1
+key coil.space 1600 met5.2
+key coil.underpass_space 300 met4.2
+key coil.underpass_wide_width 3005 met4.5b
+key coil.underpass_wide_space 400 met4.5b
+key coil.via_size 1180 via4.1+2*via4.4
+key coil.via_enclosure 120 met5.3-via4.4
+key coil.resistor sky130_fd_pr__res_generic_m5

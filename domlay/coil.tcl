@@ -1,0 +1,805 @@
+namespace eval domlay::coil {}
+
+# Rings are indexed from the inside and alternate between the windings, the
+# secondary holding the outermost ring. Coordinates are grid steps with the
+# centre of the coil at the origin and the mirror axis at x = 0. Crossing
+# windows lie on the bottom and top sides, where a side is drawn in local
+# coordinates (x, u) with u the distance from the centre.
+proc domlay::coil::defaults {} {
+    return {mode transformer np 2 ns 2 w 1.6 s 1.6 din 40}
+}
+
+proc domlay::coil::check {parameters} {
+    set parameters [dict merge [defaults] $parameters]
+    foreach key [dict keys $parameters] {
+        if {$key ni {mode np ns w s din}} {
+            error "domlay::coil: unknown parameter '$key'"
+        }
+    }
+    dict with parameters {}
+    if {$mode ni {transformer tcoil}} {
+        error "domlay::coil: mode '$mode' is neither transformer nor tcoil"
+    }
+    foreach {name value} [list np $np ns $ns] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "domlay::coil: $name '$value' must be a whole number of turns, at least 1"
+        }
+    }
+    if {$ns != $np && $ns != $np + 1} {
+        error "domlay::coil: N_S $ns must be N_P or N_P + 1 (N_P $np), as an interleaved coil has no other ratio"
+    }
+    if {$mode eq "tcoil" && $ns != $np} {
+        error "domlay::coil: a T-coil needs N_S = N_P (got $np and $ns), because with an odd\
+               total its two windings end on opposite sides"
+    }
+    foreach {name value key} [list w $w coil.width s $s coil.space din $din ""] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "domlay::coil: $name '$value' must be a length in um"
+        }
+        if {$key ne "" && [domlay::snap $value] < [domlay::steps $key]} {
+            error "domlay::coil: $name $value um is below [domlay::format_um [domlay::steps $key]] um\
+                   ([domlay::rulename $key] on $domlay::kit)"
+        }
+    }
+    set least [least_opening [domlay::snap $w] [domlay::snap $s] [expr {$np + $ns}]]
+    if {2 * [domlay::snap [expr {$din / 2.0}]] < $least} {
+        error "domlay::coil: D_in $din um is below [domlay::format_um $least] um, the smallest opening\
+               at which the innermost crossing still fits (W $w um, S $s um, [expr {$np + $ns}] rings)"
+    }
+    return $parameters
+}
+
+# offsets of 45-degree edges
+proc domlay::coil::diagonal {length} {
+    return [expr {int(ceil($length * sqrt(2.0) - 1e-9))}]
+}
+
+# Each ring's diagonal edges lie on x + u = d. The offsets are whole steps
+# taken from the inside out, each as near the exact value as the width and
+# gap below it allow, so no diagonal width falls below W or gap below S.
+proc domlay::coil::offsets {a0 w s rings} {
+    set pitch [expr {$w + $s}]
+    set inner {}
+    set outer {}
+    set d [expr {int(round($a0 * sqrt(2.0)))}]
+    for {set j 0} {$j < $rings} {incr j} {
+        set a [expr {$a0 + $j * $pitch}]
+        if {$j > 0} {
+            set d [expr {max(int(round($a * sqrt(2.0))), [lindex $outer end] + [diagonal $s])}]
+        }
+        lappend inner $d
+        lappend outer [expr {max(int(round(($a + $w) * sqrt(2.0))), $d + [diagonal $w])}]
+    }
+    return [list $inner $outer]
+}
+
+# A window joins rings k and k + 2 by the A strips and rings k + 1 and k + 3
+# by the B strips; the strip on the winding layer runs from the right end of
+# the inner ring to the left end of the outer one, and the underpass strip is
+# its mirror image. phi is where the lower edge of strip A meets the inner
+# edge of ring k. The landings of ring k + j lie at x = +-landing(j), each
+# as near the axis as the spacing to the strips of the other winding allows.
+proc domlay::coil::landings {w s full phi} {
+    set pitch [expr {$w + $s}]
+    set dw [diagonal $w]
+    set ds [diagonal $s]
+    set landing [list \
+        [expr {max($phi + $dw - $w, $w - $phi + $ds)}] \
+        [expr {$pitch + $w - $phi + $ds}] \
+        [expr {2 * $pitch - $phi}]]
+    if {$full} {
+        lset landing 1 [expr {max([lindex $landing 1], $phi + 2 * $dw + $ds - $pitch - $w)}]
+        lset landing 2 [expr {max([lindex $landing 2], $phi + 2 * $dw + 2 * $ds - 2 * $pitch)}]
+        lappend landing [expr {max(3 * $pitch - $phi - $dw - $ds, $phi + 2 * $dw + 2 * $ds - 3 * $pitch)}]
+    }
+    return $landing
+}
+
+# phi is chosen so that the widest landing, less the growth of the sides
+# from ring to ring, is smallest; the first such value is taken.
+proc domlay::coil::window {w s full} {
+    set pitch [expr {$w + $s}]
+    set growth [expr {($pitch * (sqrt(2.0) - 1.0))}]
+    set best ""
+    for {set phi [expr {-2 * $pitch}]} {$phi <= 2 * $pitch} {incr phi} {
+        set worst ""
+        set j 0
+        foreach value [landings $w $s $full $phi] {
+            set excess [expr {$value - $j * $growth}]
+            if {$worst eq "" || $excess > $worst} {
+                set worst $excess
+            }
+            incr j
+        }
+        if {$best eq "" || $worst < [lindex $best 0]} {
+            set best [list $worst $phi]
+        }
+    }
+    set phi [lindex $best 1]
+    return [list $phi [landings $w $s $full $phi]]
+}
+
+# Where each ring ends on each side: closed, at a window landing, or at a
+# lead. Windows with base k lie on the bottom for k a multiple of 4 and on the
+# top otherwise. An odd total ends with a window that joins only the
+# secondary, and the primary's outermost ring leaves that side under it.
+proc domlay::coil::plan {w s rings} {
+    set windows {}
+    for {set k 0} {$k + 3 < $rings} {incr k 2} {
+        lappend windows [list $k [expr {$k % 4 ? "top" : "bottom"}] 1]
+    }
+    if {$rings % 2} {
+        set k [expr {$rings - 3}]
+        lappend windows [list $k [expr {$k % 4 ? "top" : "bottom"}] 0]
+    }
+    set ends [dict create]
+    for {set j 0} {$j < $rings} {incr j} {
+        dict set ends $j bottom {lead}
+        dict set ends $j top {lead}
+    }
+    dict set ends 0 top {closed}
+    dict set ends 1 top {closed}
+    set shape [dict create]
+    foreach full {0 1} {
+        dict set shape $full [window $w $s $full]
+    }
+    set placed {}
+    foreach entry $windows {
+        lassign $entry k side full
+        lassign [dict get $shape $full] phi landing
+        set members [expr {$full ? 4 : 3}]
+        for {set j 0} {$j < $members} {incr j} {
+            if {!$full && $j == 1} {
+                continue
+            }
+            dict set ends [expr {$k + $j}] $side [list landing [lindex $landing $j]]
+        }
+        lappend placed [list $k $side $full $phi $landing]
+    }
+    set underpass [domlay::steps coil.underpass_space]
+    if {$w >= [domlay::steps coil.underpass_wide_width]} {
+        set underpass [domlay::steps coil.underpass_wide_space]
+    }
+    set leads [dict create]
+    if {$rings % 2} {
+        # the primary's outermost ring, on the side of the last window
+        lassign [lindex $placed end] k side full phi landing
+        set q [expr {max([lindex $landing 1], [lindex $landing 2] + $w + $underpass)}]
+        dict set ends [expr {$rings - 2}] $side [list underpass $q]
+        set g [expr {($s + 1) / 2}]
+        foreach side {bottom top} {
+            if {[lindex [dict get $ends [expr {$rings - 1}] $side] 0] eq "lead"} {
+                dict set ends [expr {$rings - 1}] $side [list lead $g]
+            }
+        }
+    } else {
+        set h [expr {($s + 1) / 2}]
+        set g [expr {$h + $w + $s}]
+        foreach side {bottom top} {
+            if {[lindex [dict get $ends [expr {$rings - 2}] $side] 0] eq "lead"} {
+                dict set ends [expr {$rings - 2}] $side [list lead $h]
+                dict set ends [expr {$rings - 1}] $side [list lead $g]
+            }
+        }
+    }
+    dict for {j sides} $ends {
+        dict for {side end} $sides {
+            if {[llength $end] < 2 && $end ne "closed"} {
+                error "domlay::coil: ring $j has no end on the $side side"
+            }
+        }
+    }
+    return [list $placed $ends]
+}
+
+# The extent that each end needs on the inner edge of its side, which must
+# not pass the inner corner of that side.
+proc domlay::coil::reach {end w} {
+    lassign $end kind x
+    switch -- $kind {
+        closed {return 0}
+        default {return [expr {$x + $w}]}
+    }
+}
+
+proc domlay::coil::fits {a0 w s rings ends} {
+    lassign [offsets $a0 $w $s $rings] inner outer
+    for {set j 0} {$j < $rings} {incr j} {
+        set a [expr {$a0 + $j * ($w + $s)}]
+        foreach side {bottom top} {
+            if {[reach [dict get $ends $j $side] $w] > [lindex $inner $j] - $a} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# The smallest opening, in steps, found by bisection on the half opening.
+proc domlay::coil::least_opening {w s rings} {
+    lassign [plan $w $s $rings] placed ends
+    set low 1
+    set high [expr {64 * ($w + $s) * $rings}]
+    if {![fits $high $w $s $rings $ends]} {
+        error "domlay::coil: no opening up to [domlay::format_um [expr {2 * $high}]] um fits"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[fits $middle $w $s $rings $ends]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {2 * $high}]
+}
+
+
+proc domlay::coil::global {side points} {
+    set result {}
+    foreach {x u} $points {
+        lappend result $x [expr {$side eq "bottom" ? -$u : $u}]
+    }
+    return $result
+}
+
+proc domlay::coil::mirror {points} {
+    set result {}
+    foreach {x y} $points {
+        lappend result [expr {-$x}] $y
+    }
+    return $result
+}
+
+proc domlay::coil::box {side x1 u1 x2 u2} {
+    lassign [global $side [list $x1 $u1 $x2 $u2]] x1 y1 x2 y2
+    return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+proc domlay::coil::mirror_box {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+}
+
+# the x where the centre line of the right half of a ring stops on a side
+proc domlay::coil::stop {end w} {
+    lassign $end kind x
+    switch -- $kind {
+        closed {return 0}
+        default {return [expr {$x + $w / 2.0}]}
+    }
+}
+
+# A winding's first port is the lead from which its current circulates
+# counterclockwise: the left lead on the top side, the right one on the
+# bottom. The T-coil joins the second port of A to the first of B.
+proc domlay::coil::first {side} {
+    return [expr {$side eq "top" ? "left" : "right"}]
+}
+
+proc domlay::coil::joined {mode name side} {
+    set first [first $side]
+    set second [expr {$first eq "left" ? "right" : "left"}]
+    if {$mode ne "tcoil"} {
+        return ""
+    }
+    return [expr {$name eq "A" ? $second : $first}]
+}
+
+proc domlay::coil::polygon {layer points} {
+    return [list $layer {*}$points]
+}
+
+# A landing joins the two coil layers at a ring end: the pad on both layers
+# with the via inset by the winding layer's enclosure. Every ring end in a
+# window has one, on the strip of the winding layer too, so that the via
+# layer is its own mirror image.
+proc domlay::coil::pad {box name ring} {
+    upvar 1 rectangles rectangles vias vias
+    set enclosure [domlay::steps coil.via_enclosure]
+    lassign $box x1 y1 x2 y2
+    set cut [list [expr {$x1 + $enclosure}] [expr {$y1 + $enclosure}] \
+                 [expr {$x2 - $enclosure}] [expr {$y2 - $enclosure}]]
+    lappend rectangles [list [domlay::rule coil.winding_layer] {*}$box] \
+        [list [domlay::rule coil.underpass_layer] {*}$box] [list [domlay::rule coil.via_layer] {*}$cut]
+    lappend vias [dict create box $box cut $cut winding $name ring $ring]
+}
+
+proc domlay::coil::geometry {parameters} {
+    set parameters [check $parameters]
+    dict with parameters {}
+    set w [domlay::snap $w]
+    set s [domlay::snap $s]
+    set a0 [domlay::snap [expr {$din / 2.0}]]
+    set rings [expr {$np + $ns}]
+    set pitch [expr {$w + $s}]
+    lassign [plan $w $s $rings] placed ends
+    lassign [offsets $a0 $w $s $rings] inner outer
+    set winding [domlay::rule coil.winding_layer]
+    set under [domlay::rule coil.underpass_layer]
+    set outermost [expr {$a0 + ($rings - 1) * $pitch + $w}]
+    set leadend [expr {$outermost + ($mode eq "tcoil" ? 2 : 1) * $pitch}]
+    set bar [expr {$outermost + $s}]
+    set polygons {}
+    set rectangles {}
+    set paths [dict create]
+    set vias {}
+    set markers [dict create]
+    set windows {}
+    set asymmetric {}
+    set links [dict create]
+    set reach [dict create]
+    set bars [dict create]
+    set names [dict create P P S S]
+    if {$mode eq "tcoil"} {
+        set names [dict create P A S B]
+    }
+
+    # rings
+    for {set j 0} {$j < $rings} {incr j} {
+        set a [expr {$a0 + $j * $pitch}]
+        set b [expr {$a + $w}]
+        set r [expr {$a + $w / 2.0}]
+        set di [lindex $inner $j]
+        set do [lindex $outer $j]
+        set name [dict get $names [expr {($rings - 1 - $j) % 2 ? "P" : "S"}]]
+        set eb [dict get $ends $j bottom]
+        set et [dict get $ends $j top]
+        set xb [lindex $eb 1]
+        set xt [expr {$et eq "closed" ? 0 : [lindex $et 1]}]
+        set right [list $xb [expr {-$b}] [expr {$do - $b}] [expr {-$b}] $b [expr {-($do - $b)}] \
+                       $b [expr {$do - $b}] [expr {$do - $b}] $b $xt $b \
+                       $xt $a [expr {$di - $a}] $a $a [expr {$di - $a}] \
+                       $a [expr {-($di - $a)}] [expr {$di - $a}] [expr {-$a}] $xb [expr {-$a}]]
+        lappend polygons [polygon $winding $right] [polygon $winding [mirror $right]]
+        set dc [expr {($di + $do) / 2.0}]
+        set centre [list [stop $eb $w] [expr {-$r}] [expr {$dc - $r}] [expr {-$r}] $r [expr {-($dc - $r)}] \
+                        $r [expr {$dc - $r}] [expr {$dc - $r}] $r [stop $et $w] $r]
+        set widths [list $w [expr {$do - $di}] $w [expr {$do - $di}] $w]
+        set kinds {straight diagonal straight diagonal straight}
+        foreach side {bottom top} end [list $eb $et] {
+            lassign $end kind x
+            if {$kind ne "lead"} {
+                continue
+            }
+            # the lead leaves the side outward, or ends on the T-coil's bar
+            set joined [joined $mode $name $side]
+            foreach half {right left} {
+                set top [expr {$half eq $joined ? $bar + $w : $leadend}]
+                set lead [box $side $x $a [expr {$x + $w}] $top]
+                if {$half eq "left"} {
+                    set lead [mirror_box $lead]
+                }
+                lappend rectangles [list $winding {*}$lead]
+                dict set reach $j.$side.$half [expr {$half eq $joined ? $bar + $w / 2.0 : $leadend}]
+            }
+        }
+        foreach half {right left} {
+            set points $centre
+            if {$half eq "left"} {
+                set points [mirror $centre]
+            }
+            set pathwidths $widths
+            set pathkinds $kinds
+            foreach side {bottom top} end [list $eb $et] {
+                if {[lindex $end 0] ne "lead"} {
+                    continue
+                }
+                set u [dict get $reach $j.$side.$half]
+                set x [lindex $points [expr {$side eq "bottom" ? 0 : "end-1"}]]
+                set y [expr {$side eq "bottom" ? -$u : $u}]
+                if {$side eq "bottom"} {
+                    set points [linsert $points 0 $x $y]
+                    set pathwidths [linsert $pathwidths 0 $w]
+                    set pathkinds [linsert $pathkinds 0 straight]
+                } else {
+                    lappend points $x $y
+                    lappend pathwidths $w
+                    lappend pathkinds straight
+                }
+            }
+            dict set paths ring$j.$half [dict create layer winding winding $name ring $j \
+                                             points $points widths $pathwidths kinds $pathkinds]
+        }
+        # resistor markers on the straight sides
+        set corner [expr {$di - $a}]
+        foreach side {bottom top} end [list $eb $et] {
+            if {$end eq "closed"} {
+                if {2 * $corner >= $w} {
+                    dict set markers $j.$side.closed [box $side [expr {-$corner}] $a $corner $b]
+                }
+                continue
+            }
+            set from [reach $end $w]
+            if {$corner - $from >= $w} {
+                set marker [box $side $from $a $corner $b]
+                dict set markers $j.$side.right $marker
+                dict set markers $j.$side.left [mirror_box $marker]
+            }
+        }
+        if {2 * $corner >= $w} {
+            dict set markers $j.side.right [list $a [expr {-$corner}] $b $corner]
+            dict set markers $j.side.left [list [expr {-$b}] [expr {-$corner}] [expr {-$a}] $corner]
+        }
+        if {$et eq "closed"} {
+            dict set links $j.top.right [list closed $j.top.left]
+            dict set links $j.top.left [list closed $j.top.right]
+        }
+    }
+
+    # windows
+    set dw [diagonal $w]
+    set ds [diagonal $s]
+    foreach entry $placed {
+        lassign $entry k side full phi landing
+        set band {}
+        for {set j $k} {$j < $k + 4} {incr j} {
+            set a [expr {$a0 + $j * $pitch}]
+            lappend band [list $a [expr {$a + $w}] [expr {$a + $w / 2.0}]]
+        }
+        set alow [expr {[lindex $band 0 0] + $phi}]
+        set strips [list A $alow [expr {$alow + $dw}] 0 2]
+        if {$full} {
+            set blow [expr {$alow + $dw + $ds}]
+            lappend strips B $blow [expr {$blow + $dw}] 1 3
+        }
+        foreach {strip low high from to} $strips {
+            lassign [lindex $band $from] af bf rf
+            lassign [lindex $band $to] at bt rt
+            set xr [expr {[lindex $landing $from] + $w}]
+            set xl [expr {-([lindex $landing $to] + $w)}]
+            set outline [global $side [list $xr $af [expr {$low - $af}] $af [expr {$low - $at}] $at $xl $at \
+                                           $xl $bt [expr {$high - $bt}] $bt [expr {$high - $bf}] $bf $xr $bf]]
+            lappend polygons [polygon $winding $outline] [polygon $under [mirror $outline]]
+            set middle [expr {($low + $high) / 2.0}]
+            set centre [global $side [list [expr {[lindex $landing $from] + $w / 2.0}] $rf \
+                                          [expr {$middle - $rf}] $rf [expr {$middle - $rt}] $rt \
+                                          [expr {-([lindex $landing $to] + $w / 2.0)}] $rt]]
+            set ring [expr {$k + $from}]
+            set name [dict get $names [expr {($rings - 1 - $ring) % 2 ? "P" : "S"}]]
+            set key window$k.$strip
+            foreach layer {winding underpass} half {right left} other {left right} {
+                set points [expr {$layer eq "winding" ? $centre : [mirror $centre]}]
+                dict set paths $key.$layer [dict create layer $layer winding $name ring "" points $points \
+                                                 widths [list $w $dw $w] kinds {straight diagonal straight}]
+                dict set links $ring.$side.$half [list path $key.$layer [expr {$k + $to}].$side.$other 1]
+                dict set links [expr {$k + $to}].$side.$other [list path $key.$layer $ring.$side.$half 0]
+            }
+        }
+        set members [expr {$full ? {0 1 2 3} : {0 2}}]
+        foreach j $members {
+            lassign [lindex $band $j] a b
+            set x [lindex $landing $j]
+            set ring [expr {$k + $j}]
+            set name [dict get $names [expr {($rings - 1 - $ring) % 2 ? "P" : "S"}]]
+            set right [box $side $x $a [expr {$x + $w}] $b]
+            pad $right $name $ring
+            pad [mirror_box $right] $name $ring
+            lappend windows [box $side [expr {-($x + $w)}] $a [expr {$x + $w}] $b]
+        }
+        if {!$full} {
+            # the primary's outermost ring leaves under the last ring
+            set ring [expr {$k + 1}]
+            lassign [lindex $band 1] a b r
+            set q [lindex [dict get $ends $ring $side] 1]
+            set name [dict get $names P]
+            set right [box $side $q $a [expr {$q + $w}] $b]
+            pad $right $name $ring
+            pad [mirror_box $right] $name $ring
+            lappend windows [box $side [expr {-$q}] $a $q $b]
+            set lead [box $side $q $a [expr {$q + $w}] $leadend]
+            lappend rectangles [list $under {*}$lead] [list $under {*}[mirror_box $lead]]
+            set centre [global $side [list [expr {$q + $w / 2.0}] $r [expr {$q + $w / 2.0}] $leadend]]
+            foreach half {right left} {
+                set points [expr {$half eq "right" ? $centre : [mirror $centre]}]
+                dict set paths ring$ring.$half.lead [dict create layer underpass winding $name ring $ring \
+                                                         points $points widths [list $w] kinds {straight}]
+            }
+        }
+        for {set j $k} {$j < $k + ($full ? 3 : 2)} {incr j} {
+            set x [expr {max([lindex $landing [expr {$j - $k}]], [lindex $landing [expr {$j - $k + 1}]]) + $w}]
+            lappend windows [box $side [expr {-$x}] [lindex $band [expr {$j - $k}] 1] \
+                                 $x [lindex $band [expr {$j - $k + 1}] 0]]
+        }
+    }
+
+    # ports, and the T-coil's bar and centre-tap lead on the underpass
+    set ports {}
+    for {set j [expr {$rings - 2}]} {$j < $rings} {incr j} {
+        set name [dict get $names [expr {($rings - 1 - $j) % 2 ? "P" : "S"}]]
+        foreach side {bottom top} {
+            lassign [dict get $ends $j $side] kind x
+            if {$kind ni {lead underpass}} {
+                continue
+            }
+            set layer [expr {$kind eq "lead" ? "winding" : "underpass"}]
+            set joined [joined $mode $name $side]
+            foreach half {right left} {
+                set number [expr {$half eq [first $side] ? 1 : 2}]
+                dict set links $j.$side.$half [list port $name$number]
+                if {$half eq $joined} {
+                    dict set bars $name $half [list $side $x]
+                    continue
+                }
+                set port [box $side $x [expr {$leadend - $w}] [expr {$x + $w}] $leadend]
+                if {$half eq "left"} {
+                    set port [mirror_box $port]
+                }
+                set text $name$number
+                if {$mode eq "tcoil"} {
+                    set text $name
+                }
+                lappend ports [list $text $layer $port]
+            }
+        }
+    }
+    if {$mode eq "tcoil"} {
+        lassign [dict values [dict get $bars A]] ajoint
+        lassign [dict get $bars A] ahalf
+        lassign [dict get $bars B] bhalf bjoint
+        lassign $ajoint side x
+        lassign $bjoint - xb
+        set sign [expr {$ahalf eq "right" ? 1 : -1}]
+        set ax1 [expr {$sign * $x}]
+        set ax2 [expr {$sign * ($x + $w)}]
+        set bx1 [expr {-$sign * $xb}]
+        set bx2 [expr {-$sign * ($xb + $w)}]
+        set apad [box $side $ax1 $bar $ax2 [expr {$bar + $w}]]
+        set bpad [box $side $bx1 $bar $bx2 [expr {$bar + $w}]]
+        pad $apad A [expr {$rings - 2}]
+        pad $bpad B [expr {$rings - 1}]
+        set left [expr {-($w / 2)}]
+        set right [expr {$left + $w}]
+        lappend rectangles [list $under {*}[box $side [expr {min($ax2, $bx2, $ax1, $bx1)}] $bar \
+                                               [expr {max($ax2, $bx2, $ax1, $bx1)}] [expr {$bar + $w}]]] \
+            [list $under {*}[box $side $left $bar $right $leadend]]
+        set u [expr {$bar + $w / 2.0}]
+        set middle [expr {($left + $right) / 2.0}]
+        set ajoin [expr {($ax1 + $ax2) / 2.0}]
+        set bjoin [expr {($bx1 + $bx2) / 2.0}]
+        dict set paths bar.A [dict create layer underpass winding A ring "" \
+                                  points [global $side [list $ajoin $u $middle $u]] widths [list $w] kinds {straight}]
+        dict set paths bar.B [dict create layer underpass winding B ring "" \
+                                  points [global $side [list $middle $u $bjoin $u]] widths [list $w] kinds {straight}]
+        dict set paths lead.CT [dict create layer underpass winding CT ring "" \
+                                    points [global $side [list $middle $u $middle $leadend]] \
+                                    widths [list $w] kinds {straight}]
+        lappend ports [list CT underpass [box $side $left [expr {$leadend - $w}] $right $leadend]]
+        set extent [expr {max(abs($ax2), abs($bx2), abs($ax1), abs($bx1))}]
+        lappend asymmetric [box $side [expr {-$extent}] $bar $extent $leadend]
+    }
+    return [dict create polygons $polygons rectangles $rectangles paths $paths vias $vias \
+                markers $markers windows $windows asymmetric $asymmetric links $links ports $ports \
+                placed $placed ends $ends leadend $leadend mode $mode rings $rings]
+}
+
+# The pieces of each winding in the order that its current takes from the
+# first port to the second: paths with their sense, and resistor markers.
+proc domlay::coil::walk {geometry} {
+    set links [dict get $geometry links]
+    set ends [dict get $geometry ends]
+    set markers [dict get $geometry markers]
+    set paths [dict get $geometry paths]
+    set starts [dict create]
+    dict for {terminal link} $links {
+        if {[lindex $link 0] eq "port" && [string index [lindex $link 1] end] eq "1"} {
+            dict set starts [string range [lindex $link 1] 0 end-1] $terminal
+        }
+    }
+    set order [dict create]
+    foreach name [lsort [dict keys $starts]] {
+        lassign [split [dict get $starts $name] .] j side half
+        set steps {}
+        if {[lindex [dict get $ends $j $side] 0] eq "underpass"} {
+            lappend steps [list path ring$j.$half.lead 0]
+        }
+        while 1 {
+            set exit [expr {$side eq "bottom" ? "top" : "bottom"}]
+            lappend steps [list path ring$j.$half [expr {$side eq "bottom"}]]
+            foreach key [list $j.$side.$half $j.side.$half $j.$exit.$half] {
+                if {[dict exists $markers $key]} {
+                    lappend steps [list marker $key]
+                }
+            }
+            set link [dict get $links $j.$exit.$half]
+            lassign $link kind
+            if {$kind eq "port"} {
+                break
+            }
+            if {$kind eq "closed"} {
+                if {[dict exists $markers $j.$exit.closed]} {
+                    lappend steps [list marker $j.$exit.closed]
+                }
+                lassign [split [lindex $link 1] .] j side half
+                continue
+            }
+            lassign $link - path next forward
+            lappend steps [list path $path $forward]
+            lassign [split $next .] j side half
+        }
+        if {[lindex [dict get $ends $j $exit] 0] eq "underpass"} {
+            lappend steps [list path ring$j.$half.lead 1]
+        }
+        dict set order $name $steps
+    }
+    if {[dict exists $paths bar.A]} {
+        dict lappend order A [list path bar.A 1]
+        dict set order B [linsert [dict get $order B] 0 [list path bar.B 1]]
+    }
+    return $order
+}
+
+# the layout as painted: polygons first, then rectangles, vias and markers
+proc domlay::coil::drawing {geometry} {
+    set via [domlay::rule coil.via_layer]
+    set shapes {}
+    set cuts {}
+    foreach rectangle [dict get $geometry rectangles] {
+        if {[lindex $rectangle 0] eq $via} {
+            lappend cuts $rectangle
+        } else {
+            lappend shapes $rectangle
+        }
+    }
+    lappend shapes {*}$cuts
+    set marker [domlay::rule coil.marker_layer]
+    dict for {key box} [dict get $geometry markers] {
+        lappend shapes [list $marker {*}$box]
+    }
+    set labels {}
+    set names {}
+    foreach port [dict get $geometry ports] {
+        lassign $port text layer box
+        lappend labels [list $text [domlay::rule coil.${layer}_layer] {*}$box]
+        lappend names $text
+    }
+    set ports [expr {[dict get $geometry mode] eq "tcoil" ? {A B CT} : {P1 P2 S1 S2}}]
+    return [dict create polygons [dict get $geometry polygons] shapes $shapes labels $labels ports $ports]
+}
+
+proc domlay::coil::draw {name parameters} {
+    domlay::paint::cell $name [drawing [geometry $parameters]]
+}
+
+proc domlay::coil::marker_size {box} {
+    lassign $box x1 y1 x2 y2
+    set dx [expr {$x2 - $x1}]
+    set dy [expr {$y2 - $y1}]
+    return [list [expr {min($dx, $dy)}] [expr {max($dx, $dy)}]]
+}
+
+# One metal resistor for each marked side, chained in the order of the
+# current. The T-coil's chain passes CT between its halves.
+proc domlay::coil::netlist {name parameters} {
+    set geometry [geometry $parameters]
+    set markers [dict get $geometry markers]
+    set model [domlay::rule coil.resistor]
+    set tcoil [expr {[dict get $geometry mode] eq "tcoil"}]
+    set ports [expr {$tcoil ? {A B CT} : {P1 P2 S1 S2}}]
+    set lines [list ".subckt $name [join $ports]"]
+    set index 0
+    dict for {winding steps} [walk $geometry] {
+        set node [expr {$tcoil ? ($winding eq "A" ? "A" : "CT") : "${winding}1"}]
+        set last [expr {$tcoil ? ($winding eq "A" ? "CT" : "B") : "${winding}2"}]
+        set sides [lmap step $steps {expr {[lindex $step 0] eq "marker" ? [lindex $step 1] : [continue]}}]
+        set count 0
+        foreach key $sides {
+            incr index
+            incr count
+            set next [expr {$count == [llength $sides] ? $last : "${winding}_$count"}]
+            lassign [marker_size [dict get $markers $key]] w l
+            lappend lines "R$index $node $next $model w=[domlay::format_um $w] l=[domlay::format_um $l]"
+            set node $next
+        }
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]\n
+}
+
+proc domlay::coil::nm {value} {
+    set nm [expr {$value * [domlay::rule grid.nm]}]
+    if {$nm == round($nm)} {
+        return [expr {int(round($nm))}]
+    }
+    return [format %.1f $nm]
+}
+
+proc domlay::coil::json_list {values} {
+    return "\[[join $values {, }]\]"
+}
+
+proc domlay::coil::json_box {box} {
+    return [json_list [lmap value $box {nm $value}]]
+}
+
+proc domlay::coil::json_layer {layer} {
+    lassign [split [domlay::rule coil.${layer}_gds] /] number type
+    return "{\"magic\": \"[domlay::rule coil.${layer}_layer]\", \"gds\": \[$number, $type\]}"
+}
+
+# The geometry record: every centre-line segment in the order of its
+# winding's current, from the first port to the second, with every via,
+# port, resistor marker, crossing window and the T-coil's asymmetric region.
+proc domlay::coil::record {name parameters} {
+    set geometry [geometry $parameters]
+    set parameters [check $parameters]
+    set paths [dict get $geometry paths]
+    set markers [dict get $geometry markers]
+    set grid [domlay::rule grid.nm]
+    set segments {}
+    set resistors {}
+    set index 0
+    dict for {winding steps} [walk $geometry] {
+        foreach step $steps {
+            if {[lindex $step 0] eq "marker"} {
+                incr index
+                set box [dict get $markers [lindex $step 1]]
+                lassign [marker_size $box] w l
+                lappend resistors "{\"name\": \"R$index\", \"winding\": \"$winding\", \"box\": [json_box $box],\
+                                   \"w_nm\": [nm $w], \"l_nm\": [nm $l]}"
+                continue
+            }
+            lassign $step - key forward
+            set path [dict get $paths $key]
+            set points [dict get $path points]
+            set widths [dict get $path widths]
+            set kinds [dict get $path kinds]
+            set pairs {}
+            foreach {x y} $points {
+                lappend pairs [list $x $y]
+            }
+            set count [llength $widths]
+            for {set i 0} {$i < $count} {incr i} {
+                set k [expr {$forward ? $i : $count - 1 - $i}]
+                set start [lindex $pairs [expr {$forward ? $k : $k + 1}]]
+                set end [lindex $pairs [expr {$forward ? $k + 1 : $k}]]
+                set width [lindex $widths $k]
+                set kind [lindex $kinds $k]
+                set widthnm [expr {$kind eq "diagonal" ? [format %.3f [expr {$width * $grid / sqrt(2.0)}]] : [nm $width]}]
+                set ring [dict get $path ring]
+                lappend segments "{\"winding\": \"[dict get $path winding]\", \"path\": \"$key\",\
+                                  \"ring\": [expr {$ring eq {} ? {null} : $ring}],\
+                                  \"layer\": \"[dict get $path layer]\", \"kind\": \"$kind\",\
+                                  \"start\": [json_list [lmap value $start {nm $value}]],\
+                                  \"end\": [json_list [lmap value $end {nm $value}]], \"width_nm\": $widthnm}"
+            }
+        }
+    }
+    if {[dict get $geometry mode] eq "tcoil"} {
+        set lead [dict get $paths lead.CT]
+        lassign [dict get $lead points] x1 y1 x2 y2
+        lappend segments "{\"winding\": \"CT\", \"path\": \"lead.CT\", \"ring\": null, \"layer\": \"underpass\",\
+                          \"kind\": \"straight\", \"start\": [json_list [list [nm $x1] [nm $y1]]],\
+                          \"end\": [json_list [list [nm $x2] [nm $y2]]], \"width_nm\": [nm [lindex [dict get $lead widths] 0]]}"
+    }
+    set vias [lmap via [dict get $geometry vias] {
+        format {{"winding": "%s", "ring": %s, "pad": %s, "cut": %s}} [dict get $via winding] \
+            [dict get $via ring] [json_box [dict get $via box]] [json_box [dict get $via cut]]
+    }]
+    set ports [lmap port [dict get $geometry ports] {
+        lassign $port text layer box
+        format {{"name": "%s", "layer": "%s", "box": %s}} $text $layer [json_box $box]
+    }]
+    set lines [list "\{" \
+                   "  \"generator\": \"domlay::coil\"," \
+                   "  \"cell\": \"$name\"," \
+                   "  \"kit\": \"$domlay::kit\"," \
+                   "  \"mode\": \"[dict get $parameters mode]\"," \
+                   "  \"np\": [dict get $parameters np], \"ns\": [dict get $parameters ns]," \
+                   "  \"w_nm\": [nm [domlay::snap [dict get $parameters w]]],\
+                      \"s_nm\": [nm [domlay::snap [dict get $parameters s]]],\
+                      \"din_nm\": [nm [expr {2 * [domlay::snap [expr {[dict get $parameters din] / 2.0}]]}]]," \
+                   "  \"grid_nm\": $grid," \
+                   "  \"axis_x_nm\": 0," \
+                   "  \"current\": \"each winding's segments run from its first port to its second, start to end\"," \
+                   "  \"layers\": {\"winding\": [json_layer winding], \"underpass\": [json_layer underpass],\
+                      \"via\": [json_layer via], \"marker\": [json_layer marker]}," \
+                   "  \"segments\": \[\n    [join $segments ",\n    "]\n  \]," \
+                   "  \"vias\": \[\n    [join $vias ",\n    "]\n  \]," \
+                   "  \"ports\": \[\n    [join $ports ",\n    "]\n  \]," \
+                   "  \"resistors\": \[\n    [join $resistors ",\n    "]\n  \]," \
+                   "  \"windows\": [json_list [lmap box [dict get $geometry windows] {json_box $box}]]," \
+                   "  \"asymmetric\": [json_list [lmap box [dict get $geometry asymmetric] {json_box $box}]]" \
+                   "\}"]
+    return [join $lines \n]\n
+}
