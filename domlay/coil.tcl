@@ -714,7 +714,12 @@ proc domlay::coil::json_box {box} {
 
 proc domlay::coil::json_layer {layer} {
     lassign [split [domlay::rule coil.${layer}_gds] /] number type
-    return "{\"magic\": \"[domlay::rule coil.${layer}_layer]\", \"gds\": \[$number, $type\]}"
+    set text "{\"magic\": \"[domlay::rule coil.${layer}_layer]\", \"gds\": \[$number, $type\]"
+    if {$layer in {winding underpass}} {
+        lassign [split [domlay::rule coil.${layer}_label_gds] /] number type
+        append text ", \"label\": \[$number, $type\]"
+    }
+    return "$text}"
 }
 
 # The geometry record: every centre-line segment in the order of its

@@ -81,6 +81,8 @@ key coil.via_layer via4
 key coil.marker_layer rm5
 key coil.winding_gds 72/20
 key coil.underpass_gds 71/20
+key coil.winding_label_gds 72/5
+key coil.underpass_label_gds 71/5
 key coil.via_gds 71/44
 key coil.marker_gds 72/13
 key coil.width 1600 met5.1
