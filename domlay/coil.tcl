@@ -164,7 +164,7 @@ proc domlay::coil::plan {w s rings} {
     if {$rings % 2} {
         # the primary's outermost ring, on the side of the last window
         lassign [lindex $placed end] k side full phi landing
-        set q [expr {max([lindex $landing 1], [lindex $landing 2] + $w + $underpass)}]
+        set q [expr {max([lindex $landing 1], [lindex $landing 2] + [land] + $underpass)}]
         dict set ends [expr {$rings - 2}] $side [list underpass $q]
         set g [expr {($s + 1) / 2}]
         foreach side {bottom top} {
@@ -192,12 +192,18 @@ proc domlay::coil::plan {w s rings} {
     return [list $placed $ends]
 }
 
+# A landing pad is as long as its via needs, and a lead as wide as the wire.
+proc domlay::coil::land {} {
+    return [expr {[domlay::steps coil.via_size] + 2 * [domlay::steps coil.via_enclosure]}]
+}
+
 # The extent that each end needs on the inner edge of its side, which must
 # not pass the inner corner of that side.
 proc domlay::coil::reach {end w} {
     lassign $end kind x
     switch -- $kind {
         closed {return 0}
+        landing {return [expr {$x + [land]}]}
         default {return [expr {$x + $w}]}
     }
 }
@@ -266,6 +272,7 @@ proc domlay::coil::stop {end w} {
     lassign $end kind x
     switch -- $kind {
         closed {return 0}
+        landing {return [expr {$x + [land] / 2.0}]}
         default {return [expr {$x + $w / 2.0}]}
     }
 }
@@ -428,6 +435,7 @@ proc domlay::coil::geometry {parameters} {
     }
 
     # windows
+    set land [land]
     set dw [diagonal $w]
     set ds [diagonal $s]
     foreach entry $placed {
@@ -446,15 +454,15 @@ proc domlay::coil::geometry {parameters} {
         foreach {strip low high from to} $strips {
             lassign [lindex $band $from] af bf rf
             lassign [lindex $band $to] at bt rt
-            set xr [expr {[lindex $landing $from] + $w}]
-            set xl [expr {-([lindex $landing $to] + $w)}]
+            set xr [expr {[lindex $landing $from] + $land}]
+            set xl [expr {-([lindex $landing $to] + $land)}]
             set outline [global $side [list $xr $af [expr {$low - $af}] $af [expr {$low - $at}] $at $xl $at \
                                            $xl $bt [expr {$high - $bt}] $bt [expr {$high - $bf}] $bf $xr $bf]]
             lappend polygons [polygon $winding $outline] [polygon $under [mirror $outline]]
             set middle [expr {($low + $high) / 2.0}]
-            set centre [global $side [list [expr {[lindex $landing $from] + $w / 2.0}] $rf \
+            set centre [global $side [list [expr {[lindex $landing $from] + $land / 2.0}] $rf \
                                           [expr {$middle - $rf}] $rf [expr {$middle - $rt}] $rt \
-                                          [expr {-([lindex $landing $to] + $w / 2.0)}] $rt]]
+                                          [expr {-([lindex $landing $to] + $land / 2.0)}] $rt]]
             set ring [expr {$k + $from}]
             set name [dict get $names [expr {($rings - 1 - $ring) % 2 ? "P" : "S"}]]
             set key window$k.$strip
@@ -472,10 +480,10 @@ proc domlay::coil::geometry {parameters} {
             set x [lindex $landing $j]
             set ring [expr {$k + $j}]
             set name [dict get $names [expr {($rings - 1 - $ring) % 2 ? "P" : "S"}]]
-            set right [box $side $x $a [expr {$x + $w}] $b]
+            set right [box $side $x $a [expr {$x + $land}] $b]
             pad $right $name $ring
             pad [mirror_box $right] $name $ring
-            lappend windows [box $side [expr {-($x + $w)}] $a [expr {$x + $w}] $b]
+            lappend windows [box $side [expr {-($x + $land)}] $a [expr {$x + $land}] $b]
         }
         if {!$full} {
             # the primary's outermost ring leaves under the last ring
@@ -497,7 +505,7 @@ proc domlay::coil::geometry {parameters} {
             }
         }
         for {set j $k} {$j < $k + ($full ? 3 : 2)} {incr j} {
-            set x [expr {max([lindex $landing [expr {$j - $k}]], [lindex $landing [expr {$j - $k + 1}]]) + $w}]
+            set x [expr {max([lindex $landing [expr {$j - $k}]], [lindex $landing [expr {$j - $k + 1}]]) + $land}]
             lappend windows [box $side [expr {-$x}] [lindex $band [expr {$j - $k}] 1] \
                                  $x [lindex $band [expr {$j - $k + 1}] 0]]
         }
