@@ -16,6 +16,7 @@ cell nmos_2f_ring_1p0 mos {type n w 5.84 l 2.89 fingers 2 dummies 1 bus 0.7 guar
 cell pmos_2f_ring_1p0 mos {type p w 5.84 l 2.89 fingers 2 dummies 1 bus 0.7 guard 1.0}
 cell nmos_2f_ring_3p5 mos {type n w 2.0 l 0.5 fingers 2 dummies 1 bus 0.5 guard 3.5}
 cell pmos_2f_ring_3p5 mos {type p w 2.0 l 0.5 fingers 2 dummies 1 bus 0.5 guard 3.5}
+cell coil_1x1 coil {mode transformer np 1 ns 1 w 2.0 s 1.6 din 40}
 cell coil_2x2 coil {mode transformer np 2 ns 2 w 2.0 s 1.6 din 60}
 cell coil_2x3 coil {mode transformer np 2 ns 3 w 2.0 s 1.6 din 60}
 cell tcoil_2x2 coil {mode tcoil np 2 ns 2 w 2.0 s 1.6 din 50}
