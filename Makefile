@@ -32,23 +32,37 @@ build/%/layouts.done: gallery/%.tcl $(SOURCES)
 	@grep -q "^built " build/$*/magic.log || (cat build/$*/magic.log; exit 1)
 	@touch $@
 
-# pytest goes into build/python when python3 lacks it, so that the tests need
-# neither root nor a writable HOME
+# pytest and klayout go into build/python when python3 lacks them, so that
+# the tests and checks need neither root nor a writable HOME
 PYTHON_PACKAGES = build/python
+PYTHON = PYTHONPATH=$(PYTHON_PACKAGES) python3
 
-unit:
-	@echo "unit tests"
-	@PYTHONPATH=$(PYTHON_PACKAGES) python3 -c "import pytest" 2>/dev/null \
+python:
+	@$(PYTHON) -c "import pytest, klayout.db" 2>/dev/null \
 	    || python3 -m pip install -q --disable-pip-version-check --no-cache-dir --root-user-action=ignore \
-	        --target $(PYTHON_PACKAGES) pytest
-	@time PYTHONPATH=$(PYTHON_PACKAGES) python3 -m pytest -q -p no:cacheprovider tests
+	        --target $(PYTHON_PACKAGES) pytest klayout
+
+unit: python
+	@echo "unit tests"
+	@time $(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# the coil checks run on every coil of each kit's gallery
+checks: all python
+	@echo "coil checks"
+	@status=0; for kit in $(KITS); do \
+	    for cell in $$(awk '$$1 == "cell" && $$3 == "coil" {print $$2}' gallery/$$kit.tcl); do \
+	        for check in symmetry ports; do \
+	            $(PYTHON) checks/coil_$$check.py build/$$kit/$$cell.gds build/$$kit/$$cell.json || status=1; \
+	        done; \
+	    done; \
+	done; exit $$status
 
 signoff: all
 	@status=0; $(foreach config,$(CONFIGS),$(call signoff_runs,$(config),$(VARIANTS_$(basename $(notdir $(config)))))) exit $$status
 
-test: all unit signoff
+test: all unit checks signoff
 
 clean:
 	rm -rf build
 
-.PHONY: all unit signoff test clean
+.PHONY: all python unit checks signoff test clean

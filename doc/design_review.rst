@@ -13,9 +13,10 @@ it. Severity is as the review gave it.
 
 Issue 2 built the SKY130 rule table, the finger rows of ``domlay/mos.tcl``,
 the tie rings of ``domlay/guard.tcl``, the mirror of ``domlay/mirror.tcl``,
-the SKY130 gallery, its sign-off configuration and the mirror benches. Of the
-twelve findings of the first round only 5 and 8 are covered now, and 5 only
-in part. Findings 13 to 20 concern the TIA, which is not built, so none of
+the SKY130 gallery, its sign-off configuration and the mirror benches. Issue
+3 built the coil of ``domlay/coil.tcl`` on SKY130 with its checks and faults.
+Of the twelve findings of the first round, 8 and 12 are covered now, and 5,
+6, 7, 10 and 11 in part. Findings 13 to 20 concern the TIA, which is not built, so none of
 them is covered yet. Where the covering part is not built yet, the row names
 that part and its row in ``signoff/pending``.
 
@@ -103,9 +104,11 @@ that part and its row in ``signoff/pending``.
      - rm5 is drawn only as rectangles on the horizontal and vertical sides.
        The plain metal's resistance reaches every simulated netlist, from
        Magic or added by the bench.
-     - ``signoff extract`` on one whole ring in the first coil issue, and
-       spec:coil_rdc. Not built yet, pending ``domlay:cells:coil`` and
-       ``domlay_sky130:spec:coil_rdc``.
+     - ``signoff extract`` on the 1:1 coil in issue 3: the netlist keeps
+       40 % of the ring's resistance and no plain metal, and "rc" crashes
+       Magic (Octagonal interleaved coil, Extraction of the plain metal).
+       The bench that adds the remainder and spec:coil_rdc are not built
+       yet, pending ``domlay_sky130:spec:coil_rdc``.
    * - 7
      - The SG13G2 LVS deck cuts TopMetal1 and TopMetal2 under IND out of its
        connectivity. A CT underpass under a marker is an open, and a shorting
@@ -118,8 +121,9 @@ that part and its row in ``signoff/pending``.
        unless the trial finds a scheme that is served.
      - The trial on the smallest T-coil in the SG13G2 coil issue, and
        the shorted_turn fault planted on a marked side and on plain metal.
-       Not built yet, pending ``domlay:check:coil_connectivity``,
-       ``domlay:fault:shorted_turn`` and
+       On SKY130 both plantings are [[fault]] entries caught by lvs. The
+       SG13G2 part is not built yet, pending
+       ``domlay:check:coil_connectivity`` and
        ``domlay_sg13g2:faults:shorted_turn``.
    * - 8
      - A [[fault]] whose target row is still open makes signoff ask for a
@@ -154,10 +158,10 @@ that part and its row in ``signoff/pending``.
        is below W or S. The opening limit is computed from the crossing
        geometry. The figure of about 6 (W + S) in Monolithic Transformers
        for RF Electronics, section 4.4, is a guide only.
-     - A test that measures every diagonal width and gap of the drawn coil,
-       DRC of the gallery, and the trend report, which prints rejected
-       points. Not built yet, pending ``domlay:cells:coil`` and
-       ``domlay:model:trends``.
+     - ``tests/test_coil_geometry.py``, which measures every diagonal width
+       and gap of each drawn gallery coil, DRC of the SKY130 gallery, and
+       the trend report, which prints rejected points. The trend report is
+       not built yet, pending ``domlay:model:trends``.
    * - 11
      - In T-coil mode the coil can't be mirror-exact, and no winding has an
        inner end, because the mirror swaps each winding's two ends.
@@ -165,19 +169,18 @@ that part and its row in ``signoff/pending``.
      - The joint and the CT lead run on the underpass along the axis and form
        the one recorded asymmetric region. The symmetry check mirrors
        everything else, and the model includes the lead.
-     - The symmetry check on a T-coil of the gallery, and the
-       coil_asymmetric fault. Not built yet, pending
-       ``domlay:cells:tcoil``, ``domlay:check:coil_symmetry`` and
-       ``domlay:fault:coil_asymmetric``.
+     - ``checks/coil_symmetry.py`` on tcoil_2x2 in ``make checks``, and the
+       coil_asymmetric fault in domlay_sky130. The model's lead is not built
+       yet, pending ``domlay:model:builder``.
    * - 12
      - In transformer mode each winding is a chain of equal resistors, so an
        exchange of P1 with P2 leaves the netlist unchanged and passes LVS.
      - serious
      - The coil check compares each port label with the geometry record.
        The LVS case is kept as a listed miss.
-     - A planted P1/P2 exchange that the coil check rejects, and the LVS
-       case in ``tests/misses``. Not built yet, pending
-       ``domlay:cells:coil`` and ``domlay:check:coil_connectivity``.
+     - ``checks/coil_ports.py``, whose test rejects an exchange of P1 and P2,
+       and the LVS case ``tests/test_coil_lvs.py``, listed in
+       ``tests/misses``.
 
 Second round
 ------------

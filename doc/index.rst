@@ -11,5 +11,6 @@ schematic from the same parameters.
    mos
    guard
    mirror
+   coil
    build_times
    design_review

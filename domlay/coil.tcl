@@ -41,6 +41,10 @@ proc domlay::coil::check {parameters} {
                    ([domlay::rulename $key] on $domlay::kit)"
         }
     }
+    if {[domlay::snap $w] < [land]} {
+        error "domlay::coil: w $w um is below [domlay::format_um [land]] um, the landing that a via\
+               needs ([domlay::rulename coil.via_size] and [domlay::rulename coil.via_enclosure] on $domlay::kit)"
+    }
     set least [least_opening [domlay::snap $w] [domlay::snap $s] [expr {$np + $ns}]]
     if {2 * [domlay::snap [expr {$din / 2.0}]] < $least} {
         error "domlay::coil: D_in $din um is below [domlay::format_um $least] um, the smallest opening\
@@ -504,10 +508,15 @@ proc domlay::coil::geometry {parameters} {
                                                          points $points widths [list $w] kinds {straight}]
             }
         }
-        for {set j $k} {$j < $k + ($full ? 3 : 2)} {incr j} {
-            set x [expr {max([lindex $landing [expr {$j - $k}]], [lindex $landing [expr {$j - $k + 1}]]) + $land}]
-            lappend windows [box $side [expr {-$x}] [lindex $band [expr {$j - $k}] 1] \
-                                 $x [lindex $band [expr {$j - $k + 1}] 0]]
+        # the gaps between the bands, short of the primary's leads where the
+        # window joins only the secondary
+        for {set j 0} {$j < ($full ? 3 : 2)} {incr j} {
+            if {$full} {
+                set x [expr {max([lindex $landing $j], [lindex $landing [expr {$j + 1}]]) + $land}]
+            } else {
+                set x [lindex [dict get $ends [expr {$k + 1}] $side] 1]
+            }
+            lappend windows [box $side [expr {-$x}] [lindex $band $j 1] $x [lindex $band [expr {$j + 1}] 0]]
         }
     }
 

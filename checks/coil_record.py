@@ -1,0 +1,112 @@
+import json
+import numbers
+import pathlib
+import sys
+import traceback
+
+import klayout.db as db
+
+LAYERS = ("winding", "underpass", "via", "marker")
+SHOWN = 3
+
+
+class Unusable(Exception):
+    pass
+
+
+def um(value):
+    return f"{value / 1000:.3f}"
+
+
+def place(box):
+    return f"({um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)})"
+
+
+def places(region):
+    boxes = sorted((polygon.bbox() for polygon in region.each()), key=lambda box: (box.bottom, box.left))
+    shown = " ".join(place(box) for box in boxes[:SHOWN])
+    more = f" and {len(boxes) - SHOWN} more" if len(boxes) > SHOWN else ""
+    return f"{len(boxes)} at {shown}{more} um"
+
+
+def whole(value, what):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or value != int(value):
+        raise Unusable(f"{what} is {value!r}, not a whole number of nm")
+    return int(value)
+
+
+def box(value, what):
+    if not isinstance(value, list) or len(value) != 4:
+        raise Unusable(f"{what} is {value!r}, not a box [x1, y1, x2, y2]")
+    return db.Box(*[whole(number, what) for number in value])
+
+
+def boxes(record, key):
+    if not isinstance(record[key], list):
+        raise Unusable(f"record key '{key}' is not a list of boxes")
+    return [box(value, f"a box of '{key}'") for value in record[key]]
+
+
+def layer(record, name, kind="gds"):
+    entry = record["layers"].get(name) if isinstance(record["layers"], dict) else None
+    pair = entry.get(kind) if isinstance(entry, dict) else None
+    if not isinstance(pair, list) or len(pair) != 2:
+        raise Unusable(f"record has no {kind} layer for {name}")
+    return tuple(whole(number, f"the {kind} layer of {name}") for number in pair)
+
+
+def read(gds, record_path, keys):
+    gds, record_path = pathlib.Path(gds), pathlib.Path(record_path)
+    for path in (gds, record_path):
+        if not path.is_file():
+            raise Unusable(f"no file {path}")
+    try:
+        record = json.loads(record_path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise Unusable(f"record {record_path} is not readable JSON: {error}")
+    if not isinstance(record, dict):
+        raise Unusable(f"record {record_path} is not a JSON object")
+    for key in keys:
+        if key not in record:
+            raise Unusable(f"record {record_path} has no key '{key}'")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise Unusable(f"{gds} is not readable GDS: {error}")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise Unusable(f"{gds} has {len(tops)} top cells, not one")
+    if abs(layout.dbu - 0.001) > 1e-9:
+        raise Unusable(f"{gds} has a database unit of {layout.dbu} um, not 1 nm")
+    if tops[0].name != record["cell"]:
+        raise Unusable(f"record names cell '{record['cell']}' but {gds} holds '{tops[0].name}'")
+    return layout, tops[0], record
+
+
+def region(layout, cell, pair):
+    index = layout.find_layer(*pair)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def run(name, check):
+    if len(sys.argv) != 3:
+        print(f"usage: python3 checks/{name}.py CELL.gds CELL.json", file=sys.stderr)
+        sys.exit(2)
+    try:
+        cell, findings = check(*sys.argv[1:])
+    except Unusable as error:
+        print(f"{name}: cannot run: {error}", file=sys.stderr)
+        sys.exit(2)
+    except Exception:
+        traceback.print_exc()
+        print(f"{name}: cannot run: the check itself failed", file=sys.stderr)
+        sys.exit(2)
+    for finding in findings:
+        print(f"{cell}: {finding}")
+    count = len(findings)
+    verdict = "pass" if not count else f"fail, {count} finding{'s' if count > 1 else ''}"
+    print(f"{cell}: {name} {verdict}")
+    sys.exit(0 if not findings else 1)

@@ -1,0 +1,382 @@
+Octagonal interleaved coil
+==========================
+
+``domlay::coil`` draws the octagonal interleaved transformer of Monolithic
+Transformers for RF Electronics (sections 3.1.6, 4.1 and appendix A) on the
+kit's two top metals, as a transformer with four ports or as a T-coil with
+three. The rings are concentric regular octagons indexed from the inside, and
+they alternate between the two windings. The secondary holds the outermost
+ring, so with N_S = N_P + 1 it holds the innermost one too. On SKY130 the
+windings are drawn on metal5, the crossings use metal4 underneath, and
+via4 joins the two.
+
+Each winding is a symmetric coil. Every ring but the innermost two is split
+into a left and a right half by gaps on its bottom and top sides. The
+innermost two rings are closed on the top side. A crossing window joins four
+rings k to k + 3 on one side: the strips of the winding of ring k join its
+right half to the left half of ring k + 2 on the winding layer, and its left
+half to the right half of ring k + 2 on the underpass, and the strips of the
+other winding do the same for rings k + 1 and k + 3. Each winding thus
+crosses itself once and the other winding twice, once on each layer, which is
+the double-cross pattern of figure 3.2 of that document. Windows with k a
+multiple of 4 lie on the bottom side and the others on the top side, so the
+windows alternate as they go outward.
+
+With N_P + N_S even, both windings end on the same side, and the leads of
+the inner of the two outermost rings leave through the gap of the outer one.
+With N_P + N_S odd, the last window joins only the secondary, the secondary's
+leads leave on the other side, and the primary's leads leave under the
+outermost ring on the underpass. The ports are then on opposite sides, as in
+figure 4.2 of that document.
+
+In T-coil mode A is the primary and B the secondary, and N_S must equal
+N_P. A bar on the underpass joins the second end of A to the first end of B,
+so that the current circulates in the same sense in both halves, and the CT
+lead leaves the middle of the bar along the axis on the underpass. The bar,
+the CT lead and the lead ends beside them form the one asymmetric region,
+which the geometry record names.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Mode
+     - Layer
+     - Function
+   * - P1, P2
+     - transformer
+     - winding layer, or the underpass with an odd total
+     - Primary. The current from P1 to P2 circulates counterclockwise.
+   * - S1, S2
+     - transformer
+     - winding layer
+     - Secondary. The current from S1 to S2 circulates counterclockwise, so
+       P1 and S1 carry the dots.
+   * - A, B
+     - tcoil
+     - winding layer
+     - Ends of the T-coil. A is the inner winding, B the outer one.
+   * - CT
+     - tcoil
+     - underpass
+     - Centre tap, on the bar between the halves.
+
+A winding's first port is the lead from which its current circulates
+counterclockwise: the left lead where the leads leave on the top side and
+the right lead where they leave on the bottom side.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - mode
+     - transformer
+     - transformer or tcoil
+   * - np, ns
+     - 2, 2
+     - Turns of the primary and the secondary. ns must be np or np + 1, and
+       equal to np for a T-coil.
+   * - w, s
+     - 1.6, 1.6
+     - Wire width and spacing in um, at least the winding layer's least
+       width and space (met5.1 and met5.2 on SKY130)
+   * - din
+     - 40
+     - Inner opening in um, across the flats of the innermost ring
+
+The generator refuses every other input with a message that names the
+limit: a turn ratio outside N_S = N_P or N_P + 1, an odd total in T-coil mode,
+a width or spacing below the kit's rule, and an opening below the least
+opening described below.
+
+Grid and symmetry
+-----------------
+
+Every coordinate is a whole number of 5 nm grid steps. Each ring's diagonal
+edges lie on lines x + u = d, with u the distance from the centre on that
+side and d a whole number of steps. The offsets are taken from the inside
+out, each the nearest whole number to d = a sqrt 2 that keeps the diagonal
+width at least W and the diagonal gap at least S, where a is the edge's
+distance from the centre. Horizontal and vertical sides are exact.
+
+The right half of each ring and the strips on the winding layer are computed
+once. The left half and the underpass strips are derived from them by
+negating x, and the top side from the bottom by negating y. Inside a crossing
+window the mirror image of the winding layer is the underpass. Every ring end
+in a window carries a landing: a pad on both layers with a via4 array, on the
+winding layer's strip as well as on the underpass strip, so that the via
+layer is its own mirror image. On the winding layer's side the landing's via
+is in parallel with the metal5 it sits under.
+
+Least opening
+-------------
+
+The least opening is where the widest landing of the innermost window, or a
+lead of the two innermost rings, still ends before the inner corner of its
+ring's side. The generator computes it by bisection on the half opening, with
+the strip offset of each window chosen so that its landings lie as near the
+axis as the spacing to the other winding's strips allows. It does not use the
+figure of about 6 (W + S) from section 4.4 of the thesis, which is a guide
+only.
+
+.. list-table:: Least opening D_in in um on SKY130, from ``domlay::coil::least_opening``
+   :header-rows: 1
+
+   * - W, S (um)
+     - N_P + N_S = 2
+     - 3
+     - 4 and more
+   * - 1.6, 1.6
+     - 20.61
+     - 28.26
+     - 22.3
+   * - 2.0, 1.6
+     - 23.68
+     - 32.13
+     - 24.23
+   * - 10, 10
+     - 128.96
+     - 144.82
+     - 103.42
+   * - 15, 10
+     - 167.25
+     - 193.13
+     - 127.56
+   * - 20, 10
+     - 205.54
+     - 241.41
+     - 151.7
+
+With four or more rings the innermost full window sets the limit, and with
+two or three rings the leads of the inner ring do. Of the thesis's grid
+(S 10 um, D_in 120, 135 and 150 um, seven to twelve rings), every point at
+W 10 um is drawn, W 15 um is refused at D_in 120 um, and W 20 um is refused
+at all three openings, because its landings and strips keep the full width W
+where the thesis's crossings narrow to W / sqrt 2.
+
+LVS recognition
+---------------
+
+Each winding is recognised as a chain of sky130_fd_pr__res_generic_m5
+resistors. A metal5 resistor marker (rm5) covers each horizontal and
+vertical side of a ring, from the end of its landing or lead to the inner
+corner of the side, wherever that length is at least W. The 45-degree sides,
+corners, crossings, landings and leads stay plain metal, because Magic
+extracts no device from rm5 on a 45-degree side. The schematic holds one
+resistor for each marker with its w and l, chained in the order of the
+current from the winding's first port to its second. In T-coil mode the
+chain runs from A through CT to B.
+
+Both windings of a transformer are chains of equal resistors, and lvs merges
+series resistors, so an exchange of P1 with P2 leaves the extracted netlist
+unchanged and passes lvs. That case is kept in ``tests/test_coil_lvs.py`` and
+listed in ``tests/misses``. The port check below catches it.
+
+Geometry record
+---------------
+
+The layout step writes ``build/KIT/CELL.json`` beside each coil's GDS. Its
+coordinates are in nm with the centre of the coil at the origin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Contents
+   * - mode, np, ns, w_nm, s_nm, din_nm, grid_nm
+     - The parameters as drawn
+   * - axis_x_nm
+     - The mirror axis
+   * - layers
+     - Magic name and GDS layer of the winding, underpass, via and marker
+       layers, and the label layers of the first two
+   * - segments
+     - Every straight centre-line segment: start and end, width, layer,
+       kind (straight or diagonal), winding, ring and the path it belongs
+       to. Each winding's segments run in the order of its current from the
+       first port to the second, start to end. A diagonal's width is its
+       perpendicular width.
+   * - vias
+     - Every landing: its pad, which is drawn on both layers, and its via
+       box, with winding and ring
+   * - ports
+     - Name, layer and box of each port label
+   * - resistors
+     - Each marker with the w and l of its schematic resistor
+   * - windows
+     - The boxes of the crossing windows
+   * - asymmetric
+     - The boxes of the T-coil's asymmetric region, empty for a
+       transformer
+
+A path's outline is its centre line offset by half the width on both sides,
+with mitred joins and square ends. The union of these outlines with the pads
+is the drawn winding and underpass metal, which ``tests/test_coil_geometry.py``
+checks by XOR on every gallery coil.
+
+Layout checks
+-------------
+
+Two KLayout Python scripts in ``checks/`` compare a drawn coil with its
+geometry record, and ``make checks`` runs both on every coil of each kit's
+gallery as part of ``make test``.
+
+.. code-block:: sh
+
+   python3 checks/coil_symmetry.py build/sky130/coil_2x2.gds build/sky130/coil_2x2.json
+   python3 checks/coil_ports.py build/sky130/coil_2x2.gds build/sky130/coil_2x2.json
+
+The symmetry check mirrors the layout about the line x = ``axis_x_nm``. The
+windows and the asymmetric boxes of the record are taken together with their
+mirror images, and nothing is compared inside the asymmetric boxes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where
+     - Layer
+     - Must equal
+   * - Outside the windows and the asymmetric boxes
+     - winding, underpass, via and marker, each
+     - its own mirror image
+   * - Inside the windows, less the asymmetric boxes
+     - underpass
+     - the mirror image of the winding
+   * - Inside the windows, less the asymmetric boxes
+     - via
+     - its own mirror image
+   * - The whole cell
+     - every vertex of every shape
+     - a multiple of ``grid_nm`` in x and y
+
+The port check reads every text of the cell. Each port of the record must
+have exactly one text of its name on the label layer of its port layer, inside
+the port's box and on drawn metal of that layer. A text whose name is not a
+port of the record, or a port's name on another layer, is a finding, so an
+exchange of P1 and P2 fails.
+
+Each check prints one line for each finding, with the boxes in um of the
+first three differing regions, and a last line ``CELL: coil_symmetry pass``
+or ``CELL: coil_symmetry fail, N findings``. It exits with 0 on a pass, 1 on a
+fail and 2 when it can't run. It can't run when the GDS or the record is
+missing or unreadable, the record is not a JSON object or lacks a key that
+the check reads, the GDS has more than one top cell or one of another name,
+or its database unit is not 1 nm. The symmetry check also refuses a layout
+with no winding shapes, or with no underpass or via shapes where the record
+lists vias.
+
+``tests/test_coil_checks.py`` runs both checks on the gallery coils and on
+copies changed in one place each. A winding vertex moved by one grid step
+outside and inside a window, a via moved by one grid step, a transformer
+record without windows and a T-coil record without its asymmetric boxes fail
+the symmetry check. Exchanged P1 and P2 texts, a text moved out of its box, a
+second text of a port and a text of an unlisted name fail the port check.
+``tests/test_coil_geometry.py`` holds the refused inputs, the XOR of the
+rendered record with the drawing, and the measurement of every diagonal width
+and gap, on the gallery coils and on six more sets drawn in the test, three
+of them at their least opening and two at the thesis's W 10 um, S 10 um and
+D_in 120 um.
+
+Extraction of the plain metal
+-----------------------------
+
+``signoff extract signoff/domlay_sky130.toml coil_1x1`` was run on the 1:1
+coil, whose primary is one whole ring with its leads. The coils are
+extracted with parasitics = "c". The extracted netlist holds the ten
+res_generic_m5 devices of the marked sides and wiring capacitance, and no
+resistance of the plain metal. A run with parasitics = "rc" on the same cell
+made Magic's resistance extraction stop with a segmentation fault (exit
+-11), so the plain metal's resistance does not reach the netlist that signoff
+simulates on SKY130.
+
+.. list-table:: Primary of coil_1x1, at the typical metal5 sheet resistance of 0.0285 ohm
+   :header-rows: 1
+
+   * - Part
+     - Squares
+     - Resistance (ohm)
+   * - Marked sides, in the extracted netlist
+     - 30.34
+     - 0.865
+   * - Whole centre line, from the record
+     - 75.97
+     - 2.165
+   * - Plain metal missing from the netlist
+     - 45.63
+     - 1.300
+
+The netlist thus keeps 40 % of the primary's resistance. Every coil bench
+must add the remainder, computed from the record at the typical sheet
+resistance, in series with each winding, as the architecture's section 7
+plans. The squares count each centre-line segment as its length over its
+width, so the corners are counted once along the centre line.
+
+The same netlist puts the capacitance of each marked side on the resistor's
+body, which Magic writes as a node of its own tied to ground through 1e15
+ohm. In coil_1x1 that is 11.97 fF of the 28.95 fF in the netlist. A bench
+or the model builder's coil_cap comparison must count it with the winding
+it belongs to.
+
+Gallery
+-------
+
+.. list-table:: SKY130 gallery coils, signed off in ``signoff/domlay_sky130.toml``
+   :header-rows: 1
+
+   * - Cell
+     - Mode
+     - N_P:N_S
+     - W, S, D_in (um)
+     - Outer size (um)
+   * - coil_1x1
+     - transformer
+     - 1:1
+     - 2.0, 1.6, 40
+     - 51.2 by 54.8
+   * - coil_2x2
+     - transformer
+     - 2:2
+     - 2.0, 1.6, 60
+     - 85.6 by 89.2
+   * - coil_2x3
+     - transformer
+     - 2:3
+     - 2.0, 1.6, 60
+     - 92.8 by 100.0
+   * - tcoil_2x2
+     - tcoil
+     - 2:2
+     - 2.0, 1.6, 50
+     - 75.6 by 82.8
+
+The outer size is the octagon's width across the flats by the height with
+the leads.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted in ``domlay/coil.tcl``
+     - Caught by
+   * - coil_asymmetric
+     - One vertex of ring 1 moved by one grid step on the right half only
+     - The coil symmetry check, run by ``make checks``
+   * - shorted_turn
+     - A metal5 bridge between rings 0 and 1 across the middle of their
+       right sides, which carry markers
+     - lvs
+   * - shorted_turn_plain
+     - A metal5 bridge between rings 0 and 1 across the middle of their
+       upper right diagonal sides, which are plain metal
+     - lvs

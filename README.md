@@ -2,7 +2,7 @@
 
 domlay is a Magic Tcl library of analog layout primitives. It draws the same circuits on SKY130 (sky130A) and IHP SG13G2 from one source, and every number of a kit comes from that kit's rule table in `domlay/rules/`. Each generator draws one Magic cell and writes its schematic as a SPICE subcircuit from the same parameters. The design is described in `doc/`, and the reference page of each cell gives its ports, parameters and signed-off figures.
 
-This release carries the SKY130 rule table, NMOS and PMOS finger rows, p-substrate and n-well tie rings of any width with as many contact rows as fit, and the current mirror with dummies inside its guard ring.
+This release carries the SKY130 rule table, NMOS and PMOS finger rows, p-substrate and n-well tie rings of any width with as many contact rows as fit, the current mirror with dummies inside its guard ring, and the octagonal interleaved transformer and T-coil with their geometry record and own layout checks.
 
 ## Use
 
@@ -15,7 +15,7 @@ domlay::mirror::draw mirror_n_1x4 {type n w 4.0 l 4.0 ratio 4 dummies 2}
 set schematic [domlay::mirror::netlist mirror_n_1x4 {type n w 4.0 l 4.0 ratio 4 dummies 2}]
 ```
 
-Each generator has `defaults`, `check`, `geometry`, `draw` and `netlist`. `check` refuses a value below a rule of the kit and names the parameter, its value, the rule and the kit. `geometry` runs in plain tclsh.
+Each generator has `defaults`, `check`, `geometry`, `draw` and `netlist`, and the coil also `record`, which gives the geometry record that the layout step writes beside its GDS. `check` refuses a value below a rule of the kit and names the parameter, its value, the rule and the kit. `geometry` runs in plain tclsh.
 
 ## Build and test
 
@@ -24,9 +24,9 @@ On a fresh machine these two commands do all the set-up.
 | Command | What it does |
 |---|---|
 | `make` | Builds every layout (GDS) and schematic of the gallery of each kit into `build/` |
-| `make test` | Builds, runs the unit tests, then `signoff run` on every configuration in `signoff/`, whole |
+| `make test` | Builds, runs the unit tests and the coil checks of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
 
-`make test` installs pytest from PyPI into `build/python` when python3 can't import it, so it needs neither root nor a writable HOME. `.ci/run` installs tcl, make, python3 and pip from Debian where they are missing, then calls `make test` and prints `signoff/pending` and `tests/misses`. It needs `PDK_ROOT` to point at the kits (it defaults to `/opt/pdk`).
+`make test` installs pytest and klayout from PyPI into `build/python` when python3 can't import them, so it needs neither root nor a writable HOME. `.ci/run` installs tcl, make, python3 and pip from Debian where they are missing, then calls `make test` and prints `signoff/pending` and `tests/misses`. It needs `PDK_ROOT` to point at the kits (it defaults to `/opt/pdk`).
 
 ## Tools
 
@@ -37,6 +37,7 @@ On a fresh machine these two commands do all the set-up.
 | ngspice | Runs the benches under `signoff` and the bench test |
 | tclsh 8.6 | Runs the geometry and netlists outside Magic |
 | Python 3 with pytest | Runs the tests |
+| KLayout Python module (klayout) | Reads the GDS in the coil checks and tests |
 
 Every package that the project needs is served on this machine, so no stand-in package is used.
 
