@@ -313,6 +313,11 @@ simulates on SKY130.
      - 45.63
      - 1.300
 
+The marked squares of the netlist add up to those of the record's resistors,
+30.34 for the primary and 32.72 for the secondary. By hand, the primary's
+centre line is an octagon of apothem 21 um, whose perimeter of 8 x 2 x 21 x
+tan 22.5 degrees is 139.2 um, less its 3.6 um gap and with its two 8.2 um
+leads, 152.0 um or 76.0 squares at W 2 um, against 151.98 um in the record.
 The netlist thus keeps 40 % of the primary's resistance. Every coil bench
 must add the remainder, computed from the record at the typical sheet
 resistance, in series with each winding, as the architecture's section 7

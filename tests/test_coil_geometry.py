@@ -143,6 +143,24 @@ def test_width_and_space_one_grid_step_below_minimum_refused(tcl, key, rule):
     refused(check(tcl, **{key: 1.595}), f"{key} 1.595", "1.6 um", rule, "sky130")
 
 
+def lowered_width_table(tmp_path):
+    text = (ROOT / "domlay" / "rules" / "sky130.tcl").read_text()
+    assert "key coil.width 1600 met5.1\n" in text
+    path = tmp_path / "sky130.tcl"
+    path.write_text(text.replace("key coil.width 1600 met5.1\n", "key coil.width 1000 met5.1\n"))
+    return path
+
+
+# with the kit's width rule set below the landing, the via sets the least width
+def test_width_at_the_landing_accepted(tcl, tmp_path):
+    accepted(tcl(f"domlay::use sky130 {lowered_width_table(tmp_path)}; domlay::coil::check {{w 1.42 din 60}}"))
+
+
+def test_width_one_grid_step_below_the_landing_refused(tcl, tmp_path):
+    result = tcl(f"domlay::use sky130 {lowered_width_table(tmp_path)}; domlay::coil::check {{w 1.415 din 60}}")
+    refused(result, "w 1.415", "1.42 um", "via4.1+2*via4.4", "met5.3-via4.4")
+
+
 @pytest.mark.parametrize("cell", sorted(GALLERY))
 def test_opening_at_its_limit_accepted_and_one_step_below_refused(tcl, cell):
     values = parameters(GALLERY[cell])
