@@ -49,13 +49,13 @@ unit: python
 # the coil checks run on every coil of each kit's gallery
 checks: all python
 	@echo "coil checks"
-	@status=0; for kit in $(KITS); do \
+	@time (status=0; for kit in $(KITS); do \
 	    for cell in $$(awk '$$1 == "cell" && $$3 == "coil" {print $$2}' gallery/$$kit.tcl); do \
 	        for check in symmetry ports; do \
 	            $(PYTHON) checks/coil_$$check.py build/$$kit/$$cell.gds build/$$kit/$$cell.json || status=1; \
 	        done; \
 	    done; \
-	done; exit $$status
+	done; exit $$status)
 
 signoff: all
 	@status=0; $(foreach config,$(CONFIGS),$(call signoff_runs,$(config),$(VARIANTS_$(basename $(notdir $(config)))))) exit $$status
