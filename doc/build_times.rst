@@ -35,8 +35,10 @@ the same run under ``taskset -c 0,1``.
      - 60.7
      - 112.6
 
-The unit tests run on one core, and most of their time goes to drawing six
-extra coils in Magic and to the lvs run of the exchanged coil ports. The
+The unit tests run on one core and start tclsh or Python afresh for most of
+their 247 cases. In a separate ``pytest --durations`` run the two slowest
+steps were the drawing of six extra coils in Magic (3.0 s) and the lvs run of
+the exchanged coil ports (1.3 s). The
 budget of section 12 of the architecture is 90 core-minutes for the whole
 run. This run does not yet hold the TIA or the SG13G2 kit, so the two-core
 run that the budget asks for before the first TIA lands is still open.
