@@ -164,7 +164,6 @@ proc domlay::coil::plan {w s rings} {
     if {$w >= [domlay::steps coil.underpass_wide_width]} {
         set underpass [domlay::steps coil.underpass_wide_space]
     }
-    set leads [dict create]
     if {$rings % 2} {
         # the primary's outermost ring, on the side of the last window
         lassign [lindex $placed end] k side full phi landing
@@ -244,7 +243,6 @@ proc domlay::coil::least_opening {w s rings} {
     return [expr {2 * $high}]
 }
 
-
 proc domlay::coil::global {side points} {
     set result {}
     foreach {x u} $points {
@@ -289,12 +287,14 @@ proc domlay::coil::first {side} {
 }
 
 proc domlay::coil::joined {mode name side} {
-    set first [first $side]
-    set second [expr {$first eq "left" ? "right" : "left"}]
     if {$mode ne "tcoil"} {
         return ""
     }
-    return [expr {$name eq "A" ? $second : $first}]
+    set first [first $side]
+    if {$name eq "B"} {
+        return $first
+    }
+    return [expr {$first eq "left" ? "right" : "left"}]
 }
 
 proc domlay::coil::polygon {layer points} {
