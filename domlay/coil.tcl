@@ -551,9 +551,8 @@ proc domlay::coil::geometry {parameters} {
         }
     }
     if {$mode eq "tcoil"} {
-        lassign [dict values [dict get $bars A]] ajoint
-        lassign [dict get $bars A] ahalf
-        lassign [dict get $bars B] bhalf bjoint
+        lassign [dict get $bars A] ahalf ajoint
+        lassign [dict get $bars B] - bjoint
         lassign $ajoint side x
         lassign $bjoint - xb
         set sign [expr {$ahalf eq "right" ? 1 : -1}]
@@ -664,11 +663,9 @@ proc domlay::coil::drawing {geometry} {
         lappend shapes [list $marker {*}$box]
     }
     set labels {}
-    set names {}
     foreach port [dict get $geometry ports] {
         lassign $port text layer box
         lappend labels [list $text [domlay::rule coil.${layer}_layer] {*}$box]
-        lappend names $text
     }
     set ports [expr {[dict get $geometry mode] eq "tcoil" ? {A B CT} : {P1 P2 S1 S2}}]
     return [dict create polygons [dict get $geometry polygons] shapes $shapes labels $labels ports $ports]
