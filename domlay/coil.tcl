@@ -260,8 +260,7 @@ proc domlay::coil::mirror {points} {
 }
 
 proc domlay::coil::box {side x1 u1 x2 u2} {
-    lassign [global $side [list $x1 $u1 $x2 $u2]] x1 y1 x2 y2
-    return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+    return [lrange [domlay::geometry::rect {} {*}[global $side [list $x1 $u1 $x2 $u2]]] 1 end]
 }
 
 proc domlay::coil::mirror_box {box} {
@@ -591,6 +590,7 @@ proc domlay::coil::geometry {parameters} {
 
 # The pieces of each winding in the order that its current takes from the
 # first port to the second: paths with their sense, and resistor markers.
+# The T-coil's CT lead is an entry of its own and carries no marker.
 proc domlay::coil::walk {geometry} {
     set links [dict get $geometry links]
     set ends [dict get $geometry ends]
@@ -641,6 +641,7 @@ proc domlay::coil::walk {geometry} {
     if {[dict exists $paths bar.A]} {
         dict lappend order A [list path bar.A 1]
         dict set order B [linsert [dict get $order B] 0 [list path bar.B 1]]
+        dict set order CT [list [list path lead.CT 1]]
     }
     return $order
 }
@@ -741,7 +742,7 @@ proc domlay::coil::json_layer {layer} {
 # port, resistor marker, crossing window and the T-coil's asymmetric region.
 proc domlay::coil::record {name parameters} {
     set geometry [geometry $parameters]
-    set parameters [check $parameters]
+    set parameters [dict merge [defaults] $parameters]
     set paths [dict get $geometry paths]
     set markers [dict get $geometry markers]
     set grid [domlay::rule grid.nm]
@@ -783,13 +784,6 @@ proc domlay::coil::record {name parameters} {
                                   \"end\": [json_list [lmap value $end {nm $value}]], \"width_nm\": $widthnm}"
             }
         }
-    }
-    if {[dict get $geometry mode] eq "tcoil"} {
-        set lead [dict get $paths lead.CT]
-        lassign [dict get $lead points] x1 y1 x2 y2
-        lappend segments "{\"winding\": \"CT\", \"path\": \"lead.CT\", \"ring\": null, \"layer\": \"underpass\",\
-                          \"kind\": \"straight\", \"start\": [json_list [list [nm $x1] [nm $y1]]],\
-                          \"end\": [json_list [list [nm $x2] [nm $y2]]], \"width_nm\": [nm [lindex [dict get $lead widths] 0]]}"
     }
     set vias [lmap via [dict get $geometry vias] {
         format {{"winding": "%s", "ring": %s, "pad": %s, "cut": %s}} [dict get $via winding] \
