@@ -288,8 +288,8 @@ D_in 120 um.
 Extraction of the plain metal
 -----------------------------
 
-``signoff extract signoff/domlay_sky130.toml coil_1x1`` was run on the 1:1
-coil, whose primary is one whole ring with its leads. The coils are
+``signoff extract signoff/domlay_sky130.toml coil_1x1`` was run at commit
+7ae0dcc on the 1:1 coil, whose primary is one whole ring with its leads. The coils are
 extracted with parasitics = "c". The extracted netlist holds the ten
 res_generic_m5 devices of the marked sides and wiring capacitance, and no
 resistance of the plain metal. A run with parasitics = "rc" on the same cell
@@ -363,7 +363,7 @@ Gallery
      - 75.6 by 82.8
 
 The outer size is the octagon's width across the flats by the height with
-the leads.
+the leads, read from the GDS that ``make`` wrote at commit 7ae0dcc.
 
 Faults
 ------
