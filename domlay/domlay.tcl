@@ -115,7 +115,7 @@ proc domlay::format_um {steps} {
     return [string trimright [string trimright [format %.4f [um $steps]] 0] .]
 }
 
-foreach part {geometry netlist mos guard mirror coil paint} {
+foreach part {geometry netlist mos guard mirror ccpair coil paint} {
     source [file join $domlay::root $part.tcl]
 }
 unset part

@@ -383,14 +383,18 @@ proc domlay::mos::ringed {parameters nets gates up topgate ports} {
                 ports $ports]
 }
 
-proc domlay::mos::schematic {name parameters nets gates ports} {
+proc domlay::mos::devices {nets gates} {
     set devices {}
     foreach gate $gates left [lrange $nets 0 end-1] right [lrange $nets 1 end] {
         set drain [expr {$left eq "S" ? $right : $left}]
         lappend devices [list $drain $gate S B]
     }
+    return $devices
+}
+
+proc domlay::mos::schematic {name parameters nets gates ports} {
     return [domlay::netlist::subcircuit $name $ports [dict get $parameters type] \
-                [dict get $parameters w] [dict get $parameters l] $devices]
+                [dict get $parameters w] [dict get $parameters l] [devices $nets $gates]]
 }
 
 proc domlay::mos::geometry {parameters} {
