@@ -2,6 +2,9 @@ namespace eval domlay::paint {}
 
 proc domlay::paint::cell {name geometry} {
     set scale [domlay::rule grid.magic_units]
+    # Coordinates are read in the units in force, which a kit's start-up file
+    # may set to microns, so internal units are set before the snap grid.
+    units internal
     snap internal
     load $name -silent
     if {[dict exists $geometry polygons]} {
