@@ -1,0 +1,113 @@
+# Rule values are in nm and come from the IHP SG13G2 Layout Rules (Rev. 0.4),
+# section 3.1 for the grid and chapter 5 for the layers, whose rule names the
+# third field gives. The drc section of the kit's Magic technology file
+# states the same rules on Magic's layers, and gives the drawn
+# sizes of Magic's vias and the metal1 wide-spacing width. Magic layer names
+# come from the types section of that file. Model names are those of the
+# kit's ngspice MOS models, whose subcircuits take w and l in metres.
+
+# SG13G2 has no local interconnect. Contacts land on Metal1, so the layer
+# that the generators call li is metal1 with the metal1 spacing.
+
+# grid
+key grid.nm 5
+key grid.magic_units 1
+
+# layers
+key layer.poly poly
+key layer.polycontact polycont
+key layer.li metal1
+key layer.m1 metal1
+key layer.via1 via1
+key layer.m2 metal2
+
+# devices
+key mos.n.model sg13_lv_nmos
+key mos.p.model sg13_lv_pmos
+key mos.prefix X
+key mos.size_suffix u
+key mos.n.diff ndiff
+key mos.p.diff pdiff
+key mos.n.contact ndiffc
+key mos.p.contact pdiffc
+key mos.n.tap psubdiff
+key mos.p.tap nsubdiff
+key mos.n.tapcontact psubdiffcont
+key mos.p.tapcontact nsubdiffcont
+key mos.n.well ""
+key mos.p.well nwell
+
+# Every column is contacted over the whole finger width, so the least W is a
+# contact with its Activ enclosure on both sides, above the 150 nm of Act.a.
+key mos.n.w_min 300 Cnt.a+2*Cnt.c
+key mos.p.w_min 300 Cnt.a+2*Cnt.c
+key mos.n.l_min 130 Gat.a1
+key mos.p.l_min 130 Gat.a2
+
+# poly and gate
+key poly.space 180 Gat.b
+key gate.diff_extension 230 Act.c
+key gate.poly_extension 180 Gat.c
+
+# contacts
+key contact.size 160 Cnt.a
+key contact.space 180 Cnt.b
+key contact.gate_space 110 Cnt.f
+key contact.diff_enclosure 70 Cnt.c
+key contact.tap_enclosure 70 Cnt.c
+key contact.poly_enclosure 70 Cnt.d
+key contact.poly_enclosure_end 70 Cnt.d
+key mos.n.polycontact_space 140 Cnt.e
+key mos.p.polycontact_space 140 Cnt.e
+
+# Stacks from a contact up to metal1, each layer with its enclosure of the
+# contact across and along a strap. Metal1 needs no enclosure across a
+# contact and an endcap along it. The rows of a tap are spaced by Cnt.b1,
+# because a wide ring holds an array of more than four rows and columns.
+key stack.diff {{metal1 0 50}} M1.c+M1.c1
+key stack.tap {{metal1 0 50}} M1.c+M1.c1
+key stack.poly {{metal1 0 50}} M1.c+M1.c1
+key stack.tap_row_space 200 Cnt.b1
+key stack.polymetal {{metal1 0 50}} M1.c+M1.c1
+
+# Metals. Magic draws a via1 with the 5 nm enclosure of Mn.c around its cut,
+# and the enclosures below are the endcap less that. Metal1 keeps the
+# wide-metal spacing from a width above 300 nm, where Metal2 needs it only
+# above 390 nm, so a bus below the Metal1 width is safe on both.
+key li.space 180 M1.b
+key m1.space 180 M1.b
+key m1.wide_width 305 M1.e
+key m1.wide_space 220 M1.e
+key via1.size 200 V1.a+2*Mn.c
+key via1.m1_enclosure 45 V1.c1-Mn.c
+key via1.m2_enclosure 45 Mn.c1-Mn.c
+key m2.space 210 Mn.b
+
+# wells and taps
+key well.tap_enclosure 240 NW.e
+key tap.diff_space 210 Act.b
+
+# Coil: winding on TopMetal2, underpass on TopMetal1, TopVia2 between them
+# and the TopMetal2 resistor marker, with the GDS layers that the coil checks
+# read. Magic draws a TopVia2 with the TopMetal1 enclosure around its cut,
+# and TopMetal2 needs no more. TopMetal1 has no wide-metal rule, so its wide
+# spacing is the ordinary one. The resistor is the TopMetal2 resistor of the
+# kit's KLayout LVS deck.
+key coil.winding_layer metal7
+key coil.underpass_layer metal6
+key coil.via_layer via6
+key coil.marker_layer rm7
+key coil.winding_gds 134/0
+key coil.underpass_gds 126/0
+key coil.winding_label_gds 134/25
+key coil.underpass_label_gds 126/25
+key coil.via_gds 133/0
+key coil.marker_gds 134/29
+key coil.width 2000 TM2.a
+key coil.space 2000 TM2.b
+key coil.underpass_space 1640 TM1.b
+key coil.underpass_wide_width 1640 TM1.a
+key coil.underpass_wide_space 1640 TM1.b
+key coil.via_size 1900 TV2.a+2*TV2.c
+key coil.via_enclosure 0 TV2.d-TV2.c
+key coil.resistor res_topmetal2
