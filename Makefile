@@ -1,8 +1,9 @@
 SHELL := /bin/bash
-KITS = sky130
+KITS = sky130 sg13g2
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole
 MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC_sg13g2 = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SOURCES = $(wildcard domlay/*.tcl domlay/rules/*.tcl)
 
 # Every configuration in signoff/ is run, once for each value listed for it
@@ -10,6 +11,7 @@ SOURCES = $(wildcard domlay/*.tcl domlay/rules/*.tcl)
 # polarities can't share a run, because a 3-sigma row takes one value a sample.
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VARIANTS_domlay_sky130 = polarity=n polarity=p
+VARIANTS_domlay_sg13g2 = polarity=n polarity=p
 
 export TIMEFORMAT = step %R s
 
