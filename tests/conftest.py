@@ -34,8 +34,8 @@ def accepted(result):
     return True
 
 
-def shapes(tcl, generator, parameters):
-    result = tcl(f"""domlay::use sky130
+def shapes(tcl, generator, parameters, kit="sky130"):
+    result = tcl(f"""domlay::use {kit}
 set geometry [domlay::{generator}::geometry {{{parameters}}}]
 foreach shape [dict get $geometry shapes] {{ puts "shape $shape" }}
 foreach label [dict get $geometry labels] {{ puts "label $label" }}""")
