@@ -136,3 +136,76 @@ foreach shape [dict get $array shapes] { puts $shape }""")
     bus = max(poly, key=lambda box: (box[2] - box[0], box[3]))
     for box in other:
         assert bus[1] - box[3] >= 42, (bus, box)
+
+
+SG13G2 = {
+    "mirror_n_1x4": ("mirror", "type n w 4.0 l 4.0 ratio 4 dummies 2 bus 0.3 guard 0.3"),
+    "mirror_p_1x3": ("mirror", "type p w 1.0 l 0.5 ratio 3 dummies 1 bus 0.3 guard 0.3"),
+    "mirror_n_1x1_min": ("mirror", "type n w 0.3 l 0.13 ratio 1 dummies 0 bus 0.3 guard 0.3"),
+    "pmos_3f": ("mos", "type p w 2.0 l 0.13 fingers 3 dummies 0 bus 0.3 guard 0.3"),
+}
+
+
+def sg13g2_shapes(tcl, cell):
+    return shapes(tcl, *SG13G2[cell], kit="sg13g2")
+
+
+@pytest.mark.parametrize("cell", sorted(SG13G2))
+def test_sg13g2_shapes_have_area(tcl, cell):
+    found, labels = sg13g2_shapes(tcl, cell)
+    assert found and labels
+    for shape in found:
+        assert shape[1] < shape[3] and shape[2] < shape[4], shape
+
+
+@pytest.mark.parametrize("cell", sorted(SG13G2))
+def test_sg13g2_draws_only_its_own_layers(tcl, cell):
+    found, labels = sg13g2_shapes(tcl, cell)
+    layers = {"ndiff", "pdiff", "ndiffc", "pdiffc", "psubdiff", "nsubdiff", "psubdiffcont", "nsubdiffcont",
+              "nwell", "poly", "polycont", "metal1", "via1", "metal2"}
+    assert {shape[0] for shape in found} <= layers
+    assert {label[1] for label in labels} <= {"metal1", "metal2"}
+
+
+@pytest.mark.parametrize("cell,tap", [("mirror_n_1x4", "psubdiff"), ("mirror_p_1x3", "nsubdiff")])
+def test_sg13g2_guard_ring_is_closed(tcl, cell, tap):
+    found, _ = sg13g2_shapes(tcl, cell)
+    x1 = min(shape[1] for shape in found if shape[0] == tap)
+    y1 = min(shape[2] for shape in found if shape[0] == tap)
+    x2 = max(shape[3] for shape in found if shape[0] == tap)
+    y2 = max(shape[4] for shape in found if shape[0] == tap)
+    inset = 10
+    path = [(x, y1 + inset) for x in range(x1 + inset, x2 - inset)] \
+        + [(x, y2 - inset) for x in range(x1 + inset, x2 - inset)] \
+        + [(x1 + inset, y) for y in range(y1 + inset, y2 - inset)] \
+        + [(x2 - inset, y) for y in range(y1 + inset, y2 - inset)]
+    for layer in (tap, "metal1"):
+        ring = [shape for shape in found if shape[0] == layer]
+        gaps = [point for point in path if not covered(ring, *point)]
+        assert not gaps, f"{layer} ring open at {gaps[:3]}"
+
+
+def test_sg13g2_even_ratio_mirror_is_mirror_symmetric(tcl):
+    found, _ = sg13g2_shapes(tcl, "mirror_n_1x4")
+    diff = [shape for shape in found if shape[0] == "ndiff"]
+    axis2 = diff[0][1] + diff[0][3]
+    mirrored = {(layer, axis2 - x2, y1, axis2 - x1, y2) for layer, x1, y1, x2, y2 in found}
+    assert mirrored == set(found)
+
+
+def test_sg13g2_contacts_land_on_metal1(tcl):
+    # no local interconnect: each diffusion contact has its metal1 strap, with
+    # no enclosure across it (M1.c) and 0.05 um along it (M1.c1)
+    found, _ = sg13g2_shapes(tcl, "mirror_n_1x1_min")
+    metal = [shape[1:] for shape in found if shape[0] == "metal1"]
+    for _, x1, y1, x2, y2 in [shape for shape in found if shape[0] == "ndiffc"]:
+        assert (x1, y1 - 10, x2, y2 + 10) in metal
+
+
+def test_sg13g2_mirror_schematic(tcl):
+    result = tcl(f"domlay::use sg13g2; puts [domlay::mirror::netlist cell {{{SG13G2['mirror_n_1x4'][1]}}}]")
+    accepted(result)
+    devices = [line.split() for line in result.stdout.splitlines() if line.startswith("XM")]
+    assert len(devices) == 14
+    for device in devices:
+        assert device[5:] == ["sg13_lv_nmos", "w=4.0u", "l=4.0u"]

@@ -96,3 +96,40 @@ def test_bus_at_the_wide_metal_width(tcl, generator):
 def test_wide_guard_width_accepted(tcl):
     accepted(guard(tcl, width=3.5))
     accepted(mirror(tcl, guard=1.0))
+
+
+def sg13g2(tcl, generator, **values):
+    parameters = " ".join(f"{key} {value}" for key, value in {"bus": 0.3, "guard": 0.3, **values}.items())
+    return tcl(f"domlay::use sg13g2; domlay::{generator}::check {{{parameters}}}")
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_sg13g2_width_at_a_contacted_column(tcl, kind):
+    accepted(sg13g2(tcl, "mirror", type=kind, w=0.3))
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_sg13g2_width_one_grid_step_below_a_contacted_column(tcl, kind):
+    refused(sg13g2(tcl, "mirror", type=kind, w=0.295), "w 0.295", "Cnt.a+2*Cnt.c", "sg13g2")
+
+
+@pytest.mark.parametrize("kind,rule", [("n", "Gat.a1"), ("p", "Gat.a2")])
+def test_sg13g2_length(tcl, kind, rule):
+    accepted(sg13g2(tcl, "mirror", type=kind, l=0.13))
+    refused(sg13g2(tcl, "mirror", type=kind, l=0.125), "l 0.125", rule, "sg13g2")
+
+
+def test_sg13g2_guard_width(tcl):
+    accepted(tcl("domlay::use sg13g2; domlay::guard::check {width 0.3}"))
+    refused(tcl("domlay::use sg13g2; domlay::guard::check {width 0.295}"), "width 0.295", "Cnt.a", "Cnt.c", "sg13g2")
+
+
+@pytest.mark.parametrize("generator", ["mirror", "mos"])
+def test_sg13g2_bus_at_the_wide_metal_width(tcl, generator):
+    accepted(sg13g2(tcl, generator, bus=0.3))
+    refused(sg13g2(tcl, generator, bus=0.305), "bus 0.305", "M1.e", "sg13g2")
+
+
+def test_sg13g2_bus_narrower_than_a_via(tcl):
+    accepted(tcl("domlay::use sg13g2; domlay::mirror::geometry {bus 0.29 guard 0.3}"))
+    refused(tcl("domlay::use sg13g2; domlay::mirror::geometry {bus 0.285 guard 0.3}"), "V1.a+2*Mn.c", "sg13g2")
