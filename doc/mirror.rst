@@ -47,7 +47,8 @@ Parameters
      - Meaning
    * - type
      - n
-     - n for nfet_01v8, p for pfet_01v8 on SKY130
+     - n for nfet_01v8, p for pfet_01v8 on SKY130, and sg13_lv_nmos and
+       sg13_lv_pmos on SG13G2
    * - w, l
      - 2.0, 1.0
      - Finger width and length in um, at least the kit's least W and L
@@ -66,8 +67,9 @@ Parameters
 
 ``domlay::mirror::check`` refuses a ratio below 1, a negative dummy count,
 a W or L below the kit's least value, and a bus as wide as the kit's
-wide-metal width or wider (3.005 um on SKY130), and names the rule and the
-kit.
+wide-metal width or wider (3.005 um on SKY130, 0.305 um on SG13G2), and names
+the rule and the kit. The default bus and guard ring widths are refused on
+SG13G2, so its cells give both.
 
 Gallery
 -------
@@ -76,30 +78,43 @@ Gallery
    :header-rows: 1
 
    * - Cell
+     - Kit
      - Type
      - W and L of a finger (um)
      - Ratio
      - Dummies
    * - mirror_n_1x4
+     - SKY130, SG13G2
      - n
      - 4.0, 4.0
      - 4
      - 2
    * - mirror_p_1x4
+     - SKY130, SG13G2
      - p
      - 4.0, 4.0
      - 4
      - 2
    * - mirror_p_1x3
+     - SKY130, SG13G2
      - p
      - 1.0, 0.5
      - 3
      - 1
    * - mirror_n_1x1_min
+     - SKY130
      - n
      - 0.42, 0.15
      - 1
      - 0
+   * - mirror_n_1x1_min
+     - SG13G2
+     - n
+     - 0.30, 0.13
+     - 1
+     - 0
+
+The SG13G2 cells have a bus of 0.3 um and a guard ring of 0.30 um.
 
 The 1:4 cells are sized for the mismatch row. The other two are drawn at an
 odd ratio and at the kit's least sizes to keep those cases in DRC and LVS,
@@ -116,7 +131,7 @@ magnitude). The unit current is 20 uA for the NMOS cell and 10 uA for the
 PMOS cell. Each polarity is a variant of the configuration, because a 3-sigma
 row takes one value a sample.
 
-The figures below are from ``signoff run signoff/domlay_sky130.toml -D
+The SKY130 figures below are from ``signoff run signoff/domlay_sky130.toml -D
 polarity=n`` and ``-D polarity=p`` on the extracted netlists with
 parasitics = "rc", run by ``make test`` from ``.ci/run`` on 2026-12-25 (verdict
 OPEN for both, with only rows of cells not built yet open).
@@ -173,6 +188,63 @@ source-gate voltage is the supply less that value.
      - -3 to +3
 
 The mismatch figures come from 40 samples at tt with signoff's fixed seeds.
+
+The SG13G2 figures below are from ``signoff run signoff/domlay_sg13g2.toml
+-D polarity=n`` and ``-D polarity=p`` at commit 6bd052f, on the extracted
+netlists with parasitics = "rc" (verdict OPEN for both, with only rows of
+cells not built yet open). The benches are the same decks, at 1.2 V at tt,
+1.14 V at ss_hot and 1.26 V at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Ratio error (%)
+     - Input voltage (V)
+   * - mirror_n_1x4
+     - tt
+     - -0.0680
+     - 0.446
+   * - mirror_n_1x4
+     - ss_hot
+     - -0.0562
+     - 0.487
+   * - mirror_n_1x4
+     - ff_cold
+     - -0.0857
+     - 0.407
+   * - mirror_p_1x4
+     - tt
+     - -0.0301
+     - 0.510
+   * - mirror_p_1x4
+     - ss_hot
+     - -0.0249
+     - 0.400
+   * - mirror_p_1x4
+     - ff_cold
+     - -0.0350
+     - 0.630
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Mean minus 3 sigma (%)
+     - Mean plus 3 sigma (%)
+     - Limit (%)
+   * - mirror_n_1x4
+     - -1.70
+     - +1.90
+     - -3 to +3
+   * - mirror_p_1x4
+     - -0.76
+     - +0.86
+     - -3 to +3
+
+At ss_hot the PMOS input sits 0.400 V above ground, so its source-gate
+voltage is 0.74 V of the 1.14 V supply.
 
 Special cases
 -------------

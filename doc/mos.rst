@@ -6,7 +6,8 @@ source and drain column shared by its two neighbouring fingers. It is the
 device array that the mirror places, and it also draws a single device with
 ports D, G, S and B inside its guard ring.
 
-Every column is contacted over the whole finger width and strapped on metal1.
+Every column is contacted over the whole finger width and strapped on metal1,
+through the local interconnect on SKY130 and directly on SG13G2.
 Source columns join a metal1 bus below the row. Drain columns and the gate
 each get a metal2 track above the row, with the drain track lowest. Active
 gates join a poly bus above the row, and dummy gates join poly buses below
@@ -45,7 +46,8 @@ Parameters
      - Meaning
    * - type
      - n
-     - n for nfet_01v8, p for pfet_01v8 on SKY130
+     - n for nfet_01v8, p for pfet_01v8 on SKY130, and sg13_lv_nmos and
+       sg13_lv_pmos on SG13G2
    * - w, l
      - 1.0, 0.5
      - Finger width and length in um, at least the kit's least W and L
@@ -65,5 +67,41 @@ Parameters
 An odd finger count ends on a drain column, which a dummy can't share, so
 dummies need an even finger count. A bus narrower than a via with its metal2
 enclosure is refused. So is a bus as wide as the kit's wide-metal width or
-wider (3.005 um on SKY130, rule met1.3b), because the row keeps only the
-ordinary metal spacing around its bus and tracks.
+wider (3.005 um on SKY130, rule met1.3b, and 0.305 um on SG13G2, rule M1.e),
+because the row keeps only the ordinary metal spacing around its bus and
+tracks. On SG13G2 a bus may therefore be 0.29 to 0.30 um, and the default
+bus and guard ring widths are refused, so its cells give both.
+
+Gallery
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Kit
+     - Type
+     - W and L of a finger (um)
+     - Fingers
+     - Dummies
+   * - nmos_4f
+     - SKY130, SG13G2
+     - n
+     - 1.0, 0.5
+     - 4
+     - 1
+   * - pmos_3f
+     - SKY130
+     - p
+     - 2.0, 0.15
+     - 3
+     - 0
+   * - pmos_3f
+     - SG13G2
+     - p
+     - 2.0, 0.13
+     - 3
+     - 0
+
+The cells of both kits with a ring in their name are listed on the guard ring
+page.

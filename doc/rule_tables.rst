@@ -46,6 +46,55 @@ The SKY130 values come from the drc section of the sky130A Magic technology
 file, whose messages name the rules of the SkyWater SKY130 periphery design
 rules.
 
+The SG13G2 values come from the IHP SG13G2 Layout Rules (Rev. 0.4), section
+3.1 for the grid and chapter 5 for the layers, and from the drc section of
+the kit's Magic technology file for the drawn sizes of Magic's contacts and
+vias. The kit's KLayout deck is the one that signoff runs.
+
+Kits
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - SKY130
+     - SG13G2
+   * - Models (``mos.n.model``, ``mos.p.model``)
+     - sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8
+     - sg13_lv_nmos, sg13_lv_pmos
+   * - Size suffix in the schematic
+     - none (um)
+     - ``u``, because the subcircuits take w and l in metres
+   * - Least W and L (um)
+     - 0.42, 0.15
+     - 0.30, 0.13
+   * - Layer of ``layer.li``
+     - locali
+     - metal1
+   * - Wide-metal width and spacing of metal1 (um)
+     - 3.005, 0.28 (met1.3b)
+     - 0.305, 0.22 (M1.e)
+   * - Least guard ring width (um)
+     - 0.29
+     - 0.30
+   * - Coil winding, underpass and via
+     - metal5, metal4, via4
+     - TopMetal2, TopMetal1, TopVia2
+
+SG13G2 has no local interconnect, and its contacts land on Metal1. Its table
+gives metal1 as ``layer.li`` and stacks that hold only metal1, so the
+generators strap a contact and join a poly contact to its column on metal1.
+Every column of a row is contacted over the whole finger width, so the least
+W that the SG13G2 table gives is a contact with its Activ enclosure on both
+sides (Cnt.a and Cnt.c), above the 0.15 um that Act.a and the models allow.
+TopMetal1 has no wide-metal rule, so its wide spacing in the coil keys is
+the ordinary one.
+
+Magic reads coordinates in the units in force, and the SG13G2 start-up file
+sets them to microns. ``domlay::paint::cell`` sets internal units before it
+paints.
+
 Coordinates
 -----------
 
@@ -65,7 +114,7 @@ Errors
    * - A key that a generator asks for is missing
      - ``domlay: rule table of kit 'sky130' has no key 'NAME'``
    * - A kit has no table
-     - ``domlay: kit 'nokit' has no rule table (tables exist for: sky130)``
+     - ``domlay: kit 'nokit' has no rule table (tables exist for: sg13g2, sky130)``
    * - The table does not read as Tcl, runs another command, or gives a key
        twice
      - ``domlay: rule table of kit 'sky130' is garbled: ...``

@@ -2,7 +2,7 @@
 
 domlay is a Magic Tcl library of analog layout primitives. It draws the same circuits on SKY130 (sky130A) and IHP SG13G2 from one source, and every number of a kit comes from that kit's rule table in `domlay/rules/`. Each generator draws one Magic cell and writes its schematic as a SPICE subcircuit from the same parameters. The design is described in `doc/`, and the reference page of each cell gives its ports, parameters and signed-off figures.
 
-This release carries the SKY130 rule table, NMOS and PMOS finger rows, p-substrate and n-well tie rings of any width with as many contact rows as fit, the current mirror with dummies inside its guard ring, and the octagonal interleaved transformer and T-coil with their geometry record and own layout checks.
+This release carries the SKY130 and SG13G2 rule tables, NMOS and PMOS finger rows, p-substrate and n-well tie rings of any width with as many contact rows as fit, the current mirror with dummies inside its guard ring, and the octagonal interleaved transformer and T-coil with their geometry record and own layout checks. The rows, rings and mirrors are drawn on both kits and pass drc, lvs and pex there, and the coil is drawn on SKY130 only.
 
 ## Use
 
@@ -14,6 +14,8 @@ domlay::use sky130
 domlay::mirror::draw mirror_n_1x4 {type n w 4.0 l 4.0 ratio 4 dummies 2}
 set schematic [domlay::mirror::netlist mirror_n_1x4 {type n w 4.0 l 4.0 ratio 4 dummies 2}]
 ```
+
+On SG13G2 the default bus of 0.5 um reaches the wide-metal width of metal1 and the default guard ring of 0.29 um is below the least ring, so a cell gives both, as in `{type n w 4.0 l 4.0 ratio 4 dummies 2 bus 0.3 guard 0.3}`.
 
 Each generator has `defaults`, `check`, `geometry`, `draw` and `netlist`, and the coil also `record`, which gives the geometry record that the layout step writes beside its GDS. `check` refuses a value below a rule of the kit and names the parameter, its value, the rule and the kit. `geometry` runs in plain tclsh.
 
