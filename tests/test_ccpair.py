@@ -48,17 +48,26 @@ def test_sides_share_their_centroid(tcl, parameters):
     assert counts["GA"] == counts["GB"] == int(parameters.split("fingers ")[1].split()[0])
 
 
-def test_one_row_is_mirror_symmetric(tcl):
-    found, _ = shapes(tcl, "ccpair", ONE_ROW)
+SG13G2 = " bus 0.3 guard 0.3"
+
+
+@pytest.mark.parametrize("kit, parameters", [("sky130", ONE_ROW), ("sg13g2", ONE_ROW + SG13G2)])
+def test_one_row_is_mirror_symmetric(tcl, kit, parameters):
+    found, _ = shapes(tcl, "ccpair", parameters, kit)
     diff = [shape for shape in found if shape[0] == "ndiff"]
     axis2 = diff[0][1] + diff[0][3]
     mirrored = {(layer, axis2 - x2, y1, axis2 - x1, y2) for layer, x1, y1, x2, y2 in found}
     assert mirrored == set(found)
 
 
-@pytest.mark.parametrize("parameters", [TWO_ROWS, "type n w 0.42 l 0.15 fingers 8 rows 2 dummies 1"])
-def test_two_rows_repeat_under_a_half_turn(tcl, parameters):
-    found, labels = shapes(tcl, "ccpair", parameters)
+@pytest.mark.parametrize("kit, parameters", [
+    ("sky130", TWO_ROWS),
+    ("sky130", "type n w 0.42 l 0.15 fingers 8 rows 2 dummies 1"),
+    ("sg13g2", TWO_ROWS + SG13G2),
+    ("sg13g2", "type n w 0.3 l 0.13 fingers 8 rows 2 dummies 1" + SG13G2),
+])
+def test_two_rows_repeat_under_a_half_turn(tcl, kit, parameters):
+    found, labels = shapes(tcl, "ccpair", parameters, kit)
     ring = [shape for shape in found if shape[0] == "metal1"]
     x1 = min(shape[1] for shape in ring)
     y1 = min(shape[2] for shape in ring)
