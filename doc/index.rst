@@ -11,6 +11,7 @@ schematic from the same parameters.
    mos
    guard
    mirror
+   ccpair
    coil
    build_times
    design_review

@@ -2,7 +2,7 @@
 
 domlay is a Magic Tcl library of analog layout primitives. It draws the same circuits on SKY130 (sky130A) and IHP SG13G2 from one source, and every number of a kit comes from that kit's rule table in `domlay/rules/`. Each generator draws one Magic cell and writes its schematic as a SPICE subcircuit from the same parameters. The design is described in `doc/`, and the reference page of each cell gives its ports, parameters and signed-off figures.
 
-This release carries the SKY130 and SG13G2 rule tables, NMOS and PMOS finger rows, p-substrate and n-well tie rings of any width with as many contact rows as fit, the current mirror with dummies inside its guard ring, and the octagonal interleaved transformer and T-coil with their geometry record and own layout checks. The rows, rings and mirrors are drawn on both kits and pass drc, lvs and pex there, and the coil is drawn on SKY130 only.
+This release carries the SKY130 and SG13G2 rule tables, NMOS and PMOS finger rows, p-substrate and n-well tie rings of any width with as many contact rows as fit, the current mirror with dummies inside its guard ring, the common-centroid pair in one row (ABBA) or two (ABBA over BAAB), and the octagonal interleaved transformer and T-coil with their geometry record and own layout checks. The rows, rings, mirrors and pairs are drawn on both kits and pass drc, lvs and pex there, and the coil is drawn on SKY130 only.
 
 ## Use
 
