@@ -23,11 +23,14 @@ under Metal1. The derivation of section 4.2 has no contact, but LU.c1 and
 LU.d1 measure a substrate tie from its Cont, and P+ active without a
 contacted Cont holds the p-well at no potential.
 
-The kit's KLayout deck grows the ties by 20 um in steps of 0.5 um with
-octagonal corners and flags an N+ FET area only when none of it touches the
-grown region. This check measures every point of the N+ area instead.
+The kit's KLayout deck derives N+ Activ, P+ Activ and PWell in much the same
+way, without nSD:drawing or PWell:drawing, and needs no contact on a tie. It grows the ties by 20 um
+in 40 steps of 0.5 um with cut corners and flags an N+ FET area only when no
+part of it touches the grown ties. This check measures every point of the N+
+area instead, and doc/latchup.rst describes how.
 """
 
+import fractions
 import functools
 import math
 import pathlib
@@ -37,6 +40,7 @@ import traceback
 import klayout.db as db
 
 LIMIT = 20000
+GRID = 5
 GDS_HEADER = b"\x00\x06\x00\x02"
 LAYERS = {
     "Activ": (1, 0),
@@ -163,25 +167,74 @@ def corners(box):
     return [(box.left, box.bottom), (box.left, box.top), (box.right, box.bottom), (box.right, box.top)]
 
 
-def farthest(area, ties):
+def squared_distance(point, ties):
+    # exact, as a fraction of whole numbers
+    best = None
+    for polygon in ties.each():
+        for contour in contours(polygon):
+            for start, end in zip(contour, contour[1:] + contour[:1]):
+                vx, vy = end.x - start.x, end.y - start.y
+                wx, wy = point.x - start.x, point.y - start.y
+                along, length = wx * vx + wy * vy, vx * vx + vy * vy
+                if along <= 0:
+                    value = fractions.Fraction(wx * wx + wy * wy)
+                elif along >= length:
+                    value = fractions.Fraction((point.x - end.x) ** 2 + (point.y - end.y) ** 2)
+                else:
+                    value = fractions.Fraction((wx * vy - wy * vx) ** 2, length)
+                if best is None or value < best:
+                    best = value
+    return best
+
+
+def rounded_up(square):
+    root = math.isqrt(square.numerator // square.denominator)
+    while root * root * square.denominator < square.numerator:
+        root += 1
+    return root
+
+
+def nearby(area, ties):
     # The distance from a fixed tie corner bounds the distance of every point
-    # of the box around the area, so the search starts below that bound.
+    # of the box around the area.
     box = area.bbox()
     bound = min(max((x - corner.x) ** 2 + (y - corner.y) ** 2 for x, y in corners(box))
                 for polygon in ties.each() for contour in contours(polygon) for corner in contour)
     high = math.isqrt(bound) + 2
-    near = ties & db.Region(box.enlarged(high, high))
-    region = db.Region(area)
-    if not (region - grown(near, high)).is_empty():
-        raise RuntimeError(f"area {place(box)} um lies outside the ties grown by its own bound")
+    return ties & db.Region(box.enlarged(high, high)), high
+
+
+def farthest(region, ties, high):
+    if not (region - grown(ties, high)).is_empty():
+        raise RuntimeError(f"area {place(region.bbox())} um lies outside the ties grown by its own bound")
     low = LIMIT
     while high - low > 1:
         middle = (low + high) // 2
-        if (region - grown(near, middle)).is_empty():
+        if (region - grown(ties, middle)).is_empty():
             high = middle
         else:
             low = middle
     return high
+
+
+def measure(area, ties):
+    # The grown ties are polygons on the 1 nm grid, and a boolean drops what
+    # lies less than about 1 nm past them. The corners of the area are
+    # therefore measured exactly, and the grown ties only decide between them.
+    near, high = nearby(area, ties)
+    region = db.Region(area)
+    beyond = (region - grown(near, LIMIT)).merged()
+    points = [point for contour in contours(area) for point in contour
+              if squared_distance(point, near) > LIMIT * LIMIT]
+    if beyond.is_empty() and not points:
+        return None
+    box = beyond.bbox()
+    for point in points:
+        box += point
+    distance = max([rounded_up(squared_distance(point, near)) for point in points], default=LIMIT)
+    if not beyond.is_empty():
+        distance = max(distance, farthest(region, near, high))
+    return box, distance
 
 
 def check(path):
@@ -195,24 +248,29 @@ def check(path):
         notes.append("no N+ active in PWell, nothing to measure")
         return cell.name, findings, notes
     if ties.is_empty():
-        violations = nplus
-    else:
-        violations = (nplus - grown(ties, LIMIT)).merged()
-    areas = sorted(violations.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
-    worst = None
-    for area in areas:
-        if ties.is_empty():
+        for area in nplus.each():
             findings.append(f"N+ active in PWell at {place(area.bbox())} um, "
                             "and the cell has no contacted substrate tie")
-            continue
-        distance = farthest(area, ties)
+        notes.append("no worst distance, the cell has no contacted substrate tie")
+        return cell.name, findings, notes
+
+    # areas near the limit
+    # The ties are grown by one drawing grid step less than the limit, so
+    # that an area past the limit by less than 1 nm is not lost.
+    candidates = (nplus - grown(ties, LIMIT - GRID)).merged()
+    violations = []
+    for area in candidates.each():
+        found = measure(area, ties)
+        if found:
+            violations.append(found)
+    violations.sort(key=lambda found: (found[0].bottom, found[0].left))
+    for box, distance in violations:
         findings.append(f"N+ active in PWell farther than {um(LIMIT)} um from a contacted substrate tie "
-                        f"at {place(area.bbox())} um, up to {um(distance)} um")
-        if worst is None or distance > worst[0]:
-            worst = (distance, area.bbox())
-    if worst:
-        notes.append(f"worst distance {um(worst[0])} um at {place(worst[1])} um")
-    elif not findings:
+                        f"at {place(box)} um, up to {um(distance)} um")
+    if violations:
+        box, distance = max(violations, key=lambda found: found[1])
+        notes.append(f"worst distance {um(distance)} um at {place(box)} um")
+    else:
         notes.append(f"{counted(nplus.count(), 'N+ area')} in PWell, every part within {um(LIMIT)} um "
                      f"of {counted(ties.count(), 'contacted substrate tie')}")
     return cell.name, findings, notes
