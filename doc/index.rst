@@ -12,5 +12,6 @@ schematic from the same parameters.
    guard
    mirror
    coil
+   latchup
    build_times
    design_review
