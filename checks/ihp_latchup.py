@@ -129,8 +129,9 @@ def disk(radius):
     return tuple(db.Point(x, y) for x, y in points)
 
 
-def support(points, dx, dy):
-    return max(points, key=lambda point: point.x * dx + point.y * dy)
+@functools.lru_cache(maxsize=None)
+def support(radius, dx, dy):
+    return max(disk(radius), key=lambda point: point.x * dx + point.y * dy)
 
 
 def contours(polygon):
@@ -140,17 +141,18 @@ def contours(polygon):
 
 
 def grown(ties, radius):
-    # Region.minkowski_sum takes minutes with a polygon of a few thousand
-    # points, so the sum is built from its parts. The sum of an edge and the
+    # Region.minkowski_sum took a minute for one square ring with the disk of
+    # 20 um, so the sum is built from its parts. The sum of an edge and the
     # disk is the disk at both ends and the band between them.
-    points = disk(radius)
-    shape = db.Polygon(list(points))
+    shape = db.Polygon(list(disk(radius)))
     parts = ties.dup()
     for polygon in ties.each():
         for contour in contours(polygon):
             for start, end in zip(contour, contour[1:] + contour[:1]):
                 dx, dy = end.y - start.y, start.x - end.x
-                outer, inner = support(points, dx, dy), support(points, -dx, -dy)
+                step = math.gcd(dx, dy)
+                dx, dy = dx // step, dy // step
+                outer, inner = support(radius, dx, dy), support(radius, -dx, -dy)
                 parts.insert(shape.moved(start.x, start.y))
                 parts.insert(db.Polygon([db.Point(start.x + outer.x, start.y + outer.y),
                                          db.Point(end.x + outer.x, end.y + outer.y),
