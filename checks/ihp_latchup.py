@@ -109,8 +109,8 @@ def derived(shapes):
 @functools.lru_cache(maxsize=None)
 def disk(radius):
     # The convex hull of the database grid points within the radius. A grid
-    # point at the radius lies on it, and its edges stay within 0.3 nm of the
-    # circle at 20 um and within 0.5 nm up to 1 mm.
+    # point at the radius lies on it, and at 20 um its edges stay within
+    # 0.3 nm of the circle.
     chain = []
     for x in range(radius + 1):
         point = (x, math.isqrt(radius * radius - x * x))
@@ -222,7 +222,8 @@ def farthest(region, ties, high):
 def measure(area, ties):
     # The grown ties are polygons on the 1 nm grid, and a boolean drops what
     # lies less than about 1 nm past them. The corners of the area are
-    # therefore measured exactly, and the grown ties only decide between them.
+    # therefore measured exactly, and the grown ties find a farthest point
+    # inside it.
     near, high = nearby(area, ties)
     region = db.Region(area)
     beyond = (region - grown(near, LIMIT)).merged()
