@@ -13,5 +13,6 @@ schematic from the same parameters.
    mirror
    ccpair
    coil
+   latchup
    build_times
    design_review
