@@ -48,7 +48,8 @@ unit: python
 	@echo "unit tests"
 	@time $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# the coil checks run on every coil of each kit's gallery
+# The coil checks run on every coil of each kit's gallery, and the LU.b
+# check of SG13G2 on every SG13G2 cell that draws transistors.
 checks: all python
 	@echo "coil checks"
 	@time (status=0; for kit in $(KITS); do \
@@ -57,6 +58,11 @@ checks: all python
 	            $(PYTHON) checks/coil_$$check.py build/$$kit/$$cell.gds build/$$kit/$$cell.json || status=1; \
 	        done; \
 	    done; \
+	done; exit $$status)
+	@echo "latch-up checks"
+	@time (status=0; \
+	for cell in $$(awk '$$1 == "cell" && $$3 ~ /^(mos|mirror|ccpair)$$/ {print $$2}' gallery/sg13g2.tcl); do \
+	    $(PYTHON) checks/ihp_latchup.py build/sg13g2/$$cell.gds || status=1; \
 	done; exit $$status)
 
 signoff: all
