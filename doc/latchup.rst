@@ -192,4 +192,78 @@ Tests
 Results
 -------
 
-The gallery has no SG13G2 cell yet, so no cell has been measured.
+``make checks`` at commit e803ec4 ran the check on every SG13G2 gallery cell
+of the mos, mirror and pair generators, and every cell passed. The n-type
+cells have their N+ active within the guard ring, whose inner edge is the
+tie. The p-type cells have N+ active only in their n-well tie, which LU.b
+does not measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - N+ areas in PWell
+     - Result
+   * - mirror_n_1x4
+     - 1
+     - pass
+   * - mirror_p_1x4
+     - 0
+     - pass, nothing measured
+   * - mirror_n_1x1_min
+     - 1
+     - pass
+   * - mirror_p_1x3
+     - 0
+     - pass, nothing measured
+   * - nmos_4f
+     - 1
+     - pass
+   * - pmos_3f
+     - 0
+     - pass, nothing measured
+   * - nmos_2f_ring_0p305
+     - 1
+     - pass
+   * - pmos_2f_ring_0p305
+     - 0
+     - pass, nothing measured
+   * - mirror_n_1x3_ring_0p655
+     - 1
+     - pass
+   * - mirror_p_1x3_ring_0p655
+     - 0
+     - pass, nothing measured
+   * - nmos_2f_ring_0p66
+     - 1
+     - pass
+   * - pmos_2f_ring_0p66
+     - 0
+     - pass, nothing measured
+   * - mirror_n_1x1_ring_1p02
+     - 1
+     - pass
+   * - mirror_p_1x1_ring_1p02
+     - 0
+     - pass, nothing measured
+   * - nmos_2f_ring_3p5
+     - 1
+     - pass
+   * - pmos_2f_ring_3p5
+     - 0
+     - pass, nothing measured
+   * - ccpair_n_abba
+     - 1
+     - pass
+   * - ccpair_p_abba
+     - 0
+     - pass, nothing measured
+   * - ccpair_n_abba_baab
+     - 2
+     - pass
+   * - ccpair_p_abba_baab
+     - 0
+     - pass, nothing measured
+   * - ccpair_n_min
+     - 1
+     - pass
