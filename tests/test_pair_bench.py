@@ -17,6 +17,8 @@ def run(polarity, tmp_path, row=0.0, two=0.0, standin=None):
     splits = f".param split_{polarity}_abba={row} split_{polarity}_abba_baab={two}"
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join([lines[0], f".include {cells}", splits] + lines[1:]) + "\n")
+    # ngspice reads .spiceinit from its working folder and runs two threads unless told
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     return subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
                           timeout=120, cwd=tmp_path)
 
