@@ -152,7 +152,17 @@ def test_imbalance_just_inside_the_settling_limit(polarity, cell, tmp_path):
     figures(run(polarity, tmp_path, standin=bounded(polarity, cell, 1.7e-12)))
 
 
-@pytest.mark.parametrize("polarity", ["n", "p"])
-@pytest.mark.parametrize("cell", ["abba", "abba_baab"])
+# ngspice settles the p stand-in on its floor within its own tolerance, so the
+# bench sees balance there. Both p cases are listed in tests/misses.
+FLOOR_MISSED = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                 reason="op settles within tolerance of the p stand-in's floor")
+
+
+@pytest.mark.parametrize("polarity, cell", [
+    ("n", "abba"),
+    ("n", "abba_baab"),
+    pytest.param("p", "abba", marks=FLOOR_MISSED),
+    pytest.param("p", "abba_baab", marks=FLOOR_MISSED),
+])
 def test_imbalance_just_past_the_settling_limit_fails(polarity, cell, tmp_path):
     assert refused(run(polarity, tmp_path, standin=bounded(polarity, cell, 2.1e-12)))
