@@ -12,19 +12,19 @@ vsupply vdd 0 {vdd}
 vga ga 0 {vcm}
 vdrain drain 0 {vcm}
 
-* one row, ABBA
+* one row, ABBA then BAAB
 itailrow vdd srow {itail}
 vgbrow gbrow 0 {vcm}
 vsensearow darow drain 0
 vsensebrow dbrow drain 0
-xrow darow dbrow ga gbrow srow vdd ccpair_p_abba
+xrow darow dbrow ga gbrow srow vdd ccpair_p_one_row
 
 * two rows, ABBA over BAAB
 itailtwo vdd stwo {itail}
 vgbtwo gbtwo 0 {vcm}
 vsenseatwo datwo drain 0
 vsensebtwo dbtwo drain 0
-xtwo datwo dbtwo ga gbtwo stwo vdd ccpair_p_abba_baab
+xtwo datwo dbtwo ga gbtwo stwo vdd ccpair_p_two_rows
 
 .control
 * The offset is V(GA) minus V(GB) at equal drain currents.
@@ -79,10 +79,10 @@ end
 
 let gmrowabs = abs(gmrow) * 1e6
 let gmtwoabs = abs(gmtwo) * 1e6
-echo "gm_abba_us = $&gmrowabs"
-echo "gm_abba_baab_us = $&gmtwoabs"
-echo "source_abba_v = $&v(srow)"
-echo "source_abba_baab_v = $&v(stwo)"
+echo "gm_one_row_us = $&gmrowabs"
+echo "gm_two_rows_us = $&gmtwoabs"
+echo "source_one_row_v = $&v(srow)"
+echo "source_two_rows_v = $&v(stwo)"
 
 * A pair whose imbalance at the last op, over the transconductance of the
 * first step, is not below 10 nV, or whose drains do not carry the tail

@@ -1,9 +1,9 @@
 namespace eval domlay::ccpair {}
 
-# The unit is two fingers that share a drain, and each row holds ABBA
-# groups of units. A second row is the first one mirrored about the source
-# track with A and B exchanged, so it reads BAAB and the cell is the same
-# after a half turn with A and B exchanged.
+# The unit is two fingers that share a drain, and a row holds groups of four
+# units that read ABBA and BAAB in turn. A second row is the first one turned
+# half a turn about the centre of the source track, with A and B exchanged,
+# so the cell is the same after a half turn with A and B exchanged.
 proc domlay::ccpair::defaults {} {
     return {type n w 2.0 l 1.0 fingers 4 rows 1 dummies 2 bus 0.5 guard 0.29}
 }
@@ -64,7 +64,7 @@ proc domlay::ccpair::plan {parameters} {
     set nets [lrepeat $dummies S]
     set gates [lrepeat $dummies S]
     for {set group 0} {$group < $units / 2} {incr group} {
-        foreach side {A B B A} {
+        foreach side [expr {$group % 2 ? {B A A B} : {A B B A}}] {
             lappend nets S D$side
             lappend gates G$side G$side
         }
@@ -210,11 +210,12 @@ proc domlay::ccpair::half {parameters nets gates} {
                 tracks $tracks]
 }
 
-proc domlay::ccpair::mirrored {shapes axis} {
+proc domlay::ccpair::turned {shapes xaxis yaxis} {
     set moved {}
     foreach shape $shapes {
         lassign $shape layer x1 y1 x2 y2
-        lappend moved [domlay::geometry::rect $layer $x1 [expr {$axis - $y2}] $x2 [expr {$axis - $y1}]]
+        lappend moved [domlay::geometry::rect $layer [expr {$xaxis - $x2}] [expr {$yaxis - $y2}] \
+                           [expr {$xaxis - $x1}] [expr {$yaxis - $y1}]]
     }
     return $moved
 }
@@ -265,16 +266,16 @@ proc domlay::ccpair::geometry {parameters} {
     set shapes [dict get $first shapes]
     set labels [dict get $first labels]
     if {[dict get $parameters rows] == 2} {
-        lassign [dict get $first tracks S] - y1 - y2
-        set axis [expr {$y1 + $y2}]
-        set second [mirrored [dict get $first shapes] $axis]
+        # the source track spans the row symmetrically and turns onto itself
+        lassign [dict get $first tracks S] x1 y1 x2 y2
+        set xaxis [expr {$x1 + $x2}]
+        set yaxis [expr {$y1 + $y2}]
+        set second [turned [dict get $first shapes] $xaxis $yaxis]
         set tracks [dict create]
         foreach net {DA DB GA GB} {
-            lassign [dict get $first tracks $net] x1 ty1 x2 ty2
-            set other [dict get $first tracks [exchange $net]]
-            lassign $other ox1 oy1 ox2 oy2
-            dict set tracks $net [list [list $x1 $ty1 $x2 $ty2] \
-                                      [list $ox1 [expr {$axis - $oy2}] $ox2 [expr {$axis - $oy1}]]]
+            set track [dict get $first tracks $net]
+            set other [lindex [turned [list [list - {*}[dict get $first tracks [exchange $net]]]] $xaxis $yaxis] 0]
+            dict set tracks $net [list $track [lrange $other 1 4]]
         }
         set shapes [concat $shapes $second]
         lappend shapes {*}[joins $shapes $tracks]
@@ -293,7 +294,7 @@ proc domlay::ccpair::netlist {name parameters} {
     lassign [plan $parameters] nets gates
     set devices [domlay::mos::devices $nets $gates]
     if {[dict get $parameters rows] == 2} {
-        lappend devices {*}[domlay::mos::devices [exchange $nets] [exchange $gates]]
+        lappend devices {*}[domlay::mos::devices [exchange [lreverse $nets]] [exchange [lreverse $gates]]]
     }
     return [domlay::netlist::subcircuit $name {DA DB GA GB S B} [dict get $parameters type] \
                 [dict get $parameters w] [dict get $parameters l] $devices]

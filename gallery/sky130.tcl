@@ -20,8 +20,8 @@ cell coil_1x1 coil {mode transformer np 1 ns 1 w 2.0 s 1.6 din 40}
 cell coil_2x2 coil {mode transformer np 2 ns 2 w 2.0 s 1.6 din 60}
 cell coil_2x3 coil {mode transformer np 2 ns 3 w 2.0 s 1.6 din 60}
 cell tcoil_2x2 coil {mode tcoil np 2 ns 2 w 2.0 s 1.6 din 50}
-cell ccpair_n_abba ccpair {type n w 4.0 l 1.0 fingers 4 rows 1 dummies 2}
-cell ccpair_p_abba ccpair {type p w 4.0 l 1.0 fingers 4 rows 1 dummies 2}
-cell ccpair_n_abba_baab ccpair {type n w 2.0 l 1.0 fingers 8 rows 2 dummies 2}
-cell ccpair_p_abba_baab ccpair {type p w 2.0 l 1.0 fingers 8 rows 2 dummies 2}
+cell ccpair_n_one_row ccpair {type n w 4.0 l 2.0 fingers 8 rows 1 dummies 2}
+cell ccpair_p_one_row ccpair {type p w 4.0 l 2.0 fingers 8 rows 1 dummies 2}
+cell ccpair_n_two_rows ccpair {type n w 4.0 l 2.0 fingers 8 rows 2 dummies 2}
+cell ccpair_p_two_rows ccpair {type p w 4.0 l 2.0 fingers 8 rows 2 dummies 2}
 cell ccpair_n_min ccpair {type n w 0.42 l 0.15 fingers 4 rows 1 dummies 1}

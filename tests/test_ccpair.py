@@ -17,7 +17,7 @@ def rows_of(tcl, parameters):
     nets, gates = plan(tcl, parameters)
     rows = [gates]
     if "rows 2" in parameters:
-        rows.append([{"GA": "GB", "GB": "GA"}.get(gate, gate) for gate in gates])
+        rows.append([{"GA": "GB", "GB": "GA"}.get(gate, gate) for gate in reversed(gates)])
     return rows
 
 
@@ -31,9 +31,33 @@ def test_one_row_reads_abba(tcl):
     assert gates == "S S GA GA GB GB GB GB GA GA S S".split()
 
 
-def test_longer_row_repeats_abba(tcl):
-    _, gates = plan(tcl, "fingers 8 dummies 0")
-    assert gates == "GA GA GB GB GB GB GA GA GA GA GB GB GB GB GA GA".split()
+def test_longer_row_turns_abba_and_baab(tcl):
+    _, gates = plan(tcl, "fingers 12 dummies 0")
+    assert gates == ("GA GA GB GB GB GB GA GA GB GB GA GA GA GA GB GB GA GA GB GB GB GB GA GA").split()
+
+
+# With an even number of groups each side has one end of the row, so the
+# row read backwards is the row with A and B exchanged.
+def test_row_of_two_groups_reads_backwards_as_exchanged(tcl):
+    nets, gates = plan(tcl, "fingers 8 dummies 2")
+    swap = {"GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA"}
+    assert [swap.get(gate, gate) for gate in gates] == gates[::-1]
+    assert [swap.get(net, net) for net in nets] == nets[::-1]
+
+
+# Each source column carries the current of the fingers beside it, and the
+# end columns of the active fingers carry one finger each. Counting it for
+# each side tells whether the ends favour one side.
+def source_share(nets, gates, side):
+    fingers = [index for index, gate in enumerate(gates) if gate == side]
+    load = lambda column: sum(1 for finger in (column - 1, column) if 0 <= finger < len(gates) and gates[finger] != "S")
+    return sum(load(finger if nets[finger] == "S" else finger + 1) for finger in fingers)
+
+
+@pytest.mark.parametrize("fingers, equal", [(4, False), (8, True), (12, False), (16, True)])
+def test_end_columns_favour_no_side_with_an_even_number_of_groups(tcl, fingers, equal):
+    nets, gates = plan(tcl, f"fingers {fingers} dummies 2")
+    assert (source_share(nets, gates, "GA") == source_share(nets, gates, "GB")) == equal
 
 
 @pytest.mark.parametrize("parameters", [ONE_ROW, TWO_ROWS, "fingers 8 dummies 1", "fingers 16 rows 2 dummies 0"])
@@ -62,6 +86,7 @@ def test_one_row_is_mirror_symmetric(tcl, kit, parameters):
 
 @pytest.mark.parametrize("kit, parameters", [
     ("sky130", TWO_ROWS),
+    ("sky130", "type n w 1.0 l 0.5 fingers 16 rows 2 dummies 1"),
     ("sky130", "type n w 0.42 l 0.15 fingers 8 rows 2 dummies 1"),
     ("sg13g2", TWO_ROWS + SG13G2),
     ("sg13g2", "type n w 0.3 l 0.13 fingers 8 rows 2 dummies 1" + SG13G2),

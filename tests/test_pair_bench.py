@@ -14,7 +14,7 @@ def run(polarity, tmp_path, row=0.0, two=0.0, standin=None):
     cells = tmp_path / "standin.sp"
     cells.write_text(STANDIN.read_text() if standin is None else standin)
     lines = (ROOT / "benches" / f"pair_{polarity}.sp").read_text().splitlines()
-    splits = f".param split_{polarity}_abba={row} split_{polarity}_abba_baab={two}"
+    splits = f".param split_{polarity}_one_row={row} split_{polarity}_two_rows={two}"
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join([lines[0], f".include {cells}", splits] + lines[1:]) + "\n")
     # ngspice reads .spiceinit from its working folder and runs two threads unless told
@@ -82,7 +82,7 @@ def test_secant_settles_at_15_mv(polarity, tmp_path):
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
-@pytest.mark.parametrize("cell", ["abba", "abba_baab"])
+@pytest.mark.parametrize("cell", ["one_row", "two_rows"])
 def test_tail_share_just_inside_the_limit(polarity, cell, tmp_path):
     # 0.36 uA of the 40 uA tail leaves through the body, 0.9 %
     name = f"ccpair_{polarity}_{cell}"
@@ -92,7 +92,7 @@ def test_tail_share_just_inside_the_limit(polarity, cell, tmp_path):
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
-@pytest.mark.parametrize("cell", ["abba", "abba_baab"])
+@pytest.mark.parametrize("cell", ["one_row", "two_rows"])
 def test_tail_share_just_past_the_limit_fails(polarity, cell, tmp_path):
     # 0.44 uA of the 40 uA tail leaves through the body, 1.1 %
     name = f"ccpair_{polarity}_{cell}"
@@ -101,7 +101,7 @@ def test_tail_share_just_past_the_limit_fails(polarity, cell, tmp_path):
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
-@pytest.mark.parametrize("cell", ["abba", "abba_baab"])
+@pytest.mark.parametrize("cell", ["one_row", "two_rows"])
 def test_gate_without_effect_fails(polarity, cell, tmp_path):
     # side B of one cell follows GA, so no GB voltage balances a 1 mV split
     standin = STANDIN.read_text().split("\n")
@@ -113,7 +113,7 @@ def test_gate_without_effect_fails(polarity, cell, tmp_path):
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
 def test_missing_cell_fails(polarity, tmp_path):
-    name = f"ccpair_{polarity}_abba_baab"
+    name = f"ccpair_{polarity}_two_rows"
     text = STANDIN.read_text()
     start = text.index(f".subckt {name} ")
     end = text.index(f".ends {name}\n") + len(f".ends {name}\n")
@@ -147,7 +147,7 @@ def bounded(polarity, cell, imbalance):
 # gm = beta Veff (1 + Vov / sqrt(Vov^2 + 0.01)) / 2 = 188.2 uS, and the limit of
 # 10 nV at the gate is 1.88 pA of imbalance
 @pytest.mark.parametrize("polarity", ["n", "p"])
-@pytest.mark.parametrize("cell", ["abba", "abba_baab"])
+@pytest.mark.parametrize("cell", ["one_row", "two_rows"])
 def test_imbalance_just_inside_the_settling_limit(polarity, cell, tmp_path):
     figures(run(polarity, tmp_path, standin=bounded(polarity, cell, 1.7e-12)))
 
@@ -159,10 +159,10 @@ FLOOR_MISSED = pytest.mark.xfail(strict=True, raises=AssertionError,
 
 
 @pytest.mark.parametrize("polarity, cell", [
-    ("n", "abba"),
-    ("n", "abba_baab"),
-    pytest.param("p", "abba", marks=FLOOR_MISSED),
-    pytest.param("p", "abba_baab", marks=FLOOR_MISSED),
+    ("n", "one_row"),
+    ("n", "two_rows"),
+    pytest.param("p", "one_row", marks=FLOOR_MISSED),
+    pytest.param("p", "two_rows", marks=FLOOR_MISSED),
 ])
 def test_imbalance_just_past_the_settling_limit_fails(polarity, cell, tmp_path):
     assert refused(run(polarity, tmp_path, standin=bounded(polarity, cell, 2.1e-12)))

@@ -8,25 +8,25 @@
 * Expressions of the B sources use parentheses, because ngspice pastes a braced
 * expression into them without its own.
 .param vdd=1.8
-.param split_n_abba=0 split_n_abba_baab=0 split_p_abba=0 split_p_abba_baab=0
+.param split_n_one_row=0 split_n_two_rows=0 split_p_one_row=0 split_p_two_rows=0
 .func side(overdrive) 0.5m * pow((overdrive + sqrt(overdrive * overdrive + 10m)) / 2, 2)
 
-.subckt ccpair_n_abba DA DB GA GB S B
-ba DA S i = side(v(GA, S) - (0.4 + split_n_abba / 2))
-bb DB S i = side(v(GB, S) - (0.4 - split_n_abba / 2))
-.ends ccpair_n_abba
+.subckt ccpair_n_one_row DA DB GA GB S B
+ba DA S i = side(v(GA, S) - (0.4 + split_n_one_row / 2))
+bb DB S i = side(v(GB, S) - (0.4 - split_n_one_row / 2))
+.ends ccpair_n_one_row
 
-.subckt ccpair_n_abba_baab DA DB GA GB S B
-ba DA S i = side(v(GA, S) - (0.4 + split_n_abba_baab / 2))
-bb DB S i = side(v(GB, S) - (0.4 - split_n_abba_baab / 2))
-.ends ccpair_n_abba_baab
+.subckt ccpair_n_two_rows DA DB GA GB S B
+ba DA S i = side(v(GA, S) - (0.4 + split_n_two_rows / 2))
+bb DB S i = side(v(GB, S) - (0.4 - split_n_two_rows / 2))
+.ends ccpair_n_two_rows
 
-.subckt ccpair_p_abba DA DB GA GB S B
-ba S DA i = side(v(S, GA) + (-0.4 + split_p_abba / 2))
-bb S DB i = side(v(S, GB) + (-0.4 - split_p_abba / 2))
-.ends ccpair_p_abba
+.subckt ccpair_p_one_row DA DB GA GB S B
+ba S DA i = side(v(S, GA) + (-0.4 + split_p_one_row / 2))
+bb S DB i = side(v(S, GB) + (-0.4 - split_p_one_row / 2))
+.ends ccpair_p_one_row
 
-.subckt ccpair_p_abba_baab DA DB GA GB S B
-ba S DA i = side(v(S, GA) + (-0.4 + split_p_abba_baab / 2))
-bb S DB i = side(v(S, GB) + (-0.4 - split_p_abba_baab / 2))
-.ends ccpair_p_abba_baab
+.subckt ccpair_p_two_rows DA DB GA GB S B
+ba S DA i = side(v(S, GA) + (-0.4 + split_p_two_rows / 2))
+bb S DB i = side(v(S, GB) + (-0.4 - split_p_two_rows / 2))
+.ends ccpair_p_two_rows
