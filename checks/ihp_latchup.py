@@ -1,35 +1,3 @@
-"""Rule LU.b of the IHP SG13G2 layout rules, on the top cell of a GDS, flat.
-
-SG13G2 Layout Rules Rev. 0.4, section 7.2.2, Additional Rules for Substrate
-and NWell Ties, gives LU.b as the largest space from any portion of N+Activ
-inside PWell to a pSD-PWell tie, 20.00 um. Section 4.2, Special Layer
-Configuration, derives the layers.
-
-    PWell          NOT (NWell OR PWell:block) OR PWell:drawing
-    nSD            NOT (pSD OR nSD:block) OR nSD:drawing
-    N+Activ        Activ AND nSD
-    Substrate tie  (Activ AND pSD) inside PWell
-
-The layer numbers are those of chapter 2, Layer Table, of the same document.
-The kit's KLayout layer properties give the same numbers. The kit's EDI
-stream layer mapping table lists only Metal1 of the layers read here.
-
-The measured N+ area is N+Activ AND PWell. It keeps the channel under
-GatPoly, because the derivation of N+Activ does not take GatPoly out.
-Activ:filler is not read.
-
-A tie is a piece of (Activ AND pSD) AND PWell that shares area with a Cont
-under Metal1. The derivation of section 4.2 has no contact, but LU.c1 and
-LU.d1 measure a substrate tie from its Cont, and P+ active without a
-contacted Cont holds the p-well at no potential.
-
-The kit's KLayout deck derives N+ Activ, P+ Activ and PWell in much the same
-way, without nSD:drawing or PWell:drawing, and needs no contact on a tie. It grows the ties by 20 um
-in 40 steps of 0.5 um with cut corners and flags an N+ FET area only when no
-part of it touches the grown ties. This check measures every point of the N+
-area instead, and doc/latchup.rst describes how.
-"""
-
 import fractions
 import functools
 import math
@@ -42,6 +10,8 @@ import klayout.db as db
 LIMIT = 20000
 GRID = 5
 GDS_HEADER = b"\x00\x06\x00\x02"
+# rule LU.b and the layers of chapter 2 and section 4.2 of the SG13G2 Layout
+# Rules Rev. 0.4, as doc/latchup.rst gives them
 LAYERS = {
     "Activ": (1, 0),
     "Cont": (6, 0),
