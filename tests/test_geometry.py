@@ -28,22 +28,27 @@ def covered(rectangles, x, y):
     return any(x1 <= x <= x2 and y1 <= y <= y2 for _, x1, y1, x2, y2 in rectangles)
 
 
+def ring_gaps(found, tap, layers):
+    x1 = min(shape[1] for shape in found if shape[0] == tap)
+    y1 = min(shape[2] for shape in found if shape[0] == tap)
+    x2 = max(shape[3] for shape in found if shape[0] == tap)
+    y2 = max(shape[4] for shape in found if shape[0] == tap)
+    inset = 10
+    path = [(x, y1 + inset) for x in range(x1 + inset, x2 - inset)] \
+        + [(x, y2 - inset) for x in range(x1 + inset, x2 - inset)] \
+        + [(x1 + inset, y) for y in range(y1 + inset, y2 - inset)] \
+        + [(x2 - inset, y) for y in range(y1 + inset, y2 - inset)]
+    gaps = {}
+    for layer in layers:
+        ring = [shape for shape in found if shape[0] == layer]
+        gaps[layer] = [point for point in path if not covered(ring, *point)][:3]
+    return gaps
+
+
 @pytest.mark.parametrize("cell,tap", [("mirror_n_1x4", "psubdiff"), ("mirror_p_1x3", "nsubdiff")])
 def test_guard_ring_is_closed(tcl, cell, tap):
     found, _ = shapes(tcl, *GALLERY[cell])
-    for layer in (tap, "locali", "metal1"):
-        ring = [shape for shape in found if shape[0] == layer]
-        x1 = min(shape[1] for shape in found if shape[0] == tap)
-        y1 = min(shape[2] for shape in found if shape[0] == tap)
-        x2 = max(shape[3] for shape in found if shape[0] == tap)
-        y2 = max(shape[4] for shape in found if shape[0] == tap)
-        inset = 10
-        path = [(x, y1 + inset) for x in range(x1 + inset, x2 - inset)] \
-            + [(x, y2 - inset) for x in range(x1 + inset, x2 - inset)] \
-            + [(x1 + inset, y) for y in range(y1 + inset, y2 - inset)] \
-            + [(x2 - inset, y) for y in range(y1 + inset, y2 - inset)]
-        gaps = [point for point in path if not covered(ring, *point)]
-        assert not gaps, f"{layer} ring open at {gaps[:3]}"
+    assert ring_gaps(found, tap, (tap, "locali", "metal1")) == {tap: [], "locali": [], "metal1": []}
 
 
 def test_nwell_covers_the_p_tie_ring(tcl):
@@ -170,19 +175,7 @@ def test_sg13g2_draws_only_its_own_layers(tcl, cell):
 @pytest.mark.parametrize("cell,tap", [("mirror_n_1x4", "psubdiff"), ("mirror_p_1x3", "nsubdiff")])
 def test_sg13g2_guard_ring_is_closed(tcl, cell, tap):
     found, _ = sg13g2_shapes(tcl, cell)
-    x1 = min(shape[1] for shape in found if shape[0] == tap)
-    y1 = min(shape[2] for shape in found if shape[0] == tap)
-    x2 = max(shape[3] for shape in found if shape[0] == tap)
-    y2 = max(shape[4] for shape in found if shape[0] == tap)
-    inset = 10
-    path = [(x, y1 + inset) for x in range(x1 + inset, x2 - inset)] \
-        + [(x, y2 - inset) for x in range(x1 + inset, x2 - inset)] \
-        + [(x1 + inset, y) for y in range(y1 + inset, y2 - inset)] \
-        + [(x2 - inset, y) for y in range(y1 + inset, y2 - inset)]
-    for layer in (tap, "metal1"):
-        ring = [shape for shape in found if shape[0] == layer]
-        gaps = [point for point in path if not covered(ring, *point)]
-        assert not gaps, f"{layer} ring open at {gaps[:3]}"
+    assert ring_gaps(found, tap, (tap, "metal1")) == {tap: [], "metal1": []}
 
 
 def test_sg13g2_even_ratio_mirror_is_mirror_symmetric(tcl):

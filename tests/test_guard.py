@@ -93,13 +93,25 @@ def test_ring_contacts_are_enclosed(tcl, kind, width):
         assert in_ring(grow(box, METAL_ENCLOSURE, METAL_ENCLOSURE), outer, inner), box
 
 
+def nearest_metal_inside(found, outer, inner):
+    inside = [shape[1:] for shape in found if shape[0] == "metal1" and not in_ring(shape[1:], outer, inner)]
+    assert inside
+    return min(min(box[0] - inner[0], box[1] - inner[1], inner[2] - box[2], inner[3] - box[3]) for box in inside)
+
+
+def open_places(found, outer, inner, layer):
+    middle = [((outer[0] + inner[0]) // 2, y) for y in range(outer[1] + 1, outer[3])] \
+        + [((outer[2] + inner[2]) // 2, y) for y in range(outer[1] + 1, outer[3])] \
+        + [(x, (outer[1] + inner[1]) // 2) for x in range(outer[0] + 1, outer[2])] \
+        + [(x, (outer[3] + inner[3]) // 2) for x in range(outer[0] + 1, outer[2])]
+    boxes = [shape[1:] for shape in found if shape[0] == layer]
+    return [p for p in middle if not any(b[0] <= p[0] <= b[2] and b[1] <= p[1] <= b[3] for b in boxes)]
+
+
 @pytest.mark.parametrize("width,gap", [("0.29", CLEARANCE), ("3.0", CLEARANCE), ("3.005", WIDE_SPACE), ("3.5", WIDE_SPACE)])
 def test_wide_ring_keeps_the_wide_metal_spacing(tcl, width, gap):
     found, outer, inner, _ = ring(tcl, "n", width)
-    inside = [shape[1:] for shape in found if shape[0] == "metal1" and not in_ring(shape[1:], outer, inner)]
-    assert inside
-    nearest = min(min(box[0] - inner[0], box[1] - inner[1], inner[2] - box[2], inner[3] - box[3]) for box in inside)
-    assert nearest == gap
+    assert nearest_metal_inside(found, outer, inner) == gap
 
 
 @pytest.mark.parametrize("kind", ["n", "p"])
@@ -107,15 +119,9 @@ def test_wide_ring_keeps_the_wide_metal_spacing(tcl, width, gap):
 def test_wide_ring_is_closed_on_every_layer(tcl, kind, width):
     found, outer, inner, _ = ring(tcl, kind, width)
     tap = TAP[kind][0]
-    middle = [((outer[0] + inner[0]) // 2, y) for y in range(outer[1] + 1, outer[3])] \
-        + [((outer[2] + inner[2]) // 2, y) for y in range(outer[1] + 1, outer[3])] \
-        + [(x, (outer[1] + inner[1]) // 2) for x in range(outer[0] + 1, outer[2])] \
-        + [(x, (outer[3] + inner[3]) // 2) for x in range(outer[0] + 1, outer[2])]
     for layer in (tap, "locali", "metal1"):
-        boxes = [shape[1:] for shape in found if shape[0] == layer]
-        gaps = [p for p in middle if not any(b[0] <= p[0] <= b[2] and b[1] <= p[1] <= b[3] for b in boxes)]
+        gaps = open_places(found, outer, inner, layer)
         assert not gaps, f"{layer} ring open at {gaps[:3]}"
-
 
 
 SG13G2_WIDTHS = ["0.3", "0.305", "0.655", "0.66", "1.0", "1.02", "3.5"]
@@ -151,10 +157,7 @@ def test_sg13g2_ring_contacts_are_enclosed(tcl, kind, width):
                                        ("3.5", SG13G2["wide_space"])])
 def test_sg13g2_wide_ring_keeps_the_wide_metal_spacing(tcl, width, gap):
     found, outer, inner, _ = sg13g2_ring(tcl, "n", width)
-    inside = [shape[1:] for shape in found if shape[0] == "metal1" and not in_ring(shape[1:], outer, inner)]
-    assert inside
-    nearest = min(min(box[0] - inner[0], box[1] - inner[1], inner[2] - box[2], inner[3] - box[3]) for box in inside)
-    assert nearest == gap
+    assert nearest_metal_inside(found, outer, inner) == gap
 
 
 @pytest.mark.parametrize("kind", ["n", "p"])
@@ -162,13 +165,8 @@ def test_sg13g2_wide_ring_keeps_the_wide_metal_spacing(tcl, width, gap):
 def test_sg13g2_ring_is_closed_on_every_layer(tcl, kind, width):
     found, outer, inner, _ = sg13g2_ring(tcl, kind, width)
     tap = TAP[kind][0]
-    middle = [((outer[0] + inner[0]) // 2, y) for y in range(outer[1] + 1, outer[3])] \
-        + [((outer[2] + inner[2]) // 2, y) for y in range(outer[1] + 1, outer[3])] \
-        + [(x, (outer[1] + inner[1]) // 2) for x in range(outer[0] + 1, outer[2])] \
-        + [(x, (outer[3] + inner[3]) // 2) for x in range(outer[0] + 1, outer[2])]
     for layer in (tap, "metal1"):
-        boxes = [shape[1:] for shape in found if shape[0] == layer]
-        gaps = [p for p in middle if not any(b[0] <= p[0] <= b[2] and b[1] <= p[1] <= b[3] for b in boxes)]
+        gaps = open_places(found, outer, inner, layer)
         assert not gaps, f"{layer} ring open at {gaps[:3]}"
 
 
