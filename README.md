@@ -26,7 +26,7 @@ On a fresh machine these two commands do all the set-up.
 | Command | What it does |
 |---|---|
 | `make` | Builds every layout (GDS) and schematic of the gallery of each kit into `build/` |
-| `make test` | Builds, runs the unit tests and the coil checks of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
+| `make test` | Builds, runs the unit tests and the coil checks and the SG13G2 LU.b check of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
 
 `make test` installs pytest and klayout from PyPI into `build/python` when python3 can't import them, so it needs neither root nor a writable HOME. `.ci/run` installs tcl, make, python3 and pip from Debian where they are missing, then calls `make test` and prints `signoff/pending` and `tests/misses`. It needs `PDK_ROOT` to point at the kits (it defaults to `/opt/pdk`).
 
@@ -39,7 +39,7 @@ On a fresh machine these two commands do all the set-up.
 | ngspice | Runs the benches under `signoff` and the bench test |
 | tclsh 8.6 | Runs the geometry and netlists outside Magic |
 | Python 3 with pytest | Runs the tests |
-| KLayout Python module (klayout) | Reads the GDS in the coil checks and tests |
+| KLayout Python module (klayout) | Reads the GDS in the coil and LU.b checks and their tests |
 
 Every package that the project needs is served on this machine, so no stand-in package is used.
 
