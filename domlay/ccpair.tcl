@@ -31,9 +31,7 @@ proc domlay::ccpair::check {parameters} {
 # Gate stubs and their via pads run down beside the source straps, so the
 # column pitch must hold both with metal1 spacing between them.
 proc domlay::ccpair::check_pitch {type l} {
-    set contact [domlay::steps contact.size]
-    set gap [expr {max([domlay::steps contact.gate_space], [domlay::steps contact.diff_enclosure])}]
-    set column [expr {max($contact + 2 * $gap, [domlay::steps gate.diff_extension])}]
+    lassign [domlay::mos::column] - column
     set pitch [expr {$column + $l}]
     set need [expr {[stub_half] + [strap_half] + [domlay::steps m1.space]}]
     if {$pitch < $need} {

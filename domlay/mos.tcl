@@ -29,6 +29,13 @@ proc domlay::mos::check_bus {generator bus} {
     }
 }
 
+# the contact gap and column width of a row
+proc domlay::mos::column {} {
+    set gap [expr {max([domlay::steps contact.gate_space], [domlay::steps contact.diff_enclosure])}]
+    set width [expr {max([domlay::steps contact.size] + 2 * $gap, [domlay::steps gate.diff_extension])}]
+    return [list $gap $width]
+}
+
 # One diffusion strip of fingers that share their source and drain columns.
 # nets names the net of each column and gates the gate net of each finger.
 proc domlay::mos::row {type w l nets gates} {
@@ -37,8 +44,7 @@ proc domlay::mos::row {type w l nets gates} {
         error "domlay::mos: $fingers fingers need [expr {$fingers + 1}] column nets, got [llength $nets]"
     }
     set contact [domlay::steps contact.size]
-    set gap [expr {max([domlay::steps contact.gate_space], [domlay::steps contact.diff_enclosure])}]
-    set column [expr {max($contact + 2 * $gap, [domlay::steps gate.diff_extension])}]
+    lassign [column] gap column
     set pitch [expr {$column + $l}]
     set inset [domlay::steps contact.diff_enclosure]
     if {$w - 2 * $inset < $contact} {
