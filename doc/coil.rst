@@ -116,6 +116,15 @@ winding layer's strip as well as on the underpass strip, so that the via
 layer is its own mirror image. On the winding layer's side the landing's via
 is in parallel with the metal5 it sits under.
 
+Magic fills a via area with an array of cuts centred on the grid, and where
+the margin is an odd number of steps it puts the extra step on the right. A
+landing whose cut area is an odd number of steps wide would then come out
+one step off its mirror image. This happened on the primary's lead under the
+last ring of a coil with an odd total and an odd W in steps. The generator
+therefore takes one step off such a cut area on the side away from the axis.
+The gallery's coils with an odd W in steps (the names ending in the width)
+keep both ring-count parities in the tests.
+
 Least opening
 -------------
 

@@ -310,6 +310,15 @@ proc domlay::coil::pad {box name ring} {
     lassign $box x1 y1 x2 y2
     set cut [list [expr {$x1 + $enclosure}] [expr {$y1 + $enclosure}] \
                  [expr {$x2 - $enclosure}] [expr {$y2 - $enclosure}]]
+    # Magic centres the cuts in a via area and rounds an odd margin to the
+    # left, so a cut area of odd width loses its step away from the axis.
+    if {([lindex $cut 2] - [lindex $cut 0]) % 2} {
+        if {$x1 >= 0} {
+            lset cut 2 [expr {[lindex $cut 2] - 1}]
+        } elseif {$x2 <= 0} {
+            lset cut 0 [expr {[lindex $cut 0] + 1}]
+        }
+    }
     lappend rectangles [list [domlay::rule coil.winding_layer] {*}$box] \
         [list [domlay::rule coil.underpass_layer] {*}$box] [list [domlay::rule coil.via_layer] {*}$cut]
     lappend vias [dict create box $box cut $cut winding $name ring $ring]

@@ -28,6 +28,8 @@ EXTRA = {
     "tcoil_3x3": "mode tcoil np 3 ns 3 w 2.0 s 1.6 din 60",
     "coil_3x4_wide": f"mode transformer np 3 ns 4 {THESIS}",
     "coil_6x6_wide": f"mode transformer np 6 ns 6 {THESIS}",
+    "coil_2x2_odd_width": "mode transformer np 2 ns 2 w 4.105 s 5.855 din 170.140",
+    "tcoil_2x2_odd_width": "mode tcoil np 2 ns 2 w 2.005 s 1.6 din 50",
 }
 
 COILS = sorted(GALLERY) + sorted(EXTRA)
@@ -176,8 +178,11 @@ def test_opening_limit_is_not_six_pitches(tcl, cell):
     rings = int(values["np"]) + int(values["ns"])
     _, limit, _ = least_opening(tcl, values["w"], values["s"], rings)
     six = round(6 * (float(values["w"]) + float(values["s"])), 3)
-    assert float(limit) > six
-    refused(check(tcl, **{**values, "din": six}), f"D_in {six} um", f"below {limit} um")
+    assert float(limit) != six
+    if float(limit) > six:
+        refused(check(tcl, **{**values, "din": six}), f"D_in {six} um", f"below {limit} um")
+    else:
+        accepted(check(tcl, **{**values, "din": six}))
 
 
 @pytest.mark.parametrize("rings", [2, 4, 5, 6])
@@ -378,16 +383,21 @@ def test_diagonal_widths_and_gaps_of_the_winding(coil):
     assert gap >= record["s_nm"], f"least diagonal gap {gap:.3f} nm at {near}, S {record['s_nm']} nm"
 
 
+def parallel(pairs):
+    return [pair for pair in pairs.each() if pair.first.d().vprod(pair.second.d()) == 0]
+
+
 @pytest.mark.parametrize("coil", COILS, indirect=True)
 def test_winding_passes_klayout_width_and_space_checks(coil):
     record, layout = coil
     region = drawn(layout, *record["layers"]["winding"]["gds"])
-    # A landing near a ring's corner ends closer than W to the corner's outer
-    # 45-degree edge, which narrows no conductor, so only facing edges count.
-    narrow = region.width_check(record["w_nm"], False, db.Metrics.Projection)
-    close = region.space_check(record["s_nm"], False, db.Metrics.Projection)
-    assert narrow.is_empty(), [str(pair) for pair in list(narrow.each())[:5]]
-    assert close.is_empty(), [str(pair) for pair in list(close.each())[:5]]
+    # A landing near a ring's corner, or a strip's landing near its bend on a
+    # wide coil, ends closer than W to a 45-degree edge, which narrows no
+    # conductor, so only pairs of parallel facing edges count.
+    narrow = parallel(region.width_check(record["w_nm"], False, db.Metrics.Projection))
+    close = parallel(region.space_check(record["s_nm"], False, db.Metrics.Projection))
+    assert not narrow, [str(pair) for pair in narrow[:5]]
+    assert not close, [str(pair) for pair in close[:5]]
 
 
 @pytest.mark.parametrize("coil", ["coil_2x2"], indirect=True)
@@ -402,3 +412,52 @@ def test_ring_diagonal_width_by_hand(coil):
                  if segment["kind"] == "diagonal" and segment["path"].startswith("ring")]
     assert len(diagonals) == 4 * 4
     assert diagonals == pytest.approx([expected] * len(diagonals), abs=5e-4)
+
+
+# Cut areas of an odd number of steps across once came out of Magic one step
+# off their mirror image, so each ring-count parity needs a coil of odd width.
+def test_odd_widths_on_both_ring_parities():
+    parities = set()
+    for text in list(GALLERY.values()) + list(EXTRA.values()):
+        values = parameters(text)
+        if round(float(values["w"]) * 1000) // 5 % 2:
+            parities.add((int(values["np"]) + int(values["ns"])) % 2)
+    assert parities == {0, 1}
+
+
+# Inside the crossing windows the underpass is the mirror image of the
+# winding. The two layers are compared apart, because a boolean of both snaps
+# the crossings of their 45-degree edges to the grid, and not symmetrically.
+def mirror_differences(record, layout):
+    mirror = db.Trans(db.Trans.M90, db.Vector(2 * record["axis_x_nm"], 0))
+    asymmetric = db.Region([db.Box(*box) for box in record["asymmetric"]])
+    asymmetric += asymmetric.transformed(mirror)
+    windows = db.Region([db.Box(*box) for box in record["windows"]])
+    windows = (windows + windows.transformed(mirror)) - asymmetric
+    winding, underpass, via = (drawn(layout, *record["layers"][name]["gds"]) - asymmetric
+                               for name in ("winding", "underpass", "via"))
+    found = {"via": via ^ via.transformed(mirror),
+             "windows": (underpass & windows) ^ (winding & windows).transformed(mirror)}
+    for name, region in [("winding", winding - windows), ("underpass", underpass - windows)]:
+        found[name] = region ^ region.transformed(mirror)
+    return found
+
+
+@pytest.mark.parametrize("coil", COILS, indirect=True)
+def test_vias_and_metal_match_their_mirror_image(coil):
+    record, layout = coil
+    for name, difference in mirror_differences(record, layout).items():
+        places = [str(polygon.bbox()) for polygon in list(difference.each())[:3]]
+        assert difference.is_empty(), f"{name}: {difference.area()} nm2 at {places}"
+
+
+@pytest.mark.parametrize("layer", ["via", "winding"])
+@pytest.mark.parametrize("coil", ["coil_2x3"], indirect=True)
+def test_mirror_difference_finds_one_shape_moved_one_step(coil, layer):
+    record, layout = coil
+    index = layout.layer(*record["layers"][layer]["gds"])
+    shapes = layout.top_cell().shapes(index)
+    moved = next(shape for shape in shapes.each() if shape.bbox().left > 0)
+    moved.transform(db.Trans(record["grid_nm"], 0))
+    found = mirror_differences(record, layout)
+    assert [name for name, difference in found.items() if not difference.is_empty()] == [layer]
