@@ -122,8 +122,10 @@ landing whose cut area is an odd number of steps wide would then come out
 one step off its mirror image. This happened on the primary's lead under the
 last ring of a coil with an odd total and an odd W in steps. The generator
 therefore takes one step off such a cut area on the side away from the axis.
-The gallery's coils with an odd W in steps (the names ending in the width)
-keep both ring-count parities in the tests.
+The SKY130 gallery holds six such coils, all with an odd total, and
+``tests/test_coil_geometry.py`` draws a 2:2 transformer and a T-coil of odd
+W, so that both parities of the ring count are compared with their mirror
+image.
 
 Least opening
 -------------
