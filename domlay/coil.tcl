@@ -305,7 +305,7 @@ proc domlay::coil::polygon {layer points} {
 # window has one, on the strip of the winding layer too, so that the via
 # layer is its own mirror image.
 proc domlay::coil::pad {box name ring} {
-    upvar 1 rectangles rectangles vias vias
+    upvar 1 state state
     set enclosure [domlay::steps coil.via_enclosure]
     lassign $box x1 y1 x2 y2
     set cut [list [expr {$x1 + $enclosure}] [expr {$y1 + $enclosure}] \
@@ -319,12 +319,13 @@ proc domlay::coil::pad {box name ring} {
             lset cut 0 [expr {[lindex $cut 0] + 1}]
         }
     }
-    lappend rectangles [list [domlay::rule coil.winding_layer] {*}$box] \
+    dict lappend state rectangles [list [domlay::rule coil.winding_layer] {*}$box] \
         [list [domlay::rule coil.underpass_layer] {*}$box] [list [domlay::rule coil.via_layer] {*}$cut]
-    lappend vias [dict create box $box cut $cut winding $name ring $ring]
+    dict lappend state vias [dict create box $box cut $cut winding $name ring $ring]
 }
 
-proc domlay::coil::geometry {parameters} {
+# the sizes that every step of the drawing shares, in grid steps
+proc domlay::coil::plan_of {parameters} {
     set parameters [check $parameters]
     dict with parameters {}
     set w [domlay::snap $w]
@@ -334,204 +335,283 @@ proc domlay::coil::geometry {parameters} {
     set pitch [expr {$w + $s}]
     lassign [plan $w $s $rings] placed ends
     lassign [offsets $a0 $w $s $rings] inner outer
-    set winding [domlay::rule coil.winding_layer]
-    set under [domlay::rule coil.underpass_layer]
     set outermost [expr {$a0 + ($rings - 1) * $pitch + $w}]
-    set leadend [expr {$outermost + ($mode eq "tcoil" ? 2 : 1) * $pitch}]
-    set bar [expr {$outermost + $s}]
-    set polygons {}
-    set rectangles {}
-    set paths [dict create]
-    set vias {}
-    set markers [dict create]
-    set windows {}
-    set asymmetric {}
-    set links [dict create]
-    set reach [dict create]
-    set bars [dict create]
     set names [dict create P P S S]
     if {$mode eq "tcoil"} {
         set names [dict create P A S B]
     }
+    return [dict create mode $mode w $w s $s a0 $a0 rings $rings pitch $pitch placed $placed ends $ends \
+                inner $inner outer $outer names $names \
+                leadend [expr {$outermost + ($mode eq "tcoil" ? 2 : 1) * $pitch}] bar [expr {$outermost + $s}] \
+                winding [domlay::rule coil.winding_layer] under [domlay::rule coil.underpass_layer]]
+}
 
-    # rings
-    for {set j 0} {$j < $rings} {incr j} {
-        set a [expr {$a0 + $j * $pitch}]
-        set b [expr {$a + $w}]
-        set r [expr {$a + $w / 2.0}]
-        set di [lindex $inner $j]
-        set do [lindex $outer $j]
-        set name [dict get $names [expr {($rings - 1 - $j) % 2 ? "P" : "S"}]]
-        set eb [dict get $ends $j bottom]
-        set et [dict get $ends $j top]
-        set xb [lindex $eb 1]
-        set xt [expr {$et eq "closed" ? 0 : [lindex $et 1]}]
-        set right [list $xb [expr {-$b}] [expr {$do - $b}] [expr {-$b}] $b [expr {-($do - $b)}] \
-                       $b [expr {$do - $b}] [expr {$do - $b}] $b $xt $b \
-                       $xt $a [expr {$di - $a}] $a $a [expr {$di - $a}] \
-                       $a [expr {-($di - $a)}] [expr {$di - $a}] [expr {-$a}] $xb [expr {-$a}]]
-        lappend polygons [polygon $winding $right] [polygon $winding [mirror $right]]
-        set dc [expr {($di + $do) / 2.0}]
-        set centre [list [stop $eb $w] [expr {-$r}] [expr {$dc - $r}] [expr {-$r}] $r [expr {-($dc - $r)}] \
-                        $r [expr {$dc - $r}] [expr {$dc - $r}] $r [stop $et $w] $r]
-        set widths [list $w [expr {$do - $di}] $w [expr {$do - $di}] $w]
-        set kinds {straight diagonal straight diagonal straight}
-        foreach side {bottom top} end [list $eb $et] {
-            lassign $end kind x
-            if {$kind ne "lead"} {
-                continue
-            }
-            # the lead leaves the side outward, or ends on the T-coil's bar
-            set joined [joined $mode $name $side]
-            foreach half {right left} {
-                set top [expr {$half eq $joined ? $bar + $w : $leadend}]
-                set lead [box $side $x $a [expr {$x + $w}] $top]
-                if {$half eq "left"} {
-                    set lead [mirror_box $lead]
-                }
-                lappend rectangles [list $winding {*}$lead]
-                dict set reach $j.$side.$half [expr {$half eq $joined ? $bar + $w / 2.0 : $leadend}]
-            }
+# the winding of a ring: the secondary holds the outermost
+proc domlay::coil::winding_of {plan ring} {
+    return [dict get $plan names [expr {([dict get $plan rings] - 1 - $ring) % 2 ? "P" : "S"}]]
+}
+
+proc domlay::coil::geometry {parameters} {
+    set plan [plan_of $parameters]
+    set state [dict create polygons {} rectangles {} paths {} vias {} markers {} windows {} asymmetric {} \
+                   links {} reach {} bars {} ports {}]
+    for {set j 0} {$j < [dict get $plan rings]} {incr j} {
+        ring $plan $j
+        ring_leads $plan $j
+        ring_paths $plan $j
+        ring_markers $plan $j
+    }
+    foreach entry [dict get $plan placed] {
+        window_strips $plan $entry
+        window_pads $plan $entry
+        if {![lindex $entry 2]} {
+            underpass_lead $plan $entry
         }
+        window_gaps $plan $entry
+    }
+    ports $plan
+    if {[dict get $plan mode] eq "tcoil"} {
+        tcoil_bar $plan
+    }
+    set result [dict create]
+    foreach key {polygons rectangles paths vias markers windows asymmetric links ports} {
+        dict set result $key [dict get $state $key]
+    }
+    foreach key {placed ends leadend mode rings} {
+        dict set result $key [dict get $plan $key]
+    }
+    return $result
+}
+
+# the sides of a ring and the x of its ends, with u the distance from the centre
+proc domlay::coil::ring_sides {plan j} {
+    dict with plan {}
+    set a [expr {$a0 + $j * $pitch}]
+    set eb [dict get $ends $j bottom]
+    set et [dict get $ends $j top]
+    return [list $a [expr {$a + $w}] [lindex $inner $j] [lindex $outer $j] $eb $et]
+}
+
+proc domlay::coil::ring {plan j} {
+    upvar 1 state state
+    lassign [ring_sides $plan $j] a b di do eb et
+    set xb [lindex $eb 1]
+    set xt [expr {$et eq "closed" ? 0 : [lindex $et 1]}]
+    set right [list $xb [expr {-$b}] [expr {$do - $b}] [expr {-$b}] $b [expr {-($do - $b)}] \
+                   $b [expr {$do - $b}] [expr {$do - $b}] $b $xt $b \
+                   $xt $a [expr {$di - $a}] $a $a [expr {$di - $a}] \
+                   $a [expr {-($di - $a)}] [expr {$di - $a}] [expr {-$a}] $xb [expr {-$a}]]
+    set winding [dict get $plan winding]
+    dict lappend state polygons [polygon $winding $right] [polygon $winding [mirror $right]]
+}
+
+# the lead leaves the side outward, or ends on the T-coil's bar
+proc domlay::coil::ring_leads {plan j} {
+    upvar 1 state state
+    dict with plan {}
+    lassign [ring_sides $plan $j] a b di do eb et
+    set name [winding_of $plan $j]
+    foreach side {bottom top} end [list $eb $et] {
+        lassign $end kind x
+        if {$kind ne "lead"} {
+            continue
+        }
+        set joined [joined $mode $name $side]
         foreach half {right left} {
-            set points $centre
+            set top [expr {$half eq $joined ? $bar + $w : $leadend}]
+            set lead [box $side $x $a [expr {$x + $w}] $top]
             if {$half eq "left"} {
-                set points [mirror $centre]
+                set lead [mirror_box $lead]
             }
-            set pathwidths $widths
-            set pathkinds $kinds
-            foreach side {bottom top} end [list $eb $et] {
-                if {[lindex $end 0] ne "lead"} {
-                    continue
-                }
-                set u [dict get $reach $j.$side.$half]
-                set x [lindex $points [expr {$side eq "bottom" ? 0 : "end-1"}]]
-                set y [expr {$side eq "bottom" ? -$u : $u}]
-                if {$side eq "bottom"} {
-                    set points [linsert $points 0 $x $y]
-                    set pathwidths [linsert $pathwidths 0 $w]
-                    set pathkinds [linsert $pathkinds 0 straight]
-                } else {
-                    lappend points $x $y
-                    lappend pathwidths $w
-                    lappend pathkinds straight
-                }
-            }
-            dict set paths ring$j.$half [dict create layer winding winding $name ring $j \
-                                             points $points widths $pathwidths kinds $pathkinds]
-        }
-        # resistor markers on the straight sides
-        set corner [expr {$di - $a}]
-        foreach side {bottom top} end [list $eb $et] {
-            if {$end eq "closed"} {
-                if {2 * $corner >= $w} {
-                    dict set markers $j.$side.closed [box $side [expr {-$corner}] $a $corner $b]
-                }
-                continue
-            }
-            set from [reach $end $w]
-            if {$corner - $from >= $w} {
-                set marker [box $side $from $a $corner $b]
-                dict set markers $j.$side.right $marker
-                dict set markers $j.$side.left [mirror_box $marker]
-            }
-        }
-        if {2 * $corner >= $w} {
-            dict set markers $j.side.right [list $a [expr {-$corner}] $b $corner]
-            dict set markers $j.side.left [list [expr {-$b}] [expr {-$corner}] [expr {-$a}] $corner]
-        }
-        if {$et eq "closed"} {
-            dict set links $j.top.right [list closed $j.top.left]
-            dict set links $j.top.left [list closed $j.top.right]
+            dict lappend state rectangles [list $winding {*}$lead]
+            dict set state reach $j.$side.$half [expr {$half eq $joined ? $bar + $w / 2.0 : $leadend}]
         }
     }
+}
 
-    # windows
+# the centre line of each half, with its leads
+proc domlay::coil::ring_paths {plan j} {
+    upvar 1 state state
+    set w [dict get $plan w]
+    lassign [ring_sides $plan $j] a b di do eb et
+    set r [expr {$a + $w / 2.0}]
+    set dc [expr {($di + $do) / 2.0}]
+    set centre [list [stop $eb $w] [expr {-$r}] [expr {$dc - $r}] [expr {-$r}] $r [expr {-($dc - $r)}] \
+                    $r [expr {$dc - $r}] [expr {$dc - $r}] $r [stop $et $w] $r]
+    set widths [list $w [expr {$do - $di}] $w [expr {$do - $di}] $w]
+    set kinds {straight diagonal straight diagonal straight}
+    foreach half {right left} {
+        set points $centre
+        if {$half eq "left"} {
+            set points [mirror $centre]
+        }
+        set pathwidths $widths
+        set pathkinds $kinds
+        foreach side {bottom top} end [list $eb $et] {
+            if {[lindex $end 0] ne "lead"} {
+                continue
+            }
+            set u [dict get $state reach $j.$side.$half]
+            set x [lindex $points [expr {$side eq "bottom" ? 0 : "end-1"}]]
+            set y [expr {$side eq "bottom" ? -$u : $u}]
+            if {$side eq "bottom"} {
+                set points [linsert $points 0 $x $y]
+                set pathwidths [linsert $pathwidths 0 $w]
+                set pathkinds [linsert $pathkinds 0 straight]
+            } else {
+                lappend points $x $y
+                lappend pathwidths $w
+                lappend pathkinds straight
+            }
+        }
+        dict set state paths ring$j.$half [dict create layer winding winding [winding_of $plan $j] ring $j \
+                                                points $points widths $pathwidths kinds $pathkinds]
+    }
+    if {$et eq "closed"} {
+        dict set state links $j.top.right [list closed $j.top.left]
+        dict set state links $j.top.left [list closed $j.top.right]
+    }
+}
+
+# resistor markers on the straight sides
+proc domlay::coil::ring_markers {plan j} {
+    upvar 1 state state
+    set w [dict get $plan w]
+    lassign [ring_sides $plan $j] a b di do eb et
+    set corner [expr {$di - $a}]
+    foreach side {bottom top} end [list $eb $et] {
+        if {$end eq "closed"} {
+            if {2 * $corner >= $w} {
+                dict set state markers $j.$side.closed [box $side [expr {-$corner}] $a $corner $b]
+            }
+            continue
+        }
+        set from [reach $end $w]
+        if {$corner - $from >= $w} {
+            set marker [box $side $from $a $corner $b]
+            dict set state markers $j.$side.right $marker
+            dict set state markers $j.$side.left [mirror_box $marker]
+        }
+    }
+    if {2 * $corner >= $w} {
+        dict set state markers $j.side.right [list $a [expr {-$corner}] $b $corner]
+        dict set state markers $j.side.left [list [expr {-$b}] [expr {-$corner}] [expr {-$a}] $corner]
+    }
+}
+
+# the inner edge, outer edge and centre of the four rings from k on
+proc domlay::coil::band {plan k} {
+    dict with plan {}
+    set band {}
+    for {set j $k} {$j < $k + 4} {incr j} {
+        set a [expr {$a0 + $j * $pitch}]
+        lappend band [list $a [expr {$a + $w}] [expr {$a + $w / 2.0}]]
+    }
+    return $band
+}
+
+# the strip on the winding layer and its mirror image on the underpass
+proc domlay::coil::window_strips {plan entry} {
+    upvar 1 state state
+    dict with plan {}
+    lassign $entry k side full phi landing
     set land [land]
     set dw [diagonal $w]
     set ds [diagonal $s]
-    foreach entry $placed {
-        lassign $entry k side full phi landing
-        set band {}
-        for {set j $k} {$j < $k + 4} {incr j} {
-            set a [expr {$a0 + $j * $pitch}]
-            lappend band [list $a [expr {$a + $w}] [expr {$a + $w / 2.0}]]
-        }
-        set alow [expr {[lindex $band 0 0] + $phi}]
-        set strips [list A $alow [expr {$alow + $dw}] 0 2]
-        if {$full} {
-            set blow [expr {$alow + $dw + $ds}]
-            lappend strips B $blow [expr {$blow + $dw}] 1 3
-        }
-        foreach {strip low high from to} $strips {
-            lassign [lindex $band $from] af bf rf
-            lassign [lindex $band $to] at bt rt
-            set xr [expr {[lindex $landing $from] + $land}]
-            set xl [expr {-([lindex $landing $to] + $land)}]
-            set outline [global $side [list $xr $af [expr {$low - $af}] $af [expr {$low - $at}] $at $xl $at \
-                                           $xl $bt [expr {$high - $bt}] $bt [expr {$high - $bf}] $bf $xr $bf]]
-            lappend polygons [polygon $winding $outline] [polygon $under [mirror $outline]]
-            set middle [expr {($low + $high) / 2.0}]
-            set centre [global $side [list [expr {[lindex $landing $from] + $land / 2.0}] $rf \
-                                          [expr {$middle - $rf}] $rf [expr {$middle - $rt}] $rt \
-                                          [expr {-([lindex $landing $to] + $land / 2.0)}] $rt]]
-            set ring [expr {$k + $from}]
-            set name [dict get $names [expr {($rings - 1 - $ring) % 2 ? "P" : "S"}]]
-            set key window$k.$strip
-            foreach layer {winding underpass} half {right left} other {left right} {
-                set points [expr {$layer eq "winding" ? $centre : [mirror $centre]}]
-                dict set paths $key.$layer [dict create layer $layer winding $name ring "" points $points \
-                                                 widths [list $w $dw $w] kinds {straight diagonal straight}]
-                dict set links $ring.$side.$half [list path $key.$layer [expr {$k + $to}].$side.$other 1]
-                dict set links [expr {$k + $to}].$side.$other [list path $key.$layer $ring.$side.$half 0]
-            }
-        }
-        set members [expr {$full ? {0 1 2 3} : {0 2}}]
-        foreach j $members {
-            lassign [lindex $band $j] a b
-            set x [lindex $landing $j]
-            set ring [expr {$k + $j}]
-            set name [dict get $names [expr {($rings - 1 - $ring) % 2 ? "P" : "S"}]]
-            set right [box $side $x $a [expr {$x + $land}] $b]
-            pad $right $name $ring
-            pad [mirror_box $right] $name $ring
-            lappend windows [box $side [expr {-($x + $land)}] $a [expr {$x + $land}] $b]
-        }
-        if {!$full} {
-            # the primary's outermost ring leaves under the last ring
-            set ring [expr {$k + 1}]
-            lassign [lindex $band 1] a b r
-            set q [lindex [dict get $ends $ring $side] 1]
-            set name [dict get $names P]
-            set right [box $side $q $a [expr {$q + $w}] $b]
-            pad $right $name $ring
-            pad [mirror_box $right] $name $ring
-            lappend windows [box $side [expr {-$q}] $a $q $b]
-            set lead [box $side $q $a [expr {$q + $w}] $leadend]
-            lappend rectangles [list $under {*}$lead] [list $under {*}[mirror_box $lead]]
-            set centre [global $side [list [expr {$q + $w / 2.0}] $r [expr {$q + $w / 2.0}] $leadend]]
-            foreach half {right left} {
-                set points [expr {$half eq "right" ? $centre : [mirror $centre]}]
-                dict set paths ring$ring.$half.lead [dict create layer underpass winding $name ring $ring \
-                                                         points $points widths [list $w] kinds {straight}]
-            }
-        }
-        # the gaps between the bands, short of the primary's leads where the
-        # window joins only the secondary
-        for {set j 0} {$j < ($full ? 3 : 2)} {incr j} {
-            if {$full} {
-                set x [expr {max([lindex $landing $j], [lindex $landing [expr {$j + 1}]]) + $land}]
-            } else {
-                set x [lindex [dict get $ends [expr {$k + 1}] $side] 1]
-            }
-            lappend windows [box $side [expr {-$x}] [lindex $band $j 1] $x [lindex $band [expr {$j + 1}] 0]]
+    set band [band $plan $k]
+    set alow [expr {[lindex $band 0 0] + $phi}]
+    set strips [list A $alow [expr {$alow + $dw}] 0 2]
+    if {$full} {
+        set blow [expr {$alow + $dw + $ds}]
+        lappend strips B $blow [expr {$blow + $dw}] 1 3
+    }
+    foreach {strip low high from to} $strips {
+        lassign [lindex $band $from] af bf rf
+        lassign [lindex $band $to] at bt rt
+        set xr [expr {[lindex $landing $from] + $land}]
+        set xl [expr {-([lindex $landing $to] + $land)}]
+        set outline [global $side [list $xr $af [expr {$low - $af}] $af [expr {$low - $at}] $at $xl $at \
+                                       $xl $bt [expr {$high - $bt}] $bt [expr {$high - $bf}] $bf $xr $bf]]
+        dict lappend state polygons [polygon $winding $outline] [polygon $under [mirror $outline]]
+        set middle [expr {($low + $high) / 2.0}]
+        set centre [global $side [list [expr {[lindex $landing $from] + $land / 2.0}] $rf \
+                                      [expr {$middle - $rf}] $rf [expr {$middle - $rt}] $rt \
+                                      [expr {-([lindex $landing $to] + $land / 2.0)}] $rt]]
+        set ring [expr {$k + $from}]
+        set key window$k.$strip
+        foreach layer {winding underpass} half {right left} other {left right} {
+            set points [expr {$layer eq "winding" ? $centre : [mirror $centre]}]
+            dict set state paths $key.$layer [dict create layer $layer winding [winding_of $plan $ring] ring "" \
+                                                  points $points widths [list $w $dw $w] \
+                                                  kinds {straight diagonal straight}]
+            dict set state links $ring.$side.$half [list path $key.$layer [expr {$k + $to}].$side.$other 1]
+            dict set state links [expr {$k + $to}].$side.$other [list path $key.$layer $ring.$side.$half 0]
         }
     }
+}
 
-    # ports, and the T-coil's bar and centre-tap lead on the underpass
-    set ports {}
+proc domlay::coil::window_pads {plan entry} {
+    upvar 1 state state
+    lassign $entry k side full phi landing
+    set band [band $plan $k]
+    set land [land]
+    set members [expr {$full ? {0 1 2 3} : {0 2}}]
+    foreach j $members {
+        lassign [lindex $band $j] a b
+        set x [lindex $landing $j]
+        set ring [expr {$k + $j}]
+        set right [box $side $x $a [expr {$x + $land}] $b]
+        pad $right [winding_of $plan $ring] $ring
+        pad [mirror_box $right] [winding_of $plan $ring] $ring
+        dict lappend state windows [box $side [expr {-($x + $land)}] $a [expr {$x + $land}] $b]
+    }
+}
+
+# the primary's outermost ring leaves under the last ring
+proc domlay::coil::underpass_lead {plan entry} {
+    upvar 1 state state
+    dict with plan {}
+    lassign $entry k side full phi landing
+    set ring [expr {$k + 1}]
+    lassign [lindex [band $plan $k] 1] a b r
+    set q [lindex [dict get $ends $ring $side] 1]
+    set name [dict get $names P]
+    set right [box $side $q $a [expr {$q + $w}] $b]
+    pad $right $name $ring
+    pad [mirror_box $right] $name $ring
+    dict lappend state windows [box $side [expr {-$q}] $a $q $b]
+    set lead [box $side $q $a [expr {$q + $w}] $leadend]
+    dict lappend state rectangles [list $under {*}$lead] [list $under {*}[mirror_box $lead]]
+    set centre [global $side [list [expr {$q + $w / 2.0}] $r [expr {$q + $w / 2.0}] $leadend]]
+    foreach half {right left} {
+        set points [expr {$half eq "right" ? $centre : [mirror $centre]}]
+        dict set state paths ring$ring.$half.lead [dict create layer underpass winding $name ring $ring \
+                                                       points $points widths [list $w] kinds {straight}]
+    }
+}
+
+# the gaps between the bands, short of the primary's leads where the window
+# joins only the secondary
+proc domlay::coil::window_gaps {plan entry} {
+    upvar 1 state state
+    lassign $entry k side full phi landing
+    set band [band $plan $k]
+    set land [land]
+    for {set j 0} {$j < ($full ? 3 : 2)} {incr j} {
+        if {$full} {
+            set x [expr {max([lindex $landing $j], [lindex $landing [expr {$j + 1}]]) + $land}]
+        } else {
+            set x [lindex [dict get $plan ends [expr {$k + 1}] $side] 1]
+        }
+        dict lappend state windows [box $side [expr {-$x}] [lindex $band $j 1] $x [lindex $band [expr {$j + 1}] 0]]
+    }
+}
+
+proc domlay::coil::ports {plan} {
+    upvar 1 state state
+    dict with plan {}
     for {set j [expr {$rings - 2}]} {$j < $rings} {incr j} {
-        set name [dict get $names [expr {($rings - 1 - $j) % 2 ? "P" : "S"}]]
+        set name [winding_of $plan $j]
         foreach side {bottom top} {
             lassign [dict get $ends $j $side] kind x
             if {$kind ni {lead underpass}} {
@@ -541,9 +621,9 @@ proc domlay::coil::geometry {parameters} {
             set joined [joined $mode $name $side]
             foreach half {right left} {
                 set number [expr {$half eq [first $side] ? 1 : 2}]
-                dict set links $j.$side.$half [list port $name$number]
+                dict set state links $j.$side.$half [list port $name$number]
                 if {$half eq $joined} {
-                    dict set bars $name $half [list $side $x]
+                    dict set state bars $name $half [list $side $x]
                     continue
                 }
                 set port [box $side $x [expr {$leadend - $w}] [expr {$x + $w}] $leadend]
@@ -554,47 +634,50 @@ proc domlay::coil::geometry {parameters} {
                 if {$mode eq "tcoil"} {
                     set text $name
                 }
-                lappend ports [list $text $layer $port]
+                dict lappend state ports [list $text $layer $port]
             }
         }
     }
-    if {$mode eq "tcoil"} {
-        lassign [dict get $bars A] ahalf ajoint
-        lassign [dict get $bars B] - bjoint
-        lassign $ajoint side x
-        lassign $bjoint - xb
-        set sign [expr {$ahalf eq "right" ? 1 : -1}]
-        set ax1 [expr {$sign * $x}]
-        set ax2 [expr {$sign * ($x + $w)}]
-        set bx1 [expr {-$sign * $xb}]
-        set bx2 [expr {-$sign * ($xb + $w)}]
-        set apad [box $side $ax1 $bar $ax2 [expr {$bar + $w}]]
-        set bpad [box $side $bx1 $bar $bx2 [expr {$bar + $w}]]
-        pad $apad A [expr {$rings - 2}]
-        pad $bpad B [expr {$rings - 1}]
-        set left [expr {-($w / 2)}]
-        set right [expr {$left + $w}]
-        lappend rectangles [list $under {*}[box $side [expr {min($ax2, $bx2, $ax1, $bx1)}] $bar \
-                                               [expr {max($ax2, $bx2, $ax1, $bx1)}] [expr {$bar + $w}]]] \
-            [list $under {*}[box $side $left $bar $right $leadend]]
-        set u [expr {$bar + $w / 2.0}]
-        set middle [expr {($left + $right) / 2.0}]
-        set ajoin [expr {($ax1 + $ax2) / 2.0}]
-        set bjoin [expr {($bx1 + $bx2) / 2.0}]
-        dict set paths bar.A [dict create layer underpass winding A ring "" \
-                                  points [global $side [list $ajoin $u $middle $u]] widths [list $w] kinds {straight}]
-        dict set paths bar.B [dict create layer underpass winding B ring "" \
-                                  points [global $side [list $middle $u $bjoin $u]] widths [list $w] kinds {straight}]
-        dict set paths lead.CT [dict create layer underpass winding CT ring "" \
-                                    points [global $side [list $middle $u $middle $leadend]] \
-                                    widths [list $w] kinds {straight}]
-        lappend ports [list CT underpass [box $side $left [expr {$leadend - $w}] $right $leadend]]
-        set extent [expr {max(abs($ax2), abs($bx2), abs($ax1), abs($bx1))}]
-        lappend asymmetric [box $side [expr {-$extent}] $bar $extent $leadend]
-    }
-    return [dict create polygons $polygons rectangles $rectangles paths $paths vias $vias \
-                markers $markers windows $windows asymmetric $asymmetric links $links ports $ports \
-                placed $placed ends $ends leadend $leadend mode $mode rings $rings]
+}
+
+# the T-coil's bar and centre-tap lead on the underpass
+proc domlay::coil::tcoil_bar {plan} {
+    upvar 1 state state
+    dict with plan {}
+    lassign [dict get $state bars A] ahalf ajoint
+    lassign [dict get $state bars B] - bjoint
+    lassign $ajoint side x
+    lassign $bjoint - xb
+    set sign [expr {$ahalf eq "right" ? 1 : -1}]
+    set ax1 [expr {$sign * $x}]
+    set ax2 [expr {$sign * ($x + $w)}]
+    set bx1 [expr {-$sign * $xb}]
+    set bx2 [expr {-$sign * ($xb + $w)}]
+    set apad [box $side $ax1 $bar $ax2 [expr {$bar + $w}]]
+    set bpad [box $side $bx1 $bar $bx2 [expr {$bar + $w}]]
+    pad $apad A [expr {$rings - 2}]
+    pad $bpad B [expr {$rings - 1}]
+    set left [expr {-($w / 2)}]
+    set right [expr {$left + $w}]
+    dict lappend state rectangles [list $under {*}[box $side [expr {min($ax2, $bx2, $ax1, $bx1)}] $bar \
+                                                     [expr {max($ax2, $bx2, $ax1, $bx1)}] [expr {$bar + $w}]]] \
+        [list $under {*}[box $side $left $bar $right $leadend]]
+    set u [expr {$bar + $w / 2.0}]
+    set middle [expr {($left + $right) / 2.0}]
+    set ajoin [expr {($ax1 + $ax2) / 2.0}]
+    set bjoin [expr {($bx1 + $bx2) / 2.0}]
+    dict set state paths bar.A [dict create layer underpass winding A ring "" \
+                                    points [global $side [list $ajoin $u $middle $u]] widths [list $w] \
+                                    kinds {straight}]
+    dict set state paths bar.B [dict create layer underpass winding B ring "" \
+                                    points [global $side [list $middle $u $bjoin $u]] widths [list $w] \
+                                    kinds {straight}]
+    dict set state paths lead.CT [dict create layer underpass winding CT ring "" \
+                                      points [global $side [list $middle $u $middle $leadend]] \
+                                      widths [list $w] kinds {straight}]
+    dict lappend state ports [list CT underpass [box $side $left [expr {$leadend - $w}] $right $leadend]]
+    set extent [expr {max(abs($ax2), abs($bx2), abs($ax1), abs($bx1))}]
+    dict lappend state asymmetric [box $side [expr {-$extent}] $bar $extent $leadend]
 }
 
 # The pieces of each winding in the order that its current takes from the
