@@ -336,13 +336,15 @@ proc domlay::coil::plan_of {parameters} {
     lassign [plan $w $s $rings] placed ends
     lassign [offsets $a0 $w $s $rings] inner outer
     set outermost [expr {$a0 + ($rings - 1) * $pitch + $w}]
-    set names [dict create P P S S]
-    if {$mode eq "tcoil"} {
-        set names [dict create P A S B]
+    set names [dict create P A S B]
+    set leadend [expr {$outermost + 2 * $pitch}]
+    if {$mode eq "transformer"} {
+        set names [dict create P P S S]
+        set leadend [expr {$outermost + $pitch + [land] + $w}]
     }
     return [dict create mode $mode w $w s $s a0 $a0 rings $rings pitch $pitch placed $placed ends $ends \
-                inner $inner outer $outer names $names \
-                leadend [expr {$outermost + ($mode eq "tcoil" ? 2 : 1) * $pitch}] bar [expr {$outermost + $s}] \
+                inner $inner outer $outer names $names leadend $leadend bar [expr {$outermost + $s}] \
+                landing [expr {$leadend - 2 * $w - [land]}] \
                 winding [domlay::rule coil.winding_layer] under [domlay::rule coil.underpass_layer]]
 }
 
@@ -353,8 +355,8 @@ proc domlay::coil::winding_of {plan ring} {
 
 proc domlay::coil::geometry {parameters} {
     set plan [plan_of $parameters]
-    set state [dict create polygons {} rectangles {} paths {} vias {} markers {} windows {} asymmetric {} \
-                   links {} reach {} bars {} ports {}]
+    set state [dict create polygons {} rectangles {} paths {} vias {} markers {} polar {} windows {} \
+                   asymmetric {} links {} reach {} bars {} ports {}]
     for {set j 0} {$j < [dict get $plan rings]} {incr j} {
         ring $plan $j
         ring_leads $plan $j
@@ -374,7 +376,7 @@ proc domlay::coil::geometry {parameters} {
         tcoil_bar $plan
     }
     set result [dict create]
-    foreach key {polygons rectangles paths vias markers windows asymmetric links ports} {
+    foreach key {polygons rectangles paths vias markers polar windows asymmetric links ports} {
         dict set result $key [dict get $state $key]
     }
     foreach key {placed ends leadend mode rings} {
@@ -405,12 +407,15 @@ proc domlay::coil::ring {plan j} {
     dict lappend state polygons [polygon $winding $right] [polygon $winding [mirror $right]]
 }
 
-# the lead leaves the side outward, or ends on the T-coil's bar
+# The lead leaves the side outward, or ends on the T-coil's bar. A
+# transformer's lead goes down to the underpass beyond the outermost ring,
+# so that every port is on the underpass.
 proc domlay::coil::ring_leads {plan j} {
     upvar 1 state state
     dict with plan {}
     lassign [ring_sides $plan $j] a b di do eb et
     set name [winding_of $plan $j]
+    set land [land]
     foreach side {bottom top} end [list $eb $et] {
         lassign $end kind x
         if {$kind ne "lead"} {
@@ -419,12 +424,29 @@ proc domlay::coil::ring_leads {plan j} {
         set joined [joined $mode $name $side]
         foreach half {right left} {
             set top [expr {$half eq $joined ? $bar + $w : $leadend}]
+            set reach [expr {$half eq $joined ? $bar + $w / 2.0 : $leadend}]
+            if {$mode eq "transformer"} {
+                set top [expr {$landing + $land}]
+                set reach [expr {$landing + $land / 2.0}]
+            }
             set lead [box $side $x $a [expr {$x + $w}] $top]
+            set via [box $side $x $landing [expr {$x + $w}] [expr {$landing + $land}]]
+            set tail [box $side $x $landing [expr {$x + $w}] $leadend]
+            set centre [global $side [list [expr {$x + $w / 2.0}] $reach [expr {$x + $w / 2.0}] $leadend]]
             if {$half eq "left"} {
                 set lead [mirror_box $lead]
+                set via [mirror_box $via]
+                set tail [mirror_box $tail]
+                set centre [mirror $centre]
             }
             dict lappend state rectangles [list $winding {*}$lead]
-            dict set state reach $j.$side.$half [expr {$half eq $joined ? $bar + $w / 2.0 : $leadend}]
+            dict set state reach $j.$side.$half $reach
+            if {$mode eq "transformer"} {
+                pad $via $name $j
+                dict lappend state rectangles [list $under {*}$tail]
+                dict set state paths ring$j.$half.tail [dict create layer underpass winding $name ring $j \
+                                                             points $centre widths [list $w] kinds {straight}]
+            }
         }
     }
 }
@@ -607,6 +629,10 @@ proc domlay::coil::window_gaps {plan entry} {
     }
 }
 
+# Each winding of a transformer is a chain of equal resistors that reads the
+# same from both ends. A section of the underpass at its first port, one
+# square long and marked as a resistor of the underpass metal, lets LVS tell
+# the two ends apart. The metal of both ends stays the same.
 proc domlay::coil::ports {plan} {
     upvar 1 state state
     dict with plan {}
@@ -617,7 +643,7 @@ proc domlay::coil::ports {plan} {
             if {$kind ni {lead underpass}} {
                 continue
             }
-            set layer [expr {$kind eq "lead" ? "winding" : "underpass"}]
+            set layer [expr {$kind eq "lead" && $mode eq "tcoil" ? "winding" : "underpass"}]
             set joined [joined $mode $name $side]
             foreach half {right left} {
                 set number [expr {$half eq [first $side] ? 1 : 2}]
@@ -627,8 +653,13 @@ proc domlay::coil::ports {plan} {
                     continue
                 }
                 set port [box $side $x [expr {$leadend - $w}] [expr {$x + $w}] $leadend]
+                set polar [box $side $x [expr {$leadend - 2 * $w}] [expr {$x + $w}] [expr {$leadend - $w}]]
                 if {$half eq "left"} {
                     set port [mirror_box $port]
+                    set polar [mirror_box $polar]
+                }
+                if {$mode eq "transformer" && $number == 1} {
+                    dict set state polar $j.$side.$half $polar
                 }
                 set text $name$number
                 if {$mode eq "tcoil"} {
@@ -687,6 +718,7 @@ proc domlay::coil::walk {geometry} {
     set links [dict get $geometry links]
     set ends [dict get $geometry ends]
     set markers [dict get $geometry markers]
+    set polar [dict get $geometry polar]
     set paths [dict get $geometry paths]
     set starts [dict create]
     dict for {terminal link} $links {
@@ -698,8 +730,14 @@ proc domlay::coil::walk {geometry} {
     foreach name [lsort [dict keys $starts]] {
         lassign [split [dict get $starts $name] .] j side half
         set steps {}
+        if {[dict exists $paths ring$j.$half.tail]} {
+            lappend steps [list path ring$j.$half.tail 0]
+        }
         if {[lindex [dict get $ends $j $side] 0] eq "underpass"} {
             lappend steps [list path ring$j.$half.lead 0]
+        }
+        if {[dict exists $polar $j.$side.$half]} {
+            lappend steps [list polar $j.$side.$half]
         }
         while 1 {
             set exit [expr {$side eq "bottom" ? "top" : "bottom"}]
@@ -728,6 +766,9 @@ proc domlay::coil::walk {geometry} {
         if {[lindex [dict get $ends $j $exit] 0] eq "underpass"} {
             lappend steps [list path ring$j.$half.lead 1]
         }
+        if {[dict exists $paths ring$j.$half.tail]} {
+            lappend steps [list path ring$j.$half.tail 1]
+        }
         dict set order $name $steps
     }
     if {[dict exists $paths bar.A]} {
@@ -755,6 +796,10 @@ proc domlay::coil::drawing {geometry} {
     dict for {key box} [dict get $geometry markers] {
         lappend shapes [list $marker {*}$box]
     }
+    set marker [domlay::rule coil.port_marker_layer]
+    dict for {key box} [dict get $geometry polar] {
+        lappend shapes [list $marker {*}$box]
+    }
     set labels {}
     foreach port [dict get $geometry ports] {
         lassign $port text layer box
@@ -775,12 +820,27 @@ proc domlay::coil::marker_size {box} {
     return [list [expr {min($dx, $dy)}] [expr {max($dx, $dy)}]]
 }
 
-# One metal resistor for each marked side, chained in the order of the
+# the marked pieces of a winding's steps, each as its box, model and layer
+proc domlay::coil::resistors {geometry steps} {
+    set result {}
+    foreach step $steps {
+        lassign $step kind key
+        switch -- $kind {
+            marker {
+                lappend result [list [dict get $geometry markers $key] [domlay::rule coil.resistor] winding]
+            }
+            polar {
+                lappend result [list [dict get $geometry polar $key] [domlay::rule coil.port_resistor] underpass]
+            }
+        }
+    }
+    return $result
+}
+
+# One metal resistor for each marked piece, chained in the order of the
 # current. The T-coil's chain passes CT between its halves.
 proc domlay::coil::netlist {name parameters} {
     set geometry [geometry $parameters]
-    set markers [dict get $geometry markers]
-    set model [domlay::rule coil.resistor]
     set tcoil [expr {[dict get $geometry mode] eq "tcoil"}]
     set ports [expr {$tcoil ? {A B CT} : {P1 P2 S1 S2}}]
     set lines [list ".subckt $name [join $ports]"]
@@ -788,13 +848,14 @@ proc domlay::coil::netlist {name parameters} {
     dict for {winding steps} [walk $geometry] {
         set node [expr {$tcoil ? ($winding eq "A" ? "A" : "CT") : "${winding}1"}]
         set last [expr {$tcoil ? ($winding eq "A" ? "CT" : "B") : "${winding}2"}]
-        set sides [lmap step $steps {expr {[lindex $step 0] eq "marker" ? [lindex $step 1] : [continue]}}]
+        set pieces [resistors $geometry $steps]
         set count 0
-        foreach key $sides {
+        foreach piece $pieces {
+            lassign $piece box model
             incr index
             incr count
-            set next [expr {$count == [llength $sides] ? $last : "${winding}_$count"}]
-            lassign [marker_size [dict get $markers $key]] w l
+            set next [expr {$count == [llength $pieces] ? $last : "${winding}_$count"}]
+            lassign [marker_size $box] w l
             lappend lines "R$index $node $next $model w=[domlay::format_um $w] l=[domlay::format_um $l]"
             set node $next
         }
@@ -836,19 +897,18 @@ proc domlay::coil::record {name parameters} {
     set geometry [geometry $parameters]
     set parameters [dict merge [defaults] $parameters]
     set paths [dict get $geometry paths]
-    set markers [dict get $geometry markers]
     set grid [domlay::rule grid.nm]
     set segments {}
     set resistors {}
     set index 0
     dict for {winding steps} [walk $geometry] {
         foreach step $steps {
-            if {[lindex $step 0] eq "marker"} {
+            if {[lindex $step 0] ne "path"} {
                 incr index
-                set box [dict get $markers [lindex $step 1]]
+                lassign [lindex [resistors $geometry [list $step]] 0] box model layer
                 lassign [marker_size $box] w l
-                lappend resistors "{\"name\": \"R$index\", \"winding\": \"$winding\", \"box\": [json_box $box],\
-                                   \"w_nm\": [nm $w], \"l_nm\": [nm $l]}"
+                lappend resistors "{\"name\": \"R$index\", \"winding\": \"$winding\", \"layer\": \"$layer\",\
+                                   \"box\": [json_box $box], \"w_nm\": [nm $w], \"l_nm\": [nm $l]}"
                 continue
             }
             lassign $step - key forward
@@ -898,7 +958,8 @@ proc domlay::coil::record {name parameters} {
                    "  \"axis_x_nm\": 0," \
                    "  \"current\": \"each winding's segments run from its first port to its second, start to end\"," \
                    "  \"layers\": {\"winding\": [json_layer winding], \"underpass\": [json_layer underpass],\
-                      \"via\": [json_layer via], \"marker\": [json_layer marker]}," \
+                      \"via\": [json_layer via], \"marker\": [json_layer marker],\
+                      \"port_marker\": [json_layer port_marker]}," \
                    "  \"segments\": \[\n    [join $segments ",\n    "]\n  \]," \
                    "  \"vias\": \[\n    [join $vias ",\n    "]\n  \]," \
                    "  \"ports\": \[\n    [join $ports ",\n    "]\n  \]," \

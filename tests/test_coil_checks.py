@@ -87,7 +87,9 @@ def move_vertex(inside):
 
 def move_via(layout, data):
     shapes = layer(layout, data, "via")
-    via = next(shape for shape in shapes.each() if shape.bbox().left > 0)
+    windows = [db.Box(*box) for box in data["windows"]]
+    via = next(shape for shape in shapes.each()
+               if shape.bbox().left > 0 and any(shape.bbox().inside(window) for window in windows))
     via.transform(db.Trans(STEP, 0))
 
 
@@ -98,7 +100,7 @@ def empty(key):
 
 
 def labels(layout, data):
-    return {shape.text_string: shape for shape in layer(layout, data, "winding", "label").each()}
+    return {shape.text_string: shape for shape in layer(layout, data, "underpass", "label").each()}
 
 
 def exchange(layout, data):
@@ -111,7 +113,7 @@ def move_text(layout, data):
 
 
 def duplicate(layout, data):
-    layer(layout, data, "winding", "label").insert(labels(layout, data)["P1"].text)
+    layer(layout, data, "underpass", "label").insert(labels(layout, data)["P1"].text)
 
 
 def stray(layout, data):

@@ -270,8 +270,8 @@ def test_via_cuts_lie_in_recorded_cut_boxes(coil):
     record, layout = coil
     cuts = [polygon.bbox() for polygon in drawn(layout, *record["layers"]["via"]["gds"]).each()]
     boxes = [db.Box(*via["cut"]) for via in record["vias"]]
-    # a 1:1 transformer has no crossing and so no via
-    assert bool(cuts) == bool(boxes) == (record["np"] + record["ns"] > 2)
+    # every coil has vias, a 1:1 transformer at its leads only
+    assert cuts and boxes
     for cut in cuts:
         assert any(cut.inside(box) for box in boxes), cut
     for box in boxes:

@@ -9,11 +9,11 @@ from conftest import ROOT
 CONFIG = """include = "signoff/domlay_sky130.limits.toml"
 name = "coil_port_exchange"
 [library]
-cells = ["coil_2x2"]
+cells = ["{cell}"]
 layout = "{folder}/{{cell}}.gds"
 schematic = "{folder}/{{cell}}.spice"
 [[cell]]
-name = "coil_2x2"
+name = "{cell}"
 ports = "P1 P2 S1 S2"
 """
 
@@ -34,22 +34,34 @@ def exchange_labels(source, target, first, second):
     layout.write(str(target))
 
 
-# Both windings of a transformer are chains of equal resistors, so the
-# extracted netlist does not change when P1 and P2 change places. The coil
-# port check catches the exchange; lvs does not.
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="lvs passes a transformer with P1 and P2 exchanged")
-def test_exchanged_primary_ports_fail_lvs():
-    folder = ROOT / "build" / "cases" / "port_exchange"
+def lvs(cell, exchanged):
+    folder = ROOT / "build" / "cases" / f"port_exchange_{cell}_{'_'.join(exchanged) or 'none'}"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     built = ROOT / "build" / "sky130"
-    exchange_labels(built / "coil_2x2.gds", folder / "coil_2x2.gds", "P1", "P2")
-    shutil.copy(built / "coil_2x2.spice", folder)
+    if exchanged:
+        exchange_labels(built / f"{cell}.gds", folder / f"{cell}.gds", *exchanged)
+    else:
+        shutil.copy(built / f"{cell}.gds", folder)
+    shutil.copy(built / f"{cell}.spice", folder)
     config = folder / "config.toml"
-    config.write_text(CONFIG.format(folder=folder.relative_to(ROOT)))
+    config.write_text(CONFIG.format(folder=folder.relative_to(ROOT), cell=cell))
     result = subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", "lvs"],
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
     if "PASS  lvs" not in result.stdout and "FAIL  lvs" not in result.stdout:
         raise RuntimeError(f"signoff gave no lvs verdict:\n{result.stdout}{result.stderr}")
-    assert "FAIL  lvs" in result.stdout
+    return "PASS  lvs" in result.stdout
+
+
+# Each winding is a chain of equal resistors from end to end, and only the
+# metal4 section at its first port tells its ends apart. coil_2x3's primary
+# leaves on the underpass, coil_2x2's through a landing.
+@pytest.mark.parametrize("cell", ["coil_2x2", "coil_2x3"])
+def test_coil_as_drawn_passes_lvs(cell):
+    assert lvs(cell, ())
+
+
+@pytest.mark.parametrize("cell", ["coil_2x2", "coil_2x3"])
+@pytest.mark.parametrize("exchanged", [("P1", "P2"), ("S1", "S2")])
+def test_exchanged_ports_fail_lvs(cell, exchanged):
+    assert not lvs(cell, exchanged)

@@ -12,7 +12,7 @@ RULES = ROOT / "domlay" / "rules"
 # name and its model names, so a new kit is covered by its table.
 FRAGMENTS = {"sky130", "sky130_fd_pr", "nfet_01v8", "pfet_01v8", "res_xhigh_po", "cap_mim_m3", "res_generic",
              "sg13g2", "ihp", "sg13_lv", "sg13_hv", "rppd", "rsil", "rhigh", "cap_cmim", "npn13g2", "res_topmetal"}
-DEVICE_KEYS = ("mos.n.model", "mos.p.model", "coil.resistor")
+DEVICE_KEYS = ("mos.n.model", "mos.p.model", "coil.resistor", "coil.port_resistor")
 
 
 def kit_names(rules):

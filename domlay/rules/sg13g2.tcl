@@ -87,12 +87,13 @@ key m2.space 210 Mn.b
 key well.tap_enclosure 240 NW.e
 key tap.diff_space 210 Act.b
 
-# Coil: winding on TopMetal2, underpass on TopMetal1, TopVia2 between them
-# and the TopMetal2 resistor marker, with the GDS layers that the coil checks
-# read. Magic draws a TopVia2 with the TopMetal1 enclosure around its cut,
-# and TopMetal2 needs no more. TopMetal1 has no wide-metal rule, so its wide
-# spacing is the ordinary one. The resistor is the TopMetal2 resistor of the
-# kit's KLayout LVS deck.
+# Coil: winding on TopMetal2, underpass on TopMetal1, TopVia2 between them,
+# the TopMetal2 resistor marker and the TopMetal1 one of each winding's
+# first port, with the GDS layers that the coil checks read. Magic draws a
+# TopVia2 with the TopMetal1 enclosure around its cut, and TopMetal2 needs
+# no more. TopMetal1 has no wide-metal rule, so its wide spacing is the
+# ordinary one. The resistors are the TopMetal2 and TopMetal1 resistors of
+# the kit's KLayout LVS deck.
 key coil.winding_layer metal7
 key coil.underpass_layer metal6
 key coil.via_layer via6
@@ -103,6 +104,8 @@ key coil.winding_label_gds 134/25
 key coil.underpass_label_gds 126/25
 key coil.via_gds 133/0
 key coil.marker_gds 134/29
+key coil.port_marker_layer rm6
+key coil.port_marker_gds 126/29
 key coil.width 2000 TM2.a
 key coil.space 2000 TM2.b
 key coil.underpass_space 1640 TM1.b
@@ -111,3 +114,4 @@ key coil.underpass_wide_space 1640 TM1.b
 key coil.via_size 1900 TV2.a+2*TV2.c
 key coil.via_enclosure 0 TV2.d-TV2.c
 key coil.resistor res_topmetal2
+key coil.port_resistor res_topmetal1

@@ -73,8 +73,9 @@ key m2.space 140 met2.2
 key well.tap_enclosure 180 diff/tap.10
 key tap.diff_space 270 diff/tap.3
 
-# coil: winding on metal5, underpass on metal4, their via and the metal5
-# resistor marker, with the GDS layers that the coil checks read
+# coil: winding on metal5, underpass on metal4, their via, the metal5
+# resistor marker and the metal4 one of each winding's first port, with the
+# GDS layers that the coil checks read
 key coil.winding_layer metal5
 key coil.underpass_layer metal4
 key coil.via_layer via4
@@ -85,6 +86,8 @@ key coil.winding_label_gds 72/5
 key coil.underpass_label_gds 71/5
 key coil.via_gds 71/44
 key coil.marker_gds 72/13
+key coil.port_marker_layer rm4
+key coil.port_marker_gds 71/13
 key coil.width 1600 met5.1
 key coil.space 1600 met5.2
 key coil.underpass_space 300 met4.2
@@ -93,3 +96,4 @@ key coil.underpass_wide_space 400 met4.5b
 key coil.via_size 1180 via4.1+2*via4.4
 key coil.via_enclosure 120 met5.3-via4.4
 key coil.resistor sky130_fd_pr__res_generic_m5
+key coil.port_resistor sky130_fd_pr__res_generic_m4
