@@ -34,15 +34,21 @@ build/%/layouts.done: gallery/%.tcl $(SOURCES)
 	@grep -q "^built " build/$*/magic.log || (cat build/$*/magic.log; exit 1)
 	@touch $@
 
-# pytest and klayout go into build/python when python3 lacks them, so that
-# the tests and checks need neither root nor a writable HOME
+# Every package of requirements.txt goes into build/python when python3 lacks
+# it or has another version, so that the tests and checks need neither root
+# nor a writable HOME. The folder is emptied first, because pip --target does
+# not replace a package that is already there. pip warns that
+# build/python/klayout already exists, because the klayout wheel carries its
+# py.typed a second time as a data file. Only that copy is left out.
 PYTHON_PACKAGES = build/python
 PYTHON = PYTHONPATH=$(PYTHON_PACKAGES) python3
+PIP_INSTALL = python3 -m pip install -q --disable-pip-version-check --no-cache-dir --root-user-action=ignore
 
 python:
-	@$(PYTHON) -c "import pytest, klayout.db" 2>/dev/null \
-	    || python3 -m pip install -q --disable-pip-version-check --no-cache-dir --root-user-action=ignore \
-	        --target $(PYTHON_PACKAGES) pytest klayout
+	@$(PYTHON) tests/packages.py requirements.txt 2>/dev/null \
+	    || { rm -rf $(PYTHON_PACKAGES) \
+	        && $(PIP_INSTALL) --target $(PYTHON_PACKAGES) -r requirements.txt \
+	        && $(PYTHON) tests/packages.py requirements.txt; }
 
 unit: python
 	@echo "unit tests"
