@@ -1,0 +1,1 @@
+import domlay_absent
