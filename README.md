@@ -28,7 +28,16 @@ On a fresh machine these two commands do all the set-up.
 | `make` | Builds every layout (GDS) and schematic of the gallery of each kit into `build/` |
 | `make test` | Builds, runs the unit tests and the coil checks and the SG13G2 LU.b check of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
 
-`make test` installs pytest and klayout from PyPI into `build/python` when python3 can't import them, so it needs neither root nor a writable HOME. `.ci/run` installs tcl, make, python3 and pip from Debian where they are missing, then calls `make test` and prints `signoff/pending` and `tests/misses`. It needs `PDK_ROOT` to point at the kits (it defaults to `/opt/pdk`).
+`make test` takes its Python packages from `requirements.txt`, which pins each of them to one version. When python3 lacks any package of the list or has another version of it, `make test` empties `build/python` and installs the whole list there from PyPI with `pip install --target`, so it needs neither root nor a writable HOME. The tests and checks then run with `build/python` first on `PYTHONPATH`. The list is for Python 3.11 or newer.
+
+| Package | Use |
+|---|---|
+| klayout | Reads the GDS in the coil and LU.b checks and their tests |
+| numpy | Measures width and gap across the coil's diagonal edges in the coil geometry test |
+| pytest | Runs the tests |
+| iniconfig, packaging, pluggy, pygments | Needed by pytest |
+
+`tests/test_packages.py` fails when a module imported by a Python file of the project belongs to no package of the list, and when a package of the list needs one that the list lacks. `.ci/run` installs tcl, make, python3 and pip from Debian where they are missing, then calls `make test` and prints `signoff/pending` and `tests/misses`. It needs `PDK_ROOT` to point at the kits (it defaults to `/opt/pdk`).
 
 ## Tools
 
@@ -38,8 +47,7 @@ On a fresh machine these two commands do all the set-up.
 | Magic 8.3 | Draws the layouts, with the kit's start-up file |
 | ngspice | Runs the benches under `signoff` and the bench test |
 | tclsh 8.6 | Runs the geometry and netlists outside Magic |
-| Python 3 with pytest | Runs the tests |
-| KLayout Python module (klayout) | Reads the GDS in the coil and LU.b checks and their tests |
+| Python 3.11 | Runs the tests and checks, with the packages of `requirements.txt` |
 
 Every package that the project needs is served on this machine, so no stand-in package is used.
 
