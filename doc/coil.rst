@@ -227,12 +227,14 @@ Layout checks
 
 Two KLayout Python scripts in ``checks/`` compare a drawn coil with its
 geometry record, and ``make checks`` runs both on every coil of each kit's
-gallery as part of ``make test``.
+gallery as part of ``make test``. By hand they run after ``make python``,
+which installs the packages of ``requirements.txt`` into ``build/python`` where
+python3 lacks them.
 
 .. code-block:: sh
 
-   python3 checks/coil_symmetry.py build/sky130/coil_2x2.gds build/sky130/coil_2x2.json
-   python3 checks/coil_ports.py build/sky130/coil_2x2.gds build/sky130/coil_2x2.json
+   PYTHONPATH=build/python python3 checks/coil_symmetry.py build/sky130/coil_2x2.gds build/sky130/coil_2x2.json
+   PYTHONPATH=build/python python3 checks/coil_ports.py build/sky130/coil_2x2.gds build/sky130/coil_2x2.json
 
 The symmetry check mirrors the layout about the line x = ``axis_x_nm``. The
 windows and the asymmetric boxes of the record are taken together with their

@@ -11,7 +11,8 @@ distance.
 
 .. code-block:: sh
 
-   python3 checks/ihp_latchup.py build/sg13g2/CELL.gds
+   make python
+   PYTHONPATH=build/python python3 checks/ihp_latchup.py build/sg13g2/CELL.gds
 
 Layer reading
 -------------
