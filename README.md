@@ -34,8 +34,9 @@ On a fresh machine these two commands do all the set-up.
 |---|---|
 | klayout | Reads the GDS in the coil and LU.b checks and their tests |
 | numpy | Measures width and gap across the coil's diagonal edges in the coil geometry test |
+| packaging | Reads the requirements of each pinned package in the package list test, and is needed by pytest |
 | pytest | Runs the tests |
-| iniconfig, packaging, pluggy, pygments | Needed by pytest |
+| iniconfig, pluggy, pygments | Needed by pytest |
 
 `tests/test_packages.py` fails when a module imported by a Python file of the project belongs to no package of the list, and when a package of the list needs one that the list lacks. `.ci/run` installs tcl, make, python3 and pip from Debian where they are missing, then calls `make test` and prints `signoff/pending` and `tests/misses`. It needs `PDK_ROOT` to point at the kits (it defaults to `/opt/pdk`).
 
