@@ -5,7 +5,7 @@ namespace eval domlay::ccpair {}
 # half a turn about the centre of the source track, with A and B exchanged,
 # so the cell is the same after a half turn with A and B exchanged.
 proc domlay::ccpair::defaults {} {
-    return {type n w 2.0 l 1.0 fingers 4 rows 1 dummies 2 bus 0.5 guard 0.29}
+    return [list type n w 2.0 l 1.0 fingers 4 rows 1 dummies 2 {*}[domlay::mos::widths]]
 }
 
 proc domlay::ccpair::check {parameters} {

@@ -3,7 +3,7 @@ namespace eval domlay::guard {}
 # type n gives the p-substrate tie around n devices, type p the n-well tie
 # around p devices.
 proc domlay::guard::defaults {} {
-    return {type n width 0.29 net B}
+    return [list type n width [domlay::um [domlay::steps default.guard]] net B]
 }
 
 proc domlay::guard::least_width {} {

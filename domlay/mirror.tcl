@@ -3,7 +3,7 @@ namespace eval domlay::mirror {}
 # The unit device is two fingers that share a drain. The input is one unit
 # and the output ratio units, with the input unit in the middle of the row.
 proc domlay::mirror::defaults {} {
-    return {type n w 2.0 l 1.0 ratio 4 dummies 2 bus 0.5 guard 0.29}
+    return [list type n w 2.0 l 1.0 ratio 4 dummies 2 {*}[domlay::mos::widths]]
 }
 
 proc domlay::mirror::check {parameters} {

@@ -341,7 +341,12 @@ proc domlay::mos::tracks {row up anchors top bus} {
 # A single device of fingers with shared source and drain columns, dummies
 # at both ends, inside its guard ring.
 proc domlay::mos::defaults {} {
-    return {type n w 1.0 l 0.5 fingers 4 dummies 1 bus 0.5 guard 0.29}
+    return [list type n w 1.0 l 0.5 fingers 4 dummies 1 {*}[widths]]
+}
+
+# the kit's default bus and guard ring widths in um
+proc domlay::mos::widths {} {
+    return [list bus [domlay::um [domlay::steps default.bus]] guard [domlay::um [domlay::steps default.guard]]]
 }
 
 proc domlay::mos::check {parameters} {

@@ -87,6 +87,12 @@ key m2.space 210 Mn.b
 key well.tap_enclosure 240 NW.e
 key tap.diff_space 210 Act.b
 
+# Widths that the generators take when a cell gives none. The bus is the
+# widest metal1 below the wide-metal width of M1.e, which still holds a via1
+# with its metal2 endcaps (0.29 um), and the guard ring is the least ring.
+key default.bus 300 M1.e
+key default.guard 300 Cnt.a+2*Cnt.c
+
 # Coil: winding on TopMetal2, underpass on TopMetal1, TopVia2 between them
 # and the TopMetal2 resistor marker, with the GDS layers that the coil checks
 # read. Magic draws a TopVia2 with the TopMetal1 enclosure around its cut,

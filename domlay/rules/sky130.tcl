@@ -73,6 +73,11 @@ key m2.space 140 met2.2
 key well.tap_enclosure 180 diff/tap.10
 key tap.diff_space 270 diff/tap.3
 
+# Widths that the generators take when a cell gives none. The guard ring is
+# the least ring, and the bus is wider than a via1 with its metal2 enclosure.
+key default.bus 500
+key default.guard 290 licon.1+2*licon.5c
+
 # coil: winding on metal5, underpass on metal4, their via and the metal5
 # resistor marker, with the GDS layers that the coil checks read
 key coil.winding_layer metal5
