@@ -1,21 +1,21 @@
-cell mirror_n_1x4 mirror {type n w 4.0 l 4.0 ratio 4 dummies 2 bus 0.3 guard 0.3}
-cell mirror_p_1x4 mirror {type p w 4.0 l 4.0 ratio 4 dummies 2 bus 0.3 guard 0.3}
-cell mirror_n_1x1_min mirror {type n w 0.3 l 0.13 ratio 1 dummies 0 bus 0.3 guard 0.3}
-cell mirror_p_1x3 mirror {type p w 1.0 l 0.5 ratio 3 dummies 1 bus 0.3 guard 0.3}
-cell nmos_4f mos {type n w 1.0 l 0.5 fingers 4 dummies 1 bus 0.3 guard 0.3}
-cell pmos_3f mos {type p w 2.0 l 0.13 fingers 3 dummies 0 bus 0.3 guard 0.3}
-cell nmos_2f_ring_0p305 mos {type n w 2.0 l 0.5 fingers 2 dummies 1 bus 0.3 guard 0.305}
-cell pmos_2f_ring_0p305 mos {type p w 2.0 l 0.5 fingers 2 dummies 1 bus 0.3 guard 0.305}
-cell mirror_n_1x3_ring_0p655 mirror {type n w 2.0 l 0.5 ratio 3 dummies 1 bus 0.3 guard 0.655}
-cell mirror_p_1x3_ring_0p655 mirror {type p w 2.0 l 0.5 ratio 3 dummies 1 bus 0.3 guard 0.655}
-cell nmos_2f_ring_0p66 mos {type n w 2.0 l 0.5 fingers 2 dummies 1 bus 0.3 guard 0.66}
-cell pmos_2f_ring_0p66 mos {type p w 2.0 l 0.5 fingers 2 dummies 1 bus 0.3 guard 0.66}
-cell mirror_n_1x1_ring_1p02 mirror {type n w 2.0 l 0.5 ratio 1 dummies 1 bus 0.3 guard 1.02}
-cell mirror_p_1x1_ring_1p02 mirror {type p w 2.0 l 0.5 ratio 1 dummies 1 bus 0.3 guard 1.02}
-cell nmos_2f_ring_3p5 mos {type n w 2.0 l 0.5 fingers 2 dummies 1 bus 0.3 guard 3.5}
-cell pmos_2f_ring_3p5 mos {type p w 2.0 l 0.5 fingers 2 dummies 1 bus 0.3 guard 3.5}
-cell ccpair_n_one_row ccpair {type n w 4.0 l 2.0 fingers 8 rows 1 dummies 2 bus 0.3 guard 0.3}
-cell ccpair_p_one_row ccpair {type p w 4.0 l 2.0 fingers 8 rows 1 dummies 2 bus 0.3 guard 0.3}
-cell ccpair_n_two_rows ccpair {type n w 4.0 l 2.0 fingers 8 rows 2 dummies 2 bus 0.3 guard 0.3}
-cell ccpair_p_two_rows ccpair {type p w 4.0 l 2.0 fingers 8 rows 2 dummies 2 bus 0.3 guard 0.3}
-cell ccpair_n_min ccpair {type n w 0.3 l 0.13 fingers 4 rows 1 dummies 1 bus 0.3 guard 0.3}
+cell mirror_n_1x4 mirror {type n w 4.0 l 4.0 ratio 4 dummies 2}
+cell mirror_p_1x4 mirror {type p w 4.0 l 4.0 ratio 4 dummies 2}
+cell mirror_n_1x1_min mirror {type n w 0.3 l 0.13 ratio 1 dummies 0}
+cell mirror_p_1x3 mirror {type p w 1.0 l 0.5 ratio 3 dummies 1}
+cell nmos_4f mos {type n w 1.0 l 0.5 fingers 4 dummies 1}
+cell pmos_3f mos {type p w 2.0 l 0.13 fingers 3 dummies 0}
+cell nmos_2f_ring_0p305 mos {type n w 2.0 l 0.5 fingers 2 dummies 1 guard 0.305}
+cell pmos_2f_ring_0p305 mos {type p w 2.0 l 0.5 fingers 2 dummies 1 guard 0.305}
+cell mirror_n_1x3_ring_0p655 mirror {type n w 2.0 l 0.5 ratio 3 dummies 1 guard 0.655}
+cell mirror_p_1x3_ring_0p655 mirror {type p w 2.0 l 0.5 ratio 3 dummies 1 guard 0.655}
+cell nmos_2f_ring_0p66 mos {type n w 2.0 l 0.5 fingers 2 dummies 1 guard 0.66}
+cell pmos_2f_ring_0p66 mos {type p w 2.0 l 0.5 fingers 2 dummies 1 guard 0.66}
+cell mirror_n_1x1_ring_1p02 mirror {type n w 2.0 l 0.5 ratio 1 dummies 1 guard 1.02}
+cell mirror_p_1x1_ring_1p02 mirror {type p w 2.0 l 0.5 ratio 1 dummies 1 guard 1.02}
+cell nmos_2f_ring_3p5 mos {type n w 2.0 l 0.5 fingers 2 dummies 1 guard 3.5}
+cell pmos_2f_ring_3p5 mos {type p w 2.0 l 0.5 fingers 2 dummies 1 guard 3.5}
+cell ccpair_n_one_row ccpair {type n w 4.0 l 2.0 fingers 8 rows 1 dummies 2}
+cell ccpair_p_one_row ccpair {type p w 4.0 l 2.0 fingers 8 rows 1 dummies 2}
+cell ccpair_n_two_rows ccpair {type n w 4.0 l 2.0 fingers 8 rows 2 dummies 2}
+cell ccpair_p_two_rows ccpair {type p w 4.0 l 2.0 fingers 8 rows 2 dummies 2}
+cell ccpair_n_min ccpair {type n w 0.3 l 0.13 fingers 4 rows 1 dummies 1}
