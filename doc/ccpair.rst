@@ -90,10 +90,10 @@ Parameters
      - 2
      - Dummy fingers at each end of each row, 0 or more
    * - bus
-     - 0.5
+     - 0.5 on SKY130, 0.3 on SG13G2
      - Width of the metal2 tracks in um
    * - guard
-     - 0.29
+     - 0.29 on SKY130, 0.30 on SG13G2
      - Width of the guard ring in um
 
 ``domlay::ccpair::check`` refuses a finger count that leaves a row without
@@ -143,7 +143,8 @@ and LVS, and no bench measures it.
      - 1
      - 1
 
-On SG13G2 the cells give ``bus 0.3 guard 0.3``.
+The cells of both kits are drawn with the kit's default bus and guard ring
+widths.
 
 Figures
 -------

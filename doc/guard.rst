@@ -57,10 +57,10 @@ ring wider than the least one keeps it.
      - n
      - n for a p-substrate tie, p for an n-well tie
    * - width
-     - 0.29
+     - 0.29 on SKY130, 0.30 on SG13G2
      - Ring width in um, at least a contact with the kit's diffusion
-       enclosure on both sides (0.29 um on SKY130, 0.30 um on SG13G2). There
-       is no upper bound
+       enclosure on both sides. There is no upper bound. The default is this
+       least ring, from the key ``default.guard`` of the kit's rule table
    * - net
      - B
      - The label on the ring

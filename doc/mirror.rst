@@ -59,17 +59,17 @@ Parameters
      - 2
      - Dummy fingers at each end, 0 or more
    * - bus
-     - 0.5
+     - 0.5 on SKY130, 0.3 on SG13G2
      - Width of the source bus and of the metal2 tracks in um
    * - guard
-     - 0.29
+     - 0.29 on SKY130, 0.30 on SG13G2
      - Width of the guard ring in um
 
 ``domlay::mirror::check`` refuses a ratio below 1, a negative dummy count,
 a W or L below the kit's least value, and a bus as wide as the kit's
 wide-metal width or wider (3.005 um on SKY130, 0.305 um on SG13G2), and names
-the rule and the kit. The default bus and guard ring widths are refused on
-SG13G2, so its cells give both.
+the rule and the kit. The default bus and guard ring widths come from the
+kit's rule table, as for the finger row.
 
 Gallery
 -------
@@ -114,7 +114,8 @@ Gallery
      - 1
      - 0
 
-The SG13G2 cells have a bus of 0.3 um and a guard ring of 0.30 um.
+The cells of both kits are drawn with the kit's default bus and guard ring
+widths.
 
 The 1:4 cells are sized for the mismatch row. The other two are drawn at an
 odd ratio and at the kit's least sizes to keep those cases in DRC and LVS,

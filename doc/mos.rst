@@ -58,10 +58,10 @@ Parameters
      - 1
      - Dummy fingers at each end, shorted to S
    * - bus
-     - 0.5
+     - 0.5 on SKY130, 0.3 on SG13G2
      - Width of the source bus and of the metal2 tracks in um
    * - guard
-     - 0.29
+     - 0.29 on SKY130, 0.30 on SG13G2
      - Width of the guard ring in um
 
 An odd finger count ends on a drain column, which a dummy can't share, so
@@ -69,8 +69,11 @@ dummies need an even finger count. A bus narrower than a via with its metal2
 enclosure is refused. So is a bus as wide as the kit's wide-metal width or
 wider (3.005 um on SKY130, rule met1.3b, and 0.305 um on SG13G2, rule M1.e),
 because the row keeps only the ordinary metal spacing around its bus and
-tracks. On SG13G2 a bus may therefore be 0.29 to 0.30 um, and the default
-bus and guard ring widths are refused, so its cells give both.
+tracks. On SG13G2 a bus may therefore be 0.29 to 0.30 um.
+
+The default bus and guard ring widths are the keys ``default.bus`` and
+``default.guard`` of the kit's rule table. Both pass the checks of their kit,
+and a cell that gives neither takes them.
 
 Gallery
 -------

@@ -41,6 +41,10 @@ table can't run commands.
        enclosure of the contact across and along a strap.
        ``stack.tap_row_space``: the space between two parallel contact rows
        of a tap, the larger spacing of the contact and its metal1 contact
+   * - defaults
+     - ``default.bus`` and ``default.guard``: the bus and guard ring widths
+       that the finger row, mirror and pair take when a cell gives none, and
+       ``default.guard`` also the width of a guard ring drawn alone
 
 The SKY130 values come from the drc section of the sky130A Magic technology
 file, whose messages name the rules of the SkyWater SKY130 periphery design
@@ -75,9 +79,12 @@ Kits
    * - Wide-metal width and spacing of metal1 (um)
      - 3.005, 0.28 (met1.3b)
      - 0.305, 0.22 (M1.e)
-   * - Least guard ring width (um)
+   * - Least guard ring width (um), also the default
      - 0.29
      - 0.30
+   * - Default bus width (um)
+     - 0.5
+     - 0.3, the widest below the wide-metal width of M1.e
    * - Coil winding, underpass and via
      - metal5, metal4, via4
      - TopMetal2, TopMetal1, TopVia2
