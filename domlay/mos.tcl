@@ -102,8 +102,9 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
 }
 
 # The poly bus above the row, with top its upper edge (w without a bus).
-# anchors holds the metal1 box of the contact past the last column, which
-# the bus gets when no column of its net lies under it.
+# Every column of the gate net is contacted to the bus, which reaches the
+# outer ones. anchors holds the metal1 box of the contact past the last
+# column, which the bus gets when the gate net has no column.
 proc domlay::mos::top_gate_bus {row topgate} {
     set type [dict get $row type]
     set w [dict get $row w]
@@ -122,6 +123,7 @@ proc domlay::mos::top_gate_bus {row topgate} {
     set pcenclosure [domlay::steps contact.poly_enclosure]
     set pcend [domlay::steps contact.poly_enclosure_end]
     set overhang [domlay::steps gate.poly_extension]
+    set polyspace [domlay::steps poly.space]
     set busheight [expr {$contact + 2 * $pcenclosure}]
     set shapes {}
     set topfingers [lsearch -all -exact $gates $topgate]
@@ -130,17 +132,25 @@ proc domlay::mos::top_gate_bus {row topgate} {
     if {[llength $topfingers]} {
         set x1 [lindex $gateboxes [lindex $topfingers 0] 0]
         set x2 [lindex $gateboxes [lindex $topfingers end] 1]
-        set tied {}
-        for {set c 0} {$c <= $fingers} {incr c} {
+        set tied [lsearch -all -exact $nets $topgate]
+        foreach c $tied {
             lassign [lindex $contacts $c] cx1 - cx2 -
-            if {[lindex $nets $c] eq $topgate && $cx1 >= $x1 + $pcend && $cx2 <= $x2 - $pcend} {
-                lappend tied $c
-            }
+            set x1 [expr {min($x1, $cx1 - $pcend)}]
+            set x2 [expr {max($x2, $cx2 + $pcend)}]
         }
+        set own {}
+        if {![llength $tied]} {
+            set own [gate_contact $stacks]
+            lassign [layer_box $own $pc] - - ox2 -
+            set x2 [expr {max($x2, $ox2 + $pcend)}]
+        }
+        # the bus clears the poly ends of the other gates near it by the poly space
         set busbottom [expr {$w + $pcspace}]
-        if {![llength $tied] && [lindex $topfingers end] < $fingers - 1} {
-            # the bus runs on to a contact past the end and crosses the tops of the dummy gates
-            set busbottom [expr {max($busbottom, $w + $overhang + [domlay::steps poly.space])}]
+        for {set f 0} {$f < $fingers} {incr f} {
+            lassign [lindex $gateboxes $f] gx1 gx2
+            if {[lindex $gates $f] ne $topgate && $gx1 < $x2 + $polyspace && $gx2 > $x1 - $polyspace} {
+                set busbottom [expr {max($busbottom, $w + $overhang + $polyspace)}]
+            }
         }
         set top [expr {$busbottom + $busheight}]
         set y1 [expr {$busbottom + $pcenclosure}]
@@ -156,27 +166,40 @@ proc domlay::mos::top_gate_bus {row topgate} {
             lassign [layer_box $stack $li] - - - ly2
             lappend shapes [domlay::geometry::rect $li $lx1 $ly1 $lx2 $ly2]
         }
-        if {![llength $tied]} {
-            # no column of the gate net: a contact to metal1 past the last column,
-            # clear of that column's strap and of the via pads above it
-            set last [lindex $stacks end]
-            set stack [domlay::geometry::stack $pc stack.polymetal [list 0 $y1 $contact [expr {$y1 + $contact}]] vertical]
-            set pad [expr {[domlay::steps via1.size] / 2 + [domlay::steps via1.m1_enclosure]}]
-            lassign [layer_box $last $li] - - lastli -
-            lassign [layer_box $stack $li] ownli - - -
-            set shift [expr {$lastli + [domlay::steps li.space] - $ownli}]
-            lassign [layer_box $last $m1] mx1 - mx2 -
-            lassign [layer_box $stack $m1] ox1 - ox2 -
-            set reach [expr {max(($mx2 - $mx1) / 2, $pad) + [domlay::steps m1.space] + max(($ox2 - $ox1) / 2, $pad)}]
-            set shift [expr {max($shift, ($mx1 + $mx2) / 2 + $reach - ($ox1 + $ox2) / 2)}]
-            set stack [domlay::geometry::move $stack $shift 0]
-            lappend shapes {*}$stack
-            set x2 [expr {max($x2, $shift + $contact + $pcend)}]
-            dict lappend anchors $topgate [layer_box $stack $m1]
+        if {[llength $own]} {
+            set own [domlay::geometry::move $own 0 $y1]
+            lappend shapes {*}$own
+            dict lappend anchors $topgate [layer_box $own $m1]
         }
         lappend shapes [domlay::geometry::rect $poly $x1 $busbottom $x2 $top]
     }
     return [dict create shapes $shapes top $top anchors $anchors]
+}
+
+# A poly contact to metal1 past the last column, at height 0, clear of that
+# column's strap and of the via pads that tracks puts on both. A via of an
+# odd size in grid steps has its larger half to the right of the centre.
+proc domlay::mos::gate_contact {stacks} {
+    set li [domlay::rule layer.li]
+    set m1 [domlay::rule layer.m1]
+    set contact [domlay::steps contact.size]
+    set viasize [domlay::steps via1.size]
+    set viam1 [domlay::steps via1.m1_enclosure]
+    set last [lindex $stacks end]
+    set stack [domlay::geometry::stack [domlay::rule layer.polycontact] stack.polymetal \
+                   [list 0 0 $contact $contact] vertical]
+    lassign [layer_box $last $li] - - lastli -
+    lassign [layer_box $stack $li] ownli - - -
+    set shift [expr {$lastli + [domlay::steps li.space] - $ownli}]
+    lassign [layer_box $last $m1] mx1 - mx2 -
+    lassign [layer_box $stack $m1] ox1 - ox2 -
+    set lastcentre [expr {($mx1 + $mx2) / 2}]
+    set owncentre [expr {($ox1 + $ox2) / 2}]
+    set right [expr {max($mx2 - $lastcentre, $viasize - $viasize / 2 + $viam1)}]
+    set left [expr {max($owncentre - $ox1, $viasize / 2 + $viam1)}]
+    set reach [expr {$right + [domlay::steps m1.space] + $left}]
+    set shift [expr {max($shift, $lastcentre + $reach - $owncentre)}]
+    return [domlay::geometry::move $stack $shift 0]
 }
 
 proc domlay::mos::bottom_gate_buses {row bottomgate} {

@@ -128,7 +128,6 @@ def test_mos_parameters(tcl):
     refused(tcl("domlay::use sky130; domlay::mos::check {l 0.145}"), "poly.1a")
 
 
-@pytest.mark.xfail(strict=True, reason="listed in tests/misses")
 def test_top_gate_bus_clears_the_gates_of_other_nets_under_it(tcl):
     # a common-centroid row interleaves its gates; the bus of G spans the X fingers
     result = tcl("""domlay::use sky130

@@ -1,0 +1,129 @@
+import pytest
+
+from conftest import ROOT, accepted, refused
+
+# Cut layers and the wiring layers that each joins. Diffusion is left out,
+# because the row is one diffusion strip that only its gates divide.
+JOINS = {
+    "sky130": {"polycont": ("poly", "locali"), "viali": ("locali", "metal1"), "m2contact": ("metal1", "metal2"),
+               "ndiffc": ("locali",), "pdiffc": ("locali",)},
+    "sg13g2": {"polycont": ("poly", "metal1"), "via1": ("metal1", "metal2"),
+               "ndiffc": ("metal1",), "pdiffc": ("metal1",)},
+}
+WIRING = ("poly", "locali", "metal1", "metal2")
+
+# in 5 nm steps: poly.2 and Gat.b, met1.2 and M1.b
+POLY_SPACE = {"sky130": 42, "sg13g2": 36}
+METAL1_SPACE = {"sky130": 28, "sg13g2": 36}
+# the default bus of each kit
+BUS = {"sky130": 100, "sg13g2": 60}
+
+
+def array(tcl, kit, arguments, table=""):
+    result = tcl(f"""domlay::use {kit} {table}
+foreach shape [dict get [domlay::mos::array {arguments}] shapes] {{ puts $shape }}""")
+    accepted(result)
+    return [(fields[0], *map(int, fields[1:])) for fields in (line.split() for line in result.stdout.splitlines())]
+
+
+def touching(a, b):
+    dx = min(a[3], b[3]) - max(a[1], b[1])
+    dy = min(a[4], b[4]) - max(a[2], b[2])
+    return dx >= 0 and dy >= 0 and (dx > 0 or dy > 0)
+
+
+def joined(kit, a, b):
+    if a[0] == b[0]:
+        return a[0] in WIRING
+    joins = JOINS[kit]
+    return b[0] in joins.get(a[0], ()) or a[0] in joins.get(b[0], ())
+
+
+def nets(kit, found):
+    parent = list(range(len(found)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for i, a in enumerate(found):
+        for j in range(i + 1, len(found)):
+            if joined(kit, a, found[j]) and touching(a, found[j]):
+                parent[root(i)] = root(j)
+    return [root(index) for index in range(len(found))]
+
+
+def least_space(kit, found, layer):
+    owner = nets(kit, found)
+    boxes = [(owner[index], shape) for index, shape in enumerate(found) if shape[0] == layer]
+    least = None
+    for i, (net_a, a) in enumerate(boxes):
+        for net_b, b in boxes[i + 1:]:
+            if net_a != net_b:
+                space = max(a[1] - b[3], b[1] - a[3], a[2] - b[4], b[2] - a[4])
+                least = space if least is None else min(least, space)
+    assert least is not None, f"{layer} carries one net only"
+    return least
+
+
+def column_contacts(found):
+    return sorted((shape for shape in found if shape[0] in ("ndiffc", "pdiffc")), key=lambda shape: shape[1])
+
+
+def gate_poly(found, finger):
+    fingers = sorted((shape for shape in found if shape[0] == "poly" and shape[2] < 0), key=lambda shape: shape[1])
+    return fingers[finger]
+
+
+# A diode-connected column between fingers of the top gate with a finger of
+# another gate between them: the bus spans the other finger's poly end.
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_top_gate_bus_with_a_tied_column_clears_other_gates_under_it(tcl, kit):
+    found = array(tcl, kit, f"n 200 100 {{S G D S}} {{G X G}} S {{D}} G none {BUS[kit]}")
+    owner = nets(kit, found)
+    gates = [owner[found.index(gate_poly(found, finger))] for finger in range(3)]
+    assert gates[0] == gates[2] != gates[1]
+    assert least_space(kit, found, "poly") >= POLY_SPACE[kit]
+
+
+# A column of the top gate net beyond the fingers of that gate, with a
+# finger of another gate between them in the last case.
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("columns,gates,column,finger", [("{S D G}", "{G G}", 2, 0), ("{G D S}", "{G G}", 0, 0),
+                                                         ("{G S D S}", "{X G G}", 0, 1)])
+def test_top_gate_column_outside_the_bus_span_joins_the_gate(tcl, kit, columns, gates, column, finger):
+    found = array(tcl, kit, f"n 200 100 {columns} {gates} S {{D}} G none {BUS[kit]}")
+    owner = nets(kit, found)
+    assert owner[found.index(column_contacts(found)[column])] == owner[found.index(gate_poly(found, finger))]
+    if "X" in gates:
+        assert least_space(kit, found, "poly") >= POLY_SPACE[kit]
+
+
+def odd_via_table(tmp_path):
+    lines = (ROOT / "domlay" / "rules" / "sky130.tcl").read_text().splitlines()
+    changes = {"key via1.size 260 ": "key via1.size 265 ",
+               "key stack.polymetal {{locali 0 80} {viali 0 0} {metal1 30 60}}":
+                   "key stack.polymetal {{locali 0 80} {viali 0 0} {metal1 100 60}}"}
+    changed = list(lines)
+    for old, new in changes.items():
+        found = [index for index, line in enumerate(lines) if line.startswith(old)]
+        assert len(found) == 1, old
+        changed[found[0]] = lines[found[0]].replace(old, new)
+    path = tmp_path / "sky130.tcl"
+    path.write_text("\n".join(changed) + "\n")
+    return path
+
+
+# The gate contact past the last column keeps the metal1 space from the via
+# pad of that column, which its own strap passes on the way up to the gate
+# track. A table with an odd via size in grid steps (53) puts the larger half
+# of that pad on the side of the contact, and a wider metal1 strap on the
+# poly contact (0.37 um across) makes the strap, not its via pad, set the
+# clearance on the contact's side.
+@pytest.mark.parametrize("odd", [False, True])
+def test_gate_contact_clears_the_via_pad_of_the_last_column(tcl, tmp_path, odd):
+    table = odd_via_table(tmp_path) if odd else ""
+    found = array(tcl, "sky130", "p 400 30 {S D S D} {G G G} S {D G} G none 100", table)
+    assert least_space("sky130", found, "metal1") >= METAL1_SPACE["sky130"]
