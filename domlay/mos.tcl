@@ -90,6 +90,15 @@ proc domlay::mos::layer_box {stack layer} {
 # row, and fingers whose gate is `bottomgate` join poly buses below it that
 # are contacted at the outer column of each run.
 proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
+    foreach net $up {
+        if {$net in $nets || ($net eq $topgate && $net in $gates)} {
+            continue
+        }
+        if {$net in $gates} {
+            error "domlay::mos: net $net in up has no column, and of the gates only the top gate $topgate is contacted above the row"
+        }
+        error "domlay::mos: net $net in up has no column and is not the top gate $topgate"
+    }
     set row [row $type $w $l $nets $gates]
     set topbus [top_gate_bus $row $topgate]
     set bottombuses [bottom_gate_buses $row $bottomgate]
@@ -306,7 +315,7 @@ proc domlay::mos::tracks {row up anchors top bus} {
     set viam1 [domlay::steps via1.m1_enclosure]
     set viam2 [domlay::steps via1.m2_enclosure]
     set m2space [domlay::steps m2.space]
-    if {$bus < $viasize + 2 * $viam2} {
+    if {[llength $up] && $bus < $viasize + 2 * $viam2} {
         error "domlay::mos: bus [domlay::format_um $bus] um is too narrow for a via\
                ([domlay::rulename via1.size] and [domlay::rulename via1.m2_enclosure] on $domlay::kit)"
     }
@@ -323,7 +332,7 @@ proc domlay::mos::tracks {row up anchors top bus} {
     set tx2 {}
     foreach net $up {
         if {![dict exists $anchors $net]} {
-            error "domlay::mos: net $net has no column"
+            error "domlay::mos: net $net in up has no column and no contact from an earlier step"
         }
         foreach box [dict get $anchors $net] {
             lassign $box ax1 - ax2 ay2

@@ -127,3 +127,22 @@ def test_gate_contact_clears_the_via_pad_of_the_last_column(tcl, tmp_path, odd):
     table = odd_via_table(tmp_path) if odd else ""
     found = array(tcl, "sky130", "p 400 30 {S D S D} {G G G} S {D G} G none 100", table)
     assert least_space("sky130", found, "metal1") >= METAL1_SPACE["sky130"]
+
+
+def test_narrow_bus_without_tracks_is_drawn(tcl):
+    accepted(tcl("domlay::use sky130; domlay::mos::array n 200 100 {S D S} {G G} S {} G none 60"))
+
+
+def test_narrow_bus_with_tracks_is_refused(tcl):
+    refused(tcl("domlay::use sky130; domlay::mos::array n 200 100 {S D S} {G G} S {D} G none 60"),
+            "bus 0.3", "via.1a", "sky130")
+
+
+def test_gate_net_in_up_that_is_not_the_top_gate_is_named_so(tcl):
+    result = tcl("domlay::use sky130; domlay::mos::array n 200 100 {S D S} {G H} S {D H} G none 100")
+    refused(result, "net H", "top gate G")
+
+
+def test_net_in_up_on_no_column_is_named(tcl):
+    refused(tcl("domlay::use sky130; domlay::mos::array n 200 100 {S D S} {G G} S {D Q} G none 100"),
+            "net Q", "no column")
