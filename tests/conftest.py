@@ -48,3 +48,56 @@ foreach label [dict get $geometry labels] {{ puts "label $label" }}""")
         else:
             labels.append((fields[0], fields[1], *[int(value) for value in fields[2:]]))
     return found, labels
+
+
+# Cut layers and the wiring layers that each joins. Diffusion is left out,
+# because the row is one diffusion strip that only its gates divide.
+JOINS = {
+    "sky130": {"polycont": ("poly", "locali"), "viali": ("locali", "metal1"), "m2contact": ("metal1", "metal2"),
+               "ndiffc": ("locali",), "pdiffc": ("locali",)},
+    "sg13g2": {"polycont": ("poly", "metal1"), "via1": ("metal1", "metal2"),
+               "ndiffc": ("metal1",), "pdiffc": ("metal1",)},
+}
+WIRING = ("poly", "locali", "metal1", "metal2")
+
+
+def touching(a, b):
+    dx = min(a[3], b[3]) - max(a[1], b[1])
+    dy = min(a[4], b[4]) - max(a[2], b[2])
+    return dx >= 0 and dy >= 0 and (dx > 0 or dy > 0)
+
+
+def joined(kit, a, b):
+    if a[0] == b[0]:
+        return a[0] in WIRING
+    joins = JOINS[kit]
+    return b[0] in joins.get(a[0], ()) or a[0] in joins.get(b[0], ())
+
+
+def nets(kit, found):
+    parent = list(range(len(found)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for i, a in enumerate(found):
+        for j in range(i + 1, len(found)):
+            if joined(kit, a, found[j]) and touching(a, found[j]):
+                parent[root(i)] = root(j)
+    return [root(index) for index in range(len(found))]
+
+
+def least_space(kit, found, layer):
+    owner = nets(kit, found)
+    boxes = [(owner[index], shape) for index, shape in enumerate(found) if shape[0] == layer]
+    least = None
+    for i, (net_a, a) in enumerate(boxes):
+        for net_b, b in boxes[i + 1:]:
+            if net_a != net_b:
+                space = max(a[1] - b[3], b[1] - a[3], a[2] - b[4], b[2] - a[4])
+                least = space if least is None else min(least, space)
+    assert least is not None, f"{layer} carries one net only"
+    return least

@@ -1,16 +1,6 @@
 import pytest
 
-from conftest import ROOT, accepted, refused
-
-# Cut layers and the wiring layers that each joins. Diffusion is left out,
-# because the row is one diffusion strip that only its gates divide.
-JOINS = {
-    "sky130": {"polycont": ("poly", "locali"), "viali": ("locali", "metal1"), "m2contact": ("metal1", "metal2"),
-               "ndiffc": ("locali",), "pdiffc": ("locali",)},
-    "sg13g2": {"polycont": ("poly", "metal1"), "via1": ("metal1", "metal2"),
-               "ndiffc": ("metal1",), "pdiffc": ("metal1",)},
-}
-WIRING = ("poly", "locali", "metal1", "metal2")
+from conftest import ROOT, accepted, least_space, nets, refused
 
 # in 5 nm steps: poly.2 and Gat.b, met1.2 and M1.b
 POLY_SPACE = {"sky130": 42, "sg13g2": 36}
@@ -26,48 +16,6 @@ foreach shape [dict get [domlay::mos::array {arguments}] shapes] {{ puts $shape 
     return [(fields[0], *map(int, fields[1:])) for fields in (line.split() for line in result.stdout.splitlines())]
 
 
-def touching(a, b):
-    dx = min(a[3], b[3]) - max(a[1], b[1])
-    dy = min(a[4], b[4]) - max(a[2], b[2])
-    return dx >= 0 and dy >= 0 and (dx > 0 or dy > 0)
-
-
-def joined(kit, a, b):
-    if a[0] == b[0]:
-        return a[0] in WIRING
-    joins = JOINS[kit]
-    return b[0] in joins.get(a[0], ()) or a[0] in joins.get(b[0], ())
-
-
-def nets(kit, found):
-    parent = list(range(len(found)))
-
-    def root(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    for i, a in enumerate(found):
-        for j in range(i + 1, len(found)):
-            if joined(kit, a, found[j]) and touching(a, found[j]):
-                parent[root(i)] = root(j)
-    return [root(index) for index in range(len(found))]
-
-
-def least_space(kit, found, layer):
-    owner = nets(kit, found)
-    boxes = [(owner[index], shape) for index, shape in enumerate(found) if shape[0] == layer]
-    least = None
-    for i, (net_a, a) in enumerate(boxes):
-        for net_b, b in boxes[i + 1:]:
-            if net_a != net_b:
-                space = max(a[1] - b[3], b[1] - a[3], a[2] - b[4], b[2] - a[4])
-                least = space if least is None else min(least, space)
-    assert least is not None, f"{layer} carries one net only"
-    return least
-
-
 def column_contacts(found):
     return sorted((shape for shape in found if shape[0] in ("ndiffc", "pdiffc")), key=lambda shape: shape[1])
 
@@ -75,6 +23,17 @@ def column_contacts(found):
 def gate_poly(found, finger):
     fingers = sorted((shape for shape in found if shape[0] == "poly" and shape[2] < 0), key=lambda shape: shape[1])
     return fingers[finger]
+
+
+def test_nets_join_touching_wiring_through_its_cuts():
+    found = [("poly", 0, 0, 10, 10), ("poly", 10, 0, 20, 10), ("poly", 20, 10, 30, 20), ("polycont", 22, 12, 28, 18),
+             ("locali", 20, 10, 40, 20), ("metal1", 30, 10, 40, 20), ("ndiffc", 50, 0, 60, 10), ("locali", 50, 0, 60, 10)]
+    owner = nets("sky130", found)
+    assert owner[0] == owner[1] != owner[2]
+    assert owner[2] == owner[3] == owner[4]
+    assert owner[5] != owner[4]
+    assert owner[6] == owner[7] != owner[4]
+    assert least_space("sky130", found, "locali") == 10
 
 
 # A diode-connected column between fingers of the top gate with a finger of
