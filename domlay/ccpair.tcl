@@ -44,8 +44,11 @@ proc domlay::ccpair::check_pitch {type l} {
     }
 }
 
+# A via of an odd size in grid steps sits half a step off the centre of its
+# stub, so the larger half of it is taken.
 proc domlay::ccpair::stub_half {} {
-    set via [expr {[domlay::steps via1.size] / 2 + [domlay::steps via1.m1_enclosure]}]
+    set viasize [domlay::steps via1.size]
+    set via [expr {$viasize - $viasize / 2 + [domlay::steps via1.m1_enclosure]}]
     lassign [domlay::geometry::enclosure stack.polymetal [domlay::rule layer.m1]] across along
     set pad [expr {[domlay::steps contact.size] / 2 + $along}]
     return [expr {max($via, $pad)}]

@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import ROOT, accepted, refused, shapes
+from conftest import ROOT, accepted, least_space, refused, shapes
 
 ONE_ROW = "type n w 4.0 l 1.0 fingers 4 rows 1 dummies 2"
 TWO_ROWS = "type p w 2.0 l 1.0 fingers 8 rows 2 dummies 2"
@@ -178,3 +178,22 @@ def test_pitch_at_the_stub_spacing_is_accepted(tcl, tmp_path):
 def test_pitch_one_step_short_of_the_stub_spacing_is_refused(tcl, tmp_path):
     path = table_with_metal1_space(tmp_path, 170)
     refused(tcl(f"domlay::use sky130 {path}; domlay::ccpair::check {{l 0.15}}"), "l 0.15", "0.44 um", "met1.2")
+
+
+# A via of 53 grid steps has its larger half, 0.165 um with its metal1
+# enclosure, on the side of the next source strap. With the least L of the
+# table lowered so that the pitch check binds, the least accepted pitch is
+# 0.165 + 0.115 + 0.14 = 0.42 um, at l 0.13 um.
+def test_pitch_with_an_odd_via_size_keeps_the_metal1_space(tcl, tmp_path):
+    text = (ROOT / "domlay" / "rules" / "sky130.tcl").read_text()
+    for old, new in (("key via1.size 260 ", "key via1.size 265 "), ("key mos.n.l_min 150 ", "key mos.n.l_min 100 ")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path = tmp_path / "sky130.tcl"
+    path.write_text(text)
+    refused(tcl(f"domlay::use sky130 {path}; domlay::ccpair::check {{l 0.125}}"), "l 0.125", "met1.2")
+    result = tcl(f"""domlay::use sky130 {path}
+foreach shape [dict get [domlay::ccpair::geometry {{w 1.0 l 0.13 fingers 4 dummies 0}}] shapes] {{ puts $shape }}""")
+    accepted(result)
+    found = [(fields[0], *map(int, fields[1:])) for fields in (line.split() for line in result.stdout.splitlines())]
+    assert least_space("sky130", found, "metal1") >= 28
