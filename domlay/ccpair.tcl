@@ -5,7 +5,7 @@ namespace eval domlay::ccpair {}
 # half a turn about the centre of the source track, with A and B exchanged,
 # so the cell is the same after a half turn with A and B exchanged.
 proc domlay::ccpair::defaults {} {
-    return {type n w 2.0 l 1.0 fingers 4 rows 1 dummies 2 bus 0.5 guard 0.29}
+    return [list type n w 2.0 l 1.0 fingers 4 rows 1 dummies 2 {*}[domlay::mos::widths]]
 }
 
 proc domlay::ccpair::check {parameters} {
@@ -44,8 +44,11 @@ proc domlay::ccpair::check_pitch {type l} {
     }
 }
 
+# A via of an odd size in grid steps sits half a step off the centre of its
+# stub, so the larger half of it is taken.
 proc domlay::ccpair::stub_half {} {
-    set via [expr {[domlay::steps via1.size] / 2 + [domlay::steps via1.m1_enclosure]}]
+    set viasize [domlay::steps via1.size]
+    set via [expr {$viasize - $viasize / 2 + [domlay::steps via1.m1_enclosure]}]
     lassign [domlay::geometry::enclosure stack.polymetal [domlay::rule layer.m1]] across along
     set pad [expr {[domlay::steps contact.size] / 2 + $along}]
     return [expr {max($via, $pad)}]

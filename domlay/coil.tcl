@@ -5,8 +5,10 @@ namespace eval domlay::coil {}
 # centre of the coil at the origin and the mirror axis at x = 0. Crossing
 # windows lie on the bottom and top sides, where a side is drawn in local
 # coordinates (x, u) with u the distance from the centre.
+# the kit's least width and spacing of the winding
 proc domlay::coil::defaults {} {
-    return {mode transformer np 2 ns 2 w 1.6 s 1.6 din 40}
+    return [list mode transformer np 2 ns 2 w [domlay::format_um [domlay::steps coil.width]] \
+                s [domlay::format_um [domlay::steps coil.space]] din 40]
 }
 
 proc domlay::coil::check {parameters} {
