@@ -29,6 +29,14 @@ leads leave on the other side, and the primary's leads leave under the
 outermost ring on the underpass. The ports are then on opposite sides, as in
 figure 4.2 of that document.
 
+Every lead of a transformer ends on the underpass. A lead on the winding
+layer stops at a landing beyond the outermost ring, one S out from it, and
+the underpass runs on from the landing for two W to the port, which is the
+last W of the lead. The section of one W next to the port is marked as a
+resistor of the underpass metal at each winding's first port (P1 and S1)
+and left plain at the second. The metal of both ends is the same, so the
+coil stays its own mirror image, and only the marker tells the ends apart.
+
 In T-coil mode A is the primary and B the secondary, and N_S must equal
 N_P. A bar on the underpass joins the second end of A to the first end of B,
 so that the current circulates in the same sense in both halves, and the CT
@@ -48,11 +56,11 @@ Ports
      - Function
    * - P1, P2
      - transformer
-     - winding layer, or the underpass with an odd total
+     - underpass
      - Primary. The current from P1 to P2 circulates counterclockwise.
    * - S1, S2
      - transformer
-     - winding layer
+     - underpass
      - Secondary. The current from S1 to S2 circulates counterclockwise, so
        P1 and S1 carry the dots.
    * - A, B
@@ -85,9 +93,10 @@ Parameters
      - Turns of the primary and the secondary. ns must be np or np + 1, and
        equal to np for a T-coil.
    * - w, s
-     - 1.6, 1.6
+     - 1.6, 1.6 on SKY130 and 2, 2 on SG13G2
      - Wire width and spacing in um, at least the winding layer's least
-       width and space (met5.1 and met5.2 on SKY130)
+       width and space (met5.1 and met5.2 on SKY130, TM2.a and TM2.b on
+       SG13G2), which are the defaults
    * - din
      - 40
      - Inner opening in um, across the flats of the innermost ring
@@ -186,10 +195,46 @@ resistor for each marker with its w and l, chained in the order of the
 current from the winding's first port to its second. In T-coil mode the
 chain runs from A through CT to B.
 
-Both windings of a transformer are chains of equal resistors, and lvs merges
-series resistors, so an exchange of P1 with P2 leaves the extracted netlist
-unchanged and passes lvs. That case is kept in ``tests/test_coil_lvs.py`` and
-listed in ``tests/misses``. The port check below catches it.
+A transformer's schematic also holds one metal4 resistor
+(sky130_fd_pr__res_generic_m4, W by W) at the start of each winding's chain,
+from the marked section at its first port. The metal5 chain of a winding
+reads the same from both ends, because the winding is its own mirror image,
+and signoff merges series resistors of one model into one device before
+netgen compares. Without the metal4 section an exchange of P1 with P2, or of
+S1 with S2, left the extracted netlist unchanged and passed lvs, which would
+let a coil with the sign of its coupling flipped pass. With it, the merged
+netlist keeps the metal4 device at the first port, and an exchange fails.
+
+The scheme was first tried by hand on a copy of coil_2x2 at commit 54ff4fe,
+with a metal4 section 2 um wide and 4 um long after a via4 landing on every
+lead, and rm4 over the sections of P1 and S1 only. The KLayout script that
+made the copy was not kept in the repository. These runs were made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Command
+     - Result
+   * - The copy as drawn
+     - ``signoff run build/lab_polar/config.toml --only drc,lvs``
+     - drc and lvs pass
+   * - The copy with P1 and P2 exchanged, and with S1 and S2
+     - the same with ``--only lvs``, one configuration for each
+     - lvs fails. Port P1 has a res_generic_m5 end where the schematic has
+       res_generic_m4, and P2 the reverse.
+   * - coil_2x2 without sections, P1 and P2 exchanged, and S1 and S2
+     - the same with ``--only lvs``
+     - lvs passes
+   * - The copy with sections of 2 um and 0.3 um
+     - as above
+     - drc and lvs pass as drawn, and both exchanges fail
+
+The generator then took the scheme with a section of one W.
+``tests/test_coil_lvs.py`` runs signoff's lvs on coil_2x2 and coil_2x3 as
+drawn, which must pass, and with P1 and P2 or S1 and S2 exchanged, which
+must fail. The ports_swapped fault below plants the exchange in the
+generator. The port check below catches it as well.
 
 Geometry record
 ---------------
@@ -207,8 +252,8 @@ coordinates are in nm with the centre of the coil at the origin.
    * - axis_x_nm
      - The mirror axis
    * - layers
-     - Magic name and GDS layer of the winding, underpass, via and marker
-       layers, and the label layers of the first two
+     - Magic name and GDS layer of the winding, underpass, via, marker and
+       port_marker layers, and the label layers of the first two
    * - segments
      - Every straight centre-line segment: start and end, width, layer,
        kind (straight or diagonal), winding, ring and the path it belongs
@@ -221,7 +266,8 @@ coordinates are in nm with the centre of the coil at the origin.
    * - ports
      - Name, layer and box of each port label
    * - resistors
-     - Each marker with the w and l of its schematic resistor
+     - Each marker with its layer and the w and l of its schematic resistor,
+       in the order of the schematic
    * - windows
      - The boxes of the crossing windows
    * - asymmetric
@@ -249,7 +295,9 @@ python3 lacks them.
 
 The symmetry check mirrors the layout about the line x = ``axis_x_nm``. The
 windows and the asymmetric boxes of the record are taken together with their
-mirror images, and nothing is compared inside the asymmetric boxes.
+mirror images, and nothing is compared inside the asymmetric boxes. The
+port_marker layer is not compared, because its markers are at the first
+ports only.
 
 .. list-table::
    :header-rows: 1
@@ -293,16 +341,20 @@ record without windows and a T-coil record without its asymmetric boxes fail
 the symmetry check. Exchanged P1 and P2 texts, a text moved out of its box, a
 second text of a port and a text of an unlisted name fail the port check.
 ``tests/test_coil_geometry.py`` holds the refused inputs, the XOR of the
-rendered record with the drawing, and the measurement of every diagonal width
-and gap, on the gallery coils and on six more sets drawn in the test, three
-of them at their least opening and two at the thesis's W 10 um, S 10 um and
-D_in 120 um.
+rendered record with the drawing, the measurement of every diagonal width
+and gap, and an XOR of the via layer with its mirror image and of each metal
+layer with its mirror image outside the windows, on the gallery coils and on
+eight more sets drawn in the test. Three of these are at their least
+opening, two at the thesis's W 10 um, S 10 um and D_in 120 um, and two have
+an odd W in grid steps with an even total.
 
 Extraction of the plain metal
 -----------------------------
 
 ``signoff extract signoff/domlay_sky130.toml coil_1x1`` was run at commit
-7ae0dcc on the 1:1 coil, whose primary is one whole ring with its leads. The coils are
+7ae0dcc on the 1:1 coil, whose primary is one whole ring with its leads. The
+leads then ended on metal5 and were shorter than now, and no metal4 section
+was drawn, so the lengths below are those of that commit. The coils are
 extracted with parasitics = "c". The extracted netlist holds the ten
 res_generic_m5 devices of the marked sides and wiring capacitance, and no
 resistance of the plain metal. A run with parasitics = "rc" on the same cell
@@ -358,25 +410,58 @@ Gallery
      - transformer
      - 1:1
      - 2.0, 1.6, 40
-     - 51.2 by 54.8
+     - 51.2 by 58.22
    * - coil_2x2
      - transformer
      - 2:2
      - 2.0, 1.6, 60
-     - 85.6 by 89.2
+     - 85.6 by 92.62
    * - coil_2x3
      - transformer
      - 2:3
      - 2.0, 1.6, 60
-     - 92.8 by 100.0
+     - 92.8 by 106.84
    * - tcoil_2x2
      - tcoil
      - 2:2
      - 2.0, 1.6, 50
      - 75.6 by 82.8
+   * - coil_1x2_w4p715
+     - transformer
+     - 1:2
+     - 4.715, 4.935, 153.93
+     - 201.96 by 233.53
+   * - coil_4x5_w10p995
+     - transformer
+     - 4:5
+     - 10.995, 6.11, 90.475
+     - 386.15 by 445.19
+   * - coil_3x4_w4p415
+     - transformer
+     - 3:4
+     - 4.415, 3.78, 105.635
+     - 212.81 by 240.87
+   * - coil_1x2_w8p585
+     - transformer
+     - 1:2
+     - 8.585, 7.42, 164.62
+     - 245.81 by 297.83
+   * - coil_2x3_w4p105
+     - transformer
+     - 2:3
+     - 4.105, 5.855, 170.14
+     - 258.03 by 289.0
+   * - coil_1x2_w4p105
+     - transformer
+     - 1:2
+     - 4.105, 3.0, 80
+     - 116.63 by 141.89
 
 The outer size is the octagon's width across the flats by the height with
-the leads, read from the GDS that ``make`` wrote at commit 7ae0dcc.
+the leads, read from the GDS that ``make`` wrote at commit f61c9b8. The six
+coils named by their width have an odd W in grid steps and an odd total.
+Their cut areas came out one step off their mirror image before the
+landings were trimmed, as described under Grid and symmetry.
 
 Faults
 ------
@@ -397,4 +482,7 @@ Faults
    * - shorted_turn_plain
      - A metal5 bridge between rings 0 and 1 across the middle of their
        upper right diagonal sides, which are plain metal
+     - lvs
+   * - ports_swapped
+     - The texts of P1 and P2 exchanged in the layout of every transformer
      - lvs

@@ -15,7 +15,7 @@ domlay::mirror::draw mirror_n_1x4 {type n w 4.0 l 4.0 ratio 4 dummies 2}
 set schematic [domlay::mirror::netlist mirror_n_1x4 {type n w 4.0 l 4.0 ratio 4 dummies 2}]
 ```
 
-On SG13G2 the default bus of 0.5 um reaches the wide-metal width of metal1 and the default guard ring of 0.29 um is below the least ring, so a cell gives both, as in `{type n w 4.0 l 4.0 ratio 4 dummies 2 bus 0.3 guard 0.3}`.
+A parameter that a cell leaves out takes the generator's default. The defaults that depend on the kit, the bus and guard ring widths and the coil's width and spacing, come from the kit's rule table, so every generator's defaults pass its check on both kits.
 
 Each generator has `defaults`, `check`, `geometry`, `draw` and `netlist`, and the coil also `record`, which gives the geometry record that the layout step writes beside its GDS. `check` refuses a value below a rule of the kit and names the parameter, its value, the rule and the kit. `geometry` runs in plain tclsh.
 
