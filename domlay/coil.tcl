@@ -346,7 +346,6 @@ proc domlay::coil::plan_of {parameters} {
     }
     return [dict create mode $mode w $w s $s a0 $a0 rings $rings pitch $pitch placed $placed ends $ends \
                 inner $inner outer $outer names $names leadend $leadend bar [expr {$outermost + $s}] \
-                landing [expr {$leadend - 2 * $w - [land]}] \
                 winding [domlay::rule coil.winding_layer] under [domlay::rule coil.underpass_layer]]
 }
 
@@ -417,7 +416,6 @@ proc domlay::coil::ring_leads {plan j} {
     dict with plan {}
     lassign [ring_sides $plan $j] a b di do eb et
     set name [winding_of $plan $j]
-    set land [land]
     foreach side {bottom top} end [list $eb $et] {
         lassign $end kind x
         if {$kind ne "lead"} {
@@ -428,29 +426,39 @@ proc domlay::coil::ring_leads {plan j} {
             set top [expr {$half eq $joined ? $bar + $w : $leadend}]
             set reach [expr {$half eq $joined ? $bar + $w / 2.0 : $leadend}]
             if {$mode eq "transformer"} {
-                set top [expr {$landing + $land}]
-                set reach [expr {$landing + $land / 2.0}]
+                set top [expr {$leadend - 2 * $w}]
+                set reach [expr {$top - [land] / 2.0}]
             }
             set lead [box $side $x $a [expr {$x + $w}] $top]
-            set via [box $side $x $landing [expr {$x + $w}] [expr {$landing + $land}]]
-            set tail [box $side $x $landing [expr {$x + $w}] $leadend]
-            set centre [global $side [list [expr {$x + $w / 2.0}] $reach [expr {$x + $w / 2.0}] $leadend]]
             if {$half eq "left"} {
                 set lead [mirror_box $lead]
-                set via [mirror_box $via]
-                set tail [mirror_box $tail]
-                set centre [mirror $centre]
             }
             dict lappend state rectangles [list $winding {*}$lead]
             dict set state reach $j.$side.$half $reach
             if {$mode eq "transformer"} {
-                pad $via $name $j
-                dict lappend state rectangles [list $under {*}$tail]
-                dict set state paths ring$j.$half.tail [dict create layer underpass winding $name ring $j \
-                                                             points $centre widths [list $w] kinds {straight}]
+                lead_tail $plan $j $side $half $x $reach
             }
         }
     }
+}
+
+# a transformer lead's landing and its underpass on to the port
+proc domlay::coil::lead_tail {plan j side half x reach} {
+    upvar 1 state state
+    dict with plan {}
+    set landing [expr {$leadend - 2 * $w - [land]}]
+    set via [box $side $x $landing [expr {$x + $w}] [expr {$leadend - 2 * $w}]]
+    set tail [box $side $x $landing [expr {$x + $w}] $leadend]
+    set centre [global $side [list [expr {$x + $w / 2.0}] $reach [expr {$x + $w / 2.0}] $leadend]]
+    if {$half eq "left"} {
+        set via [mirror_box $via]
+        set tail [mirror_box $tail]
+        set centre [mirror $centre]
+    }
+    pad $via [winding_of $plan $j] $j
+    dict lappend state rectangles [list $under {*}$tail]
+    dict set state paths ring$j.$half.tail [dict create layer underpass winding [winding_of $plan $j] ring $j \
+                                                 points $centre widths [list $w] kinds {straight}]
 }
 
 # the centre line of each half, with its leads
