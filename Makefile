@@ -18,20 +18,36 @@ export TIMEFORMAT = step %R s
 signoff_run = echo "signoff $(1) $(2)"; time signoff run $(1) $(if $(2),-D $(2)) || status=1;
 signoff_runs = $(if $(2),$(foreach variant,$(2),$(call signoff_run,$(1),$(variant))),$(call signoff_run,$(1),))
 
-all: $(foreach kit,$(KITS),build/$(kit)/layouts.done build/$(kit)/netlists.done)
+all: $(foreach kit,$(KITS),build/$(kit)/layouts.done build/$(kit)/netlists.done build/$(kit)/extracted.done)
 
 build/%/netlists.done: gallery/%.tcl $(SOURCES)
 	@echo "netlists $*"
 	@time tclsh domlay/build.tcl netlists $* build/$*
 	@touch $@
 
-build/%/layouts.done: gallery/%.tcl $(SOURCES)
+# Magic writes no inductor layers of SG13G2 but its own marker, so the coils'
+# markers, pins and texts are added to the GDS from the geometry record.
+build/%/layouts.done: gallery/%.tcl $(SOURCES) domlay/inductor.py | python
 	@test -f $(MAGICRC_$*) || (echo "no Magic start-up file for $* under PDK_ROOT=$(PDK_ROOT)"; exit 1)
 	@mkdir -p build/$*
 	@echo "layouts $*"
 	@time (cd build/$* && $(MAGIC) -rcfile $(MAGICRC_$*) ../../domlay/build.tcl layouts $* . < /dev/null > magic.log 2>&1) \
 	    || (cat build/$*/magic.log; exit 1)
 	@grep -q "^built " build/$*/magic.log || (cat build/$*/magic.log; exit 1)
+	@for cell in $$(awk '$$1 == "cell" && $$3 == "coil" {print $$2}' gallery/$*.tcl); do \
+	    $(PYTHON) domlay/inductor.py build/$*/$$cell.gds build/$*/$$cell.json || exit 1; \
+	done
+	@touch $@
+
+# the project's own extraction of every coil under an inductor marker
+build/%/extracted.done: build/%/layouts.done build/%/netlists.done domlay/coil_extract.py
+	@echo "coil extraction $*"
+	@time (for cell in $$(awk '$$1 == "cell" && $$3 == "coil" {print $$2}' gallery/$*.tcl); do \
+	    if grep -q '"inductor": {' build/$*/$$cell.json; then \
+	        $(PYTHON) domlay/coil_extract.py $* build/$*/$$cell.gds build/$*/$$cell.json build/$*/$$cell.spice \
+	            build/$*/$$cell.extracted.spice || exit 1; \
+	    fi; \
+	done)
 	@touch $@
 
 # Every package of requirements.txt goes into build/python when python3 lacks

@@ -162,10 +162,7 @@ proc domlay::coil::plan {w s rings} {
         }
         lappend placed [list $k $side $full $phi $landing]
     }
-    set underpass [domlay::steps coil.underpass_space]
-    if {$w >= [domlay::steps coil.underpass_wide_width]} {
-        set underpass [domlay::steps coil.underpass_wide_space]
-    }
+    set underpass [underpass_space $w]
     if {$rings % 2} {
         # the primary's outermost ring, on the side of the last window
         lassign [lindex $placed end] k side full phi landing
@@ -195,6 +192,13 @@ proc domlay::coil::plan {w s rings} {
         }
     }
     return [list $placed $ends]
+}
+
+proc domlay::coil::underpass_space {w} {
+    if {$w >= [domlay::steps coil.underpass_wide_width]} {
+        return [domlay::steps coil.underpass_wide_space]
+    }
+    return [domlay::steps coil.underpass_space]
 }
 
 # A landing pad is as long as its via needs, and a lead as wide as the wire.
@@ -338,15 +342,17 @@ proc domlay::coil::plan_of {parameters} {
     lassign [plan $w $s $rings] placed ends
     lassign [offsets $a0 $w $s $rings] inner outer
     set outermost [expr {$a0 + ($rings - 1) * $pitch + $w}]
+    set bar [expr {$outermost + $s}]
     set names [dict create P A S B]
-    set leadend [expr {$outermost + 2 * $pitch}]
+    set landing [expr {$bar + $w + [underpass_space $w]}]
     if {$mode eq "transformer"} {
         set names [dict create P P S S]
-        set leadend [expr {$outermost + $pitch + [land] + $w}]
+        set landing [expr {$outermost + $s}]
     }
+    set leadend [expr {$landing + [land] + 2 * $w}]
     return [dict create mode $mode w $w s $s a0 $a0 rings $rings pitch $pitch placed $placed ends $ends \
-                inner $inner outer $outer names $names leadend $leadend bar [expr {$outermost + $s}] \
-                winding [domlay::rule coil.winding_layer] under [domlay::rule coil.underpass_layer]]
+                inner $inner outer $outer outermost $outermost names $names landing $landing leadend $leadend \
+                bar $bar winding [domlay::rule coil.winding_layer] under [domlay::rule coil.underpass_layer]]
 }
 
 # the winding of a ring: the secondary holds the outermost
@@ -376,8 +382,14 @@ proc domlay::coil::geometry {parameters} {
     if {[dict get $plan mode] eq "tcoil"} {
         tcoil_bar $plan
     }
+    dict set state inductor {}
+    if {[domlay::rule coil.recognition] eq "inductor"} {
+        dict set state markers {}
+        dict set state polar {}
+        inductor $plan
+    }
     set result [dict create]
-    foreach key {polygons rectangles paths vias markers polar windows asymmetric links ports} {
+    foreach key {polygons rectangles paths vias markers polar windows asymmetric links ports inductor} {
         dict set result $key [dict get $state $key]
     }
     foreach key {placed ends leadend mode rings} {
@@ -408,9 +420,10 @@ proc domlay::coil::ring {plan j} {
     dict lappend state polygons [polygon $winding $right] [polygon $winding [mirror $right]]
 }
 
-# The lead leaves the side outward, or ends on the T-coil's bar. A
-# transformer's lead goes down to the underpass beyond the outermost ring,
-# so that every port is on the underpass.
+# Every port lead goes down to the underpass beyond the outermost ring, so
+# that every port but the centre tap is on the underpass. Of the T-coil's
+# joined leads, A's goes on to the centre tap on the winding layer and B's
+# ends on the bar.
 proc domlay::coil::ring_leads {plan j} {
     upvar 1 state state
     dict with plan {}
@@ -423,11 +436,11 @@ proc domlay::coil::ring_leads {plan j} {
         }
         set joined [joined $mode $name $side]
         foreach half {right left} {
-            set top [expr {$half eq $joined ? $bar + $w : $leadend}]
-            set reach [expr {$half eq $joined ? $bar + $w / 2.0 : $leadend}]
-            if {$mode eq "transformer"} {
-                set top [expr {$leadend - 2 * $w}]
-                set reach [expr {$top - [land] / 2.0}]
+            set top [expr {$landing + [land]}]
+            set reach [expr {$landing + [land] / 2.0}]
+            if {$half eq $joined} {
+                set top [expr {$name eq "A" ? $leadend : $bar + $w}]
+                set reach [expr {$bar + $w / 2.0}]
             }
             set lead [box $side $x $a [expr {$x + $w}] $top]
             if {$half eq "left"} {
@@ -435,19 +448,18 @@ proc domlay::coil::ring_leads {plan j} {
             }
             dict lappend state rectangles [list $winding {*}$lead]
             dict set state reach $j.$side.$half $reach
-            if {$mode eq "transformer"} {
+            if {$half ne $joined} {
                 lead_tail $plan $j $side $half $x $reach
             }
         }
     }
 }
 
-# a transformer lead's landing and its underpass on to the port
+# a port lead's landing and its underpass on to the port
 proc domlay::coil::lead_tail {plan j side half x reach} {
     upvar 1 state state
     dict with plan {}
-    set landing [expr {$leadend - 2 * $w - [land]}]
-    set via [box $side $x $landing [expr {$x + $w}] [expr {$leadend - 2 * $w}]]
+    set via [box $side $x $landing [expr {$x + $w}] [expr {$landing + [land]}]]
     set tail [box $side $x $landing [expr {$x + $w}] $leadend]
     set centre [global $side [list [expr {$x + $w / 2.0}] $reach [expr {$x + $w / 2.0}] $leadend]]
     if {$half eq "left"} {
@@ -653,7 +665,6 @@ proc domlay::coil::ports {plan} {
             if {$kind ni {lead underpass}} {
                 continue
             }
-            set layer [expr {$kind eq "lead" && $mode eq "tcoil" ? "winding" : "underpass"}]
             set joined [joined $mode $name $side]
             foreach half {right left} {
                 set number [expr {$half eq [first $side] ? 1 : 2}]
@@ -675,13 +686,15 @@ proc domlay::coil::ports {plan} {
                 if {$mode eq "tcoil"} {
                     set text $name
                 }
-                dict lappend state ports [list $text $layer $port]
+                dict lappend state ports [list $text underpass $port]
             }
         }
     }
 }
 
-# the T-coil's bar and centre-tap lead on the underpass
+# The T-coil's bar joins A's joined lead to B's on the underpass, and the
+# centre tap is A's joined lead carried on to the port. The tap is therefore
+# at A's end of the bar, whose length adds to B's half.
 proc domlay::coil::tcoil_bar {plan} {
     upvar 1 state state
     dict with plan {}
@@ -694,31 +707,117 @@ proc domlay::coil::tcoil_bar {plan} {
     set ax2 [expr {$sign * ($x + $w)}]
     set bx1 [expr {-$sign * $xb}]
     set bx2 [expr {-$sign * ($xb + $w)}]
-    set apad [box $side $ax1 $bar $ax2 [expr {$bar + $w}]]
-    set bpad [box $side $bx1 $bar $bx2 [expr {$bar + $w}]]
-    pad $apad A [expr {$rings - 2}]
-    pad $bpad B [expr {$rings - 1}]
-    set left [expr {-($w / 2)}]
-    set right [expr {$left + $w}]
+    pad [box $side $ax1 $bar $ax2 [expr {$bar + $w}]] A [expr {$rings - 2}]
+    pad [box $side $bx1 $bar $bx2 [expr {$bar + $w}]] B [expr {$rings - 1}]
     dict lappend state rectangles [list $under {*}[box $side [expr {min($ax2, $bx2, $ax1, $bx1)}] $bar \
-                                                     [expr {max($ax2, $bx2, $ax1, $bx1)}] [expr {$bar + $w}]]] \
-        [list $under {*}[box $side $left $bar $right $leadend]]
+                                                     [expr {max($ax2, $bx2, $ax1, $bx1)}] [expr {$bar + $w}]]]
     set u [expr {$bar + $w / 2.0}]
-    set middle [expr {($left + $right) / 2.0}]
     set ajoin [expr {($ax1 + $ax2) / 2.0}]
     set bjoin [expr {($bx1 + $bx2) / 2.0}]
-    dict set state paths bar.A [dict create layer underpass winding A ring "" \
-                                    points [global $side [list $ajoin $u $middle $u]] widths [list $w] \
-                                    kinds {straight}]
     dict set state paths bar.B [dict create layer underpass winding B ring "" \
-                                    points [global $side [list $middle $u $bjoin $u]] widths [list $w] \
+                                    points [global $side [list $ajoin $u $bjoin $u]] widths [list $w] \
                                     kinds {straight}]
-    dict set state paths lead.CT [dict create layer underpass winding CT ring "" \
-                                      points [global $side [list $middle $u $middle $leadend]] \
+    dict set state paths lead.CT [dict create layer winding winding CT ring "" \
+                                      points [global $side [list $ajoin $u $ajoin $leadend]] \
                                       widths [list $w] kinds {straight}]
-    dict lappend state ports [list CT underpass [box $side $left [expr {$leadend - $w}] $right $leadend]]
+    dict lappend state ports [list CT winding [box $side [expr {min($ax1, $ax2)}] [expr {$leadend - $w}] \
+                                                   [expr {max($ax1, $ax2)}] $leadend]]
     set extent [expr {max(abs($ax2), abs($bx2), abs($ax1), abs($bx1))}]
     dict lappend state asymmetric [box $side [expr {-$extent}] $bar $extent $leadend]
+}
+
+# Where the table asks for an inductor, the coil lies under one inductor
+# marker, which ends one wire width short of the port on each lead, with the
+# deck's pins in the last square inside it. The deck sorts a device's
+# terminals by x, and takes its first and last pins on the underpass and the
+# middle one on the winding layer, as the T-coil's leads lie. A transformer
+# gets the marker alone, as no device of the kit has four terminals.
+proc domlay::coil::inductor {plan} {
+    upvar 1 state state
+    dict with plan {}
+    set edge [expr {$leadend - $w}]
+    set reach [dict create bottom [expr {$outermost + $s}] top [expr {$outermost + $s}]]
+    set pins {}
+    foreach port [dict get $state ports] {
+        lassign $port name layer box
+        lassign $box x1 y1 x2 y2
+        set side [expr {$y1 < 0 ? "bottom" : "top"}]
+        dict set reach $side $edge
+        set shift [expr {$side eq "top" ? -$w : $w}]
+        lappend pins [list $name $layer [list $x1 [expr {$y1 + $shift}] $x2 [expr {$y2 + $shift}]]]
+    }
+    set x [expr {$outermost + $s}]
+    set marker [list [expr {-$x}] [expr {-[dict get $reach bottom]}] $x [dict get $reach top]]
+    set device ""
+    if {$mode eq "tcoil"} {
+        set device [domlay::rule coil.inductor]
+        set pins [lsort -integer -index {2 0} $pins]
+        set named {}
+        foreach pin $pins name {LA LC LB} {
+            lassign $pin port layer box
+            if {$layer ne [expr {$name eq "LC" ? "winding" : "underpass"}]} {
+                error "domlay::coil: the T-coil's port $port lies where the deck wants its $name pin, on the\
+                       other layer"
+            }
+            lappend named [list $name $port $layer $box]
+        }
+        set pins $named
+    } else {
+        set pins {}
+    }
+    dict set state inductor [dict create marker $marker device $device pins $pins]
+}
+
+# The deck measures w and s as the least width and space of the winding
+# layer under the marker and nr_r as its number of pieces. It takes d as the
+# three sides without pins of the outline of both layers under the marker,
+# less 2 (nr_r - 1) s and 2 nr_r w. The T-coil's pins are all on one side.
+proc domlay::coil::inductor_values {plan} {
+    dict with plan {}
+    set pieces [winding_pieces $plan]
+    set diameter [expr {2 * $outermost - 2 * ($pieces - 1) * $s - 2 * $pieces * $w}]
+    return [dict create w $w s $s d [expr {max($diameter, 0)}] nr_r $pieces]
+}
+
+# The pieces of the winding layer under the marker: the halves of each ring,
+# one where a side is closed, joined by the winding layer's window strips
+# and by each lead, which stays with its half.
+proc domlay::coil::winding_pieces {plan} {
+    dict with plan {}
+    set parent [dict create]
+    for {set j 0} {$j < $rings} {incr j} {
+        foreach half {right left} {
+            dict set parent $j.$half $j.$half
+        }
+    }
+    set root {{parent node} {
+        while {[dict get $parent $node] ne $node} {
+            set node [dict get $parent $node]
+        }
+        return $node
+    }}
+    set joins {}
+    for {set j 0} {$j < $rings} {incr j} {
+        if {[dict get $ends $j top] eq "closed" || [dict get $ends $j bottom] eq "closed"} {
+            lappend joins [list $j.right $j.left]
+        }
+    }
+    foreach entry $placed {
+        lassign $entry k side full
+        lappend joins [list $k.right [expr {$k + 2}].left]
+        if {$full} {
+            lappend joins [list [expr {$k + 1}].right [expr {$k + 3}].left]
+        }
+    }
+    foreach pair $joins {
+        lassign $pair a b
+        dict set parent [apply $root $parent $a] [apply $root $parent $b]
+    }
+    set roots {}
+    dict for {node -} $parent {
+        lappend roots [apply $root $parent $node]
+    }
+    return [llength [lsort -unique $roots]]
 }
 
 # The pieces of each winding in the order that its current takes from the
@@ -781,8 +880,7 @@ proc domlay::coil::walk {geometry} {
         }
         dict set order $name $steps
     }
-    if {[dict exists $paths bar.A]} {
-        dict lappend order A [list path bar.A 1]
+    if {[dict exists $paths bar.B]} {
         dict set order B [linsert [dict get $order B] 0 [list path bar.B 1]]
         dict set order CT [list [list path lead.CT 1]]
     }
@@ -847,6 +945,30 @@ proc domlay::coil::resistors {geometry steps} {
     return $result
 }
 
+# The T-coil is the kit's inductor3 with the values that the deck measures,
+# its terminals in the order of its pins along x and then the substrate under
+# the marker. Each winding of a transformer is written as the kit's
+# two-terminal inductor with its drawn values, which the deck can't extract.
+proc domlay::coil::inductor_lines {parameters geometry} {
+    set plan [plan_of $parameters]
+    set inductor [dict get $geometry inductor]
+    set um [list apply {{steps} {return [domlay::format_um $steps]u}}]
+    if {[dict get $plan mode] eq "tcoil"} {
+        set values [inductor_values $plan]
+        set nodes [lmap pin [dict get $inductor pins] {lindex $pin 1}]
+        return [list "L1 [join $nodes] sub [dict get $inductor device] w=[{*}$um [dict get $values w]]\
+                      s=[{*}$um [dict get $values s]] d=[{*}$um [dict get $values d]] nr_r=[dict get $values nr_r]"]
+    }
+    set parameters [dict merge [defaults] $parameters]
+    set lines {}
+    foreach winding {P S} turns [list [dict get $parameters np] [dict get $parameters ns]] index {1 2} {
+        lappend lines "L$index ${winding}1 ${winding}2 sub [domlay::rule coil.winding_device]\
+                       w=[{*}$um [dict get $plan w]] s=[{*}$um [dict get $plan s]]\
+                       d=[{*}$um [expr {2 * [dict get $plan a0]}]] nr_r=$turns"
+    }
+    return $lines
+}
+
 # One metal resistor for each marked piece, chained in the order of the
 # current. The T-coil's chain passes CT between its halves.
 proc domlay::coil::netlist {name parameters} {
@@ -854,6 +976,11 @@ proc domlay::coil::netlist {name parameters} {
     set tcoil [expr {[dict get $geometry mode] eq "tcoil"}]
     set ports [expr {$tcoil ? {A B CT} : {P1 P2 S1 S2}}]
     set lines [list ".subckt $name [join $ports]"]
+    if {[domlay::rule coil.recognition] eq "inductor"} {
+        lappend lines {*}[inductor_lines $parameters $geometry]
+        lappend lines ".ends $name"
+        return [join $lines \n]\n
+    }
     set index 0
     dict for {winding steps} [walk $geometry] {
         set node [expr {$tcoil ? ($winding eq "A" ? "A" : "CT") : "${winding}1"}]
@@ -892,12 +1019,15 @@ proc domlay::coil::json_box {box} {
 
 proc domlay::coil::json_layer {layer} {
     lassign [split [domlay::rule coil.${layer}_gds] /] number type
-    set text "{\"magic\": \"[domlay::rule coil.${layer}_layer]\", \"gds\": \[$number, $type\]"
-    if {$layer in {winding underpass}} {
+    set text "\"gds\": \[$number, $type\]"
+    if {[domlay::has_rule coil.${layer}_layer]} {
+        set text "\"magic\": \"[domlay::rule coil.${layer}_layer]\", $text"
+    }
+    if {$layer in {winding underpass inductor_pin}} {
         lassign [split [domlay::rule coil.${layer}_label_gds] /] number type
         append text ", \"label\": \[$number, $type\]"
     }
-    return "$text}"
+    return "\{$text\}"
 }
 
 # The geometry record: every centre-line segment in the order of its
@@ -955,6 +1085,19 @@ proc domlay::coil::record {name parameters} {
         lassign $port text layer box
         format {{"name": "%s", "layer": "%s", "box": %s}} $text $layer [json_box $box]
     }]
+    set inductor null
+    set layers "\"winding\": [json_layer winding], \"underpass\": [json_layer underpass],\
+                \"via\": [json_layer via], \"marker\": [json_layer marker], \"port_marker\": [json_layer port_marker]"
+    if {[dict get $geometry inductor] ne ""} {
+        set pins [lmap pin [dict get $geometry inductor pins] {
+            lassign $pin text port layer box
+            format {{"name": "%s", "port": "%s", "layer": "%s", "box": %s}} $text $port $layer [json_box $box]
+        }]
+        set inductor "{\"marker\": [json_box [dict get $geometry inductor marker]],\
+                      \"device\": \"[dict get $geometry inductor device]\", \"pins\": [json_list $pins]}"
+        append layers ", \"inductor\": [json_layer inductor], \"inductor_pin\": [json_layer inductor_pin],\
+                       \"device_text\": [json_layer device_text]"
+    }
     set lines [list "\{" \
                    "  \"generator\": \"domlay::coil\"," \
                    "  \"cell\": \"$name\"," \
@@ -967,15 +1110,14 @@ proc domlay::coil::record {name parameters} {
                    "  \"grid_nm\": $grid," \
                    "  \"axis_x_nm\": 0," \
                    "  \"current\": \"each winding's segments run from its first port to its second, start to end\"," \
-                   "  \"layers\": {\"winding\": [json_layer winding], \"underpass\": [json_layer underpass],\
-                      \"via\": [json_layer via], \"marker\": [json_layer marker],\
-                      \"port_marker\": [json_layer port_marker]}," \
+                   "  \"layers\": {$layers}," \
                    "  \"segments\": \[\n    [join $segments ",\n    "]\n  \]," \
                    "  \"vias\": \[\n    [join $vias ",\n    "]\n  \]," \
                    "  \"ports\": \[\n    [join $ports ",\n    "]\n  \]," \
                    "  \"resistors\": \[\n    [join $resistors ",\n    "]\n  \]," \
                    "  \"windows\": [json_list [lmap box [dict get $geometry windows] {json_box $box}]]," \
-                   "  \"asymmetric\": [json_list [lmap box [dict get $geometry asymmetric] {json_box $box}]]" \
+                   "  \"asymmetric\": [json_list [lmap box [dict get $geometry asymmetric] {json_box $box}]]," \
+                   "  \"inductor\": $inductor" \
                    "\}"]
     return [join $lines \n]\n
 }

@@ -78,6 +78,11 @@ proc domlay::rule {name} {
     return [dict get $rules $name]
 }
 
+proc domlay::has_rule {name} {
+    variable rules
+    return [dict exists $rules $name]
+}
+
 proc domlay::rulename {name} {
     variable rulenames
     rule $name

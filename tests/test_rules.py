@@ -49,7 +49,7 @@ def test_tables_have_the_same_keys():
 
 @pytest.mark.parametrize("kit", KITS)
 def test_every_length_is_on_the_grid(tcl, kit):
-    lengths = [name for name in keys(kit) if not name.startswith("grid.")]
+    lengths = [name for name in keys(kit) if not name.startswith("grid.") and not name.endswith("_mohm")]
     script = f"""domlay::use {kit}
 foreach name {{{" ".join(lengths)}}} {{
     if {{[string is integer -strict [domlay::rule $name]]}} {{ domlay::steps $name }}

@@ -121,3 +121,21 @@ key coil.via_size 1900 TV2.a+2*TV2.c
 key coil.via_enclosure 0 TV2.d-TV2.c
 key coil.resistor res_topmetal2
 key coil.port_resistor res_topmetal1
+
+# The coil is recognised by the inductor marker of the kit's LVS deck, with
+# its pins and their texts, and the device's name as a text on the TEXT
+# layer. Magic writes none of these but the marker, so they are added to the
+# GDS from the geometry record.
+key coil.recognition inductor
+key coil.inductor inductor3
+key coil.winding_device inductor
+key coil.inductor_gds 27/0
+key coil.inductor_pin_gds 27/2
+key coil.inductor_pin_label_gds 27/25
+key coil.device_text_gds 63/0
+
+# Sheet resistance of the coil layers and the resistance of one TopVia2 cut,
+# in mohm, at the typical corner of the kit's Magic extraction rules.
+key coil.winding_sheet_mohm 11
+key coil.underpass_sheet_mohm 18
+key coil.via_cut_mohm 1100

@@ -101,4 +101,20 @@ key coil.underpass_wide_space 400 met4.5b
 key coil.via_size 1180 via4.1+2*via4.4
 key coil.via_enclosure 120 met5.3-via4.4
 key coil.resistor sky130_fd_pr__res_generic_m5
+key coil.recognition resistors
 key coil.port_resistor sky130_fd_pr__res_generic_m4
+
+# The coil is recognised as chains of metal resistors, so the inductor keys
+# of the other table are empty here.
+key coil.inductor ""
+key coil.winding_device ""
+key coil.inductor_gds ""
+key coil.inductor_pin_gds ""
+key coil.inductor_pin_label_gds ""
+key coil.device_text_gds ""
+
+# Sheet resistance of the coil layers and the resistance of one via4 cut,
+# in mohm, at the typical corner of the kit's Magic extraction rules.
+key coil.winding_sheet_mohm 29
+key coil.underpass_sheet_mohm 47
+key coil.via_cut_mohm 380
