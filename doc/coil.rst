@@ -8,7 +8,7 @@ three. The rings are concentric regular octagons indexed from the inside, and
 they alternate between the two windings. The secondary holds the outermost
 ring, so with N_S = N_P + 1 it holds the innermost one too. On SKY130 the
 windings are drawn on metal5, the crossings use metal4 underneath, and
-via4 joins the two.
+via4 joins the two. On SG13G2 they are TopMetal2, TopMetal1 and TopVia2.
 
 Each winding is a symmetric coil. Every ring but the innermost two is split
 into a left and a right half by gaps on its bottom and top sides. The
@@ -38,11 +38,16 @@ and left plain at the second. The metal of both ends is the same, so the
 coil stays its own mirror image, and only the marker tells the ends apart.
 
 In T-coil mode A is the primary and B the secondary, and N_S must equal
-N_P. A bar on the underpass joins the second end of A to the first end of B,
-so that the current circulates in the same sense in both halves, and the CT
-lead leaves the middle of the bar along the axis on the underpass. The bar,
-the CT lead and the lead ends beside them form the one asymmetric region,
-which the geometry record names.
+N_P. A bar on the underpass, one S beyond the outermost ring, joins the
+second end of A to the first end of B, so that the current circulates in the
+same sense in both halves. A's lead at the joint goes on past the bar on the
+winding layer to the CT port. The leads of A and B go down to the underpass
+at a landing one underpass spacing beyond the bar, and the underpass runs on
+for two W to their ports. The ports thus lie as the SG13G2 deck wants the
+pins of its inductor3, the ends on the underpass and the tap on the winding
+layer between them. The tap is at A's end of the bar, so the bar's length,
+about 2 W + 2 S, adds to B's half. The bar, the leads above it and their
+landings form the one asymmetric region, which the geometry record names.
 
 Ports
 -----
@@ -65,12 +70,12 @@ Ports
        P1 and S1 carry the dots.
    * - A, B
      - tcoil
-     - winding layer
+     - underpass
      - Ends of the T-coil. A is the inner winding, B the outer one.
    * - CT
      - tcoil
-     - underpass
-     - Centre tap, on the bar between the halves.
+     - winding layer
+     - Centre tap, at A's end of the bar between the halves.
 
 A winding's first port is the lead from which its current circulates
 counterclockwise: the left lead where the leads leave on the top side and
@@ -185,7 +190,7 @@ where the thesis's crossings narrow to W / sqrt 2.
 LVS recognition
 ---------------
 
-Each winding is recognised as a chain of sky130_fd_pr__res_generic_m5
+On SKY130 each winding is recognised as a chain of sky130_fd_pr__res_generic_m5
 resistors. A metal5 resistor marker (rm5) covers each horizontal and
 vertical side of a ring, from the end of its landing or lead to the inner
 corner of the side, wherever that length is at least W. The 45-degree sides,
@@ -236,6 +241,76 @@ drawn, which must pass, and with P1 and P2 or S1 and S2 exchanged, which
 must fail. The ports_swapped fault below plants the exchange in the
 generator. The port check below catches it as well.
 
+On SG13G2 the T-coil is one inductor3 of the kit's KLayout LVS deck, which
+signoff uses for every cell that holds an inductor. The rule table's
+coil.recognition is inductor there, and the generator draws no resistor
+markers. One IND marker (27/0) covers the coil and its leads up to one W
+short of each port. The last W of each lead inside the marker carries a pin
+(27/2) with its text (27/25), LA and LB on the underpass leads of A and B and
+LC on the winding-layer lead of CT, and the text inductor3 (63/0) lies at the
+coil's centre. Magic writes none of these layers but the marker, and that
+only with a marker of its own beside it, so ``domlay/inductor.py`` adds all
+of them to the GDS from the geometry record after Magic has written it.
+
+The deck sorts a device's pins by x, so the schematic's terminals follow the
+leads from left to right, then the substrate under the marker. The deck
+measures w and s as the least width and space of TopMetal2 under the
+marker, nr_r as the number of TopMetal2 pieces there, and d as the outline's
+side without pins less 2 (nr_r - 1) s and 2 nr_r w. On the generator's
+coils these are W, S, the number of pieces and D_in, and
+``domlay::coil::winding_pieces`` counts the pieces from the plan. The
+schematic of tcoil_2x2 is
+
+.. code-block:: spice
+
+   .subckt tcoil_2x2 A B CT
+   L1 A CT B sub inductor3 w=2u s=2u d=40u nr_r=4
+   .ends tcoil_2x2
+
+The trial drew four T-coils with the generator of commit d9d29f8 into
+build/trial and judged them with a configuration ``build/trial/trial.toml``
+that lists them with their ports, which was not kept. The shorted-turn runs
+used a patched clone of the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Command
+     - Result
+   * - T-coils 1:1 (W 2, S 2, D_in 25.78 um, the least), 2:2 (2, 2,
+       28.48), 3:3 (3, 2.5, 60) and 2:2 (6, 2, 80)
+     - ``signoff run build/trial/trial.toml --only drc,lvs``
+     - drc passes. The deck extracts one inductor3 each with w and s as
+       drawn, nr_r 2, 4, 6 and 4, and d equal to D_in, and lvs passes. A
+       first run, whose schematics took d from three sides of the outline,
+       failed on d alone.
+   * - The same with the project's extraction and spice.include
+     - ``signoff run build/trial/trial.toml --only pex,lvs``
+     - pex passes
+   * - The gallery with the shorted_turn patch, a TopMetal2 bridge
+     - ``signoff run signoff/domlay_sg13g2.toml --only lvs`` on a patched
+       copy
+     - lvs fails on every T-coil, with nr_r one less than the schematic's
+   * - The gallery with the shorted_turn_underpass patch, a TopMetal1
+       bridge with a via to each ring
+     - ``signoff run signoff/domlay_sg13g2.toml --only drc,lvs`` on a
+       patched copy
+     - drc and lvs pass on every T-coil. The deck cuts TopMetal1 and
+       TopMetal2 under the marker out of its connectivity, and the bridge
+       changes no measured value.
+
+The transformer has no device in the kit. The deck makes one inductor or
+inductor3 per marker with exactly two or three pins, and an interleaved
+transformer's windings can't have markers of their own. No scheme of the
+project's own was tried, because reading the deck's extractor showed that
+none of its devices has four terminals. A transformer gets the marker alone,
+and its schematic holds each winding as the kit's two-terminal inductor
+with its drawn values. The deck then extracts no device and cuts the leads
+off the coil, and lvs fails with every port unlabelled. Its rows stay in
+signoff/pending under 'tool:', and the coil connectivity check stands in for
+lvs on every SG13G2 coil.
+
 Geometry record
 ---------------
 
@@ -273,6 +348,11 @@ coordinates are in nm with the centre of the coil at the origin.
    * - asymmetric
      - The boxes of the T-coil's asymmetric region, empty for a
        transformer
+   * - inductor
+     - Where the kit recognises the coil as an inductor, the marker's box,
+       the device's name (empty for a transformer) and each pin with its
+       name, port, layer and box, and null elsewhere. The layers then hold
+       the inductor, inductor_pin and device_text layers too.
 
 A path's outline is its centre line offset by half the width on both sides,
 with mitred joins and square ends. The union of these outlines with the pads
@@ -322,7 +402,10 @@ The port check reads every text of the cell. Each port of the record must
 have exactly one text of its name on the label layer of its port layer, inside
 the port's box and on drawn metal of that layer. A text whose name is not a
 port of the record, or a port's name on another layer, is a finding, so an
-exchange of P1 and P2 fails.
+exchange of P1 and P2 fails. Where the record has an inductor, each of its
+pins must have one text of its name on the pin label layer inside its box,
+on a pin shape over metal of its layer, and the device's name must lie once
+on its text layer inside the marker.
 
 Each check prints one line for each finding, with the boxes in um of the
 first three differing regions, and a last line ``CELL: coil_symmetry pass``
@@ -339,7 +422,9 @@ copies changed in one place each. A winding vertex moved by one grid step
 outside and inside a window, a via moved by one grid step, a transformer
 record without windows and a T-coil record without its asymmetric boxes fail
 the symmetry check. Exchanged P1 and P2 texts, a text moved out of its box, a
-second text of a port and a text of an unlisted name fail the port check.
+second text of a port and a text of an unlisted name fail the port check,
+and so do an SG13G2 T-coil's pin text moved out of its box or renamed and its
+device text removed. Both checks pass on every SG13G2 gallery coil.
 ``tests/test_coil_geometry.py`` holds the refused inputs, the XOR of the
 rendered record with the drawing, the measurement of every diagonal width
 and gap, and an XOR of the via layer with its mirror image and of each metal
@@ -395,6 +480,92 @@ ohm. In coil_1x1 that is 11.97 fF of the 28.95 fF in the netlist. A bench
 or the model builder's coil_cap comparison must count it with the winding
 it belongs to.
 
+Extraction on SG13G2
+--------------------
+
+Magic extracts no inductor, so signoff simulates the project's own netlist
+of each SG13G2 coil, named as its ``extracted`` in
+``signoff/domlay_sg13g2.toml``. ``make`` writes it as
+``build/sg13g2/CELL.extracted.spice`` with ``domlay/coil_extract.py``, which
+works from the GDS, the geometry record and the schematic.
+
+1. A copy of the layout has both coil layers removed from a sliver one grid
+   step deep across each lead, on the inside of the marker's edge, so that
+   each port's label lies wholly on its lead outside. A text on the lead just
+   inside the sliver names the body's net, coil_body for a T-coil and
+   coil_body_P and coil_body_S for the windings of a transformer.
+2. Magic extracts the copy with parasitics of every size. Its netlist holds
+   only capacitors, between the port leads, the bodies and the substrate.
+   Magic's resistance extraction finds no device on the coil and adds no
+   resistor, so the leads' wiring resistance outside the marker, one square
+   each, is not in the netlist.
+3. The schematic's inductor lines are written between inner nodes
+   (A_coil and so on), each joined to its port by a resistor. For a T-coil
+   the resistors at A and B are the resistance of each half and the one at
+   CT that of the tap's lead under the marker. For a transformer each end of
+   a winding gets half of the winding's resistance.
+4. A body's capacitance goes to the ends of its winding. Each half of a
+   winding puts half of its share at each of its two ends, the shares in
+   proportion to the centre-line lengths under the marker, and the T-coil's
+   tap lead puts its whole share on CT. Of a T-coil's body to the substrate,
+   A_coil and B_coil thus get a quarter each when the halves are equal, and
+   CT_coil a half. A capacitor between a body and one of its own leads is
+   mostly the sliver itself and is dropped, since the whole coil has both on
+   one net. The substrate is tied to ground by 1 mohm.
+
+The resistance of a winding is the sum over its record segments under the
+marker of length over width times the sheet resistance of the segment's
+layer, plus one landing wherever the winding changes layer, at the resistance
+of one TopVia2 cut over the number of cuts in that landing's pad in the GDS.
+The values are the rule table's coil.winding_sheet_mohm,
+coil.underpass_sheet_mohm and coil.via_cut_mohm, 11 and 18 mohm a square and
+1100 mohm a cut, from the typical corner of the kit's Magic extraction
+rules. The code shares nothing with the model builder.
+
+``benches/sg13g2_inductors.spice``, the configuration's spice.include, gives
+inductor3 and the two-terminal inductor subcircuits of 1 mohm a half and no
+inductance, so that a bench that inserts the model builder's inductors
+counts them once.
+
+.. list-table:: Resistance of the SG13G2 gallery coils, from ``make`` at commit d9d29f8
+   :header-rows: 1
+
+   * - Cell
+     - A or P (ohm)
+     - B or S (ohm)
+     - CT (ohm)
+   * - tcoil_1x1
+     - 1.718
+     - 4.048
+     - 0.036
+   * - tcoil_2x2
+     - 5.326
+     - 7.796
+     - 0.036
+   * - tcoil_3x3_w4
+     - 6.058
+     - 6.968
+     - 0.026
+   * - coil_2x2
+     - 6.432
+     - 6.630
+     -
+   * - coil_2x3
+     - 6.692
+     - 10.022
+     -
+
+A landing holds one TopVia2 cut at W 2 um, so each crossing on the underpass
+adds 2.2 ohm, and the landings make most of these values. In tcoil_1x1,
+where neither winding crosses, A has one landing and B three, two of them at
+the bar. ``tests/test_coil_extract.py`` compares the halves of tcoil_1x1 with
+a hand calculation within 0.5 %. It checks on every SG13G2 gallery coil that
+the netlist holds the schematic's inductor lines between the inner nodes and
+that its capacitance lies within 3 % of Magic's extraction of the whole coil
+without the cut. It also checks the capacitance rule on a made-up Magic
+netlist and refuses a missing file, a record without a marker, a garbled
+record, a Magic netlist line that is not a capacitor and the kit nokit.
+
 Gallery
 -------
 
@@ -425,7 +596,7 @@ Gallery
      - tcoil
      - 2:2
      - 2.0, 1.6, 50
-     - 75.6 by 82.8
+     - 75.6 by 84.92
    * - coil_1x2_w4p715
      - transformer
      - 1:2
@@ -458,7 +629,50 @@ Gallery
      - 116.63 by 141.89
 
 The outer size is the octagon's width across the flats by the height with
-the leads, read from the GDS that ``make`` wrote at commit f61c9b8. The six
+the leads, read from the GDS that ``make`` wrote at commit f61c9b8, and for
+tcoil_2x2, whose leads changed, at commit d9d29f8.
+
+.. list-table:: SG13G2 gallery coils, in ``signoff/domlay_sg13g2.toml``
+   :header-rows: 1
+
+   * - Cell
+     - Mode
+     - N_P:N_S
+     - W, S, D_in (um)
+     - Outer size (um)
+     - lvs
+   * - tcoil_1x1
+     - tcoil
+     - 1:1
+     - 2.0, 2.0, 25.78 (the least)
+     - 37.78 by 49.32
+     - passes
+   * - tcoil_2x2
+     - tcoil
+     - 2:2
+     - 2.0, 2.0, 40
+     - 68.0 by 79.54
+     - passes
+   * - tcoil_3x3_w4
+     - tcoil
+     - 3:3
+     - 4.0, 3.0, 80
+     - 158.0 by 176.54
+     - passes
+   * - coil_2x2
+     - transformer
+     - 2:2
+     - 2.0, 2.0, 40
+     - 68.0 by 75.9
+     - open under 'tool:'
+   * - coil_2x3
+     - transformer
+     - 2:3
+     - 2.0, 2.0, 40
+     - 76.0 by 91.8
+     - open under 'tool:'
+
+drc and pex pass on all five. The six
 coils named by their width have an odd W in grid steps and an odd total.
 Their cut areas came out one step off their mirror image before the
 landings were trimmed, as described under Grid and symmetry.

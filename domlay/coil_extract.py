@@ -155,7 +155,8 @@ def resistances(record, layout, cell, values):
 # winding: each half of a winding puts half of its share at each of its two
 # ends, the shares in proportion to the centre-line lengths under the marker,
 # and the T-coil's tap lead puts its share on the tap. A capacitor between a
-# body and the lead that it feeds is the cut itself, and is dropped.
+# body and one of its own leads is mostly the cut's own sliver, and is
+# dropped, as the whole coil has both on one net.
 def shares(record, lengths):
     if record["mode"] == "tcoil":
         total = lengths["A"] + lengths["B"] + lengths.get("CT", 0.0)
@@ -186,6 +187,8 @@ def assemble(record, schematic, found, ohms, lengths):
         raise Unusable(f"Magic's netlist has no body net {sorted(missing)}")
     lines = []
     for a, b, farads in found:
+        if {a, b} & set(bodies) and {a, b} & {port for body in {a, b} & set(bodies) for port in bodies[body]}:
+            continue
         for node_a, share_a, end_a in split(a):
             for node_b, share_b, end_b in split(b):
                 if end_a != end_b:

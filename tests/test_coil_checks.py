@@ -13,8 +13,8 @@ STEP = 5
 NEEDED = {"symmetry": "windows", "ports": "ports"}
 
 
-def built(cell):
-    gds, record = BUILD / f"{cell}.gds", BUILD / f"{cell}.json"
+def built(cell, folder=BUILD):
+    gds, record = folder / f"{cell}.gds", folder / f"{cell}.json"
     assert gds.is_file() and record.is_file(), f"{cell} is not built, run make all"
     return gds, record
 
@@ -45,8 +45,8 @@ def unusable(result):
     return True
 
 
-def perturbed(tmp_path, cell, change=None):
-    gds, record = built(cell)
+def perturbed(tmp_path, cell, change=None, folder=BUILD):
+    gds, record = built(cell, folder)
     layout = db.Layout()
     layout.read(str(gds))
     data = json.loads(record.read_text())
@@ -167,3 +167,38 @@ def test_unusable_input_fails(tmp_path, check, spoil):
     if spoil == "garbled record":
         record.write_text(record.read_text()[:200])
     unusable(run(check, gds, record))
+
+
+SG13G2 = ROOT / "build" / "sg13g2"
+SG13G2_GALLERY = sorted(re.findall(r"^cell (\S+) coil ", (ROOT / "gallery" / "sg13g2.tcl").read_text(), re.M))
+
+
+@pytest.mark.parametrize("check", ["symmetry", "ports"])
+@pytest.mark.parametrize("cell", SG13G2_GALLERY)
+def test_sg13g2_gallery_coil_passes(cell, check):
+    passed(run(check, *built(cell, SG13G2)))
+
+
+def pin_texts(layout, data):
+    return {shape.text_string: shape for shape in layer(layout, data, "inductor_pin", "label").each()}
+
+
+def move_pin_text(layout, data):
+    pin_texts(layout, data)["LA"].transform(db.Trans(0, 2 * data["w_nm"]))
+
+
+def rename_pin_text(layout, data):
+    pin_texts(layout, data)["LA"].text_string = "LX"
+
+
+def drop_device_text(layout, data):
+    layer(layout, data, "device_text").clear()
+
+
+@pytest.mark.parametrize("change,words", [
+    (move_pin_text, ["inductor pin LA", "not one inside its pin box"]),
+    (rename_pin_text, ["inductor pin LA has 0 texts", "text LX", "names no port"]),
+    (drop_device_text, ["device text inductor3"]),
+])
+def test_misplaced_inductor_text_fails(tmp_path, change, words):
+    failed(run("ports", *perturbed(tmp_path, "tcoil_2x2", change, SG13G2)), *words)

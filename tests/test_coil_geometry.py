@@ -32,7 +32,10 @@ EXTRA = {
     "tcoil_2x2_odd_width": "mode tcoil np 2 ns 2 w 2.005 s 1.6 din 50",
 }
 
-COILS = sorted(GALLERY) + sorted(EXTRA)
+# the SG13G2 gallery's coils, as built in build/sg13g2
+SG13G2 = sorted(re.findall(r"^cell (\S+) coil ", (ROOT / "gallery" / "sg13g2.tcl").read_text(), re.M))
+
+COILS = sorted(GALLERY) + sorted(EXTRA) + [f"sg13g2/{name}" for name in SG13G2]
 
 
 def parameters(text):
@@ -108,6 +111,8 @@ quit -noprompt
 def coil(request, extra):
     name = request.param
     folder = extra if name in EXTRA else BUILD
+    if name.startswith("sg13g2/"):
+        folder, name = ROOT / "build" / "sg13g2", name.split("/")[1]
     assert (folder / f"{name}.json").exists(), f"{folder / name}.json is missing, run make all"
     record = json.loads((folder / f"{name}.json").read_text())
     return record, read_layout(folder / f"{name}.gds")
