@@ -43,6 +43,12 @@ proc domlay::coil::check {parameters} {
                    ([domlay::rulename $key] on $domlay::kit)"
         }
     }
+    if {[domlay::rule coil.wide_width] ne "" && [domlay::snap $w] >= [domlay::steps coil.wide_width]
+        && [domlay::snap $s] < [domlay::steps coil.wide_space]} {
+        error "domlay::coil: s $s um is below [domlay::format_um [domlay::steps coil.wide_space]] um, which a\
+               winding wider than [domlay::format_um [expr {[domlay::steps coil.wide_width] - 1}]] um needs\
+               ([domlay::rulename coil.wide_space] on $domlay::kit)"
+    }
     if {[domlay::snap $w] < [land]} {
         error "domlay::coil: w $w um is below [domlay::format_um [land]] um, the landing that a via\
                needs ([domlay::rulename coil.via_size] and [domlay::rulename coil.via_enclosure] on $domlay::kit)"

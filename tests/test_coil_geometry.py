@@ -466,3 +466,11 @@ def test_mirror_difference_finds_one_shape_moved_one_step(coil, layer):
     moved.transform(db.Trans(record["grid_nm"], 0))
     found = mirror_differences(record, layout)
     assert [name for name, difference in found.items() if not difference.is_empty()] == [layer]
+
+
+def test_wide_winding_needs_the_wide_spacing_on_sg13g2(tcl):
+    text = "mode tcoil np 2 ns 2 w {w} s {s} din 80"
+    refused(tcl(f"domlay::use sg13g2; domlay::coil::check {{{text.format(w=5.005, s=4.995)}}}"), "TM2.bR", "5 um")
+    accepted(tcl(f"domlay::use sg13g2; domlay::coil::check {{{text.format(w=5.005, s=5.0)}}}"))
+    accepted(tcl(f"domlay::use sg13g2; domlay::coil::check {{{text.format(w=5.0, s=2.0)}}}"))
+    accepted(tcl(f"domlay::use sky130; domlay::coil::check {{{text.format(w=5.005, s=1.6)}}}"))

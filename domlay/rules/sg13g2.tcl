@@ -139,3 +139,9 @@ key coil.device_text_gds 63/0
 key coil.winding_sheet_mohm 11
 key coil.underpass_sheet_mohm 18
 key coil.via_cut_mohm 1100
+
+# A winding wider than 5 um keeps 5 um from its neighbours, which the kit's
+# deck does not check under the inductor marker. The generator holds it for
+# every side, though the rule needs a parallel run of more than 50 um.
+key coil.wide_width 5005 TM2.bR
+key coil.wide_space 5000 TM2.bR

@@ -118,3 +118,7 @@ key coil.device_text_gds ""
 key coil.winding_sheet_mohm 29
 key coil.underpass_sheet_mohm 47
 key coil.via_cut_mohm 380
+
+# metal5 has no wide-metal spacing rule
+key coil.wide_width ""
+key coil.wide_space ""

@@ -2,7 +2,7 @@
 
 domlay is a Magic Tcl library of analog layout primitives. It draws the same circuits on SKY130 (sky130A) and IHP SG13G2 from one source, and every number of a kit comes from that kit's rule table in `domlay/rules/`. Each generator draws one Magic cell and writes its schematic as a SPICE subcircuit from the same parameters. The design is described in `doc/`, and the reference page of each cell gives its ports, parameters and signed-off figures.
 
-This release carries the SKY130 and SG13G2 rule tables, NMOS and PMOS finger rows, p-substrate and n-well tie rings of any width with as many contact rows as fit, the current mirror with dummies inside its guard ring, the common-centroid pair in one row (ABBA) or two (ABBA over BAAB), and the octagonal interleaved transformer and T-coil with their geometry record and own layout checks. The rows, rings, mirrors and pairs are drawn on both kits and pass drc, lvs and pex there, and the coil is drawn on SKY130 only.
+This release carries the SKY130 and SG13G2 rule tables, NMOS and PMOS finger rows, p-substrate and n-well tie rings of any width with as many contact rows as fit, the current mirror with dummies inside its guard ring, the common-centroid pair in one row (ABBA) or two (ABBA over BAAB), and the octagonal interleaved transformer and T-coil with their geometry record and own layout checks. The rows, rings, mirrors, pairs and coils are drawn on both kits and pass drc and pex there. They pass lvs too, but for the SG13G2 transformer, which the kit's LVS deck can't recognise and which stays open in `signoff/pending`. On SG13G2 the T-coil is the kit's inductor3, and signoff simulates the project's own extraction of each coil.
 
 ## Use
 
@@ -25,14 +25,14 @@ On a fresh machine these two commands do all the set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every layout (GDS) and schematic of the gallery of each kit into `build/` |
+| `make` | Builds every layout (GDS) and schematic of the gallery of each kit into `build/`, and the project's own extraction of each SG13G2 coil |
 | `make test` | Builds, runs the unit tests and the coil checks and the SG13G2 LU.b check of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
 
 `make test` takes its Python packages from `requirements.txt`, which pins each of them to one version. When python3 lacks any package of the list or has another version of it, `make test` empties `build/python` and installs the whole list there from PyPI with `pip install --target`, so it needs neither root nor a writable HOME. The tests and checks then run with `build/python` first on `PYTHONPATH`. The list is for Python 3.11 or newer.
 
 | Package | Use |
 |---|---|
-| klayout | Reads the GDS in the coil and LU.b checks and their tests |
+| klayout | Reads the GDS in the coil and LU.b checks and their tests, and adds the inductor layers to the SG13G2 coils and cuts their leads for extraction |
 | numpy | Measures width and gap across the coil's diagonal edges in the coil geometry test |
 | packaging | Reads the requirements of each pinned package in the package list test, and is needed by pytest |
 | pytest | Runs the tests |
@@ -45,7 +45,7 @@ On a fresh machine these two commands do all the set-up.
 | Tool | Use |
 |---|---|
 | `signoff` | The project's sign-off: DRC, LVS, extraction and the benches. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on `signoff/pending` |
-| Magic 8.3 | Draws the layouts, with the kit's start-up file |
+| Magic 8.3 | Draws the layouts with the kit's start-up file, and extracts the capacitance of each SG13G2 coil for its own netlist (`domlay/coil_extract.py`) |
 | ngspice | Runs the benches under `signoff` and the bench test |
 | tclsh 8.6 | Runs the geometry and netlists outside Magic |
 | Python 3.11 | Runs the tests and checks, with the packages of `requirements.txt` |
