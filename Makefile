@@ -60,7 +60,7 @@ checks: all python
 	@echo "coil checks"
 	@time (status=0; for kit in $(KITS); do \
 	    for cell in $$(awk '$$1 == "cell" && $$3 == "coil" {print $$2}' gallery/$$kit.tcl); do \
-	        for check in symmetry ports; do \
+	        for check in symmetry ports connectivity; do \
 	            $(PYTHON) checks/coil_$$check.py build/$$kit/$$cell.gds build/$$kit/$$cell.json || status=1; \
 	        done; \
 	    done; \

@@ -1,23 +1,6 @@
-import klayout.db as db
-
-from coil_record import Unusable, box, layer, place, read, region, run, um
+from coil_record import db, layer, place, ports_of, read, region, run, um
 
 KEYS = ("cell", "layers", "ports")
-
-
-def ports_of(record):
-    if not isinstance(record["ports"], list) or not record["ports"]:
-        raise Unusable("record key 'ports' is not a list of ports")
-    ports = []
-    for entry in record["ports"]:
-        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) \
-                or entry.get("layer") not in ("winding", "underpass"):
-            raise Unusable(f"port {entry!r} has no name, or a layer other than winding or underpass")
-        ports.append((entry["name"], entry["layer"], box(entry.get("box"), f"the box of port {entry['name']}")))
-    names = [name for name, _, _ in ports]
-    if len(set(names)) != len(names):
-        raise Unusable(f"record lists a port twice in {names}")
-    return ports
 
 
 def texts_of(layout, cell):

@@ -4,7 +4,13 @@ import pathlib
 import sys
 import traceback
 
-import klayout.db as db
+# A check without klayout can't run, so it exits with 2 like any other check
+# that can't run, and not with the 1 of an uncaught ImportError.
+try:
+    import klayout.db as db
+except ImportError as error:
+    print(f"{pathlib.Path(sys.argv[0]).stem}: cannot run: {error}", file=sys.stderr)
+    sys.exit(2)
 
 LAYERS = ("winding", "underpass", "via", "marker")
 SHOWN = 3
@@ -55,6 +61,21 @@ def layer(record, name, kind="gds"):
     return tuple(whole(number, f"the {kind} layer of {name}") for number in pair)
 
 
+def ports_of(record):
+    if not isinstance(record["ports"], list) or not record["ports"]:
+        raise Unusable("record key 'ports' is not a list of ports")
+    ports = []
+    for entry in record["ports"]:
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) \
+                or entry.get("layer") not in ("winding", "underpass"):
+            raise Unusable(f"port {entry!r} has no name, or a layer other than winding or underpass")
+        ports.append((entry["name"], entry["layer"], box(entry.get("box"), f"the box of port {entry['name']}")))
+    names = [name for name, _, _ in ports]
+    if len(set(names)) != len(names):
+        raise Unusable(f"record lists a port twice in {names}")
+    return ports
+
+
 def read(gds, record_path, keys):
     gds, record_path = pathlib.Path(gds), pathlib.Path(record_path)
     for path in (gds, record_path):
@@ -96,7 +117,7 @@ def run(name, check):
         print(f"usage: python3 checks/{name}.py CELL.gds CELL.json", file=sys.stderr)
         sys.exit(2)
     try:
-        cell, findings = check(*sys.argv[1:])
+        cell, findings, *notes = check(*sys.argv[1:])
     except Unusable as error:
         print(f"{name}: cannot run: {error}", file=sys.stderr)
         sys.exit(2)
@@ -104,8 +125,8 @@ def run(name, check):
         traceback.print_exc()
         print(f"{name}: cannot run: the check itself failed", file=sys.stderr)
         sys.exit(2)
-    for finding in findings:
-        print(f"{cell}: {finding}")
+    for line in notes + findings:
+        print(f"{cell}: {line}")
     count = len(findings)
     verdict = "pass" if not count else f"fail, {count} finding{'s' if count > 1 else ''}"
     print(f"{cell}: {name} {verdict}")

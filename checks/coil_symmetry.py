@@ -1,8 +1,6 @@
 import numbers
 
-import klayout.db as db
-
-from coil_record import LAYERS, SHOWN, Unusable, boxes, layer, places, read, region, run, um, whole
+from coil_record import LAYERS, SHOWN, Unusable, boxes, db, layer, places, read, region, run, um, whole
 
 KEYS = ("cell", "grid_nm", "axis_x_nm", "layers", "windows", "asymmetric", "vias")
 

@@ -282,16 +282,17 @@ checks by XOR on every gallery coil.
 Layout checks
 -------------
 
-Two KLayout Python scripts in ``checks/`` compare a drawn coil with its
-geometry record, and ``make checks`` runs both on every coil of each kit's
-gallery as part of ``make test``. By hand they run after ``make python``,
-which installs the packages of ``requirements.txt`` into ``build/python`` where
-python3 lacks them.
+Three KLayout Python scripts in ``checks/`` compare a drawn coil with its
+geometry record, and ``make checks`` runs all three on every coil of each
+kit's gallery as part of ``make test``. By hand they run after ``make
+python``, which installs the packages of ``requirements.txt`` into
+``build/python`` where python3 lacks them.
 
 .. code-block:: sh
 
    PYTHONPATH=build/python python3 checks/coil_symmetry.py build/sky130/coil_2x2.gds build/sky130/coil_2x2.json
    PYTHONPATH=build/python python3 checks/coil_ports.py build/sky130/coil_2x2.gds build/sky130/coil_2x2.json
+   PYTHONPATH=build/python python3 checks/coil_connectivity.py build/sky130/coil_2x2.gds build/sky130/coil_2x2.json
 
 The symmetry check mirrors the layout about the line x = ``axis_x_nm``. The
 windows and the asymmetric boxes of the record are taken together with their
@@ -330,9 +331,9 @@ or ``CELL: coil_symmetry fail, N findings``. It exits with 0 on a pass, 1 on a
 fail and 2 when it can't run. It can't run when the GDS or the record is
 missing or unreadable, the record is not a JSON object or lacks a key that
 the check reads, the GDS has more than one top cell or one of another name,
-or its database unit is not 1 nm. The symmetry check also refuses a layout
-with no winding shapes, or with no underpass or via shapes where the record
-lists vias.
+or its database unit is not 1 nm, and when python3 can't import klayout. The
+symmetry and connectivity checks also refuse a layout with no winding shapes,
+or with no underpass or via shapes where the record lists vias.
 
 ``tests/test_coil_checks.py`` runs both checks on the gallery coils and on
 copies changed in one place each. A winding vertex moved by one grid step
@@ -347,6 +348,119 @@ layer with its mirror image outside the windows, on the gallery coils and on
 eight more sets drawn in the test. Three of these are at their least
 opening, two at the thesis's W 10 um, S 10 um and D_in 120 um, and two have
 an odd W in grid steps with an even total.
+
+Connectivity check
+~~~~~~~~~~~~~~~~~~
+
+The connectivity check traces the winding, underpass and via layers of the
+drawing and compares its nets with the nets of the record. On SG13G2 the
+kit's LVS deck takes TopMetal1 and TopMetal2 under the inductor marker IND
+out of its connectivity (``topmetal1_con`` and ``topmetal2_con`` in
+``libs.tech/klayout/tech/lvs/rule_decks/general_derivations.lvs`` of the
+kit), so lvs does not trace the metal under the marker, and this check is
+the connectivity check there. It reads no other layer than the three, so the
+marker layers 27/0, 27/2 and 27/25 and the text on 63/0 are not read.
+
+The record is rendered as metal. Each path is drawn as its mitred outline at
+its width on its layer, each landing pad on both layers and each via cut box
+on the via layer. KLayout's LayoutToNetlist traces the rendering and the
+drawing alike, with the via layer joining the two metal layers where it
+overlaps both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Finding
+   * - Drawn metal and vias outside the rendering that touch or overlap the
+       rendered metal of either layer
+     - ``LAYER outside the record touches the coil``, with its boxes
+   * - The drawn nets at the centre of each port box
+     - Two ports of one winding on different nets, or ports of P and S on one
+       net. The three ports of a T-coil must share one net.
+   * - The nets of the probes after the cuts, in the rendering and in the
+       drawing
+     - ``short`` where probes share a drawn net and not a net of the record,
+       ``open`` where they share a net of the record and not a drawn net
+
+A bridge between two turns of one winding leaves every port on its net, so
+both the rendering and the drawing are cut across every segment of the
+record with the same cuts, on that segment's layer. A cut is one grid step
+thick and reaches S / 4 beyond each edge of the segment, so it touches no
+other metal of its layer. It lies at the middle of the segment, or at the
+place nearest the middle that keeps one grid step clear of every via cut box.
+The record gives a landing's cuts as one box and Magic draws an array of cuts
+inside it, so a cut across the box beside the array would divide the
+rendering and the drawing differently. Without the keep-out, coil_2x2,
+coil_2x3 and tcoil_2x2 of SKY130 gave false opens at their landings. A probe
+lies on the centre line one grid step to each side of each cut, and one at
+the centre of each port box. A segment with less than four grid steps of
+room gets no cut, and its metal then belongs to the nets of its neighbours,
+whose probes lie on both sides of it.
+
+A cut does not always divide a net. Where other metal of the same net passes
+beside it on its layer, or a pad on the other layer joins both sides through
+vias, the cut is passed in the rendering as well. The check therefore
+compares the partition of the probes in the drawing with the partition in
+the rendering, and not with one net for each cut. In tcoil_2x2 of SKY130 the
+CT lead passes the cut across bar.A, so its 59 cuts leave 59 nets of the
+T-coil. This count was made by hand from the record and is held in the test.
+
+Each net in a finding is named by its first probe in the order of the
+current, with the winding, the ring or, where the segment has no ring, its
+path, and the place in um. The check prints the number of cuts, probes and
+nets of the record on a line before the findings.
+
+The check does not find a notch that leaves metal across the segment, which
+the symmetry check and the XOR of ``tests/test_coil_geometry.py`` compare,
+nor metal outside the record that touches no rendered metal. A bridge
+between two points of one net of the record is found as metal outside the
+record only. Extra metal beside a segment that stands across the segment's
+own cut joins the two sides of the cut, and is also reported as a short
+within that ring.
+
+``tests/test_coil_connectivity.py`` runs the check on every gallery coil of
+each kit, and on SG13G2 also on coil_2x2, coil_2x3 and tcoil_2x2 where the
+gallery does not list them. Copies of coil_2x2 and tcoil_2x2 of each kit,
+changed in one place, must fail with the findings named below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Finding
+   * - A winding bridge between P's two leads beside the axis, and between
+       rings 0 and 1 of the T-coil on the right side and on the upper right
+       diagonal
+     - short within one winding, no port finding
+   * - A winding bridge between rings 0 and 1 of the transformer, on the side
+       and on the diagonal
+     - short, and P and S ports on one net
+   * - An underpass bridge between the P1 and P2 tails, in the gap and across
+       both, between the P1 and S1 tails in the gap, and across the two
+       underpass strips of the T-coil's window
+     - short
+   * - An underpass bridge under rings 0 and 1 of the T-coil, where the
+       underpass has no metal
+     - underpass outside the record, and no short
+   * - A via where P's two window strips cross, and where P crosses S
+     - short
+   * - A piece removed from the underpass strip of P, the underpass strip of
+       B and the CT lead
+     - open, and the winding's ports apart
+   * - A piece removed from ring 0's diagonal, from ring 1's right side at a
+       third of its length and at the check's own cut
+     - open
+
+Each bridge is also found as metal or a via outside the record. A removal
+that leaves one grid step of metal passes, and one that leaves none fails. A
+bridge that stops one grid step short of ring 1 names no ring 1, metal one
+grid step clear of the outermost ring passes and metal that touches it fails,
+and the IND layers and text drawn over the whole coil pass. A missing GDS or
+record, a record that is not JSON or not an object or lacks a key, a segment
+without a width or of zero width, another mode or cell, an S of less than
+four grid steps, and a run without klayout can't run. An S of four grid steps
+runs.
 
 Extraction of the plain metal
 -----------------------------

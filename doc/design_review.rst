@@ -123,8 +123,8 @@ that part and its row in ``signoff/pending``.
        the shorted_turn fault planted on a marked side and on plain metal.
        On SKY130 both plantings are [[fault]] entries caught by lvs. The
        SG13G2 part is not built yet, pending
-       ``domlay:check:coil_connectivity`` and
-       ``domlay_sg13g2:faults:shorted_turn``.
+       ``domlay_sg13g2:faults:shorted_turn``. The connectivity check is
+       ``checks/coil_connectivity.py``.
    * - 8
      - A [[fault]] whose target row is still open makes signoff ask for a
        CONFIG:faults:NAME row, which the locked list did not hold. A wildcard
