@@ -72,7 +72,7 @@ unit: python
 
 # The coil checks run on every coil of each kit's gallery, and the LU.b
 # check of SG13G2 on every SG13G2 cell that draws transistors.
-checks: all python
+checks: $(foreach kit,$(KITS),build/$(kit)/layouts.done) python
 	@echo "coil checks"
 	@time (status=0; for kit in $(KITS); do \
 	    for cell in $$(awk '$$1 == "cell" && $$3 == "coil" {print $$2}' gallery/$$kit.tcl); do \

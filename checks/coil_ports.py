@@ -1,4 +1,4 @@
-from coil_record import db, layer, place, ports_of, read, region, run, um
+from coil_record import Unusable, box, db, layer, place, ports_of, read, region, run, um
 
 KEYS = ("cell", "layers", "ports")
 

@@ -487,9 +487,9 @@ A cut does not always divide a net. Where other metal of the same net passes
 beside it on its layer, or a pad on the other layer joins both sides through
 vias, the cut is passed in the rendering as well. The check therefore
 compares the partition of the probes in the drawing with the partition in
-the rendering, and not with one net for each cut. In tcoil_2x2 of SKY130 the
-CT lead passes the cut across bar.A, so its 59 cuts leave 59 nets of the
-T-coil. This count was made by hand from the record and is held in the test.
+the rendering, and not with one net for each cut. In tcoil_2x2 of SKY130
+every one of its 60 cuts divides a net, so the T-coil's one net becomes 61
+nets. This count was made by hand from the record and is held in the test.
 
 Each net in a finding is named by its first probe in the order of the
 current, with the winding, the ring or, where the segment has no ring, its
@@ -505,8 +505,7 @@ own cut joins the two sides of the cut, and is also reported as a short
 within that ring.
 
 ``tests/test_coil_connectivity.py`` runs the check on every gallery coil of
-each kit, and on SG13G2 also on coil_2x2, coil_2x3 and tcoil_2x2 where the
-gallery does not list them. Copies of coil_2x2 and tcoil_2x2 of each kit,
+each kit. Copies of coil_2x2 and tcoil_2x2 of each kit,
 changed in one place, must fail with the findings named below.
 
 .. list-table::
@@ -531,10 +530,10 @@ changed in one place, must fail with the findings named below.
    * - A via where P's two window strips cross, and where P crosses S
      - short
    * - A piece removed from the underpass strip of P, the underpass strip of
-       B and the CT lead
+       B and the bar
      - open, and the winding's ports apart
    * - A piece removed from ring 0's diagonal, from ring 1's right side at a
-       third of its length and at the check's own cut
+       third of its length and at the check's own cut, and from the CT lead
      - open
 
 Each bridge is also found as metal or a via outside the record. A removal
@@ -814,3 +813,14 @@ Faults
    * - ports_swapped
      - The texts of P1 and P2 exchanged in the layout of every transformer
      - lvs
+   * - shorted_turn_underpass
+     - An underpass bridge under the middle of the right sides of rings 0
+       and 1, with a via up to each ring
+     - The coil connectivity check on SG13G2, where lvs passes it
+
+On SKY130 the faults are entries of ``signoff/domlay_sky130.toml`` but
+shorted_turn_underpass, and on SG13G2 coil_asymmetric, shorted_turn and
+shorted_turn_underpass are entries of ``signoff/domlay_sg13g2.toml``, caught
+by ``make checks KITS=sg13g2``. There shorted_turn is planted a second time
+as shorted_turn_nr_r, which lvs catches because the TopMetal2 bridge joins
+two pieces of the winding and the deck's nr_r drops by one.
