@@ -14,9 +14,10 @@ it. Severity is as the review gave it.
 Issue 2 built the SKY130 rule table, the finger rows of ``domlay/mos.tcl``,
 the tie rings of ``domlay/guard.tcl``, the mirror of ``domlay/mirror.tcl``,
 the SKY130 gallery, its sign-off configuration and the mirror benches. Issue
-3 built the coil of ``domlay/coil.tcl`` on SKY130 with its checks and faults.
-Of the twelve findings of the first round, 8 and 12 are covered now, and 5,
-6, 7, 10 and 11 in part. Findings 13 to 20 concern the TIA, which is not built, so none of
+3 built the coil of ``domlay/coil.tcl`` on SKY130 with its checks and faults,
+and issue 5 on SG13G2 with its connectivity check and own extraction. Of the
+twelve findings of the first round, 7, 8 and 12 are covered now, and 5, 6,
+9, 10 and 11 in part. Findings 13 to 20 concern the TIA, which is not built, so none of
 them is covered yet. Where the covering part is not built yet, the row names
 that part and its row in ``signoff/pending``.
 
@@ -119,12 +120,14 @@ that part and its row in ``signoff/pending``.
        ignored, against the geometry record, is a standing SG13G2 check. The
        SG13G2 transformer's LVS is expected to stay open under a 'tool:' row
        unless the trial finds a scheme that is served.
-     - The trial on the smallest T-coil in the SG13G2 coil issue, and
-       the shorted_turn fault planted on a marked side and on plain metal.
-       On SKY130 both plantings are [[fault]] entries caught by lvs. The
-       SG13G2 part is not built yet, pending
-       ``domlay_sg13g2:faults:shorted_turn``. The connectivity check is
-       ``checks/coil_connectivity.py``.
+     - The trial on the smallest T-coil in issue 5, where the deck
+       extracted an inductor3 from each drawn T-coil and lvs passed, and a
+       TopMetal1 bridge under the marker passed lvs unseen (Octagonal
+       interleaved coil, LVS recognition). The shorted_turn fault planted
+       on a marked side and on plain metal is caught by lvs on SKY130. On
+       SG13G2 it is planted as a TopMetal2 and as a TopMetal1 bridge, both
+       caught by ``checks/coil_connectivity.py``, and the TopMetal2 one by
+       lvs too. The transformer's lvs stays open under 'tool:' rows.
    * - 8
      - A [[fault]] whose target row is still open makes signoff ask for a
        CONFIG:faults:NAME row, which the locked list did not hold. A wildcard
@@ -144,10 +147,14 @@ that part and its row in ``signoff/pending``.
        cut at the marker's edge, keeping Magic's coil R and C. Each half's
        resistance comes from centre-line code that shares nothing with the
        model builder.
-     - spec:coil_rdc and spec:coil_cap on SG13G2, and a planted factor of 2
-       in a capacitance table, which must fail coil_cap. Not built yet,
-       pending ``domlay_sg13g2:spec:coil_rdc`` and
-       ``domlay_sg13g2:spec:coil_cap``.
+     - The extraction is ``domlay/coil_extract.py`` since issue 5, with a
+       hand calculation of a T-coil's halves and a comparison with Magic's
+       capacitance of the uncut coil (Octagonal interleaved coil, Extraction
+       on SG13G2). Magic finds no resistance on the coil, so the leads'
+       resistance outside the marker is not in it. spec:coil_rdc and
+       spec:coil_cap on SG13G2, and a planted factor of 2 in a capacitance
+       table, which must fail coil_cap, are not built yet, pending
+       ``domlay_sg13g2:spec:coil_rdc`` and ``domlay_sg13g2:spec:coil_cap``.
    * - 10
      - Snapping each chamfer on its own put 44 of 99 diagonal gaps of the
        thesis grid under 1.6 um on SKY130 met5, the worst at 1.598 um, and
