@@ -54,8 +54,9 @@ unit: python
 	@echo "unit tests"
 	@time $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# The coil checks run on every coil of each kit's gallery, and the LU.b
-# check of SG13G2 on every SG13G2 cell that draws transistors.
+# The coil checks run on every coil of each kit's gallery, the LU.b check
+# of SG13G2 on every SG13G2 cell that draws transistors, and the wide-metal
+# spacing check on every SG13G2 cell.
 checks: all python
 	@echo "coil checks"
 	@time (status=0; for kit in $(KITS); do \
@@ -69,6 +70,12 @@ checks: all python
 	@time (status=0; \
 	for cell in $$(awk '$$1 == "cell" && $$3 ~ /^(mos|mirror|ccpair)$$/ {print $$2}' gallery/sg13g2.tcl); do \
 	    $(PYTHON) checks/ihp_latchup.py build/sg13g2/$$cell.gds || status=1; \
+	done; exit $$status)
+	@echo "wide-metal spacing checks"
+	@time (status=0; cells=$$(awk '$$1 == "cell" {print $$2}' gallery/sg13g2.tcl); \
+	test -n "$$cells" || { echo "gallery/sg13g2.tcl lists no cell"; exit 1; }; \
+	for cell in $$cells; do \
+	    $(PYTHON) checks/ihp_wide_space.py build/sg13g2/$$cell.gds || status=1; \
 	done; exit $$status)
 
 signoff: all

@@ -26,13 +26,13 @@ On a fresh machine these two commands do all the set-up.
 | Command | What it does |
 |---|---|
 | `make` | Builds every layout (GDS) and schematic of the gallery of each kit into `build/` |
-| `make test` | Builds, runs the unit tests and the coil checks and the SG13G2 LU.b check of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
+| `make test` | Builds, runs the unit tests and the coil checks and the SG13G2 LU.b and wide-metal spacing checks of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
 
 `make test` takes its Python packages from `requirements.txt`, which pins each of them to one version. When python3 lacks any package of the list or has another version of it, `make test` empties `build/python` and installs the whole list there from PyPI with `pip install --target`, so it needs neither root nor a writable HOME. The tests and checks then run with `build/python` first on `PYTHONPATH`. The list is for Python 3.11 or newer.
 
 | Package | Use |
 |---|---|
-| klayout | Reads the GDS in the coil and LU.b checks and their tests |
+| klayout | Reads the GDS in the coil, LU.b and wide-metal spacing checks and their tests |
 | numpy | Measures width and gap across the coil's diagonal edges in the coil geometry test |
 | packaging | Reads the requirements of each pinned package in the package list test, and is needed by pytest |
 | pytest | Runs the tests |
