@@ -14,5 +14,6 @@ schematic from the same parameters.
    ccpair
    coil
    latchup
+   wide_space
    build_times
    design_review

@@ -209,19 +209,21 @@ def test_notch_of_one_line(tmp_path):
            "run 4.000 um over 1.000 um")
 
 
-# Two TopMetal2 lines at 45 degrees, the wide one 7.071 um across. Their
-# edges lie on x - y = c, so a space of c / sqrt(2) is 7070 / sqrt(2) =
-# 4.999 um or 7075 / sqrt(2) = 5.003 um. The narrow line spans 60 um in y,
-# a run of 60 sqrt(2) = 84.853 um.
-@pytest.mark.parametrize("offset", [7070, 7075])
-def test_diagonal_lines(tmp_path, offset):
+# Two TopMetal2 lines at 45 degrees, whose edges lie on x - y = c. A width
+# or space of c / sqrt(2) on the 5 nm grid is 7070 / sqrt(2) = 4.999 um or
+# 7075 / sqrt(2) = 5.003 um, and 10000 / sqrt(2) = 7.071 um. The narrow line
+# spans 60 um in y, a run of 60 sqrt(2) = 84.853 um.
+@pytest.mark.parametrize("width,space", [(10000, 7070), (10000, 7075), (7070, 7070), (7075, 7070)])
+def test_diagonal_lines(tmp_path, width, space):
     def strip(low, high, start, end):
         return db.Polygon([db.Point(start + low, start), db.Point(end + low, end),
                            db.Point(end + high, end), db.Point(start + high, start)])
-    shapes = [("TopMetal2", strip(0, 10000, 0, 100000)), ("TopMetal2", strip(10000 + offset, 13000 + offset, 20000, 80000))]
+    shapes = [("TopMetal2", strip(0, width, 0, 100000)),
+              ("TopMetal2", strip(width + space, width + space + 3000, 20000, 80000))]
     result = run_check(write(tmp_path / "diagonal.gds", shapes))
-    if offset == 7070:
-        failed(result, 1, "space 4.999 um below 5.000 um", "width 7.071 um", "run 84.853 um over 50.000 um")
+    if width > 7070 and space == 7070:
+        failed(result, 1, "space 4.999 um below 5.000 um", f"width {'7.071' if width == 10000 else '5.003'} um",
+               "run 84.853 um over 50.000 um")
     else:
         passed(result)
 
