@@ -108,8 +108,9 @@ Parameters
 
 The generator refuses every other input with a message that names the
 limit: a turn ratio outside N_S = N_P or N_P + 1, an odd total in T-coil mode,
-a width or spacing below the kit's rule, and an opening below the least
-opening described below.
+a width or spacing below the kit's rule, on SG13G2 a spacing below the 5 um
+of TM2.bR for a width above 5 um, and an opening below the least opening
+described below.
 
 Grid and symmetry
 -----------------
@@ -640,7 +641,7 @@ inductor3 and the two-terminal inductor subcircuits of 1 mohm a half and no
 inductance, so that a bench that inserts the model builder's inductors
 counts them once.
 
-.. list-table:: Resistance of the SG13G2 gallery coils, from ``make`` at commit d9d29f8
+.. list-table:: Resistance of the SG13G2 gallery coils, from ``make`` at commit d9d29f8 and for tcoil_2x2_w6 at the commit that added it
    :header-rows: 1
 
    * - Cell
@@ -667,6 +668,10 @@ counts them once.
      - 6.692
      - 10.022
      -
+   * - tcoil_2x2_w6
+     - 2.826
+     - 3.318
+     - 0.023
 
 A landing holds one TopVia2 cut at W 2 um, so each crossing on the underpass
 adds 2.2 ohm, and the landings make most of these values. In tcoil_1x1,
@@ -784,8 +789,16 @@ tcoil_2x2, whose leads changed, at commit d9d29f8.
      - 2.0, 2.0, 40
      - 76.0 by 91.8
      - open under 'tool:'
+   * - tcoil_2x2_w6
+     - tcoil
+     - 2:2
+     - 6.0, 5.0, 100
+     - 178.0 by 204.54
+     - passes
 
-drc and pex pass on all five. The six
+drc and pex pass on all six. tcoil_2x2_w6 is wider than the 5 um of TM2.bR,
+which the generator then holds with an S of at least 5 um, and the project's
+wide-metal spacing check measures it under the marker. The six
 coils named by their width have an odd W in grid steps and an odd total.
 Their cut areas came out one step off their mirror image before the
 landings were trimmed, as described under Grid and symmetry.

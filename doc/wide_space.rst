@@ -269,3 +269,9 @@ GDS, reports no violation of any Metal1, Metal2 or TopMetal2 rule.
 The five coils of the SG13G2 gallery of main at commit 55b11e5, built in a
 copy of that commit, pass as well. Their gallery lines give them widths of 2
 and 4 um, and none of their TopMetal2 lines is wider than the 5 um of TM2.bR.
+The gallery then gained tcoil_2x2_w6, a T-coil of W 6 um and S 5 um. ``make
+checks KITS=sg13g2`` at the commit that added it finds four TopMetal2 parts
+wider than 5 um under its IND marker, with a least space of 5.000 um over a
+run of 64.660 um, and passes it. The coil generator refuses an S below 5 um
+for a W above 5 um on SG13G2, since the kit's deck does not check TM2.bR
+under the marker.
