@@ -608,11 +608,12 @@ works from the GDS, the geometry record and the schematic.
    each port's label lies wholly on its lead outside. A text on the lead just
    inside the sliver names the body's net, coil_body for a T-coil and
    coil_body_P and coil_body_S for the windings of a transformer.
-2. Magic extracts the copy with parasitics of every size. Its netlist holds
+2. Magic extracts the copy's capacitance of every size. Its netlist holds
    only capacitors, between the port leads, the bodies and the substrate.
-   Magic's resistance extraction finds no device on the coil and adds no
-   resistor, so the leads' wiring resistance outside the marker, one square
-   each, is not in the netlist.
+   Magic's resistance extraction, run on a cut copy of tcoil_2x2 in the
+   trial, wrote no resistor, so the copy is extracted for capacitance alone,
+   and the leads' wiring resistance outside the marker, one square each, is
+   not in the netlist.
 3. The schematic's inductor lines are written between inner nodes
    (A_coil and so on), each joined to its port by a resistor. For a T-coil
    the resistors at A and B are the resistance of each half and the one at

@@ -776,8 +776,9 @@ proc domlay::coil::inductor {plan} {
 
 # The deck measures w and s as the least width and space of the winding
 # layer under the marker and nr_r as its number of pieces. It takes d as the
-# three sides without pins of the outline of both layers under the marker,
-# less 2 (nr_r - 1) s and 2 nr_r w. The T-coil's pins are all on one side.
+# width of the coil across the side opposite the pins, less 2 (nr_r - 1) s
+# and 2 nr_r w, which the trial of the scheme found equal to D_in wherever
+# nr_r is the number of rings.
 proc domlay::coil::inductor_values {plan} {
     dict with plan {}
     set pieces [winding_pieces $plan]

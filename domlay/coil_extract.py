@@ -152,7 +152,7 @@ def resistances(record, layout, cell, values):
 
 
 # The capacitance that Magic finds on a body net goes to the ends of its
-# winding: each half of a winding puts half of its share at each of its two
+# winding. Each half of a winding puts half of its share at each of its two
 # ends, the shares in proportion to the centre-line lengths under the marker,
 # and the T-coil's tap lead puts its share on the tap. A capacitor between a
 # body and one of its own leads is mostly the cut's own sliver, and is
@@ -185,9 +185,12 @@ def assemble(record, schematic, found, ohms, lengths):
     missing = set(bodies) - nodes
     if missing:
         raise Unusable(f"Magic's netlist has no body net {sorted(missing)}")
+    def own_lead(body, port):
+        return body in bodies and port in bodies[body]
+
     lines = []
     for a, b, farads in found:
-        if {a, b} & set(bodies) and {a, b} & {port for body in {a, b} & set(bodies) for port in bodies[body]}:
+        if own_lead(a, b) or own_lead(b, a):
             continue
         for node_a, share_a, end_a in split(a):
             for node_b, share_b, end_b in split(b):
