@@ -1,15 +1,15 @@
 import fractions
 import functools
 import math
-import pathlib
 import sys
 import traceback
 
 import klayout.db as db
 
+from gds_file import Unusable, read, um
+
 LIMIT = 20000
 GRID = 5
-GDS_HEADER = b"\x00\x06\x00\x02"
 # rule LU.b and the layers of chapter 2 and section 4.2 of the SG13G2 Layout
 # Rules Rev. 0.4, as doc/latchup.rst gives them
 LAYERS = {
@@ -25,36 +25,8 @@ LAYERS = {
 }
 
 
-class Unusable(Exception):
-    pass
-
-
-def um(value):
-    return f"{value / 1000:.3f}"
-
-
 def place(box):
     return f"({um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)})"
-
-
-def read(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise Unusable(f"no file {path}")
-    with path.open("rb") as handle:
-        if handle.read(4) != GDS_HEADER:
-            raise Unusable(f"{path} is not GDS, it does not begin with a GDS header record")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Unusable(f"{path} is not readable GDS: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Unusable(f"{path} has {len(tops)} top cells, not one")
-    if abs(layout.dbu - 0.001) > 1e-9:
-        raise Unusable(f"{path} has a database unit of {layout.dbu} um, not 1 nm")
-    return layout, tops[0]
 
 
 def layers(layout, cell):
