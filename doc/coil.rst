@@ -40,14 +40,15 @@ coil stays its own mirror image, and only the marker tells the ends apart.
 In T-coil mode A is the primary and B the secondary, and N_S must equal
 N_P. A bar on the underpass, one S beyond the outermost ring, joins the
 second end of A to the first end of B, so that the current circulates in the
-same sense in both halves. A's lead at the joint goes on past the bar on the
-winding layer to the CT port. The leads of A and B go down to the underpass
-at a landing one underpass spacing beyond the bar, and the underpass runs on
-for two W to their ports. The ports thus lie as the SG13G2 deck wants the
-pins of its inductor3, the ends on the underpass and the tap on the winding
-layer between them. The tap is at A's end of the bar, so the bar's length,
-about 2 W + 2 S, adds to B's half. The bar, the leads above it and their
-landings form the one asymmetric region, which the geometry record names.
+same sense in both halves. The centre tap leaves the bar at A's end on the
+underpass. The leads of A and B and the tap go to the other layer at a row
+of landings beyond the bar, by the larger of S and the underpass spacing,
+and run on for two W to their ports. The ports thus lie as the SG13G2 deck
+wants the pins of its inductor3, the ends on the underpass and the tap on
+the winding layer between them. Each half passes one via at the bar, and
+the bar's length, about 2 W + 2 S, adds to B's half. The bar, the leads above
+it and their landings form the one asymmetric region, which the geometry
+record names.
 
 Ports
 -----
@@ -75,7 +76,7 @@ Ports
    * - CT
      - tcoil
      - winding layer
-     - Centre tap, at A's end of the bar between the halves.
+     - Centre tap, from A's end of the bar between the halves.
 
 A winding's first port is the lead from which its current circulates
 counterclockwise: the left lead where the leads leave on the top side and
@@ -256,22 +257,27 @@ of them to the GDS from the geometry record after Magic has written it.
 The deck sorts a device's pins by x, so the schematic's terminals follow the
 leads from left to right, then the substrate under the marker. The deck
 measures w and s as the least width and space of TopMetal2 under the
-marker, nr_r as the number of TopMetal2 pieces there, and d as the outline's
-side without pins less 2 (nr_r - 1) s and 2 nr_r w. On the generator's
-coils these are W, S, the number of pieces and D_in, and
-``domlay::coil::winding_pieces`` counts the pieces from the plan. The
-schematic of tcoil_2x2 is
+marker, nr_r as the number of TopMetal2 pieces there, and d as the coil's
+width across the side opposite the pins less 2 (nr_r - 1) s and 2 nr_r w. On
+the generator's coils w and s are W and S. ``domlay::coil::winding_pieces``
+counts the pieces from the plan: the rings' pieces as the window strips join
+them, and the tap's lead above its landing. nr_r is thus one more than the
+number of rings, and d is D_in less 2 S and 2 W. The schematic of tcoil_2x2
+is
 
 .. code-block:: spice
 
    .subckt tcoil_2x2 A B CT
-   L1 A CT B sub inductor3 w=2u s=2u d=40u nr_r=4
+   L1 A CT B sub inductor3 w=2u s=2u d=32u nr_r=5
    .ends tcoil_2x2
 
 The trial drew four T-coils with the generator of commit d9d29f8 into
 build/trial and judged them with a configuration ``build/trial/trial.toml``
 that lists them with their ports, which was not kept. The shorted-turn runs
-used a patched clone of the same commit.
+used a patched clone of the same commit. The tap then went on from A's lead
+on the winding layer, so the rings alone made the pieces and d was D_in.
+When the tap moved to the bar's underpass, the gallery's lvs passed again
+with nr_r one more and d less 2 S and 2 W, as above.
 
 .. list-table::
    :header-rows: 1
@@ -489,7 +495,7 @@ beside it on its layer, or a pad on the other layer joins both sides through
 vias, the cut is passed in the rendering as well. The check therefore
 compares the partition of the probes in the drawing with the partition in
 the rendering, and not with one net for each cut. In tcoil_2x2 of SKY130
-every one of its 60 cuts divides a net, so the T-coil's one net becomes 61
+every one of its 61 cuts divides a net, so the T-coil's one net becomes 62
 nets. This count was made by hand from the record and is held in the test.
 
 Each net in a finding is named by its first probe in the order of the
@@ -531,10 +537,11 @@ changed in one place, must fail with the findings named below.
    * - A via where P's two window strips cross, and where P crosses S
      - short
    * - A piece removed from the underpass strip of P, the underpass strip of
-       B and the bar
+       B, the bar and the tap's underpass
      - open, and the winding's ports apart
    * - A piece removed from ring 0's diagonal, from ring 1's right side at a
-       third of its length and at the check's own cut, and from the CT lead
+       third of its length and at the check's own cut, and from the tap on the
+       winding layer
      - open
 
 Each bridge is also found as metal or a via outside the record. A removal
@@ -632,6 +639,8 @@ The resistance of a winding is the sum over its record segments under the
 marker of length over width times the sheet resistance of the segment's
 layer, plus one landing wherever the winding changes layer, at the resistance
 of one TopVia2 cut over the number of cuts in that landing's pad in the GDS.
+The landing at the T-coil's tap, where A ends on the winding layer and B and
+the tap start on the underpass, counts for A.
 The values are the rule table's coil.winding_sheet_mohm,
 coil.underpass_sheet_mohm and coil.via_cut_mohm, 11 and 18 mohm a square and
 1100 mohm a cut, from the typical corner of the kit's Magic extraction
@@ -642,7 +651,7 @@ inductor3 and the two-terminal inductor subcircuits of 1 mohm a half and no
 inductance, so that a bench that inserts the model builder's inductors
 counts them once.
 
-.. list-table:: Resistance of the SG13G2 gallery coils, from ``make`` at commit d9d29f8 and for tcoil_2x2_w6 at the commit that added it
+.. list-table:: Resistance of the SG13G2 gallery coils, from ``make`` at the commit that moved the tap to the bar
    :header-rows: 1
 
    * - Cell
@@ -650,17 +659,21 @@ counts them once.
      - B or S (ohm)
      - CT (ohm)
    * - tcoil_1x1
-     - 1.718
-     - 4.048
-     - 0.036
+     - 2.820
+     - 2.950
+     - 1.152
    * - tcoil_2x2
-     - 5.326
-     - 7.796
-     - 0.036
+     - 6.428
+     - 6.698
+     - 1.152
    * - tcoil_3x3_w4
-     - 6.058
-     - 6.968
-     - 0.026
+     - 6.337
+     - 6.697
+     - 0.590
+   * - tcoil_2x2_w6
+     - 2.954
+     - 3.202
+     - 0.406
    * - coil_2x2
      - 6.432
      - 6.630
@@ -669,15 +682,11 @@ counts them once.
      - 6.692
      - 10.022
      -
-   * - tcoil_2x2_w6
-     - 2.826
-     - 3.318
-     - 0.023
 
 A landing holds one TopVia2 cut at W 2 um, so each crossing on the underpass
 adds 2.2 ohm, and the landings make most of these values. In tcoil_1x1,
-where neither winding crosses, A has one landing and B three, two of them at
-the bar. ``tests/test_coil_extract.py`` compares the halves of tcoil_1x1 with
+where neither winding crosses, each half has two landings, one at its port
+and one at the bar, and the tap one. ``tests/test_coil_extract.py`` compares the halves of tcoil_1x1 with
 a hand calculation within 0.5 %. It checks on every SG13G2 gallery coil that
 the netlist holds the schematic's inductor lines between the inner nodes and
 that its capacitance lies within 3 % of Magic's extraction of the whole coil
@@ -715,7 +724,7 @@ Gallery
      - tcoil
      - 2:2
      - 2.0, 1.6, 50
-     - 75.6 by 84.92
+     - 75.6 by 86.22
    * - coil_1x2_w4p715
      - transformer
      - 1:2
@@ -749,7 +758,8 @@ Gallery
 
 The outer size is the octagon's width across the flats by the height with
 the leads, read from the GDS that ``make`` wrote at commit f61c9b8, and for
-tcoil_2x2, whose leads changed, at commit d9d29f8.
+tcoil_2x2, whose leads changed, at the commit that moved the tap to the bar.
+The SG13G2 sizes are from the same commit.
 
 .. list-table:: SG13G2 gallery coils, in ``signoff/domlay_sg13g2.toml``
    :header-rows: 1
@@ -764,19 +774,19 @@ tcoil_2x2, whose leads changed, at commit d9d29f8.
      - tcoil
      - 1:1
      - 2.0, 2.0, 25.78 (the least)
-     - 37.78 by 49.32
+     - 37.78 by 49.68
      - passes
    * - tcoil_2x2
      - tcoil
      - 2:2
      - 2.0, 2.0, 40
-     - 68.0 by 79.54
+     - 68.0 by 79.9
      - passes
    * - tcoil_3x3_w4
      - tcoil
      - 3:3
      - 4.0, 3.0, 80
-     - 158.0 by 176.54
+     - 158.0 by 177.9
      - passes
    * - coil_2x2
      - transformer
@@ -794,7 +804,7 @@ tcoil_2x2, whose leads changed, at commit d9d29f8.
      - tcoil
      - 2:2
      - 6.0, 5.0, 100
-     - 178.0 by 204.54
+     - 178.0 by 207.9
      - passes
 
 drc and pex pass on all six. tcoil_2x2_w6 is wider than the 5 um of TM2.bR,

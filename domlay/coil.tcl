@@ -350,7 +350,7 @@ proc domlay::coil::plan_of {parameters} {
     set outermost [expr {$a0 + ($rings - 1) * $pitch + $w}]
     set bar [expr {$outermost + $s}]
     set names [dict create P A S B]
-    set landing [expr {$bar + $w + [underpass_space $w]}]
+    set landing [expr {$bar + $w + max($s, [underpass_space $w])}]
     if {$mode eq "transformer"} {
         set names [dict create P P S S]
         set landing [expr {$outermost + $s}]
@@ -427,9 +427,8 @@ proc domlay::coil::ring {plan j} {
 }
 
 # Every port lead goes down to the underpass beyond the outermost ring, so
-# that every port but the centre tap is on the underpass. Of the T-coil's
-# joined leads, A's goes on to the centre tap on the winding layer and B's
-# ends on the bar.
+# that every port but the centre tap is on the underpass. The T-coil's joined
+# leads end on the bar.
 proc domlay::coil::ring_leads {plan j} {
     upvar 1 state state
     dict with plan {}
@@ -445,7 +444,7 @@ proc domlay::coil::ring_leads {plan j} {
             set top [expr {$landing + [land]}]
             set reach [expr {$landing + [land] / 2.0}]
             if {$half eq $joined} {
-                set top [expr {$name eq "A" ? $leadend : $bar + $w}]
+                set top [expr {$bar + $w}]
                 set reach [expr {$bar + $w / 2.0}]
             }
             set lead [box $side $x $a [expr {$x + $w}] $top]
@@ -699,8 +698,9 @@ proc domlay::coil::ports {plan} {
 }
 
 # The T-coil's bar joins A's joined lead to B's on the underpass, and the
-# centre tap is A's joined lead carried on to the port. The tap is therefore
-# at A's end of the bar, whose length adds to B's half.
+# centre tap leaves the bar at A's end, on the underpass up to a landing
+# beside those of A and B and on the winding layer to its port. Each half
+# thus passes one via at the bar, and the bar's length adds to B's half.
 proc domlay::coil::tcoil_bar {plan} {
     upvar 1 state state
     dict with plan {}
@@ -709,26 +709,32 @@ proc domlay::coil::tcoil_bar {plan} {
     lassign $ajoint side x
     lassign $bjoint - xb
     set sign [expr {$ahalf eq "right" ? 1 : -1}]
-    set ax1 [expr {$sign * $x}]
-    set ax2 [expr {$sign * ($x + $w)}]
-    set bx1 [expr {-$sign * $xb}]
-    set bx2 [expr {-$sign * ($xb + $w)}]
+    set ax1 [expr {min($sign * $x, $sign * ($x + $w))}]
+    set ax2 [expr {$ax1 + $w}]
+    set bx1 [expr {min(-$sign * $xb, -$sign * ($xb + $w))}]
+    set bx2 [expr {$bx1 + $w}]
     pad [box $side $ax1 $bar $ax2 [expr {$bar + $w}]] A [expr {$rings - 2}]
     pad [box $side $bx1 $bar $bx2 [expr {$bar + $w}]] B [expr {$rings - 1}]
-    dict lappend state rectangles [list $under {*}[box $side [expr {min($ax2, $bx2, $ax1, $bx1)}] $bar \
-                                                     [expr {max($ax2, $bx2, $ax1, $bx1)}] [expr {$bar + $w}]]]
+    dict lappend state rectangles [list $under {*}[box $side [expr {min($ax1, $bx1)}] $bar \
+                                                     [expr {max($ax2, $bx2)}] [expr {$bar + $w}]]] \
+        [list $under {*}[box $side $ax1 $bar $ax2 [expr {$landing + [land]}]]] \
+        [list $winding {*}[box $side $ax1 $landing $ax2 $leadend]]
+    pad [box $side $ax1 $landing $ax2 [expr {$landing + [land]}]] CT null
     set u [expr {$bar + $w / 2.0}]
+    set up [expr {$landing + [land] / 2.0}]
     set ajoin [expr {($ax1 + $ax2) / 2.0}]
     set bjoin [expr {($bx1 + $bx2) / 2.0}]
     dict set state paths bar.B [dict create layer underpass winding B ring "" \
                                     points [global $side [list $ajoin $u $bjoin $u]] widths [list $w] \
                                     kinds {straight}]
-    dict set state paths lead.CT [dict create layer winding winding CT ring "" \
-                                      points [global $side [list $ajoin $u $ajoin $leadend]] \
+    dict set state paths lead.CT [dict create layer underpass winding CT ring "" \
+                                      points [global $side [list $ajoin $u $ajoin $up]] \
                                       widths [list $w] kinds {straight}]
-    dict lappend state ports [list CT winding [box $side [expr {min($ax1, $ax2)}] [expr {$leadend - $w}] \
-                                                   [expr {max($ax1, $ax2)}] $leadend]]
-    set extent [expr {max(abs($ax2), abs($bx2), abs($ax1), abs($bx1))}]
+    dict set state paths lead.CT.tail [dict create layer winding winding CT ring "" \
+                                           points [global $side [list $ajoin $up $ajoin $leadend]] \
+                                           widths [list $w] kinds {straight}]
+    dict lappend state ports [list CT winding [box $side $ax1 [expr {$leadend - $w}] $ax2 $leadend]]
+    set extent [expr {max(abs($ax1), abs($ax2), abs($bx1), abs($bx2))}]
     dict lappend state asymmetric [box $side [expr {-$extent}] $bar $extent $leadend]
 }
 
@@ -788,7 +794,8 @@ proc domlay::coil::inductor_values {plan} {
 
 # The pieces of the winding layer under the marker: the halves of each ring,
 # one where a side is closed, joined by the winding layer's window strips
-# and by each lead, which stays with its half.
+# and by each lead, which stays with its half, and the T-coil's centre tap
+# above its landing.
 proc domlay::coil::winding_pieces {plan} {
     dict with plan {}
     set parent [dict create]
@@ -824,7 +831,7 @@ proc domlay::coil::winding_pieces {plan} {
     dict for {node -} $parent {
         lappend roots [apply $root $parent $node]
     }
-    return [llength [lsort -unique $roots]]
+    return [expr {[llength [lsort -unique $roots]] + ($mode eq "tcoil")}]
 }
 
 # The pieces of each winding in the order that its current takes from the
@@ -889,7 +896,7 @@ proc domlay::coil::walk {geometry} {
     }
     if {[dict exists $paths bar.B]} {
         dict set order B [linsert [dict get $order B] 0 [list path bar.B 1]]
-        dict set order CT [list [list path lead.CT 1]]
+        dict set order CT [list [list path lead.CT 1] [list path lead.CT.tail 1]]
     }
     return $order
 }

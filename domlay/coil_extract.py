@@ -122,16 +122,28 @@ def clipped_length(start, end, box):
 
 # The resistance of each winding under the marker: every centre-line segment
 # at the sheet resistance of its layer, and every change of layer through the
-# cuts of its landing, counted in the GDS.
+# cuts of its landing, counted in the GDS. A change of layer where one winding
+# ends and others start, as at the T-coil's tap, belongs to the winding that
+# ends there.
 def resistances(record, layout, cell, values):
     marker = db.Box(*record["inductor"]["marker"])
     sheet = {"winding": values["coil.winding_sheet_mohm"], "underpass": values["coil.underpass_sheet_mohm"]}
     cuts = db.Region(cell.begin_shapes_rec(layout.layer(*record["layers"]["via"]["gds"])))
     pads = [db.Box(*via["pad"]) for via in record["vias"]]
-    ends = {}
-    for segment in record["segments"]:
-        ends.setdefault(tuple(segment["end"]), set()).add(segment["layer"])
-    ohms, lengths = {}, {}
+
+    def landing(winding, start):
+        point = db.Point(*[round(value) for value in start])
+        if not marker.contains(point):
+            return 0.0
+        pad = [box for box in pads if box.contains(point)]
+        if len(pad) != 1:
+            raise Unusable(f"{winding} changes layer at {point} outside one landing")
+        count = (cuts & db.Region(pad[0])).count()
+        if not count:
+            raise Unusable(f"the landing at {point} has no via cut")
+        return values["coil.via_cut_mohm"] / 1000 / count
+
+    ohms, lengths, first, last = {}, {}, {}, {}
     for segment in record["segments"]:
         winding = segment["winding"]
         if segment["width_nm"] <= 0:
@@ -139,15 +151,15 @@ def resistances(record, layout, cell, values):
         length = clipped_length(segment["start"], segment["end"], marker)
         ohms[winding] = ohms.get(winding, 0.0) + length / segment["width_nm"] * sheet[segment["layer"]] / 1000
         lengths[winding] = lengths.get(winding, 0.0) + length
-        point = db.Point(*[round(value) for value in segment["start"]])
-        if ends.get(tuple(segment["start"]), set()) - {segment["layer"]} and marker.contains(point):
-            pad = [box for box in pads if box.contains(point)]
-            if len(pad) != 1:
-                raise Unusable(f"{winding} changes layer at {point} outside one landing")
-            count = (cuts & db.Region(pad[0])).count()
-            if not count:
-                raise Unusable(f"the landing at {point} has no via cut")
-            ohms[winding] += values["coil.via_cut_mohm"] / 1000 / count
+        before = last.get(winding)
+        if before and before["layer"] != segment["layer"] and before["end"] == segment["start"]:
+            ohms[winding] += landing(winding, segment["start"])
+        first.setdefault(winding, segment)
+        last[winding] = segment
+    for winding, segment in last.items():
+        if any(other != winding and start["start"] == segment["end"] and start["layer"] != segment["layer"]
+               for other, start in first.items()):
+            ohms[winding] += landing(winding, segment["end"])
     return ohms, lengths
 
 

@@ -178,16 +178,16 @@ def test_gallery_coil_passes(kit, cell):
     passed(run("connectivity", *built(kit, cell)))
 
 
-# tcoil_2x2 on SKY130, counted by hand from its record. Its 60 segments (29
-# of A, 30 of B with the bar, and the CT lead) all have room for a cut, the
-# shortest being the 1.125 um straights of the crossing window, which run
-# 0.535 um before they reach their landing's via box. Every cut divides a
-# net, so the one net of the T-coil becomes 61 nets, with two probes a cut
-# and one at each of the three ports.
+# tcoil_2x2 on SKY130, counted by hand from its record. Its 61 segments (29
+# of A, 30 of B with the bar, and the two of the CT lead) all have room for a
+# cut, the shortest being the 1.125 um straights of the crossing window,
+# which run 0.535 um before they reach their landing's via box. Every cut
+# divides a net, so the one net of the T-coil becomes 62 nets, with two
+# probes a cut and one at each of the three ports.
 def test_net_count_by_hand():
     result = run("connectivity", *built("sky130", "tcoil_2x2"))
     passed(result)
-    assert "tcoil_2x2: 60 cuts, 123 probes, 61 nets of the record after the cuts" in result.stdout
+    assert "tcoil_2x2: 61 cuts, 125 probes, 62 nets of the record after the cuts" in result.stdout
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -259,7 +259,9 @@ def test_via_at_a_crossing_fails(tmp_path, kit, cell, change, words):
      ["open", "winding B window0.B.underpass", "ports A and B of the T-coil are on different drawn nets"]),
     ("tcoil_2x2", remove("underpass", severed(lambda data: segment(data, "bar.B", "straight"))),
      ["open", "winding B bar.B", "ports A and B"]),
-], ids=["transformer_strip", "tcoil_strip", "tcoil_bar"])
+    ("tcoil_2x2", remove("underpass", severed(lambda data: segment(data, "lead.CT", "straight"))),
+     ["open", "winding CT lead.CT", "ports A and CT"]),
+], ids=["transformer_strip", "tcoil_strip", "tcoil_bar", "tcoil_centre_tap"])
 def test_underpass_cut_fails(tmp_path, kit, cell, change, words):
     failed(check(tmp_path, kit, cell, change), *words)
 
@@ -269,8 +271,8 @@ def test_underpass_cut_fails(tmp_path, kit, cell, change, words):
     ("coil_2x2", remove("winding", severed(diagonal(0))), ["open", "winding P ring 0", "ports P1 and P2"]),
     ("tcoil_2x2", remove("winding", severed(side(1))), ["open", "winding B ring 1", "ports A and B"]),
     ("tcoil_2x2", remove("winding", severed(side(1), fraction=0.5)), ["open", "winding B ring 1", "no drawn metal"]),
-    ("tcoil_2x2", remove("winding", severed(lambda data: segment(data, "lead.CT", "straight"))),
-     ["open", "winding CT lead.CT", "ports A and CT"]),
+    ("tcoil_2x2", remove("winding", severed(lambda data: segment(data, "lead.CT.tail", "straight"))),
+     ["open", "winding CT lead.CT.tail", "ports A and CT"]),
 ], ids=["transformer_diagonal", "tcoil_side", "tcoil_side_at_the_check_cut", "tcoil_centre_tap"])
 def test_winding_cut_fails(tmp_path, kit, cell, change, words):
     failed(check(tmp_path, kit, cell, change), *words)

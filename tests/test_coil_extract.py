@@ -78,20 +78,23 @@ def test_extracted_keeps_magics_capacitance_of_the_whole_coil(cell, tmp_path):
 # By hand for tcoil_1x1 (W 2 um, S 2 um, D_in 25.78 um, leads on the bottom):
 # ring 0 carries A on a centre line of apothem 13.89 um, 16 x 13.89 x
 # tan(22.5 deg) = 92.06 um less the 4 um between its leads, with 8.00 um of
-# joint lead up to the bar and 11.59 um of port lead up to its landing, all
+# joint lead up to the bar and 11.95 um of port lead up to its landing, all
 # on TopMetal2 at 11 mohm a square, then 2.95 um of TopMetal1 tail at 18 mohm
-# up to the marker and one TopVia2 cut of 1.1 ohm. Ring 1 carries B on an
-# apothem of 17.89 um, 118.56 um less 12 um between its leads, 4.00 um of
-# joint lead and 7.59 um of port lead, then the tail and the 8 um bar on
-# TopMetal1 and three cuts, one at its landing and two at the bar.
+# up to the marker, and two TopVia2 cuts of 1.1 ohm, at its landing and at
+# the bar. Ring 1 carries B on an apothem of 17.89 um, 118.56 um less 12 um
+# between its leads, 4.00 um of joint lead and 7.95 um of port lead, then
+# the tail and the 8 um bar on TopMetal1 and two cuts. The tap runs 3.95 um
+# on TopMetal1 from the bar to its landing, one cut, and 2.95 um on
+# TopMetal2 up to the marker.
 def test_half_resistance_of_the_smallest_tcoil_by_hand():
-    a = (88.06 + 8.00 + 11.59) / 2 * 0.011 + 2.95 / 2 * 0.018 + 1.1
-    b = (106.56 + 4.00 + 7.59) / 2 * 0.011 + (2.95 + 8.0) / 2 * 0.018 + 3 * 1.1
+    a = (88.06 + 8.00 + 11.95) / 2 * 0.011 + 2.95 / 2 * 0.018 + 2 * 1.1
+    b = (106.56 + 4.00 + 7.95) / 2 * 0.011 + (2.95 + 8.0) / 2 * 0.018 + 2 * 1.1
+    ct = 3.95 / 2 * 0.018 + 1.1 + 2.95 / 2 * 0.011
     values = {words[1]: float(words[3]) for words in elements(built("tcoil_1x1", ".extracted.spice"), "R")
               if words[0].startswith("Rcoil_")}
     assert values["A"] == pytest.approx(a, rel=0.005)
     assert values["B"] == pytest.approx(b, rel=0.005)
-    assert values["CT"] == pytest.approx(6.54 / 2 * 0.011, rel=0.005)
+    assert values["CT"] == pytest.approx(ct, rel=0.005)
 
 
 def test_body_capacitance_goes_to_the_ends_of_each_half():
