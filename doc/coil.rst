@@ -651,7 +651,7 @@ inductor3 and the two-terminal inductor subcircuits of 1 mohm a half and no
 inductance, so that a bench that inserts the model builder's inductors
 counts them once.
 
-.. list-table:: Resistance of the SG13G2 gallery coils, from ``make`` at the commit that moved the tap to the bar
+.. list-table:: Resistance of the SG13G2 gallery coils, from ``make`` at commit 9328298
    :header-rows: 1
 
    * - Cell
@@ -758,7 +758,7 @@ Gallery
 
 The outer size is the octagon's width across the flats by the height with
 the leads, read from the GDS that ``make`` wrote at commit f61c9b8, and for
-tcoil_2x2, whose leads changed, at the commit that moved the tap to the bar.
+tcoil_2x2, whose leads changed, at commit 9328298.
 The SG13G2 sizes are from the same commit.
 
 .. list-table:: SG13G2 gallery coils, in ``signoff/domlay_sg13g2.toml``
