@@ -308,10 +308,13 @@ with nr_r one more and d less 2 S and 2 W, as above.
        changes no measured value.
 
 The transformer has no device in the kit. The deck makes one inductor or
-inductor3 per marker with exactly two or three pins, and an interleaved
-transformer's windings can't have markers of their own. No scheme of the
-project's own was tried, because reading the deck's extractor showed that
-none of its devices has four terminals. A transformer gets the marker alone,
+inductor3 per merged marker region with exactly two or three pins, and none
+of its devices has four terminals. A marker for each winding, drawn to
+follow that winding's metal, would meet the other winding's marker at every
+crossing, where one passes over the other, and the two would merge into one
+region with four pins. No scheme of the project's own was tried, because
+reading the deck's extractor (``custom_extractor.lvs`` of the kit) showed
+this. A transformer gets the marker alone,
 and its schematic holds each winding as the kit's two-terminal inductor
 with its drawn values. The deck then extracts no device and cuts the leads
 off the coil, and lvs fails with every port unlabelled. Its rows stay in
