@@ -12,16 +12,11 @@ except ImportError as error:
     print(f"{pathlib.Path(sys.argv[0]).stem}: cannot run: {error}", file=sys.stderr)
     sys.exit(2)
 
+from gds_file import Unusable, um
+from gds_file import read as read_gds
+
 LAYERS = ("winding", "underpass", "via", "marker")
 SHOWN = 3
-
-
-class Unusable(Exception):
-    pass
-
-
-def um(value):
-    return f"{value / 1000:.3f}"
 
 
 def place(box):
@@ -90,19 +85,10 @@ def read(gds, record_path, keys):
     for key in keys:
         if key not in record:
             raise Unusable(f"record {record_path} has no key '{key}'")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise Unusable(f"{gds} is not readable GDS: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Unusable(f"{gds} has {len(tops)} top cells, not one")
-    if abs(layout.dbu - 0.001) > 1e-9:
-        raise Unusable(f"{gds} has a database unit of {layout.dbu} um, not 1 nm")
-    if tops[0].name != record["cell"]:
-        raise Unusable(f"record names cell '{record['cell']}' but {gds} holds '{tops[0].name}'")
-    return layout, tops[0], record
+    layout, top = read_gds(gds)
+    if top.name != record["cell"]:
+        raise Unusable(f"record names cell '{record['cell']}' but {gds} holds '{top.name}'")
+    return layout, top, record
 
 
 def region(layout, cell, pair):
