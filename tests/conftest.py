@@ -34,6 +34,24 @@ def accepted(result):
     return True
 
 
+def unusable(result):
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "cannot run" in result.stderr and "pass" not in result.stdout
+    return True
+
+
+def write_gds(path, layers, shapes, cells):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name in cells:
+        cell = layout.create_cell(name)
+        for layer, shape in shapes:
+            cell.shapes(layout.layer(*layers[layer])).insert(shape)
+    layout.write(str(path))
+    return path
+
+
 def shapes(tcl, generator, parameters, kit="sky130"):
     result = tcl(f"""domlay::use {kit}
 set geometry [domlay::{generator}::geometry {{{parameters}}}]

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, unusable
 
 BUILD = ROOT / "build" / "sky130"
 STEP = 5
@@ -36,12 +36,6 @@ def failed(result, *words):
     assert " fail, " in result.stdout.splitlines()[-1], result.stdout
     for word in words:
         assert word in result.stdout, result.stdout
-    return True
-
-
-def unusable(result):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert "cannot run" in result.stderr and "pass" not in result.stdout
     return True
 
 

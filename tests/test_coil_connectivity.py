@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import re
@@ -9,7 +8,10 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT
-from test_coil_checks import failed, passed, run, unusable
+from conftest import unusable
+from test_coil_checks import built as checks_built
+from test_coil_checks import failed, passed, run
+from test_coil_checks import perturbed as checks_perturbed
 
 sys.path.insert(0, str(ROOT / "checks"))
 import coil_connectivity
@@ -27,21 +29,11 @@ COILS = [("sky130", cell) for cell in sorted(gallery("sky130"))] \
 
 
 def built(kit, cell):
-    gds, record = ROOT / "build" / kit / f"{cell}.gds", ROOT / "build" / kit / f"{cell}.json"
-    assert gds.is_file() and record.is_file(), f"{kit} {cell} is not built, run make all"
-    return gds, record
+    return checks_built(cell, ROOT / "build" / kit)
 
 
 def perturbed(tmp_path, kit, cell, change=None):
-    gds, record = built(kit, cell)
-    layout = db.Layout()
-    layout.read(str(gds))
-    data = json.loads(record.read_text())
-    if change:
-        change(layout, data)
-    layout.write(str(tmp_path / gds.name))
-    (tmp_path / record.name).write_text(json.dumps(data))
-    return tmp_path / gds.name, tmp_path / record.name
+    return checks_perturbed(tmp_path, cell, change, ROOT / "build" / kit)
 
 
 def check(tmp_path, kit, cell, change=None):

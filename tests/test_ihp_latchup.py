@@ -5,21 +5,14 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, unusable, write_gds
 
 CHECK = ROOT / "checks" / "ihp_latchup.py"
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "NWell": (31, 0)}
 
 
 def write(path, shapes, cells=("latchup",)):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for name in cells:
-        cell = layout.create_cell(name)
-        for layer, shape in shapes:
-            cell.shapes(layout.layer(*LAYERS[layer])).insert(shape)
-    layout.write(str(path))
-    return path
+    return write_gds(path, LAYERS, shapes, cells)
 
 
 def tie(left, bottom, right, top, contact=True, metal=True):
@@ -60,12 +53,6 @@ def failed(result, *words):
     assert result.stdout.splitlines()[-1].startswith("latchup: ihp_latchup fail, "), result.stdout
     for word in words:
         assert word in result.stdout, result.stdout
-    return True
-
-
-def unusable(result):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert "cannot run" in result.stderr and "pass" not in result.stdout
     return True
 
 

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, unusable, write_gds
 
 CHECK = ROOT / "checks" / "ihp_wide_space.py"
 GALLERY = ROOT / "gallery" / "sg13g2.tcl"
@@ -28,14 +28,7 @@ NAMES = [f"{rule}-{layer}{'-ind' if ind else ''}" for rule, layer, ind in CASES]
 
 
 def write(path, shapes, cells=("wide",)):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for name in cells:
-        cell = layout.create_cell(name)
-        for layer, shape in shapes:
-            cell.shapes(layout.layer(*LAYERS[layer])).insert(shape)
-    layout.write(str(path))
-    return path
+    return write_gds(path, LAYERS, shapes, cells)
 
 
 def lines(rule, layer, ind, width=None, run=None, space=None, neighbours=None):
@@ -70,12 +63,6 @@ def failed(result, count, *words):
     assert result.stdout.splitlines()[-1] == verdict, result.stdout
     for word in words:
         assert word in result.stdout, result.stdout
-    return True
-
-
-def unusable(result):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert "cannot run" in result.stderr and "pass" not in result.stdout
     return True
 
 
