@@ -10,7 +10,8 @@ def layer(layout, record, name, kind="gds"):
 
 
 # Magic writes none of the inductor layers of SG13G2 but the marker, and
-# that only with a marker of its own beside it, so all of them are added here.
+# that only with its own NoRCX layer (148/0) beside it, so all of them are
+# added here.
 def add(gds, record_path):
     with open(record_path) as handle:
         record = json.load(handle)

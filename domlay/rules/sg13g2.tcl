@@ -99,7 +99,9 @@ key default.guard 300 Cnt.a+2*Cnt.c
 # TopVia2 with the TopMetal1 enclosure around its cut, and TopMetal2 needs
 # no more. TopMetal1 has no wide-metal rule, so its wide spacing is the
 # ordinary one. The resistors are the TopMetal2 and TopMetal1 resistors of
-# the kit's KLayout LVS deck.
+# the kit's KLayout LVS deck, which signoff refuses as ideal elements, so
+# the coil is recognised as an inductor below and draws no resistor marker.
+# The marker keys stay for the geometry record's layers.
 key coil.winding_layer metal7
 key coil.underpass_layer metal6
 key coil.via_layer via6
