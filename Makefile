@@ -18,12 +18,16 @@ export TIMEFORMAT = step %R s
 signoff_run = echo "signoff $(1) $(2)"; time signoff run $(1) $(if $(2),-D $(2)) || status=1;
 signoff_runs = $(if $(2),$(foreach variant,$(2),$(call signoff_run,$(1),$(variant))),$(call signoff_run,$(1),))
 
-all: $(foreach kit,$(KITS),build/$(kit)/layouts.done build/$(kit)/netlists.done build/$(kit)/extracted.done)
+all: $(foreach kit,$(KITS),build/$(kit)/layouts.done build/$(kit)/netlists.done build/$(kit)/extracted.done build/$(kit)/rules.json) python
 
 build/%/netlists.done: gallery/%.tcl $(SOURCES)
 	@echo "netlists $*"
 	@time tclsh domlay/build.tcl netlists $* build/$*
 	@touch $@
+
+# the rule table as JSON for the model builder
+build/%/rules.json: domlay/rules/%.tcl domlay/domlay.tcl domlay/build.tcl
+	@tclsh domlay/build.tcl table $* build/$* > /dev/null
 
 # Magic writes no inductor layers of SG13G2 but its own marker, so the coils'
 # markers, pins and texts are added to the GDS from the geometry record.
@@ -55,7 +59,9 @@ build/%/extracted.done: build/%/layouts.done build/%/netlists.done domlay/coil_e
 # nor a writable HOME. The folder is emptied first, because pip --target does
 # not replace a package that is already there. pip warns that
 # build/python/klayout already exists, because the klayout wheel carries its
-# py.typed a second time as a data file. Only that copy is left out.
+# py.typed a second time as a data file. Only that copy is left out. The
+# model builder's package is copied in beside them on every run, so that a
+# patched copy of the project tests its own model builder.
 PYTHON_PACKAGES = build/python
 PYTHON = PYTHONPATH=$(PYTHON_PACKAGES) python3
 PIP_INSTALL = python3 -m pip install -q --disable-pip-version-check --no-cache-dir --root-user-action=ignore
@@ -65,10 +71,21 @@ python:
 	    || { rm -rf $(PYTHON_PACKAGES) \
 	        && $(PIP_INSTALL) --target $(PYTHON_PACKAGES) -r requirements.txt \
 	        && $(PYTHON) tests/packages.py requirements.txt; }
+	@rm -rf $(PYTHON_PACKAGES)/domlay_model && cp -r model/domlay_model $(PYTHON_PACKAGES)/
 
 unit: python
 	@echo "unit tests"
 	@time $(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# The trend report builds the grid of the reference thesis on each kit and
+# prints the model beside the thesis's values. A refused point or a trend
+# that differs is printed only. An unreadable record stops the target.
+trends: python $(foreach kit,$(KITS),build/$(kit)/rules.json)
+	@echo "trend reports"
+	@time (for kit in $(KITS); do \
+	    tclsh domlay/build.tcl trends $$kit build/$$kit/trends > /dev/null || exit 1; \
+	    $(PYTHON) -m domlay_model trends build/$$kit/trends build/$$kit/rules.json || exit 1; \
+	done)
 
 # The coil checks run on every coil of each kit's gallery, the LU.b check
 # of SG13G2 on every SG13G2 cell that draws transistors, and the wide-metal
@@ -97,9 +114,9 @@ checks: $(foreach kit,$(KITS),build/$(kit)/layouts.done) python
 signoff: all
 	@status=0; $(foreach config,$(CONFIGS),$(call signoff_runs,$(config),$(VARIANTS_$(basename $(notdir $(config)))))) exit $$status
 
-test: all unit checks signoff
+test: all unit trends checks signoff
 
 clean:
 	rm -rf build
 
-.PHONY: all python unit checks signoff test clean
+.PHONY: all python unit trends checks signoff test clean

@@ -10,6 +10,8 @@ if {[catch {
     switch -- $what {
         netlists {domlay::write_netlists $kit $folder}
         layouts {domlay::write_layouts $kit $folder}
+        table {domlay::write_table $kit $folder}
+        trends {domlay::write_trends $kit $folder}
         default {error "build.tcl: unknown target '$what'"}
     }
 } message]} {

@@ -108,8 +108,14 @@ proc domlay::coil::landings {w s full phi} {
 }
 
 # phi is chosen so that the widest landing, less the growth of the sides
-# from ring to ring, is smallest; the first such value is taken.
+# from ring to ring, is smallest; the first such value is taken. The search
+# takes about 0.2 s at a pitch of 20 um and depends on w, s and full alone,
+# so each result is kept for the next coil of the same width and spacing.
 proc domlay::coil::window {w s full} {
+    variable windows
+    if {[info exists windows] && [dict exists $windows $w $s $full]} {
+        return [dict get $windows $w $s $full]
+    }
     set pitch [expr {$w + $s}]
     set growth [expr {($pitch * (sqrt(2.0) - 1.0))}]
     set best ""
@@ -128,7 +134,8 @@ proc domlay::coil::window {w s full} {
         }
     }
     set phi [lindex $best 1]
-    return [list $phi [landings $w $s $full $phi]]
+    dict set windows $w $s $full [list $phi [landings $w $s $full $phi]]
+    return [dict get $windows $w $s $full]
 }
 
 # Where each ring ends on each side: closed, at a window landing, or at a

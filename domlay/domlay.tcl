@@ -158,6 +158,70 @@ proc domlay::write_netlists {kit folder} {
     }
 }
 
+# Every key of the table as one JSON object of strings, for the model builder.
+proc domlay::write_table {kit folder} {
+    variable rules
+    use $kit
+    file mkdir $folder
+    set pairs {}
+    foreach name [lsort [dict keys $rules]] {
+        set value [string map {\\ \\\\ \" \\\"} [dict get $rules $name]]
+        lappend pairs "  \"$name\": \"$value\""
+    }
+    set channel [open [file join $folder rules.json] w]
+    puts $channel "\{\n[join $pairs ",\n"]\n\}"
+    close $channel
+}
+
+# The transformers of section 4.4 of Monolithic Transformers for RF
+# Electronics, 54 of them, at S of 10 um.
+proc domlay::trend_grid {} {
+    set points {}
+    foreach w {10 15 20} {
+        foreach din {120 135 150} {
+            foreach {np ns} {3 4 4 4 4 5 5 5 5 6 6 6} {
+                lappend points [list trend_${np}x${ns}_w${w}_din${din} \
+                                    [list mode transformer np $np ns $ns w $w s 10 din $din]]
+            }
+        }
+    }
+    return $points
+}
+
+# One geometry record a point, or NAME.refused with the generator's message.
+# Only the coil's own refusals make a refused point. Any other error, a
+# missing rule key for one, stops the step. The list of points is written
+# last, so a step that stopped leaves none for the report to read.
+proc domlay::write_trends {kit folder} {
+    use $kit
+    file mkdir $folder
+    set manifest [file join $folder points.json]
+    file delete $manifest
+    set entries {}
+    foreach point [trend_grid] {
+        lassign $point name parameters
+        set base [file join $folder $name]
+        file delete $base.json $base.refused
+        if {[catch {coil::check $parameters} message]} {
+            if {![string match "domlay::coil: *" $message]} {
+                return -code error $message
+            }
+            set channel [open $base.refused w]
+            puts $channel $message
+        } else {
+            set channel [open $base.json w]
+            puts -nonewline $channel [coil::record $name $parameters]
+        }
+        close $channel
+        dict with parameters {}
+        lappend entries "  {\"name\": \"$name\", \"mode\": \"$mode\", \"np\": $np, \"ns\": $ns,\
+                         \"w_um\": $w, \"s_um\": $s, \"din_um\": $din}"
+    }
+    set channel [open $manifest w]
+    puts $channel "\{\"kit\": \"$kit\", \"points\": \[\n[join $entries ",\n"]\n\]\}"
+    close $channel
+}
+
 proc domlay::write_layouts {kit folder} {
     use $kit
     file mkdir $folder

@@ -119,3 +119,13 @@ def least_space(kit, found, layer):
                 least = space if least is None else min(least, space)
     assert least is not None, f"{layer} carries one net only"
     return least
+
+
+@pytest.fixture(scope="module")
+def rule_tables(tmp_path_factory):
+    found = {}
+    for kit in ("sky130", "sg13g2"):
+        folder = tmp_path_factory.mktemp(kit)
+        subprocess.run(["tclsh", str(ROOT / "domlay" / "build.tcl"), "table", kit, str(folder)], check=True, capture_output=True)
+        found[kit] = folder / "rules.json"
+    return found

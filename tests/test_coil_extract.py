@@ -114,9 +114,9 @@ def test_capacitance_between_a_body_and_its_own_leads_is_dropped(tmp_path):
                                  {"A": 1.0, "B": 1.0, "CT": 0.0})
     values = {(words[1], words[2]): float(words[3]) for words in
               (line.split() for line in text.splitlines()) if words and words[0].startswith("C")}
-    assert values[("A_coil", "sub")] == pytest.approx(2e-15)
-    assert values[("CT_coil", "sub")] == pytest.approx(4e-15)
-    assert values[("B_coil", "sub")] == pytest.approx(2e-15)
+    assert values[("A_coil", "sub")] == pytest.approx(2e-15, rel=1e-6, abs=0)
+    assert values[("CT_coil", "sub")] == pytest.approx(4e-15, rel=1e-6, abs=0)
+    assert values[("B_coil", "sub")] == pytest.approx(2e-15, rel=1e-6, abs=0)
     assert not [pair for pair in values if "A" in pair]
 
 

@@ -31,6 +31,7 @@ def imported(path):
 
 def unpinned(files, pins):
     local = {path.stem for path in project_files()}
+    local |= {path.parent.name for path in project_files() if path.name == "__init__.py"}
     owners = metadata.packages_distributions()
     found = []
     for path in files:
@@ -77,7 +78,8 @@ def test_list_without_numpy_misses_the_coil_geometry_test():
     pins = packages.read(REQUIREMENTS)
     del pins["numpy"]
     found = unpinned(project_files(), pins)
-    assert found == ["test_coil_geometry.py: numpy comes from numpy, which is not pinned"]
+    assert "test_coil_geometry.py: numpy comes from numpy, which is not pinned" in found
+    assert all(line.endswith(": numpy comes from numpy, which is not pinned") for line in found)
 
 
 def test_module_of_no_package_is_unpinned():

@@ -1,4 +1,5 @@
 import pathlib
+import re
 
 import pytest
 
@@ -49,7 +50,7 @@ def test_tables_have_the_same_keys():
 
 @pytest.mark.parametrize("kit", KITS)
 def test_every_length_is_on_the_grid(tcl, kit):
-    lengths = [name for name in keys(kit) if not name.startswith("grid.") and not name.endswith("_mohm")]
+    lengths = [name for name in keys(kit) if not name.startswith("grid.") and not re.search(r"_(mohm|um|um2|af)$", name)]
     script = f"""domlay::use {kit}
 foreach name {{{" ".join(lengths)}}} {{
     if {{[string is integer -strict [domlay::rule $name]]}} {{ domlay::steps $name }}

@@ -142,6 +142,36 @@ key coil.winding_sheet_mohm 11
 key coil.underpass_sheet_mohm 18
 key coil.via_cut_mohm 1100
 
+# Electrical values of the coil layers for the model builder. Capacitance
+# comes from the extract section of the kit's Magic technology file at its
+# typical corner, whose values are taken from IHP's capacitance models.
+# Thickness and height come from the kit's cross-section script for field
+# solvers (libs.tech/klayout/tech/xsect/sg13g2_for_EM.xs). Heights are those
+# of the middle of each metal above the substrate. Capacitance is in aF per
+# um2 of area, aF per um of edge (fringe to the substrate) and, for the
+# sidewall between two edges of one layer, aF per um of run times um,
+# divided by the gap plus the offset. The crossing value is the area
+# capacitance of the winding over the underpass. A TopVia2 cut array keeps
+# the border inside the via and has the cut size and space of the file's
+# cifoutput squares-grid rule.
+key coil.winding_thickness_um 3.0
+key coil.underpass_thickness_um 2.0
+key coil.winding_height_um 12.73
+key coil.underpass_height_um 7.43
+key coil.winding_area_af_um2 3.233
+key coil.winding_fringe_af_um 31.175
+key coil.winding_sidewall_af 227.323
+key coil.winding_sidewall_offset_um 1.893
+key coil.underpass_area_af_um2 5.649
+key coil.underpass_fringe_af_um 37.383
+key coil.underpass_sidewall_af 162.172
+key coil.underpass_sidewall_offset_um 0.343
+key coil.crossing_area_af_um2 12.965
+key coil.sidewall_halo_um 8
+key coil.via_cut_border_nm 500
+key coil.via_cut_size_nm 900
+key coil.via_cut_space_nm 1060
+
 # A winding wider than 5 um keeps 5 um from its neighbours, which the kit's
 # deck does not check under the inductor marker. The generator holds it for
 # every side, though the rule needs a parallel run of more than 50 um.

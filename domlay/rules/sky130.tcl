@@ -119,6 +119,33 @@ key coil.winding_sheet_mohm 29
 key coil.underpass_sheet_mohm 47
 key coil.via_cut_mohm 380
 
+# Electrical values of the coil layers for the model builder, from the
+# extract section of the sky130A Magic technology file at its typical
+# corner. Heights are those of the middle of each metal above the
+# substrate. Capacitance is in aF per um2 of area, aF per um of edge
+# (fringe to the substrate) and, for the sidewall between two edges of one
+# layer, aF per um of run times um, divided by the gap plus the offset.
+# The crossing value is the area capacitance of the winding over the
+# underpass. A via4 cut array keeps the border inside the via and has the
+# cut size and space of the file's cifoutput squares-grid rule.
+key coil.winding_thickness_um 1.26
+key coil.underpass_thickness_um 0.845
+key coil.winding_height_um 6.0011
+key coil.underpass_height_um 4.4436
+key coil.winding_area_af_um2 6.32
+key coil.winding_fringe_af_um 38.85
+key coil.winding_sidewall_af 155
+key coil.winding_sidewall_offset_um 0.5
+key coil.underpass_area_af_um2 8.42
+key coil.underpass_fringe_af_um 36.68
+key coil.underpass_sidewall_af 94.0
+key coil.underpass_sidewall_offset_um 0.57
+key coil.crossing_area_af_um2 68.33
+key coil.sidewall_halo_um 8
+key coil.via_cut_border_nm 190
+key coil.via_cut_size_nm 800
+key coil.via_cut_space_nm 800
+
 # metal5 has no wide-metal spacing rule
 key coil.wide_width ""
 key coil.wide_space ""

@@ -1,0 +1,108 @@
+import dataclasses
+import math
+
+import numpy as np
+
+from . import electrical, greenhouse, record as records
+
+
+@dataclasses.dataclass
+class Model:
+    cell: str
+    kit: str
+    mode: str
+    lp: float
+    ls: float
+    m: float
+    resistance: dict
+    ports: dict
+    substrate: dict
+    between: dict
+    lengths: dict
+
+    @property
+    def k(self):
+        return self.m / math.sqrt(self.lp * self.ls)
+
+    def t_network(self):
+        if self.mode == "transformer":
+            return {"L1": self.lp - self.m, "L2": self.ls - self.m, "LM": self.m}
+        return {"L1": self.lp + self.m, "L2": self.ls + self.m, "centre": -self.m}
+
+    def windings(self):
+        return ("P", "S") if self.mode == "transformer" else ("A", "B")
+
+    def capacitance(self):
+        found = {"substrate": sum(self.substrate.values())}
+        if self.mode == "transformer":
+            found["between"] = self.between.get(("P", "S"), 0.0)
+        return found
+
+    def total_capacitance(self, winding):
+        return self.substrate.get(winding, 0.0) + sum(value for pair, value in self.between.items() if winding in pair)
+
+    def self_resonance(self):
+        return {winding: 1 / (2 * math.pi * math.sqrt(inductance * self.total_capacitance(winding)))
+                for winding, inductance in zip(self.windings(), (self.lp, self.ls))}
+
+    def summary(self):
+        found = {"cell": self.cell, "kit": self.kit, "mode": self.mode,
+                 "inductance_h": {"Lp": self.lp, "Ls": self.ls, "M": self.m, "k": self.k},
+                 "t_network_h": self.t_network(),
+                 "resistance_ohm": self.ports, "branch_resistance_ohm": self.resistance,
+                 "capacitance_f": self.capacitance(),
+                 "winding_capacitance_f": {winding: self.total_capacitance(winding) for winding in self.windings()},
+                 "self_resonance_hz": self.self_resonance(),
+                 "length_m": self.lengths}
+        if self.mode == "tcoil":
+            found["end_to_end_h"] = self.lp + self.ls + 2 * self.m
+        return found
+
+    def spice(self):
+        if self.mode == "transformer":
+            ports, first, second = "P1 P2 S1 S2", "P1 P2", "S1 S2"
+        else:
+            ports, first, second = "A B CT", "A CT", "CT B"
+        return "\n".join([f"* {self.cell} on {self.kit}, written by domlay_model from its geometry record",
+                          f".subckt {self.cell}_model {ports}",
+                          f"Lp {first} {self.lp:.6g}",
+                          f"Ls {second} {self.ls:.6g}",
+                          f"Kps Lp Ls {self.k:.6f}",
+                          f".ends {self.cell}_model", ""])
+
+    def report(self):
+        summary = self.summary()
+        rows = [("Lp", f"{self.lp * 1e9:.4f} nH"), ("Ls", f"{self.ls * 1e9:.4f} nH"), ("M", f"{self.m * 1e9:.4f} nH"),
+                ("k", f"{self.k:.4f}")]
+        rows += [(name, f"{value * 1e9:.4f} nH") for name, value in summary["t_network_h"].items()]
+        if self.mode == "tcoil":
+            rows.append(("A to B, tap open", f"{summary['end_to_end_h'] * 1e9:.4f} nH"))
+        rows += [(f"R {pair}", f"{value:.4f} ohm") for pair, value in self.ports.items()]
+        rows += [(f"C {name}", f"{value * 1e15:.3f} fF") for name, value in summary["capacitance_f"].items()]
+        rows += [(f"C of {name}", f"{value * 1e15:.3f} fF") for name, value in summary["winding_capacitance_f"].items()]
+        rows += [(f"self-resonance of {name}", f"{value / 1e9:.3f} GHz") for name, value in summary["self_resonance_hz"].items()]
+        width = max(len(name) for name, _ in rows)
+        return "\n".join([f"{self.cell} ({self.mode}, {self.kit})"] + [f"  {name:<{width}}  {value}" for name, value in rows]) + "\n"
+
+
+def reversed_bars(bars):
+    return bars[::-1][:, [3, 4, 5, 0, 1, 2, 6, 7]]
+
+
+def paths(record, values):
+    """The two current paths of the model, as bars: P and S, or A to the tap port and the tap port to B."""
+    chains = {name: records.bars(chain, values) for name, chain in record["chains"].items()}
+    if record["mode"] == "transformer":
+        return chains["P"], chains["S"]
+    return np.vstack([chains["A"], chains["CT"]]), np.vstack([reversed_bars(chains["CT"]), chains["B"]])
+
+
+def build(record, values):
+    primary, secondary = paths(record, values)
+    branch, ports = electrical.resistances(record, values)
+    substrate, between = electrical.capacitances(record, values)
+    lengths = {name: sum(math.dist(segment["start"], segment["end"]) for segment in chain) * 1e-9
+               for name, chain in record["chains"].items()}
+    return Model(record["cell"], record.get("kit", ""), record["mode"],
+                 greenhouse.inductance(primary), greenhouse.inductance(secondary), greenhouse.inductance(primary, secondary),
+                 branch, ports, substrate, between, lengths)

@@ -1,0 +1,137 @@
+import math
+
+import numpy as np
+
+from .record import Unusable
+
+# Magic's extractor spreads an edge's fringe capacitance over the distance
+# from the edge as (2/pi) atan(0.02 * area capacitance * distance), with the
+# area capacitance in aF/um2 and the distance in um. A neighbour at a gap g
+# thus leaves that fraction of the edge's fringe to the substrate. The same
+# form is used here, with the table's values.
+FRINGE_SPREAD = 0.02
+
+
+def _cuts(length, values):
+    border, size, space = (values[f"coil.via_cut_{name}_nm"] for name in ("border", "size", "space"))
+    return max(math.floor((length - 2 * border + space) / (size + space)), 0)
+
+
+def via_resistance(record, point, values):
+    pads = [via for via in record["vias"] if via["pad"][0] <= point[0] <= via["pad"][2] and via["pad"][1] <= point[1] <= via["pad"][3]]
+    if len(pads) != 1:
+        raise Unusable(f"the change of layer at {point} lies in {len(pads)} landings, not one")
+    cut = pads[0]["cut"]
+    count = _cuts(cut[2] - cut[0], values) * _cuts(cut[3] - cut[1], values)
+    if count == 0:
+        raise Unusable(f"the landing at {point} holds no via cut")
+    return values["coil.via_cut_mohm"] / 1000 / count
+
+
+def chain_resistance(record, chain, values):
+    ohms = 0.0
+    for before, segment in zip([None] + chain, chain):
+        length = math.dist(segment["start"], segment["end"])
+        ohms += length / segment["width"] * values[f"coil.{segment['layer']}_sheet_mohm"] / 1000
+        if before is not None and before["layer"] != segment["layer"]:
+            ohms += via_resistance(record, segment["start"], values)
+    return ohms
+
+
+def resistances(record, values):
+    """Branch resistances, and the DC resistance between each pair of ports that a winding joins."""
+    chains = record["chains"]
+    branch = {name: chain_resistance(record, chain, values) for name, chain in chains.items()}
+    if record["mode"] == "transformer":
+        return branch, {"P1-P2": branch["P"], "S1-S2": branch["S"]}
+    # the landing at the junction belongs to the half that ends there
+    if chains["A"][-1]["layer"] != chains["CT"][0]["layer"]:
+        branch["A"] += via_resistance(record, chains["A"][-1]["end"], values)
+    if chains["B"][0]["layer"] != chains["CT"][0]["layer"]:
+        branch["B"] += via_resistance(record, chains["B"][0]["start"], values)
+    return branch, {"A-CT": branch["A"] + branch["CT"], "CT-B": branch["CT"] + branch["B"]}
+
+
+def _bars(record):
+    rows = []
+    for name, chain in record["chains"].items():
+        for segment in chain:
+            (x0, y0), (x1, y1) = segment["start"], segment["end"]
+            rows.append((name, segment["layer"], x0 / 1000, y0 / 1000, x1 / 1000, y1 / 1000, segment["width"] / 1000))
+    return rows
+
+
+def _subtract(intervals, low, high):
+    left = []
+    for start, end in intervals:
+        if end <= low or start >= high:
+            left.append((start, end))
+            continue
+        if start < low:
+            left.append((start, low))
+        if end > high:
+            left.append((high, end))
+    return left
+
+
+def capacitances(record, values):
+    """Capacitance in farad of each winding to the substrate, and between each pair of windings."""
+    bars = _bars(record)
+    start = np.array([[bar[2], bar[3]] for bar in bars])
+    end = np.array([[bar[4], bar[5]] for bar in bars])
+    length = np.linalg.norm(end - start, axis=1)
+    unit = (end - start) / length[:, None]
+    normal = np.stack([-unit[:, 1], unit[:, 0]], axis=1)
+    width = np.array([bar[6] for bar in bars])
+    halo = values["coil.sidewall_halo_um"]
+    substrate, between = {}, {}
+
+    def add(table, key, farads):
+        table[key] = table.get(key, 0.0) + farads
+
+    for index, (winding, layer, *_rest) in enumerate(bars):
+        area, fringe = values[f"coil.{layer}_area_af_um2"], values[f"coil.{layer}_fringe_af_um"]
+        sidewall, offset = values[f"coil.{layer}_sidewall_af"], values[f"coil.{layer}_sidewall_offset_um"]
+        add(substrate, winding, area * length[index] * width[index] * 1e-18)
+        same = [other for other in range(len(bars)) if other != index and bars[other][1] == layer
+                and abs(abs(np.dot(unit[index], unit[other])) - 1) < 1e-9]
+        for side in (1, -1):
+            facing = []
+            for other in same:
+                across = side * np.dot(start[other] - start[index], normal[index])
+                gap = across - (width[index] + width[other]) / 2
+                if not 0 < gap < halo:
+                    continue
+                ends = sorted(np.dot(point - start[index], unit[index]) for point in (start[other], end[other]))
+                low, high = max(ends[0], 0.0), min(ends[1], length[index])
+                if high > low:
+                    facing.append((gap, low, high, other))
+            open_edge = [(0.0, length[index])]
+            for gap, low, high, other in sorted(facing):
+                covered = sum(min(end_, high) - max(start_, low) for start_, end_ in open_edge if min(end_, high) > max(start_, low))
+                if covered <= 0:
+                    continue
+                open_edge = _subtract(open_edge, low, high)
+                kept = 2 / math.pi * math.atan(FRINGE_SPREAD * area * gap)
+                add(substrate, winding, fringe * covered * kept * 1e-18)
+                if bars[other][0] != winding:
+                    # each facing edge carries half, so that a pair counts once
+                    add(between, tuple(sorted((winding, bars[other][0]))), sidewall * covered / (gap + offset) / 2 * 1e-18)
+            add(substrate, winding, fringe * sum(end_ - start_ for start_, end_ in open_edge) * 1e-18)
+    crossing = values["coil.crossing_area_af_um2"]
+    for upper, (winding, layer, *_rest) in enumerate(bars):
+        if layer != "winding":
+            continue
+        for lower, other in enumerate(bars):
+            if other[1] != "underpass" or other[0] == winding:
+                continue
+            sine = abs(unit[upper][0] * unit[lower][1] - unit[upper][1] * unit[lower][0])
+            if sine < 1e-9:
+                continue
+            matrix = np.array([unit[upper], -unit[lower]]).T
+            along = np.linalg.solve(matrix, start[lower] - start[upper])
+            if 0 < along[0] < length[upper] and 0 < along[1] < length[lower]:
+                overlap = width[upper] * width[lower] / sine
+                add(substrate, winding, -values["coil.winding_area_af_um2"] * overlap * 1e-18)
+                add(between, tuple(sorted((winding, other[0]))), crossing * overlap * 1e-18)
+    return substrate, between

@@ -1,0 +1,333 @@
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from domlay_model import builder, electrical, greenhouse, record
+
+CASES = ROOT / "tests" / "cases" / "model"
+KITS = ["sky130", "sg13g2"]
+MU0 = 4e-7 * math.pi
+
+
+@pytest.fixture(scope="module")
+def tables(rule_tables):
+    return rule_tables
+
+
+def bar(x0, y0, x1, y1, width=2e-6, thickness=3e-6, height=0.0):
+    return np.array([[x0, y0, height, x1, y1, height, width, thickness]])
+
+
+def octagon(apothem, width=2e-6, thickness=3e-6, height=0.0, turn=1):
+    radius = apothem / math.cos(math.pi / 8)
+    corners = [(radius * math.cos(math.pi / 8 + k * math.pi / 4), radius * math.sin(math.pi / 8 + k * math.pi / 4)) for k in range(8)]
+    rows = [[*corners[k], height, *corners[(k + 1) % 8], height, width, thickness] for k in range(8)]
+    bars = np.array(rows)
+    return bars if turn > 0 else builder.reversed_bars(bars)
+
+
+def test_straight_bar_against_grover():
+    # l = 100 um, w = 2 um, t = 3 um:
+    # L = (mu0 / 2 pi) l [ln(2l / (w + t)) + 0.50049 + (w + t) / 3l]
+    #   = 2e-7 * 1e-4 * [ln(40) + 0.50049 + 5 / 300]
+    #   = 2e-11 * [3.688879 + 0.50049 + 0.016667] = 2e-11 * 4.206036 = 84.12 pH
+    assert greenhouse.inductance(bar(0, 0, 100e-6, 0)) == pytest.approx(84.12e-12, rel=1e-4, abs=0)
+
+
+def test_bar_cut_in_two_keeps_its_inductance():
+    whole = greenhouse.inductance(bar(0, 0, 100e-6, 0))
+    halves = greenhouse.inductance(np.vstack([bar(0, 0, 40e-6, 0), bar(40e-6, 0, 100e-6, 0)]))
+    assert halves == pytest.approx(whole, rel=0.005, abs=0)
+
+
+def test_octagonal_ring_against_a_circular_loop():
+    # An octagon of apothem 50 um has a perimeter of 16 * 50 * tan(22.5 deg) = 331.37 um,
+    # that of a circle of radius R = 52.74 um. A loop of that radius, with the bar's
+    # geometric mean distance 0.2235 (w + t) = 1.1175 um for its wire, has
+    # L = mu0 R [ln(8 R / 1.1175 um) - 2] = 6.6276e-11 * [5.9334 - 2] = 260.7 pH.
+    # A polygon of the same perimeter lies a little below the circle.
+    ring = greenhouse.inductance(octagon(50e-6))
+    assert ring == pytest.approx(260.7e-12, rel=0.03, abs=0)
+    assert ring < 260.7e-12
+
+
+@pytest.mark.parametrize("first, second", [
+    (bar(0, 0, 50e-6, 0), bar(60e-6, 5e-6, 90e-6, 35e-6)),
+    (bar(0, 0, 50e-6, 0), bar(10e-6, 20e-6, 40e-6, -10e-6, height=3e-6)),
+    (bar(0, 0, 50e-6, 0), bar(-20e-6, 10e-6, 10e-6, 40e-6, height=5e-6)),
+    (bar(0, 0, 50e-6, 0), bar(50e-6, 0, 80e-6, 30e-6)),
+    (bar(0, 0, 50e-6, 0), bar(80e-6, 30e-6, 50e-6, 0)),
+])
+def test_inclined_pairs_against_a_midpoint_sum(first, second):
+    count = 4000
+    steps = (np.arange(count) + 0.5) / count
+    points_a = first[0, :3] + np.outer(steps, first[0, 3:6] - first[0, :3])
+    points_b = second[0, :3] + np.outer(steps, second[0, 3:6] - second[0, :3])
+    along = np.dot(first[0, 3:6] - first[0, :3], second[0, 3:6] - second[0, :3]) / count ** 2
+    distance = np.linalg.norm(points_a[:, None, :] - points_b[None, :, :], axis=2)
+    expected = 1e-7 * along * np.sum(1 / distance)
+    assert greenhouse.inductance(first, second) == pytest.approx(expected, rel=0.002, abs=0)
+
+
+def test_perpendicular_bars_have_no_mutual_inductance():
+    assert greenhouse.inductance(bar(0, 0, 50e-6, 0), bar(70e-6, -20e-6, 70e-6, 20e-6)) == pytest.approx(0, abs=1e-20)
+
+
+def test_coupling_sign_follows_the_current():
+    lower, upper = octagon(50e-6), octagon(50e-6, height=5e-6)
+    aiding = greenhouse.inductance(lower, upper)
+    assert aiding > 0
+    assert greenhouse.inductance(lower, octagon(50e-6, height=5e-6, turn=-1)) == pytest.approx(-aiding, rel=1e-9, abs=0)
+
+
+def test_pair_case_by_hand(tables):
+    model = builder.build(record.load(CASES / "pair.json"), record.table(tables["sky130"]))
+    # P: 100 um of metal5 at 2 um (50 squares at 29 mohm), 10 um of metal4 (5 squares at
+    # 47 mohm) and one via4 landing, whose 1760 nm cut area holds
+    # floor((1760 - 2 * 190 + 800) / (800 + 800)) = 1 cut of 380 mohm.
+    assert model.ports["P1-P2"] == pytest.approx(50 * 0.029 + 5 * 0.047 + 0.380, rel=1e-6, abs=0)
+    assert model.ports["S1-S2"] == pytest.approx(50 * 0.029, rel=1e-6, abs=0)
+    # The metal5 lines face each other at 1.6 um over 100 um. Each facing edge keeps
+    # (2 / pi) atan(0.02 * 6.32 * 1.6) = 0.12704 of its fringe of 38.85 aF/um, the
+    # sidewall is 155 * 100 / (1.6 + 0.5) = 7381.0 aF, and the metal4 tail has
+    # 8.42 * 20 + 2 * 36.68 * 10 = 902.0 aF.
+    line = 6.32 * 200 + 38.85 * 100 * (1 + 2 / math.pi * math.atan(0.02 * 6.32 * 1.6))
+    assert line == pytest.approx(1264 + 3885 + 493.56, abs=0.1)
+    assert model.capacitance()["substrate"] == pytest.approx((2 * line + 902.0) * 1e-18, rel=1e-6, abs=0)
+    assert model.capacitance()["between"] == pytest.approx(155 * 100 / 2.1 * 1e-18, rel=1e-6, abs=0)
+    assert model.total_capacitance("S") == pytest.approx((line + 155 * 100 / 2.1) * 1e-18, rel=1e-6, abs=0)
+
+
+def test_self_resonance_by_hand(tables):
+    model = builder.build(record.load(CASES / "pair.json"), record.table(tables["sky130"]))
+    inductance, capacitance = model.lp, model.total_capacitance("P")
+    assert model.self_resonance()["P"] == pytest.approx(1 / (2 * math.pi * math.sqrt(inductance * capacitance)), rel=1e-6, abs=0)
+    assert model.self_resonance()["P"] < model.self_resonance()["S"]
+
+
+def test_t_networks_in_both_forms(tables):
+    values = record.table(tables["sg13g2"])
+    transformer = builder.build(record.load(ROOT / "build" / "sg13g2" / "coil_2x2.json"), values)
+    assert transformer.t_network() == {"L1": transformer.lp - transformer.m, "L2": transformer.ls - transformer.m,
+                                       "LM": transformer.m}
+    tcoil = builder.build(record.load(ROOT / "build" / "sg13g2" / "tcoil_2x2.json"), values)
+    assert tcoil.t_network() == {"L1": tcoil.lp + tcoil.m, "L2": tcoil.ls + tcoil.m, "centre": -tcoil.m}
+    assert tcoil.m > 0
+
+
+# The tap's lead is in both of the T-coil's paths, once in each sense, so it
+# drops out of Lp + Ls + 2M, which is then the path from A to B alone.
+def test_tcoil_end_to_end_is_the_path_from_a_to_b(tables):
+    values = record.table(tables["sg13g2"])
+    found = record.load(ROOT / "build" / "sg13g2" / "tcoil_2x2.json")
+    model = builder.build(found, values)
+    path = np.vstack([record.bars(found["chains"]["A"], values), record.bars(found["chains"]["B"], values)])
+    assert model.summary()["end_to_end_h"] == pytest.approx(greenhouse.inductance(path), rel=1e-9, abs=0)
+
+
+def test_subcircuit_holds_two_inductors_and_one_coupling(tables):
+    model = builder.build(record.load(ROOT / "build" / "sky130" / "tcoil_2x2.json"), record.table(tables["sky130"]))
+    lines = [line.split() for line in model.spice().splitlines() if line and line[0] not in "*."]
+    assert [line[0][0] for line in lines] == ["L", "L", "K"]
+    assert lines[0][1:3] == ["A", "CT"] and lines[1][1:3] == ["CT", "B"]
+    assert float(lines[2][3]) == pytest.approx(model.k, rel=1e-5, abs=0)
+
+
+def test_subcircuit_in_ngspice(tmp_path, tables):
+    model = builder.build(record.load(ROOT / "build" / "sky130" / "coil_2x2.json"), record.table(tables["sky130"]))
+    deck = tmp_path / "model.sp"
+    deck.write_text(f"""model of coil_2x2 in ngspice
+{model.spice()}
+xcoil p1 0 s1 0 coil_2x2_model
+iin 0 p1 dc 0 ac 1
+rload s1 0 1e12
+.control
+ac lin 1 1e9 1e9
+let lp = imag(v(p1)) / (2 * pi * 1e9)
+let m = imag(v(s1)) / (2 * pi * 1e9)
+print lp m
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
+    found = dict(line.split(" = ") for line in done.stdout.splitlines() if line.startswith(("lp =", "m =")))
+    assert float(found["lp"]) == pytest.approx(model.lp, rel=1e-4, abs=0)
+    assert float(found["m"]) == pytest.approx(model.m, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_via_cuts_match_the_layout(kit, tables):
+    import klayout.db as db
+    values = record.table(tables[kit])
+    for path in sorted((ROOT / "build" / kit).glob("*coil*.json")):
+        found = record.load(path)
+        layout = db.Layout()
+        layout.read(str(path.with_suffix(".gds")))
+        cell = layout.top_cells()[0]
+        cuts = db.Region(cell.begin_shapes_rec(layout.layer(*found["layers"]["via"]["gds"])))
+        for via in found["vias"]:
+            centre = ((via["pad"][0] + via["pad"][2]) / 2, (via["pad"][1] + via["pad"][3]) / 2)
+            drawn = (cuts & db.Region(db.Box(*via["pad"]))).count()
+            ohms = electrical.via_resistance(found, centre, values)
+            assert values["coil.via_cut_mohm"] / 1000 / ohms == pytest.approx(drawn, rel=1e-6, abs=0), (path.name, via)
+
+
+def model_of(tmp_path, tables, change, kit="sky130"):
+    data = json.loads((CASES / "pair.json").read_text())
+    change(data)
+    path = tmp_path / "case.json"
+    path.write_text(json.dumps(data) if isinstance(data, dict) else data)
+    return subprocess.run([sys.executable, "-m", "domlay_model", "build", str(path), str(tables[kit])],
+                          capture_output=True, text=True, timeout=60)
+
+
+def refused(done, *words):
+    assert done.returncode == 2, done.stdout
+    assert "cannot run" in done.stderr
+    for word in words:
+        assert word in done.stderr, done.stderr
+    return True
+
+
+def test_missing_record_is_refused(tmp_path, tables):
+    done = subprocess.run([sys.executable, "-m", "domlay_model", "build", str(tmp_path / "none.json"), str(tables["sky130"])],
+                          capture_output=True, text=True, timeout=60)
+    assert refused(done, "no geometry record")
+
+
+def test_garbled_record_is_refused(tmp_path, tables):
+    path = tmp_path / "garbled.json"
+    path.write_text((CASES / "pair.json").read_text()[:200])
+    done = subprocess.run([sys.executable, "-m", "domlay_model", "build", str(path), str(tables["sky130"])],
+                          capture_output=True, text=True, timeout=60)
+    assert refused(done, "not JSON")
+
+
+def test_segment_of_zero_length_is_refused(tmp_path, tables):
+    def change(data):
+        data["segments"][2]["end"] = data["segments"][2]["start"]
+    assert refused(model_of(tmp_path, tables, change), "zero length", "line.S")
+
+
+def test_winding_that_does_not_close_is_refused(tmp_path, tables):
+    def change(data):
+        data["segments"][1]["start"] = [1000, 101005]
+    assert refused(model_of(tmp_path, tables, change), "does not close", "line.P")
+
+
+def test_winding_that_misses_its_port_is_refused(tmp_path, tables):
+    def change(data):
+        data["segments"][2]["end"] = [4600, 99000]
+    assert refused(model_of(tmp_path, tables, change), "does not close", "S2")
+
+
+def test_winding_that_just_reaches_its_port_is_taken(tmp_path, tables):
+    def change(data):
+        data["segments"][2]["end"] = [4600, 100000]
+    assert model_of(tmp_path, tables, change).returncode == 0
+
+
+# A cut area of 1180 nm holds one via4 cut with its 190 nm border, and one of
+# 1175 nm none.
+def test_landing_without_a_cut_is_refused(tmp_path, tables):
+    def change(data):
+        data["vias"][0]["cut"] = [120, 100120, 1295, 101880]
+    assert refused(model_of(tmp_path, tables, change), "no via cut")
+
+
+def test_landing_with_the_least_cut_area_is_taken(tmp_path, tables):
+    def change(data):
+        data["vias"][0]["cut"] = [120, 100120, 1300, 101880]
+    assert model_of(tmp_path, tables, change).returncode == 0
+
+
+def test_rule_table_without_a_value_is_refused(tmp_path, tables):
+    values = json.loads(tables["sky130"].read_text())
+    del values["coil.winding_fringe_af_um"]
+    path = tmp_path / "rules.json"
+    path.write_text(json.dumps(values))
+    done = subprocess.run([sys.executable, "-m", "domlay_model", "build", str(CASES / "pair.json"), str(path)],
+                          capture_output=True, text=True, timeout=60)
+    assert refused(done, "coil.winding_fringe_af_um")
+
+
+MAGIC_SCRIPT = """crashbackups stop
+drc off
+gds read {gds}
+load lines
+extract do local
+ext2spice cthresh 0
+extract all
+ext2spice -o lines.spice
+quit -noprompt
+"""
+
+
+def magic_capacitance(kit, folder, rules, polygons):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("lines")
+    metal = layout.layer(*map(int, rules["coil.winding_gds"].split("/")))
+    text = layout.layer(*map(int, rules["coil.winding_label_gds"].split("/")))
+    for name, points, label in polygons:
+        cell.shapes(metal).insert(db.Polygon([db.Point(*point) for point in points]))
+        cell.shapes(text).insert(db.Text(name, db.Trans(db.Vector(*label))))
+    layout.write(str(folder / "lines.gds"))
+    (folder / "extract.tcl").write_text(MAGIC_SCRIPT.format(gds=folder / "lines.gds"))
+    rcfile = {"sky130": "sky130A/libs.tech/magic/sky130A.magicrc", "sg13g2": "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"}[kit]
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/{rcfile}",
+                    str(folder / "extract.tcl")], cwd=folder, capture_output=True, timeout=300, stdin=subprocess.DEVNULL)
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
+    caps = [(words[1], words[2], float(words[3][:-1]) * scale[words[3][-1]])
+            for words in map(str.split, (folder / "lines.spice").read_text().splitlines()) if words and words[0].startswith("C")]
+    # Magic may leave a label on a 45-degree edge unattached, so nets go by the substrate's name
+    grounds = {"VSUBS", "sub"}
+    between = sum(farads for a, b, farads in caps if not {a, b} & grounds)
+    return between, sum(farads for a, b, farads in caps if {a, b} & grounds)
+
+
+# Two parallel lines are Manhattan, which Magic's extraction of sidewall
+# coupling and fringe shielding handles, so the model and Magic must agree
+# there. Magic also counts the fringe of the lines' 2 um end faces, which the
+# model's bars leave out.
+@pytest.mark.parametrize("kit", KITS)
+def test_lines_against_magic(kit, tmp_path, tables):
+    values = record.table(tables[kit])
+    polygons = [(name, [(left, 0), (left + 2000, 0), (left + 2000, 100000), (left, 100000)], (left + 1000, 50000))
+                for name, left in (("P", 0), ("S", 3600))]
+    between, substrate = magic_capacitance(kit, tmp_path, json.loads(tables[kit].read_text()), polygons)
+    model = builder.build(record.load(CASES / "lines.json"), values)
+    ends = 4 * 2.0 * values["coil.winding_fringe_af_um"] * 1e-18
+    assert model.capacitance()["between"] == pytest.approx(between, rel=0.002, abs=0)
+    assert model.capacitance()["substrate"] + ends == pytest.approx(substrate, rel=0.002, abs=0)
+
+
+# The same two lines turned by 45 degrees, 2.001 um wide and 1.598 um apart
+# across their run. Magic handles no sidewall coupling or fringe shielding on
+# a 45-degree edge, and extracts each line as if it were alone, so this case
+# fails, and with it coil_cap on the octagons (doc/model.rst).
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="Magic extracts no coupling between 45-degree edges")
+@pytest.mark.parametrize("kit", KITS)
+def test_diagonal_lines_against_magic(kit, tmp_path, tables):
+    values = record.table(tables[kit])
+    polygons = [(name, [(left, 0), (left + 2830, 0), (left + 72830, 70000), (left + 70000, 70000)], (left + 36415, 35000))
+                for name, left in (("P", 0), ("S", 5090))]
+    between, substrate = magic_capacitance(kit, tmp_path, json.loads(tables[kit].read_text()), polygons)
+    data = json.loads((CASES / "lines.json").read_text())
+    for segment, left in zip(data["segments"], (0, 5090)):
+        segment.update(start=[left + 1415, 0], end=[left + 71415, 70000], width_nm=2001.112)
+    for port, (x, y) in zip(data["ports"], ((1415, 0), (71415, 70000), (6505, 0), (76505, 70000))):
+        port["box"] = [x - 1415, y - 1000, x + 1415, y + 1000]
+    path = tmp_path / "diagonal.json"
+    path.write_text(json.dumps(data))
+    model = builder.build(record.load(path), values)
+    ends = 4 * 2.83 * values["coil.winding_fringe_af_um"] * 1e-18
+    assert model.capacitance()["between"] == pytest.approx(between, rel=0.02, abs=0)
+    assert model.capacitance()["substrate"] + ends == pytest.approx(substrate, rel=0.02, abs=0)
