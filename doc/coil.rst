@@ -697,6 +697,129 @@ without the cut. It also checks the capacitance rule on a made-up Magic
 netlist and refuses a missing file, a record without a marker, a garbled
 record, a Magic netlist line that is not a capacitor and the kit nokit.
 
+Coil bench
+----------
+
+``benches/coil.py`` compares the model builder's winding resistance and
+capacitance with the extracted netlist of each gallery coil. Both
+configurations run it as the command bench coil, with every coil of the
+library in its cell list, and signoff judges its figures in the rows
+coil_rdc and coil_cap at the typical corner. By hand it runs with the three
+variables that signoff sets.
+
+.. code-block:: sh
+
+   SIGNOFF_NETLIST=cells.spice SIGNOFF_HEADER=header.spice SIGNOFF_DIR=out \
+       PYTHONPATH=build/python python3 benches/coil.py sky130 [CELL ...] [--build FOLDER] [--rules FILE]
+
+Without cells it measures every coil of ``gallery/KIT.tcl``. The records
+and GDS come from ``build/KIT`` and the rule table from ``rules.json`` in
+that folder, unless ``--build`` or ``--rules`` names others.
+
+Resistance
+~~~~~~~~~~
+
+One ngspice run in batch measures every winding of every coil. The deck
+includes the header and the netlist and gives each winding an instance of
+its coil of its own. A current source drives 1 mA into the winding's first
+port, a 0 V source holds its second port at ground, and the other ports are
+tied to ground by 1e12 ohm. The resistance is the voltage at the first port
+over 1 mA, and the current back through the 0 V source must be within 1 ppm
+of 1 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Windings measured
+     - Remainder added at
+   * - transformer
+     - P1 to P2, S1 to S2
+     - P1 and S1
+   * - tcoil
+     - A to CT, CT to B
+     - A, B and CT
+
+On SKY130 a resistor in series with each of these ports adds what the
+netlist lacks, as described under Extraction of the plain metal. For each
+winding of the record it is the centre line's squares on each layer at the
+table's sheet resistance, less the squares of the record's marked resistors
+of that winding, plus one landing wherever the chain changes layer. A
+landing is coil.via_cut_mohm over the number of via cuts that the GDS holds
+inside its pad. The T-coil's junction landing counts for A, which ends
+there, and the tap's lead and landing for CT. The remainder of coil_1x1 is
+2.2202 ohm for P and 2.2884 ohm for S, the hand calculation that
+``tests/test_coil_bench.py`` holds and that passed in the CI run at commit
+4e7b200. On SG13G2 nothing is added, because
+the project's extraction carries each winding whole. The code shares
+nothing with the model builder.
+
+Capacitance
+~~~~~~~~~~~
+
+The bench reads the capacitors of each coil's subcircuit. A node belongs to
+a winding when resistors under 1e12 ohm or inductor lines join it to that
+winding's ports, and to the substrate when they join it to ground. The
+inductor lines are the kit's inductor and inductor3 instances, whose first
+two or three pins are joined and whose last pin is the substrate. A T-coil
+is one winding of its three ports.
+
+A resistor body of SKY130 is joined to nothing, and signoff ties it to
+ground by 1e15 ohm. signoff names such a net after the lower left corner of
+its first tile, in um with n for minus and _ for the point, and its plane
+last, as net_20_n8_285_m5. The body of a marked side is a rectangle under
+its marker, so the bench gives the node to the winding of the record's
+resistor whose box has that lower left corner, within 1 nm, on the layer of
+that plane. In every SKY130 gallery coil each body meets exactly one box,
+and each box one body.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Capacitors counted
+   * - substrate
+     - Between a node of the coil, floating bodies included, and the
+       substrate or ground
+   * - between (transformer only)
+     - Between a node of P and a node of S
+
+A capacitor between two nodes of one winding counts for neither. In
+coil_1x1 of SKY130 the netlist of ``signoff run signoff/domlay_sky130.toml -D
+polarity=n`` at commit cb6062d holds 1.22 fF between the right sides of
+rings 0 and 1, and no capacitor between the lower right diagonals beside
+them (net_8_285_n22_m5 of P and net_9_78_n25_6_m5 of S), which run
+parallel 1.6 um apart. That diagonal of P carries 1.59 fF to the substrate,
+about its area and the whole fringe of both its edges at the table's
+values, as if no ring lay beside it.
+
+Output
+~~~~~~
+
+For each coil the bench prints one readable line per figure with the
+netlist's value, the model's value and the error, then
+``rdc_err_pct = N`` for each winding and ``cap_err_pct = N`` for each
+capacitance, with N = 100 |model - netlist| / netlist. The model's values
+come from ``python3 -m domlay_model build build/KIT/CELL.json
+build/KIT/rules.json --json OUT.json``, its keys resistance_ohm and
+capacitance_f. The deck, the ngspice log and each model JSON stay in
+``$SIGNOFF_DIR``.
+
+The bench exits with 2 and the reason on stderr when a variable or file is
+missing, the kit is unknown, the netlist lacks a listed coil or has a line
+that is no resistor, capacitor or kit inductor, a capacitor line is
+garbled, a winding's ports are apart or joined to another winding or to the
+substrate, a node belongs to no winding or to two, the record is garbled,
+ngspice fails, or the model builder fails or lacks a figure.
+
+``tests/test_coil_bench.py`` holds the hand calculation of the remainder of
+coil_1x1 and of the T-coil's tap, a made-up netlist of known R and C with
+figures just past both limits, the resistance of an SG13G2 T-coil and
+transformer against the sum of their netlist's resistors, the
+transformer's capacitance against the sum of its capacitors, a rule table
+with the winding layer's sidewall capacitance doubled, which must give a
+cap_err_pct above 25 on SG13G2 coil_2x2, and each refusal above.
+
 Gallery
 -------
 

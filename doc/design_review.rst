@@ -15,9 +15,10 @@ Issue 2 built the SKY130 rule table, the finger rows of ``domlay/mos.tcl``,
 the tie rings of ``domlay/guard.tcl``, the mirror of ``domlay/mirror.tcl``,
 the SKY130 gallery, its sign-off configuration and the mirror benches. Issue
 3 built the coil of ``domlay/coil.tcl`` on SKY130 with its checks and faults,
-and issue 5 on SG13G2 with its connectivity check and own extraction. Of the
-twelve findings of the first round, 7, 8 and 12 are covered now, and 5, 6,
-9, 10 and 11 in part. Findings 13 to 20 concern the TIA, which is not built, so none of
+and issue 5 on SG13G2 with its connectivity check and own extraction. Issue
+6 built the coil model builder with its Neumann check, the coil bench and
+the trend report. Of the twelve findings of the first round, 7, 8 and 12 are
+covered now, and 4, 5, 6, 9, 10 and 11 in part. Findings 13 to 20 concern the TIA, which is not built, so none of
 them is covered yet. Where the covering part is not built yet, the row names
 that part and its row in ``signoff/pending``.
 
@@ -77,12 +78,15 @@ that part and its row in ``signoff/pending``.
      - One sign convention. The simulated model is two inductors and one
        coupling. The T-network is reported in the T-coil's own form,
        L1 = Lp + M with a centre branch of −M.
-     - A test of the end-to-end inductance with the tap open against the
-       Neumann integral over the whole path, a test that each stitched
-       netlist holds exactly two inductors and one coupling per coil, and
-       the coupling_sign_flipped fault. Not built yet, pending
-       ``domlay:model:builder``, ``domlay:model:neumann`` and
-       ``domlay:fault:coupling_sign_flipped``.
+     - ``tests/test_coil_agreement.py`` holds the end-to-end inductance
+       with the tap open against the Neumann integral over the whole path
+       from A to B on every gallery T-coil, ``tests/test_coil_model.py``
+       that the model's subcircuit holds exactly two inductors and one
+       coupling, and both domlay configurations plant the
+       coupling_sign_flipped fault (Coil model builder). No bench stitches a
+       coil into a netlist yet, so the test of each stitched netlist comes
+       with the TIA, pending ``domlay:tia:sky130`` and
+       ``domlay:tia:sg13g2``.
    * - 5
      - About 180 ngspice processes and 430 transients for each TIA
        configuration, plus faults, did not fit 60 minutes on 2 cores under
@@ -108,8 +112,9 @@ that part and its row in ``signoff/pending``.
      - ``signoff extract`` on the 1:1 coil in issue 3: the netlist keeps
        40 % of the ring's resistance and no plain metal, and "rc" crashes
        Magic (Octagonal interleaved coil, Extraction of the plain metal).
-       The bench that adds the remainder and spec:coil_rdc are not built
-       yet, pending ``domlay_sky130:spec:coil_rdc``.
+       The coil bench adds the remainder, and spec:coil_rdc passes on
+       SKY130 with a worst error of 1.50 % (Coil model builder, Comparison
+       with the extraction).
    * - 7
      - The SG13G2 LVS deck cuts TopMetal1 and TopMetal2 under IND out of its
        connectivity. A CT underpass under a marker is an open, and a shorting
@@ -151,10 +156,13 @@ that part and its row in ``signoff/pending``.
        hand calculation of a T-coil's halves and a comparison with Magic's
        capacitance of the uncut coil (Octagonal interleaved coil, Extraction
        on SG13G2). Magic finds no resistance on the coil, so the leads'
-       resistance outside the marker is not in it. spec:coil_rdc and
-       spec:coil_cap on SG13G2, and a planted factor of 2 in a capacitance
-       table, which must fail coil_cap, are not built yet, pending
-       ``domlay_sg13g2:spec:coil_rdc`` and ``domlay_sg13g2:spec:coil_cap``.
+       resistance outside the marker is not in it. spec:coil_rdc passes on
+       SG13G2 with a worst error of 0.83 %. spec:coil_cap runs and is not
+       met, because Magic extracts no coupling between 45-degree edges
+       (Coil model builder, Comparison with the extraction), and stays
+       open as ``domlay_sg13g2:spec:coil_cap``. A factor of 2 planted in
+       the winding layer's fringe of a copied table fails a capacitance
+       figure that meets coil_cap (``tests/test_coil_bench.py``).
    * - 10
      - Snapping each chamfer on its own put 44 of 99 diagonal gaps of the
        thesis grid under 1.6 um on SKY130 met5, the worst at 1.598 um, and

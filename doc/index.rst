@@ -13,6 +13,8 @@ schematic from the same parameters.
    mirror
    ccpair
    coil
+   model
+   trends
    latchup
    wide_space
    build_times

@@ -1,0 +1,435 @@
+Coil model builder
+==================
+
+The package ``domlay_model`` (``model/domlay_model``) models a coil of
+``domlay::coil`` from its geometry record and the kit's rule table. It gives
+the self-inductance of the two windings, Lp and Ls, their mutual inductance M
+and coupling k = M / sqrt(Lp Ls), the T-network, the DC resistance between
+the ports that each winding joins, the capacitance to the substrate and
+between the windings, and the self-resonant frequency of each winding. The
+model that a simulation takes is exactly two inductors and one coupling. The
+package needs numpy and the standard library only.
+
+A separate module, ``neumann``, computes Lp, Ls and M again by numerical
+integration, and the tests hold the two within 10 % on every gallery coil.
+
+Operation
+---------
+
+``make`` exports each kit's rule table as ``build/KIT/rules.json`` and
+copies the package into ``build/python``. A coil is then modelled with
+
+.. code-block:: sh
+
+   PYTHONPATH=build/python python3 -m domlay_model build build/KIT/CELL.json build/KIT/rules.json \
+       [--json OUT.json] [--spice OUT.spice]
+
+which prints a short report. ``--json`` writes every figure, and
+``--spice`` the subcircuit CELL_model. A missing or garbled record or table,
+a segment of zero length or width, a winding that does not run unbroken from
+its first port to its second, and a landing without a via cut stop the
+command with exit 2 and a message that names the fault.
+
+.. list-table:: The subcircuit CELL_model
+   :header-rows: 1
+
+   * - Mode
+     - Ports
+     - Elements
+   * - transformer
+     - P1 P2 S1 S2
+     - Lp from P1 to P2, Ls from S1 to S2, and Kps Lp Ls k
+   * - tcoil
+     - A B CT
+     - Lp from A to CT, Ls from CT to B, and Kps Lp Ls k
+
+.. list-table:: The JSON figures
+   :header-rows: 1
+
+   * - Key
+     - Contents
+   * - inductance_h
+     - Lp, Ls, M and k
+   * - t_network_h
+     - L1, L2 and LM for a transformer, L1, L2 and centre for a T-coil
+   * - end_to_end_h
+     - For a T-coil, Lp + Ls + 2M, the inductance from A to B with the tap open
+   * - resistance_ohm
+     - P1-P2 and S1-S2, or A-CT and CT-B
+   * - branch_resistance_ohm
+     - Each winding's chain, for a T-coil A, B and the tap's lead CT
+   * - capacitance_f
+     - substrate, the whole coil to the substrate, and between, P to S
+   * - winding_capacitance_f
+     - Each winding's capacitance to the substrate and to the other winding
+   * - self_resonance_hz
+     - 1 / (2 pi sqrt(L C)) for each winding, with L its self-inductance
+       and C its winding capacitance
+   * - length_m
+     - The centre-line length of each chain
+
+Sign convention and paths
+-------------------------
+
+A winding's current runs from its first port to its second: P1 to P2, S1 to
+S2, A to CT and CT to B. M is positive when the two currents produce flux in
+the same sense, and the coupling Kps takes its sign, so that the dot of each
+inductor is at its first node.
+
+The transformer's two paths are the chains P and S of the record. In a
+T-coil the halves A and B meet the tap's lead CT at the junction, so Lp is
+the path from A through the junction and up the lead to the tap port, and
+Ls the path down the lead and on through B. The lead lies in both paths, once
+in each sense, and drops out of Lp + Ls + 2M, which is therefore the
+inductance of A and B alone.
+
+.. list-table:: T-network
+   :header-rows: 1
+
+   * - Mode
+     - L1
+     - L2
+     - Third branch
+   * - transformer, with the common terminal of section 2.2.3 of Monolithic
+       Transformers for RF Electronics
+     - Lp - M
+     - Ls - M
+     - LM = M
+   * - tcoil, halves in series aiding
+     - Lp + M
+     - Ls + M
+     - centre = -M
+
+Inductance
+----------
+
+Every centre-line segment of the record is a straight bar of its width and
+the thickness of its layer, at the height of the middle of that layer. The
+inductance of a path is the sum over every pair of its bars (Greenhouse's
+method). A bar's own inductance is Grover's
+L = (mu0 l / 2 pi) [ln(2l / (w + t)) + 0.50049 + (w + t) / 3l]. Two parallel
+bars take the mutual inductance of two filaments at Greenhouse's geometric
+mean distance of two strips, or at the bar's own mean distance of
+0.2235 (w + t) where they lie on one line. Bars at 45 and 135 degrees, and
+bars on the two layers, take Grover's closed form for two straight filaments
+in any position, and perpendicular bars give zero. A bar that appears in both
+paths, as the tap's lead does, counts with its own inductance.
+
+Resistance
+----------
+
+A chain's resistance is the sum of length over width times the sheet
+resistance of each segment's layer (coil.winding_sheet_mohm and
+coil.underpass_sheet_mohm), plus one landing wherever it changes layer. A
+landing is coil.via_cut_mohm over the number of cuts in its cut area, which
+the builder counts as Magic's squares-grid rule places them, with the
+table's border, cut size and space. At the T-coil's junction the landing
+counts for A, which ends there. The cut count equals the drawn count on every
+landing of the gallery (``tests/test_coil_model.py``).
+
+Capacitance
+-----------
+
+Each bar has its area capacitance and the fringe capacitance of its two long
+edges to the substrate, at the values of its layer in the rule table. Where
+a bar of the same layer runs parallel beside an edge within
+coil.sidewall_halo_um, the nearest such bar over each part of the edge
+shields its fringe, and the two couple by the sidewall value over the gap
+plus the offset. The edge then keeps (2 / pi) atan(0.02 C_a g) of its
+fringe, with C_a the area capacitance in aF/um2 and g the gap in um, which
+is how Magic's extractor spreads fringe capacitance. A sidewall between two
+windings adds to their capacitance between. Where the winding layer of one
+winding crosses the underpass of the other, the overlap W1 W2 / sin(angle)
+takes the crossing value instead of the area capacitance. The chains' end
+faces, the landings' pads beyond the bars and the fringe from an edge of one
+layer onto the other layer are left out.
+
+On two parallel lines 100 um long, 2 um wide and 1.6 um apart, the model
+agrees with Magic's extraction within 0.2 % on both kits, once Magic's
+fringe of the four end faces is added (``test_lines_against_magic``, in the
+CI run at commit 4e7b200).
+
+Neumann check
+-------------
+
+``domlay_model.neumann`` shares no code with the sum above. It splits each
+bar into a grid of filaments across its width and thickness and integrates
+the Neumann double line integral over every pair of filaments by composite
+Gauss-Legendre quadrature, with panels graded towards the point where two
+filaments come closest. Where a bar meets itself the two grids differ by one
+row and one column, so that no two filaments coincide. Bars within two
+cross-section sizes of each other take 8 filaments, within eight sizes 4,
+and farther bars one. On a bar of 100 by 2 by 3 um it is 0.22 % above the
+exact value, and on two filaments at 45 degrees 0.33 % below Grover's
+formula (``tests/test_neumann.py``, in the CI run at commit 4e7b200).
+
+``tests/test_coil_agreement.py`` requires the two within 10 % on Lp, Ls and
+M, with the same sign of M, on every gallery coil of both kits, and on the
+T-coil's inductance from A to B with the tap open. The table below gives the
+figures. Lp, Ls and k by Neumann stand beside the model's.
+
+On the largest gallery coil, coil_4x5_w10p995 of SKY130 with 138 bars, the
+Greenhouse sum of Lp, Ls and M took 0.010 s of processor time and the
+Neumann check 16.7 to 18.8 s, a ratio of about 1700, in three runs at commit
+cb6062d on one core with OPENBLAS_NUM_THREADS=1.
+
+Comparison with the extraction
+------------------------------
+
+The coil bench (``benches/coil.py``, described in the coil page) compares the
+model's resistance and capacitance with the netlist that signoff simulates:
+signoff's own extraction on SKY130, and the project's own extraction of
+``domlay/coil_extract.py`` on SG13G2. The rows coil_rdc (10 %) and coil_cap
+(25 %) hold the worst error of every figure of every gallery coil.
+
+.. list-table:: Worst errors from ``signoff run signoff/domlay_KIT.toml -D polarity=n`` at commit cb6062d
+   :header-rows: 1
+
+   * - Kit
+     - Resistance
+     - Capacitance to the substrate
+     - Capacitance between the windings
+   * - SKY130
+     - 1.50 % (coil_1x2_w8p585)
+     - 37.8 % (coil_2x3)
+     - 92.0 % (coil_2x3)
+   * - SG13G2
+     - 0.83 % (tcoil_2x2_w6)
+     - 40.7 % (coil_2x3)
+     - 101 % (coil_2x3)
+
+coil_rdc is met on both kits. On SKY130 about 60 % of each winding's
+resistance in that comparison is the remainder that the bench adds at the
+table's sheet resistance, so the row holds the model to the kit's metal
+resistor models only on the marked sides.
+
+coil_cap is not met. Magic extracts neither sidewall coupling nor fringe
+shielding on a 45-degree edge (its coupling code skips non-Manhattan
+boundaries). Two parallel metal5 lines at 45 degrees and 1.6 um apart come
+out as two lone lines, with no capacitance between them and the whole fringe
+of both facing edges to the substrate (``test_diagonal_lines_against_magic``,
+a listed miss in ``tests/misses``). Half of every octagon's sides are such
+edges, so the extraction puts too much capacitance to the substrate and too
+little between the windings, where the model couples and shields them. Three
+runs, at commit cb6062d, narrow it down.
+
+.. list-table:: coil_cap attempts
+   :header-rows: 1
+
+   * - Run
+     - Worst substrate error
+     - Worst between error
+   * - The model as built
+     - 37.8 % SKY130, 40.7 % SG13G2
+     - 92.0 % SKY130, 101 % SG13G2
+   * - A copy of the model that treats the 45-degree edges as Magic does, without
+       coupling or shielding, run through the bench on the same netlists
+     - 0.94 % SKY130, 1.24 % SG13G2
+     - 39.6 % SKY130 (coil_4x5_w10p995), 16.1 % SG13G2
+   * - Two parallel Manhattan lines against Magic
+     - within 0.2 %
+     - within 0.2 %
+
+With the 45-degree edges taken out of the model as Magic takes them out, the
+substrate figures agree within 1.3 % on every coil of both kits, so that
+difference is wholly Magic's treatment of those edges. The copy is not the
+model, because the coupling it leaves out is real. The capacitance between
+the windings then still reads 10 to 40 % low against Magic, most on the wide
+coil_4x5_w10p995. The cause of that remainder was not traced. One part the
+model leaves out is the fringe from an edge of one layer onto the metal of
+the other, which Magic extracts by the sideoverlap rules of its technology
+file. The row stays open in ``signoff/pending``.
+
+Gallery figures
+---------------
+
+The tables are printed by ``PYTHONPATH=build/python python3
+doc/model_table.py KIT`` at commit f14a2fb. R is given for P1 to P2 and S1
+to S2, or A to CT and CT to B, C and the self-resonance for each winding.
+
+SKY130
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Lp (nH)
+     - Ls (nH)
+     - k
+     - Lp, Ls, k by Neumann
+     - R (ohm)
+     - C (fF)
+     - Self-resonance (GHz)
+   * - coil_1x1
+     - 0.100
+     - 0.115
+     - 0.521
+     - 0.098, 0.114, 0.527
+     - 3.15, 3.28
+     - 19.1, 20.7
+     - 115.4, 103.1
+   * - coil_1x2_w4p105
+     - 0.248
+     - 0.672
+     - 0.593
+     - 0.246, 0.667, 0.598
+     - 2.81, 5.78
+     - 46.0, 80.4
+     - 47.1, 21.7
+   * - coil_1x2_w4p715
+     - 0.498
+     - 1.384
+     - 0.611
+     - 0.496, 1.379, 0.614
+     - 4.07, 8.22
+     - 72.9, 137.2
+     - 26.4, 11.5
+   * - coil_1x2_w8p585
+     - 0.535
+     - 1.418
+     - 0.557
+     - 0.532, 1.410, 0.561
+     - 2.65, 5.32
+     - 105.5, 197.4
+     - 21.2, 9.5
+   * - coil_2x2
+     - 0.514
+     - 0.575
+     - 0.733
+     - 0.511, 0.572, 0.735
+     - 8.75, 9.22
+     - 69.8, 73.6
+     - 26.6, 24.5
+   * - coil_2x3
+     - 0.576
+     - 1.074
+     - 0.774
+     - 0.573, 1.069, 0.776
+     - 9.40, 13.96
+     - 84.0, 106.9
+     - 22.9, 14.9
+   * - coil_2x3_w4p105
+     - 1.768
+     - 3.239
+     - 0.718
+     - 1.764, 3.233, 0.720
+     - 11.25, 16.95
+     - 159.2, 233.8
+     - 9.5, 5.8
+   * - coil_3x4_w4p415
+     - 2.226
+     - 3.394
+     - 0.781
+     - 2.219, 3.384, 0.783
+     - 12.08, 16.24
+     - 203.8, 260.3
+     - 7.5, 5.4
+   * - coil_4x5_w10p995
+     - 4.323
+     - 5.867
+     - 0.772
+     - 4.304, 5.843, 0.777
+     - 9.51, 11.94
+     - 557.0, 675.9
+     - 3.2, 2.5
+   * - tcoil_2x2
+     - 0.420
+     - 0.487
+     - 0.709
+     - 0.417, 0.484, 0.713
+     - 8.26, 8.90
+     - 60.2, 64.4
+     - 31.7, 28.4
+
+SG13G2
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Lp (nH)
+     - Ls (nH)
+     - k
+     - Lp, Ls, k by Neumann
+     - R (ohm)
+     - C (fF)
+     - Self-resonance (GHz)
+   * - coil_2x2
+     - 0.298
+     - 0.357
+     - 0.728
+     - 0.292, 0.351, 0.729
+     - 6.47, 6.67
+     - 38.9, 42.2
+     - 46.7, 41.0
+   * - coil_2x3
+     - 0.357
+     - 0.657
+     - 0.766
+     - 0.352, 0.647, 0.766
+     - 6.73, 10.06
+     - 47.4, 60.6
+     - 38.7, 25.2
+   * - tcoil_1x1
+     - 0.056
+     - 0.074
+     - 0.446
+     - 0.053, 0.071, 0.455
+     - 4.00, 4.13
+     - 10.1, 12.0
+     - 212.3, 169.0
+   * - tcoil_2x2
+     - 0.301
+     - 0.367
+     - 0.717
+     - 0.295, 0.361, 0.719
+     - 7.61, 7.88
+     - 38.8, 42.4
+     - 46.6, 40.3
+   * - tcoil_2x2_w6
+     - 0.823
+     - 1.013
+     - 0.652
+     - 0.814, 1.005, 0.658
+     - 3.39, 3.64
+     - 86.4, 98.2
+     - 18.9, 16.0
+   * - tcoil_3x3_w4
+     - 1.387
+     - 1.639
+     - 0.782
+     - 1.375, 1.627, 0.786
+     - 6.96, 7.32
+     - 123.4, 133.8
+     - 12.2, 10.7
+
+Tests
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - What it holds
+   * - ``tests/test_coil_model.py``
+     - Hand calculations of a straight bar, a bar cut in two, an octagonal
+       ring against a circular loop of the same perimeter (within 3 %), the
+       resistance and capacitance of a two-line case, the self-resonance and
+       both T-networks. Inclined and skew bars against a midpoint sum,
+       perpendicular bars, the coupling sign, the T-coil's path from A to B,
+       the subcircuit in ngspice, the via cuts against the layout, the two
+       lines against Magic, and refused inputs
+   * - ``tests/test_neumann.py``
+     - The Neumann module against Grover's formulas, and its refusals
+   * - ``tests/test_coil_agreement.py``
+     - Greenhouse against Neumann on every gallery coil, and the coupling
+       sign test that catches the fault coupling_sign_flipped
+   * - ``tests/test_coil_bench.py``
+     - The coil bench, with a factor of 2 planted in a capacitance value of
+       a copied rule table, which fails coil_cap
+
+The fault coupling_sign_flipped (``tests/faults/coupling_sign_flipped.patch``)
+flips the sign of M in the builder. Both domlay configurations plant it and
+run the coupling sign test, which fails on it.

@@ -4,6 +4,8 @@ domlay is a Magic Tcl library of analog layout primitives. It draws the same cir
 
 This release carries the SKY130 and SG13G2 rule tables, NMOS and PMOS finger rows, p-substrate and n-well tie rings of any width with as many contact rows as fit, the current mirror with dummies inside its guard ring, the common-centroid pair in one row (ABBA) or two (ABBA over BAAB), and the octagonal interleaved transformer and T-coil with their geometry record and own layout checks. The rows, rings, mirrors, pairs and coils are drawn on both kits and pass drc and pex there. They pass lvs too, but for the SG13G2 transformer, which the kit's LVS deck can't recognise and which stays open in `signoff/pending`. On SG13G2 the T-coil is the kit's inductor3, and signoff simulates the project's own extraction of each coil.
 
+The coil model builder, the Python package `domlay_model` in `model/`, gives each coil's inductances, coupling, T-network, resistance, capacitance and self-resonance from its geometry record and the kit's rule table, and writes the two inductors and one coupling that a simulation takes (`doc/model.rst`). Its winding resistance meets coil_rdc on both kits. Its capacitance misses coil_cap, because Magic extracts no coupling between 45-degree edges, and the row stays open in `signoff/pending`.
+
 ## Use
 
 Load the library into Magic, choose a kit, and call a generator with its parameters in um.
@@ -25,15 +27,15 @@ On a fresh machine these two commands do all the set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every layout (GDS) and schematic of the gallery of each kit into `build/`, and the project's own extraction of each SG13G2 coil |
-| `make test` | Builds, runs the unit tests and the coil checks and the SG13G2 LU.b and wide-metal spacing checks of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
+| `make` | Builds every layout (GDS) and schematic of the gallery of each kit into `build/`, the project's own extraction of each SG13G2 coil and each kit's rule table as JSON, and installs the Python packages and the model builder into `build/python` |
+| `make test` | Builds, runs the unit tests, prints the trend report (`doc/trends.rst`), runs the coil checks and the SG13G2 LU.b and wide-metal spacing checks of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
 
 `make test` takes its Python packages from `requirements.txt`, which pins each of them to one version. When python3 lacks any package of the list or has another version of it, `make test` empties `build/python` and installs the whole list there from PyPI with `pip install --target`, so it needs neither root nor a writable HOME. The tests and checks then run with `build/python` first on `PYTHONPATH`. The list is for Python 3.11 or newer.
 
 | Package | Use |
 |---|---|
-| klayout | Reads the GDS in the coil, LU.b and wide-metal spacing checks and their tests, and adds the inductor layers to the SG13G2 coils and cuts their leads for extraction |
-| numpy | Measures width and gap across the coil's diagonal edges in the coil geometry test |
+| klayout | Reads the GDS in the coil, LU.b and wide-metal spacing checks and their tests, adds the inductor layers to the SG13G2 coils and cuts their leads for extraction, and counts the SKY130 coils' via cuts for the coil bench |
+| numpy | Computes the coil model builder's sums and integrals, and measures width and gap across the coil's diagonal edges in the coil geometry test |
 | packaging | Reads the requirements of each pinned package in the package list test, and is needed by pytest |
 | pytest | Runs the tests |
 | iniconfig, pluggy, pygments | Needed by pytest |
@@ -48,7 +50,7 @@ On a fresh machine these two commands do all the set-up.
 | Magic 8.3 | Draws the layouts with the kit's start-up file, and extracts the capacitance of each SG13G2 coil for its own netlist (`domlay/coil_extract.py`) |
 | ngspice | Runs the benches under `signoff` and the bench test |
 | tclsh 8.6 | Runs the geometry and netlists outside Magic |
-| Python 3.11 | Runs the tests and checks, with the packages of `requirements.txt` |
+| Python 3.11 | Runs the tests, checks, coil bench and model builder, with the packages of `requirements.txt` |
 
 Every package that the project needs is served on this machine, so no stand-in package is used.
 
