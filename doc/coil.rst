@@ -750,7 +750,7 @@ inside its pad. The T-coil's junction landing counts for A, which ends
 there, and the tap's lead and landing for CT. The remainder of coil_1x1 is
 2.2202 ohm for P and 2.2884 ohm for S, the hand calculation that
 ``tests/test_coil_bench.py`` holds and that passed in the CI run at commit
-4e7b200. On SG13G2 nothing is added, because
+66e8d63. On SG13G2 nothing is added, because
 the project's extraction carries each winding whole. The code shares
 nothing with the model builder.
 
@@ -786,7 +786,7 @@ and each box one body.
 
 A capacitor between two nodes of one winding counts for neither. In
 coil_1x1 of SKY130 the netlist of ``signoff run signoff/domlay_sky130.toml -D
-polarity=n`` at commit cb6062d holds 1.22 fF between the right sides of
+polarity=n`` at commit 66e8d63 holds 1.22 fF between the right sides of
 rings 0 and 1, and no capacitor between the lower right diagonals beside
 them (net_8_285_n22_m5 of P and net_9_78_n25_6_m5 of S), which run
 parallel 1.6 um apart. That diagonal of P carries 1.59 fF to the substrate,

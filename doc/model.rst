@@ -147,7 +147,7 @@ layer onto the other layer are left out.
 On two parallel lines 100 um long, 2 um wide and 1.6 um apart, the model
 agrees with Magic's extraction within 0.2 % on both kits, once Magic's
 fringe of the four end faces is added (``test_lines_against_magic``, in the
-CI run at commit 4e7b200).
+CI run at commit 66e8d63).
 
 Neumann check
 -------------
@@ -161,7 +161,8 @@ row and one column, so that no two filaments coincide. Bars within two
 cross-section sizes of each other take 8 filaments, within eight sizes 4,
 and farther bars one. On a bar of 100 by 2 by 3 um it is 0.22 % above the
 exact value, and on two filaments at 45 degrees 0.33 % below Grover's
-formula (``tests/test_neumann.py``, in the CI run at commit 4e7b200).
+formula, computed at commit 66e8d63 on the cases of
+``tests/test_neumann.py``, which hold them within 1 %.
 
 ``tests/test_coil_agreement.py`` requires the two within 10 % on Lp, Ls and
 M, with the same sign of M, on every gallery coil of both kits, and on the
@@ -169,9 +170,10 @@ T-coil's inductance from A to B with the tap open. The table below gives the
 figures. Lp, Ls and k by Neumann stand beside the model's.
 
 On the largest gallery coil, coil_4x5_w10p995 of SKY130 with 138 bars, the
-Greenhouse sum of Lp, Ls and M took 0.010 s of processor time and the
-Neumann check 16.7 to 18.8 s, a ratio of about 1700, in three runs at commit
-cb6062d on one core with OPENBLAS_NUM_THREADS=1.
+Greenhouse sum of Lp, Ls and M took 0.015 to 0.022 s of processor time and
+the Neumann check 15.8 to 16.5 s, a ratio of 750 to 1060, in three runs at
+commit 66e8d63 on one core with OPENBLAS_NUM_THREADS=1. The first run's sum
+is the slowest, because it includes numpy's first calls.
 
 Comparison with the extraction
 ------------------------------
@@ -182,7 +184,7 @@ signoff's own extraction on SKY130, and the project's own extraction of
 ``domlay/coil_extract.py`` on SG13G2. The rows coil_rdc (10 %) and coil_cap
 (25 %) hold the worst error of every figure of every gallery coil.
 
-.. list-table:: Worst errors from ``signoff run signoff/domlay_KIT.toml -D polarity=n`` at commit cb6062d
+.. list-table:: Worst errors from ``signoff run signoff/domlay_KIT.toml -D polarity=n`` at commit 66e8d63
    :header-rows: 1
 
    * - Kit
@@ -211,7 +213,8 @@ of both facing edges to the substrate (``test_diagonal_lines_against_magic``,
 a listed miss in ``tests/misses``). Half of every octagon's sides are such
 edges, so the extraction puts too much capacitance to the substrate and too
 little between the windings, where the model couples and shields them. Three
-runs, at commit cb6062d, narrow it down.
+runs on the code of commit 66e8d63, with the netlists of its CI run, narrow
+it down.
 
 .. list-table:: coil_cap attempts
    :header-rows: 1
@@ -222,8 +225,10 @@ runs, at commit cb6062d, narrow it down.
    * - The model as built
      - 37.8 % SKY130, 40.7 % SG13G2
      - 92.0 % SKY130, 101 % SG13G2
-   * - A copy of the model that treats the 45-degree edges as Magic does, without
-       coupling or shielding, run through the bench on the same netlists
+   * - A copy of the model that treats the 45-degree edges as Magic does,
+       without coupling or shielding, run through the bench on the same
+       netlists. The copy skips the search for facing bars on every bar
+       that is neither horizontal nor vertical.
      - 0.94 % SKY130, 1.24 % SG13G2
      - 39.6 % SKY130 (coil_4x5_w10p995), 16.1 % SG13G2
    * - Two parallel Manhattan lines against Magic
@@ -244,7 +249,7 @@ Gallery figures
 ---------------
 
 The tables are printed by ``PYTHONPATH=build/python python3
-doc/model_table.py KIT`` at commit f14a2fb. R is given for P1 to P2 and S1
+doc/model_table.py KIT`` at commit 66e8d63. R is given for P1 to P2 and S1
 to S2, or A to CT and CT to B, C and the self-resonance for each winding.
 
 SKY130

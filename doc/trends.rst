@@ -122,8 +122,8 @@ the thesis never fails it.
 Results
 -------
 
-The figures below are from ``make trends`` at commit ea3e0c6. Its step
-took 12.2 s for both kits, one kit after the other.
+The figures below are from ``make trends`` in the CI run at commit 66e8d63.
+Its step took 11.0 s for both kits, one kit after the other.
 
 Both kits build every point at W 10 um and refuse the same 24 others, because
 the opening is below the least opening at which the innermost crossing still
