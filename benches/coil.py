@@ -10,6 +10,9 @@ import sys
 import klayout.db as db
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "checks"))
+import gds_file  # noqa: E402
+
 # Magic's netlist of a SKY130 coil holds the marked sides only, so the bench
 # adds the rest of each winding. The SG13G2 netlist is the project's own
 # extraction and carries each winding whole.
@@ -268,15 +271,12 @@ def capacitance(cell, circuit, record, remainder):
 # the plain metal of SKY130
 
 def cut_counter(record, gds):
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise Unusable(f"the GDS {gds} can't be read: {error}") from None
-    if len(layout.top_cells()) != 1 or abs(layout.dbu - 0.001) > 1e-9:
-        raise Unusable(f"the GDS {gds} needs one top cell and a database unit of 1 nm")
+        layout, top = gds_file.read(gds)
+    except gds_file.Unusable as error:
+        raise Unusable(str(error)) from None
     layer = layout.layer(*record["layers"]["via"]["gds"])
-    cuts = db.Region(layout.top_cells()[0].begin_shapes_rec(layer)).merged()
+    cuts = db.Region(top.begin_shapes_rec(layer)).merged()
 
     def count(pad):
         return cuts.inside(db.Region(db.Box(*pad))).count()

@@ -257,17 +257,23 @@ def test_planted_factor_of_two_in_the_fringe_fails_a_figure_that_passed(tmp_path
     assert own["cap_err_pct"][0] <= 25 < planted["cap_err_pct"][0]
 
 
-# coil_1x1 of SKY130 with its record replaced, or left out where text is empty
-def run_with_record(tmp_path, text):
+# coil_1x1 of SKY130 with one of its built files replaced, or left out where
+# content is None
+def run_with_file(tmp_path, replaced, content):
     build = tmp_path / "build"
     build.mkdir()
-    for name in ("coil_1x1.gds", "rules.json"):
-        shutil.copy(built("sky130", name), build / name)
-    if text:
-        (build / "coil_1x1.json").write_text(text)
+    for name in ("coil_1x1.json", "coil_1x1.gds", "rules.json"):
+        if name != replaced:
+            shutil.copy(built("sky130", name), build / name)
+    if content is not None:
+        (build / replaced).write_bytes(content)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(MADE_UP)
     return run(tmp_path, "sky130", ["coil_1x1"], netlist, model={}, options=["--build", str(build)])
+
+
+def run_with_record(tmp_path, text):
+    return run_with_file(tmp_path, "coil_1x1.json", text.encode() if text else None)
 
 
 def test_missing_netlist_cannot_run(tmp_path):
@@ -289,6 +295,12 @@ def test_missing_header_cannot_run(tmp_path):
 def test_missing_or_garbled_record_cannot_run(text, tmp_path):
     result = run_with_record(tmp_path, text)
     assert unusable(result) and "geometry record" in result.stderr
+
+
+@pytest.mark.parametrize("content", [None, b"not a GDS file"])
+def test_missing_or_garbled_gds_cannot_run(content, tmp_path):
+    result = run_with_file(tmp_path, "coil_1x1.gds", content)
+    assert unusable(result) and "coil_1x1.gds" in result.stderr
 
 
 def test_record_segment_without_a_width_cannot_run(tmp_path):
