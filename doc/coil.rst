@@ -962,15 +962,17 @@ Faults
      - lvs
    * - ports_swapped
      - The texts of P1 and P2 exchanged in the layout of every transformer
-     - lvs
+     - lvs on SKY130, the port check on SG13G2
    * - shorted_turn_underpass
      - An underpass bridge under the middle of the right sides of rings 0
        and 1, with a via up to each ring
      - The coil connectivity check on SG13G2, where lvs passes it
 
 On SKY130 the faults are entries of ``signoff/domlay_sky130.toml`` but
-shorted_turn_underpass, and on SG13G2 coil_asymmetric, shorted_turn and
-shorted_turn_underpass are entries of ``signoff/domlay_sg13g2.toml``, caught
-by ``make checks KITS=sg13g2``. There shorted_turn is planted a second time
+shorted_turn_underpass, and on SG13G2 coil_asymmetric, shorted_turn,
+shorted_turn_underpass and ports_swapped are entries of
+``signoff/domlay_sg13g2.toml``, caught by ``make checks KITS=sg13g2``. The
+kit's deck makes no device for a transformer, so on SG13G2 ports_swapped is
+the port check's to catch. There shorted_turn is planted a second time
 as shorted_turn_nr_r, which lvs catches because the TopMetal2 bridge joins
 two pieces of the winding and the deck's nr_r drops by one.
