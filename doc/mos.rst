@@ -13,6 +13,13 @@ each get a metal2 track above the row, with the drain track lowest. Active
 gates join a poly bus above the row, and dummy gates join poly buses below
 the row that are contacted to the source at the outer columns.
 
+Every metal2 track is at least as long as the kit's least metal2 area asks
+for at its width (``m2.min_area``), so a track that serves a single column
+grows about its middle. A top gate that no track takes keeps the metal1 pad
+of its contact alone, and the pad grows away from the row to the least
+metal1 area (``m1.min_area``). Neither case occurs in the gallery, where
+every track spans more than one via and the gate always has a track.
+
 Ports
 -----
 

@@ -34,7 +34,8 @@ table can't run commands.
      - ``poly.*``, ``gate.*``, ``contact.*``, ``li.*``, ``m1.*``,
        ``via1.*``, ``m2.*``, ``well.*``, ``tap.*``. ``m1.wide_width`` and
        ``m1.wide_space`` give the width from which metal1 keeps the
-       wide-metal spacing
+       wide-metal spacing, and ``m1.min_area`` and ``m2.min_area`` the
+       least area of a metal1 and a metal2 piece in nm2
    * - stacks
      - ``stack.diff``, ``stack.tap``, ``stack.poly``, ``stack.polymetal``:
        the layers from a contact up to its top layer, each with its

@@ -137,6 +137,7 @@ proc domlay::ccpair::lanes {anchors order floor bus} {
             set tx2 [expr {$tx2 eq "" ? $vx2 : max($tx2, $vx2)}]
         }
     }
+    lassign [domlay::mos::track_span $tx1 $tx2 $bus] tx1 tx2
     set shapes {}
     set extra {}
     set labels {}

@@ -107,6 +107,16 @@ proc domlay::steps {name} {
     return [expr {$value / $grid}]
 }
 
+# An area rule in nm2 becomes square grid steps.
+proc domlay::area_steps {name} {
+    set value [rule $name]
+    set square [expr {[rule grid.nm] ** 2}]
+    if {![string is integer -strict $value] || $value % $square != 0} {
+        error "domlay: key '$name' of kit '$domlay::kit' is not a whole number of square grid steps: '$value' nm2"
+    }
+    return [expr {$value / $square}]
+}
+
 proc domlay::snap {um} {
     set grid [rule grid.nm]
     return [expr {int(round($um * 1000.0 / $grid))}]

@@ -100,7 +100,7 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
         error "domlay::mos: net $net in up has no column and is not the top gate $topgate"
     }
     set row [row $type $w $l $nets $gates]
-    set topbus [top_gate_bus $row $topgate]
+    set topbus [top_gate_bus $row $topgate $up]
     set bottombuses [bottom_gate_buses $row $bottomgate]
     set sourcebus [source_bus $row $down $bus]
     set wiring [tracks $row $up [dict get $topbus anchors] [dict get $topbus top] $bus]
@@ -113,8 +113,10 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
 # The poly bus above the row, with top its upper edge (w without a bus).
 # Every column of the gate net is contacted to the bus, which reaches the
 # outer ones. anchors holds the metal1 box of the contact past the last
-# column, which the bus gets when the gate net has no column.
-proc domlay::mos::top_gate_bus {row topgate} {
+# column, which the bus gets when the gate net has no column. A gate net
+# left out of up keeps that pad alone, so the pad grows away from the row
+# to the least metal1 area.
+proc domlay::mos::top_gate_bus {row topgate up} {
     set type [dict get $row type]
     set w [dict get $row w]
     set nets [dict get $row nets]
@@ -178,11 +180,33 @@ proc domlay::mos::top_gate_bus {row topgate} {
         if {[llength $own]} {
             set own [domlay::geometry::move $own 0 $y1]
             lappend shapes {*}$own
-            dict lappend anchors $topgate [layer_box $own $m1]
+            set pad [layer_box $own $m1]
+            dict lappend anchors $topgate $pad
+            if {$topgate ni $up} {
+                lassign $pad px1 py1 px2 py2
+                set length [least_length m1.min_area [expr {$py2 - $py1}]]
+                lappend shapes [domlay::geometry::rect $m1 $px1 $py1 [expr {max($px2, $px1 + $length)}] $py2]
+            }
         }
         lappend shapes [domlay::geometry::rect $poly $x1 $busbottom $x2 $top]
     }
     return [dict create shapes $shapes top $top anchors $anchors]
+}
+
+# the least length of a line of this width that meets an area rule
+proc domlay::mos::least_length {key width} {
+    set area [domlay::area_steps $key]
+    return [expr {($area + $width - 1) / $width}]
+}
+
+# A track that spans x1 to x2 grows about its middle to the least metal2 area.
+proc domlay::mos::track_span {x1 x2 width} {
+    set short [expr {[least_length m2.min_area $width] - ($x2 - $x1)}]
+    if {$short > 0} {
+        set x1 [expr {$x1 - $short / 2}]
+        set x2 [expr {$x2 + $short - $short / 2}]
+    }
+    return [list $x1 $x2]
 }
 
 # A poly contact to metal1 past the last column, at height 0, clear of that
@@ -349,6 +373,9 @@ proc domlay::mos::tracks {row up anchors top bus} {
         }
     }
     # every track spans all the columns it serves and those of the others
+    if {[llength $up]} {
+        lassign [track_span $tx1 $tx2 $bus] tx1 tx2
+    }
     set track [expr {$ceiling + $m2space}]
     foreach net $up {
         set vy1 [expr {$track + ($bus - $viasize) / 2}]

@@ -105,3 +105,48 @@ def test_gate_net_in_up_that_is_not_the_top_gate_is_named_so(tcl):
 def test_net_in_up_on_no_column_is_named(tcl):
     refused(tcl("domlay::use sky130; domlay::mos::array n 200 100 {S D S} {G G} S {D Q} G none 100"),
             "net Q", "no column")
+
+
+# least metal areas in nm2: met1.6 and met2.6 on SKY130, M1.d and Mn.d on SG13G2
+METAL_AREA = {"sky130": {"metal1": 83000, "metal2": 67600}, "sg13g2": {"metal1": 90000, "metal2": 144000}}
+
+
+def areas(kit, found, layer):
+    owner = nets(kit, found)
+    pieces = {}
+    for index, shape in enumerate(found):
+        if shape[0] == layer:
+            pieces.setdefault(owner[index], []).append(shape[1:])
+    found_areas = []
+    for boxes in pieces.values():
+        xs = sorted({x for box in boxes for x in (box[0], box[2])})
+        ys = sorted({y for box in boxes for y in (box[1], box[3])})
+        area = 0
+        for x1, x2 in zip(xs, xs[1:]):
+            for y1, y2 in zip(ys, ys[1:]):
+                if any(box[0] <= x1 and x2 <= box[2] and box[1] <= y1 and y2 <= box[3] for box in boxes):
+                    area += (x2 - x1) * (y2 - y1)
+        found_areas.append(area * 25)
+    return found_areas
+
+
+def test_areas_of_touching_and_apart_pieces():
+    found = [("metal1", 0, 0, 10, 10), ("metal1", 5, 5, 15, 15), ("metal1", 30, 0, 32, 2)]
+    assert sorted(areas("sky130", found, "metal1")) == [100, 4375]
+
+
+# A net in up with a single column gets a track of one via. On SG13G2 its
+# metal2 is 0.29 um by 0.3 um, below the 0.144 um2 of Mn.d.
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_track_of_one_via_keeps_the_metal2_area(tcl, kit):
+    found = array(tcl, kit, f"n 200 100 {{S D S G}} {{G G G}} S {{D}} G none {BUS[kit]}")
+    assert min(areas(kit, found, "metal2")) >= METAL_AREA[kit]["metal2"]
+
+
+# A top gate left out of up keeps its poly contact past the last column,
+# whose metal1 pad then joins nothing.
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("up", ["{}", "{D}"])
+def test_top_gate_left_out_of_up_keeps_the_metal1_area(tcl, kit, up):
+    found = array(tcl, kit, f"n 200 100 {{S D S}} {{G G}} S {up} G none {BUS[kit]}")
+    assert min(areas(kit, found, "metal1")) >= METAL_AREA[kit]["metal1"]

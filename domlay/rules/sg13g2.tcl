@@ -73,15 +73,18 @@ key stack.polymetal {{metal1 0 50}} M1.c+M1.c1
 # Metals. Magic draws a via1 with the 5 nm enclosure of Mn.c around its cut,
 # and the enclosures below are the endcap less that. Metal1 keeps the
 # wide-metal spacing from a width above 300 nm, where Metal2 needs it only
-# above 390 nm, so a bus below the Metal1 width is safe on both.
+# above 390 nm, so a bus below the Metal1 width is safe on both. Areas are
+# in nm2.
 key li.space 180 M1.b
 key m1.space 180 M1.b
 key m1.wide_width 305 M1.e
 key m1.wide_space 220 M1.e
+key m1.min_area 90000 M1.d
 key via1.size 200 V1.a+2*Mn.c
 key via1.m1_enclosure 45 V1.c1-Mn.c
 key via1.m2_enclosure 45 Mn.c1-Mn.c
 key m2.space 210 Mn.b
+key m2.min_area 144000 Mn.d
 
 # wells and taps
 key well.tap_enclosure 240 NW.e

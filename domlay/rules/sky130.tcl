@@ -59,15 +59,17 @@ key stack.poly {{locali 0 80}} li.5
 key stack.tap_row_space 190 licon.2+mcon.2
 key stack.polymetal {{locali 0 80} {viali 0 0} {metal1 30 60}} li.5+met1.4+met1.5
 
-# metals
+# metals, with areas in nm2
 key li.space 170 li.3
 key m1.space 140 met1.2
 key m1.wide_width 3005 met1.3b
 key m1.wide_space 280 met1.3b
+key m1.min_area 83000 met1.6
 key via1.size 260 via.1a+2*via.4a
 key via1.m1_enclosure 30 via.5a-via.4a
 key via1.m2_enclosure 30 met2.5-met2.4
 key m2.space 140 met2.2
+key m2.min_area 67600 met2.6
 
 # wells and taps
 key well.tap_enclosure 180 diff/tap.10
