@@ -174,7 +174,7 @@ proc domlay::ccpair::lanes {anchors order floor bus} {
         lappend extra [domlay::geometry::rect $m2 $tx1 $bottom $tx2 $top]
         lappend labels [domlay::geometry::label $net $m2 $tx1 $bottom $tx2 $top]
         dict set tracks $net [list $tx1 $bottom $tx2 $top]
-        set top [expr {$bottom - $m2space}]
+        set top [expr {$bottom - [domlay::metal_space m2 $bus]}]
     }
     return [dict create shapes [concat $shapes $extra] labels $labels tracks $tracks]
 }

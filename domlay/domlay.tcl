@@ -107,6 +107,20 @@ proc domlay::steps {name} {
     return [expr {$value / $grid}]
 }
 
+# The space in grid steps that a metal line of this width keeps from other
+# nets: the ordinary space, or that of the widest wide-metal rule whose
+# width it reaches. The rules are applied whatever the parallel run, and a
+# rule with empty keys is not in the kit.
+proc domlay::metal_space {metal width} {
+    set space [steps $metal.space]
+    foreach rule {wide wider} {
+        if {[rule $metal.${rule}_width] ne "" && $width >= [steps $metal.${rule}_width]} {
+            set space [expr {max($space, [steps $metal.${rule}_space])}]
+        }
+    }
+    return $space
+}
+
 # An area rule in nm2 becomes square grid steps.
 proc domlay::area_steps {name} {
     set value [rule $name]

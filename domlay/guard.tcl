@@ -24,6 +24,10 @@ proc domlay::guard::check {parameters} {
         error "domlay::guard: width $width um is below [domlay::format_um $least] um\
                ([domlay::rulename contact.size] + 2 [domlay::rulename contact.diff_enclosure] on $domlay::kit)"
     }
+    if {[domlay::rule m1.max_width] ne "" && [domlay::snap $width] > [domlay::steps m1.max_width]} {
+        error "domlay::guard: width $width um is wider than [domlay::format_um [domlay::steps m1.max_width]] um,\
+               the widest m1 line without slots ([domlay::rulename m1.max_width] on $domlay::kit)"
+    }
     return $parameters
 }
 
@@ -109,11 +113,9 @@ proc domlay::guard::rows {width} {
     return $offsets
 }
 
-# A ring as wide as the kit's wide-metal width keeps the wide-metal spacing.
-proc domlay::guard::clearance {width} {
-    set metal [domlay::steps m1.space]
-    if {[domlay::snap $width] >= [domlay::steps m1.wide_width]} {
-        set metal [domlay::steps m1.wide_space]
-    }
+# The ring keeps the metal1 space of the wider of itself and the widest
+# metal1 line inside it, given in grid steps.
+proc domlay::guard::clearance {width {inner 0}} {
+    set metal [domlay::metal_space m1 [expr {max([domlay::snap $width], $inner)}]]
     return [expr {max([domlay::steps tap.diff_space], $metal, [domlay::steps poly.space])}]
 }

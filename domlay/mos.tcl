@@ -16,16 +16,22 @@ proc domlay::mos::check_size {generator type w l} {
     }
 }
 
-# The row keeps the ordinary metal spacing around its bus, so a bus as wide
-# as the kit's wide-metal width is refused.
+# A bus of any width is drawn with the wide-metal spacing of its width on
+# metal1 and metal2. Only a bus wider than a line may be without slots is
+# refused, because the generators draw no slots.
 proc domlay::mos::check_bus {generator bus} {
     if {![string is double -strict $bus] || $bus <= 0} {
         error "domlay::$generator: bus '$bus' must be a width in um"
     }
-    set wide [domlay::steps m1.wide_width]
-    if {[domlay::snap $bus] >= $wide} {
-        error "domlay::$generator: bus $bus um is not below [domlay::format_um $wide] um,\
-               where the wide-metal spacing applies ([domlay::rulename m1.wide_width] on $domlay::kit)"
+    foreach metal {m1 m2} {
+        if {[domlay::rule $metal.max_width] eq ""} {
+            continue
+        }
+        set widest [domlay::steps $metal.max_width]
+        if {[domlay::snap $bus] > $widest} {
+            error "domlay::$generator: bus $bus um is wider than [domlay::format_um $widest] um,\
+                   the widest $metal line without slots ([domlay::rulename $metal.max_width] on $domlay::kit)"
+        }
     }
 }
 
@@ -298,7 +304,7 @@ proc domlay::mos::source_bus {row down bus} {
     set nets [dict get $row nets]
     set stacks [dict get $row stacks]
     set m1 [domlay::rule layer.m1]
-    set m1space [domlay::steps m1.space]
+    set m1space [domlay::metal_space m1 $bus]
     set shapes {}
     set labels {}
     set lowest {}
@@ -316,12 +322,34 @@ proc domlay::mos::source_bus {row down bus} {
         set x2 [lindex [layer_box [lindex $stacks [lindex $columns end]] $m1] 2]
         lappend shapes [domlay::geometry::rect $m1 $x1 $busbottom $x2 $bustop]
         lappend labels [domlay::geometry::label $down $m1 $x1 $busbottom $x2 $bustop]
+        set straps {}
         foreach c $columns {
             lassign [layer_box [lindex $stacks $c] $m1] sx1 - sx2 sy2
             lappend shapes [domlay::geometry::rect $m1 $sx1 $busbottom $sx2 $sy2]
+            lappend straps [list $sx1 $sx2]
         }
+        lappend shapes {*}[halo_joins $straps $bustop $bus]
     }
     return [dict create shapes $shapes labels $labels]
+}
+
+# Straps that leave a wide bus closer than the halo space are joined over
+# the halo length above it, so that the metal attached to the bus is one
+# piece there.
+proc domlay::mos::halo_joins {straps bustop bus} {
+    if {[domlay::rule m1.halo_length] eq "" || $bus < [domlay::steps m1.wide_width]} {
+        return {}
+    }
+    set m1 [domlay::rule layer.m1]
+    set space [domlay::steps m1.halo_space]
+    set top [expr {$bustop + [domlay::steps m1.halo_length]}]
+    set joins {}
+    foreach left [lrange $straps 0 end-1] right [lrange $straps 1 end] {
+        if {[lindex $right 0] - [lindex $left 1] < $space} {
+            lappend joins [domlay::geometry::rect $m1 [lindex $left 1] $bustop [lindex $right 0] $top]
+        }
+    }
+    return $joins
 }
 
 # The drain and gate tracks on metal2 above everything drawn up to top.
@@ -339,6 +367,7 @@ proc domlay::mos::tracks {row up anchors top bus} {
     set viam1 [domlay::steps via1.m1_enclosure]
     set viam2 [domlay::steps via1.m2_enclosure]
     set m2space [domlay::steps m2.space]
+    set trackspace [domlay::metal_space m2 $bus]
     if {[llength $up] && $bus < $viasize + 2 * $viam2} {
         error "domlay::mos: bus [domlay::format_um $bus] um is too narrow for a via\
                ([domlay::rulename via1.size] and [domlay::rulename via1.m2_enclosure] on $domlay::kit)"
@@ -392,7 +421,7 @@ proc domlay::mos::tracks {row up anchors top bus} {
         }
         lappend extra [domlay::geometry::rect $m2 $tx1 $track $tx2 [expr {$track + $bus}]]
         lappend labels [domlay::geometry::label $net $m2 $tx1 $track $tx2 [expr {$track + $bus}]]
-        set track [expr {$track + $bus + $m2space}]
+        set track [expr {$track + $bus + $trackspace}]
     }
     return [dict create shapes [concat $shapes $extra] labels $labels]
 }
@@ -446,7 +475,8 @@ proc domlay::mos::ringed {parameters nets gates up topgate ports} {
     dict with parameters {}
     set array [array $type [domlay::snap $w] [domlay::snap $l] $nets $gates S $up $topgate S [domlay::snap $bus]]
     set shapes [dict get $array shapes]
-    set inner [domlay::geometry::grow [domlay::geometry::bbox $shapes] [domlay::guard::clearance $guard]]
+    set clearance [domlay::guard::clearance $guard [domlay::snap $bus]]
+    set inner [domlay::geometry::grow [domlay::geometry::bbox $shapes] $clearance]
     set ring [domlay::guard::geometry [list type $type width $guard net B] $inner]
     return [dict create shapes [concat [dict get $ring shapes] $shapes] \
                 labels [concat [dict get $array labels] [dict get $ring labels]] \

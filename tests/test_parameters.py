@@ -88,9 +88,10 @@ def test_bus_below_the_wide_metal_width(tcl, generator):
     accepted(check(tcl, generator, bus=3.0))
 
 
+# tests/test_wide_bus.py measures the spacing that a wide bus keeps
 @pytest.mark.parametrize("generator", ["mirror", "mos"])
 def test_bus_at_the_wide_metal_width(tcl, generator):
-    refused(check(tcl, generator, bus=3.005), "bus 3.005", "met1.3b", "sky130")
+    accepted(check(tcl, generator, bus=3.005))
 
 
 def test_wide_guard_width_accepted(tcl):
@@ -127,7 +128,7 @@ def test_sg13g2_guard_width(tcl):
 @pytest.mark.parametrize("generator", ["mirror", "mos"])
 def test_sg13g2_bus_at_the_wide_metal_width(tcl, generator):
     accepted(sg13g2(tcl, generator, bus=0.3))
-    refused(sg13g2(tcl, generator, bus=0.305), "bus 0.305", "M1.e", "sg13g2")
+    accepted(sg13g2(tcl, generator, bus=0.305))
 
 
 def test_sg13g2_bus_narrower_than_a_via(tcl):

@@ -71,19 +71,30 @@ key stack.tap_row_space 200 Cnt.b1
 key stack.polymetal {{metal1 0 50}} M1.c+M1.c1
 
 # Metals. Magic draws a via1 with the 5 nm enclosure of Mn.c around its cut,
-# and the enclosures below are the endcap less that. Metal1 keeps the
-# wide-metal spacing from a width above 300 nm, where Metal2 needs it only
-# above 390 nm, so a bus below the Metal1 width is safe on both. Areas are
-# in nm2.
+# and the enclosures below are the endcap less that. A line at least as
+# wide as a wide width keeps that rule's space from other nets, whatever
+# its parallel run, and the generators draw no slots, so a line can't be
+# wider than Slt.c allows without them. No rule spaces the metal attached
+# to a wide line, so the halo keys are empty. Areas are in nm2.
 key li.space 180 M1.b
 key m1.space 180 M1.b
 key m1.wide_width 305 M1.e
 key m1.wide_space 220 M1.e
+key m1.wider_width 10005 M1.f
+key m1.wider_space 600 M1.f
+key m1.max_width 30000 Slt.c
 key m1.min_area 90000 M1.d
+key m1.halo_length ""
+key m1.halo_space ""
 key via1.size 200 V1.a+2*Mn.c
 key via1.m1_enclosure 45 V1.c1-Mn.c
 key via1.m2_enclosure 45 Mn.c1-Mn.c
 key m2.space 210 Mn.b
+key m2.wide_width 395 Mn.e
+key m2.wide_space 240 Mn.e
+key m2.wider_width 10005 Mn.f
+key m2.wider_space 600 Mn.f
+key m2.max_width 30000 Slt.c
 key m2.min_area 144000 Mn.d
 
 # wells and taps
@@ -91,8 +102,8 @@ key well.tap_enclosure 240 NW.e
 key tap.diff_space 210 Act.b
 
 # Widths that the generators take when a cell gives none. The bus is the
-# widest metal1 below the wide-metal width of M1.e, which still holds a via1
-# with its metal2 endcaps (0.29 um), and the guard ring is the least ring.
+# widest metal1 below the wide-metal width of M1.e, and the guard ring is
+# the least ring.
 key default.bus 300 M1.e
 key default.guard 300 Cnt.a+2*Cnt.c
 

@@ -59,16 +59,30 @@ key stack.poly {{locali 0 80}} li.5
 key stack.tap_row_space 190 licon.2+mcon.2
 key stack.polymetal {{locali 0 80} {viali 0 0} {metal1 30 60}} li.5+met1.4+met1.5
 
-# metals, with areas in nm2
+# Metals. A line at least as wide as the wide width keeps the wide space
+# from other nets. Metal1 and metal2 have one wide-metal rule and no
+# largest width here, so those keys are empty. Metal1 attached to a line
+# that wide keeps the halo space from other metal1 so attached, over the
+# halo length from the line. Areas are in nm2.
 key li.space 170 li.3
 key m1.space 140 met1.2
 key m1.wide_width 3005 met1.3b
 key m1.wide_space 280 met1.3b
+key m1.wider_width ""
+key m1.wider_space ""
+key m1.max_width ""
 key m1.min_area 83000 met1.6
+key m1.halo_length 280 met1.3a
+key m1.halo_space 280 met1.3a
 key via1.size 260 via.1a+2*via.4a
 key via1.m1_enclosure 30 via.5a-via.4a
 key via1.m2_enclosure 30 met2.5-met2.4
 key m2.space 140 met2.2
+key m2.wide_width 3005 met2.3b
+key m2.wide_space 280 met2.3b
+key m2.wider_width ""
+key m2.wider_space ""
+key m2.max_width ""
 key m2.min_area 67600 met2.6
 
 # wells and taps
