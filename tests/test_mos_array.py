@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import ROOT, accepted, least_space, nets, refused
+from conftest import ROOT, accepted, least_space, nets, refused, shapes
 
 # in 5 nm steps: poly.2 and Gat.b, met1.2 and M1.b
 POLY_SPACE = {"sky130": 42, "sg13g2": 36}
@@ -150,3 +150,16 @@ def test_track_of_one_via_keeps_the_metal2_area(tcl, kit):
 def test_top_gate_left_out_of_up_keeps_the_metal1_area(tcl, kit, up):
     found = array(tcl, kit, f"n 200 100 {{S D S}} {{G G}} S {up} G none {BUS[kit]}")
     assert min(areas(kit, found, "metal1")) >= METAL_AREA[kit]["metal1"]
+
+
+def gallery_rows(kit):
+    lines = (ROOT / "gallery" / f"{kit}.tcl").read_text().splitlines()
+    return [line.split(maxsplit=3)[1:] for line in lines if line.split()[2] in ("mos", "mirror", "ccpair")]
+
+
+@pytest.mark.parametrize("kit,name,generator,parameters",
+                         [(kit, *row) for kit in ("sky130", "sg13g2") for row in gallery_rows(kit)])
+def test_every_metal_piece_of_the_gallery_keeps_its_area(tcl, kit, name, generator, parameters):
+    found, _ = shapes(tcl, generator, parameters.strip("{}"), kit)
+    for layer in ("metal1", "metal2"):
+        assert min(areas(kit, found, layer)) >= METAL_AREA[kit][layer], (name, layer)
