@@ -19,6 +19,12 @@ cell ccpair_p_one_row ccpair {type p w 4.0 l 2.0 fingers 8 rows 1 dummies 2}
 cell ccpair_n_two_rows ccpair {type n w 4.0 l 2.0 fingers 8 rows 2 dummies 2}
 cell ccpair_p_two_rows ccpair {type p w 4.0 l 2.0 fingers 8 rows 2 dummies 2}
 cell ccpair_n_min ccpair {type n w 0.3 l 0.13 fingers 4 rows 1 dummies 1}
+cell nmos_4f_bus_1p0 mos {type n w 1.0 l 0.5 fingers 4 dummies 1 bus 1.0}
+cell nmos_4f_bus_2p0 mos {type n w 1.0 l 0.5 fingers 4 dummies 1 bus 2.0}
+cell mirror_n_1x4_bus_1p0 mirror {type n w 4.0 l 4.0 ratio 4 dummies 2 bus 1.0}
+cell mirror_n_1x4_bus_2p0 mirror {type n w 4.0 l 4.0 ratio 4 dummies 2 bus 2.0}
+cell ccpair_n_one_row_bus_1p0 ccpair {type n w 4.0 l 2.0 fingers 8 rows 1 dummies 2 bus 1.0}
+cell ccpair_n_two_rows_bus_2p0 ccpair {type n w 4.0 l 2.0 fingers 8 rows 2 dummies 2 bus 2.0}
 cell tcoil_1x1 coil {mode tcoil np 1 ns 1 w 2.0 s 2.0 din 25.78}
 cell tcoil_2x2 coil {mode tcoil np 2 ns 2 w 2.0 s 2.0 din 40}
 cell tcoil_3x3_w4 coil {mode tcoil np 3 ns 3 w 4.0 s 3.0 din 80}
