@@ -26,7 +26,7 @@ proc domlay::guard::check {parameters} {
     }
     if {[domlay::rule m1.max_width] ne "" && [domlay::snap $width] > [domlay::steps m1.max_width]} {
         error "domlay::guard: width $width um is wider than [domlay::format_um [domlay::steps m1.max_width]] um,\
-               the widest m1 line without slots ([domlay::rulename m1.max_width] on $domlay::kit)"
+               the widest [domlay::rule layer.m1] line without slots ([domlay::rulename m1.max_width] on $domlay::kit)"
     }
     return $parameters
 }

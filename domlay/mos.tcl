@@ -30,7 +30,7 @@ proc domlay::mos::check_bus {generator bus} {
         set widest [domlay::steps $metal.max_width]
         if {[domlay::snap $bus] > $widest} {
             error "domlay::$generator: bus $bus um is wider than [domlay::format_um $widest] um,\
-                   the widest $metal line without slots ([domlay::rulename $metal.max_width] on $domlay::kit)"
+                   the widest [domlay::rule layer.$metal] line without slots ([domlay::rulename $metal.max_width] on $domlay::kit)"
         }
     }
 }

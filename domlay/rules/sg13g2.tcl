@@ -74,7 +74,8 @@ key stack.polymetal {{metal1 0 50}} M1.c+M1.c1
 # and the enclosures below are the endcap less that. A line at least as
 # wide as a wide width keeps that rule's space from other nets, whatever
 # its parallel run, and the generators draw no slots, so a line can't be
-# wider than Slt.c allows without them. No rule spaces the metal attached
+# wider than Slt.c allows without them (30 um in the drc section of the
+# kit's Magic technology file). No rule spaces the metal attached
 # to a wide line, so the halo keys are empty. Areas are in nm2.
 key li.space 180 M1.b
 key m1.space 180 M1.b
