@@ -98,7 +98,9 @@ Parameters
 
 ``domlay::ccpair::check`` refuses a finger count that leaves a row without
 whole ABBA groups, a row count other than 1 or 2, a W or L below the kit's
-least value, and a bus as wide as the kit's wide-metal width. It also refuses
+least value, and on SG13G2 a bus wider than 30 um (Slt.c). A wide bus
+keeps the wide-metal spacing of its width between the metal2 tracks, as the
+finger row page describes. It also refuses
 a length whose column pitch can't hold a gate stub's via pad beside a source
 strap with the metal1 space between them. On SKY130 the least length, 0.15
 um, gives a pitch of 0.44 um against 0.415 um needed.
@@ -144,7 +146,9 @@ and LVS, and no bench measures it.
      - 1
 
 The cells of both kits are drawn with the kit's default bus and guard ring
-widths.
+widths. The SG13G2 cells ccpair_n_one_row_bus_1p0 and
+ccpair_n_two_rows_bus_2p0, with buses of 1.0 and 2.0 um, are listed on the
+finger row page, and no bench measures them.
 
 Figures
 -------

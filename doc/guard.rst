@@ -42,10 +42,13 @@ beside the rows, the extra step falls on the upper or right edge of each row.
 
 The generators that use it place the ring at a clearance of the largest of
 the diffusion-to-tap, metal1 and poly spacings from everything they draw, and
-label the ring B on metal1. A ring at least as wide as the kit's wide-metal
-width keeps the wide-metal spacing instead of the metal1 spacing. That width
+label the ring B on metal1. Where the ring or the source bus inside it is
+at least as wide as the kit's wide-metal width, the ring keeps the wide-metal
+spacing of the wider of the two instead of the metal1 spacing. That width
 is 3.005 um on SKY130 (met1.3b), and 0.305 um on SG13G2 (M1.e), where every
-ring wider than the least one keeps it.
+ring wider than the least one keeps it, and 10.005 um on SG13G2 for M1.f.
+A ring wider than 30 um is refused on SG13G2, because Slt.c asks for slots
+in it.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +62,9 @@ ring wider than the least one keeps it.
    * - width
      - 0.29 on SKY130, 0.30 on SG13G2
      - Ring width in um, at least a contact with the kit's diffusion
-       enclosure on both sides. There is no upper bound. The default is this
-       least ring, from the key ``default.guard`` of the kit's rule table
+       enclosure on both sides, and at most 30 um on SG13G2. The default is
+       this least ring, from the key ``default.guard`` of the kit's rule
+       table
    * - net
      - B
      - The label on the ring

@@ -268,3 +268,28 @@ does not measure.
    * - ccpair_n_min
      - 1
      - pass
+
+``make checks`` at commit 860998e ran the check on the 27 SG13G2 cells of
+those generators, the six with a bus of 1.0 or 2.0 um among them, and every
+cell passed. A wider bus moves the guard ring's lower side away from the
+row, but the ring's other sides still reach every part of the N+ active
+within 20 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - N+ areas in PWell
+     - Result
+   * - nmos_4f_bus_1p0, nmos_4f_bus_2p0
+     - 1
+     - pass
+   * - mirror_n_1x4_bus_1p0, mirror_n_1x4_bus_2p0
+     - 1
+     - pass
+   * - ccpair_n_one_row_bus_1p0
+     - 1
+     - pass
+   * - ccpair_n_two_rows_bus_2p0
+     - 2
+     - pass

@@ -66,10 +66,10 @@ Parameters
      - Width of the guard ring in um
 
 ``domlay::mirror::check`` refuses a ratio below 1, a negative dummy count,
-a W or L below the kit's least value, and a bus as wide as the kit's
-wide-metal width or wider (3.005 um on SKY130, 0.305 um on SG13G2), and names
-the rule and the kit. The default bus and guard ring widths come from the
-kit's rule table, as for the finger row.
+a W or L below the kit's least value, and on SG13G2 a bus wider than 30 um
+(Slt.c), and names the rule and the kit. A wide bus keeps the wide-metal
+spacing of its width, as the finger row page describes. The default bus and
+guard ring widths come from the kit's rule table, as for the finger row.
 
 Gallery
 -------
@@ -115,7 +115,8 @@ Gallery
      - 0
 
 The cells of both kits are drawn with the kit's default bus and guard ring
-widths.
+widths. The wide-bus cells mirror_n_1x4_bus_1p0 and mirror_n_1x4_bus_2p0 of
+SG13G2 and mirror_n_1x3_bus_4p0 of SKY130 are listed on the finger row page.
 
 The 1:4 cells are sized for the mismatch row. The other two are drawn at an
 odd ratio and at the kit's least sizes to keep those cases in DRC and LVS,

@@ -32,10 +32,13 @@ table can't run commands.
        schematic
    * - rules
      - ``poly.*``, ``gate.*``, ``contact.*``, ``li.*``, ``m1.*``,
-       ``via1.*``, ``m2.*``, ``well.*``, ``tap.*``. ``m1.wide_width`` and
-       ``m1.wide_space`` give the width from which metal1 keeps the
-       wide-metal spacing, and ``m1.min_area`` and ``m2.min_area`` the
-       least area of a metal1 and a metal2 piece in nm2
+       ``via1.*``, ``m2.*``, ``well.*``, ``tap.*``. For metal1 and metal2,
+       ``wide_width`` and ``wide_space`` give the width from which a line
+       keeps the wide-metal spacing, ``wider_width`` and ``wider_space`` a
+       second such rule, ``max_width`` the widest line without slots, and
+       ``min_area`` the least area of a piece in nm2. ``m1.halo_length`` and
+       ``m1.halo_space`` space the metal1 attached to a wide line. A key of
+       a rule that the kit does not have is empty
    * - stacks
      - ``stack.diff``, ``stack.tap``, ``stack.poly``, ``stack.polymetal``:
        the layers from a contact up to its top layer, each with its
@@ -79,7 +82,19 @@ Kits
      - metal1
    * - Wide-metal width and spacing of metal1 (um)
      - 3.005, 0.28 (met1.3b)
-     - 0.305, 0.22 (M1.e)
+     - 0.305, 0.22 (M1.e), and 10.005, 0.60 (M1.f)
+   * - Wide-metal width and spacing of metal2 (um)
+     - 3.005, 0.28 (met2.3b)
+     - 0.395, 0.24 (Mn.e), and 10.005, 0.60 (Mn.f)
+   * - Widest metal1 and metal2 line without slots (um)
+     - none
+     - 30 (Slt.c)
+   * - Metal1 attached to a wide line, length and spacing (um)
+     - 0.28, 0.28 (met1.3a)
+     - none
+   * - Least metal1 and metal2 area (um2)
+     - 0.083 (met1.6), 0.0676 (met2.6)
+     - 0.09 (M1.d), 0.144 (Mn.d)
    * - Least guard ring width (um), also the default
      - 0.29
      - 0.30

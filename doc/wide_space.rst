@@ -275,3 +275,33 @@ wider than 5 um under its IND marker, with a least space of 5.000 um over a
 run of 64.660 um, and passes it. The coil generator refuses an S below 5 um
 for a W above 5 um on SG13G2, since the kit's deck does not check TM2.bR
 under the marker.
+
+``make checks`` at commit 860998e ran the check on the 33 SG13G2 gallery
+cells, and every cell passed. The six cells with a bus of 1.0 or 2.0 um
+draw the first Metal1 lines wider than 0.30 um that are not a guard ring,
+and the first Metal2 lines wider than 0.39 um. Each keeps exactly the least
+space of M1.e and Mn.e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - M1.e least space, run
+     - Mn.e least space, run
+     - Result
+   * - nmos_4f_bus_1p0, nmos_4f_bus_2p0
+     - 0.220 um, 5.440 um
+     - 0.240 um, 4.280 um
+     - pass
+   * - mirror_n_1x4_bus_1p0, mirror_n_1x4_bus_2p0
+     - 0.220 um, 61.480 um
+     - 0.240 um, 35.330 um
+     - pass
+   * - ccpair_n_one_row_bus_1p0
+     - no Metal1 line wider than 0.30 um
+     - 0.240 um, 47.890 um
+     - pass
+   * - ccpair_n_two_rows_bus_2p0
+     - no Metal1 line wider than 0.30 um
+     - 0.240 um, 28.850 um
+     - pass
