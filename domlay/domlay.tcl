@@ -107,6 +107,30 @@ proc domlay::steps {name} {
     return [expr {$value / $grid}]
 }
 
+# The space in grid steps that a metal line of this width keeps from other
+# nets: the ordinary space, or that of the widest wide-metal rule whose
+# width it reaches. The rules are applied whatever the parallel run, and a
+# rule with empty keys is not in the kit.
+proc domlay::metal_space {metal width} {
+    set space [steps $metal.space]
+    foreach rule {wide wider} {
+        if {[rule $metal.${rule}_width] ne "" && $width >= [steps $metal.${rule}_width]} {
+            set space [expr {max($space, [steps $metal.${rule}_space])}]
+        }
+    }
+    return $space
+}
+
+# An area rule in nm2 becomes square grid steps.
+proc domlay::area_steps {name} {
+    set value [rule $name]
+    set square [expr {[rule grid.nm] ** 2}]
+    if {![string is integer -strict $value] || $value % $square != 0} {
+        error "domlay: key '$name' of kit '$domlay::kit' is not a whole number of square grid steps: '$value' nm2"
+    }
+    return [expr {$value / $square}]
+}
+
 proc domlay::snap {um} {
     set grid [rule grid.nm]
     return [expr {int(round($um * 1000.0 / $grid))}]

@@ -16,16 +16,22 @@ proc domlay::mos::check_size {generator type w l} {
     }
 }
 
-# The row keeps the ordinary metal spacing around its bus, so a bus as wide
-# as the kit's wide-metal width is refused.
+# A bus of any width is drawn with the wide-metal spacing of its width on
+# metal1 and metal2. Only a bus wider than a line may be without slots is
+# refused, because the generators draw no slots.
 proc domlay::mos::check_bus {generator bus} {
     if {![string is double -strict $bus] || $bus <= 0} {
         error "domlay::$generator: bus '$bus' must be a width in um"
     }
-    set wide [domlay::steps m1.wide_width]
-    if {[domlay::snap $bus] >= $wide} {
-        error "domlay::$generator: bus $bus um is not below [domlay::format_um $wide] um,\
-               where the wide-metal spacing applies ([domlay::rulename m1.wide_width] on $domlay::kit)"
+    foreach metal {m1 m2} {
+        if {[domlay::rule $metal.max_width] eq ""} {
+            continue
+        }
+        set widest [domlay::steps $metal.max_width]
+        if {[domlay::snap $bus] > $widest} {
+            error "domlay::$generator: bus $bus um is wider than [domlay::format_um $widest] um,\
+                   the widest [domlay::rule layer.$metal] line without slots ([domlay::rulename $metal.max_width] on $domlay::kit)"
+        }
     }
 }
 
@@ -100,7 +106,7 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
         error "domlay::mos: net $net in up has no column and is not the top gate $topgate"
     }
     set row [row $type $w $l $nets $gates]
-    set topbus [top_gate_bus $row $topgate]
+    set topbus [top_gate_bus $row $topgate $up]
     set bottombuses [bottom_gate_buses $row $bottomgate]
     set sourcebus [source_bus $row $down $bus]
     set wiring [tracks $row $up [dict get $topbus anchors] [dict get $topbus top] $bus]
@@ -113,8 +119,10 @@ proc domlay::mos::array {type w l nets gates down up topgate bottomgate bus} {
 # The poly bus above the row, with top its upper edge (w without a bus).
 # Every column of the gate net is contacted to the bus, which reaches the
 # outer ones. anchors holds the metal1 box of the contact past the last
-# column, which the bus gets when the gate net has no column.
-proc domlay::mos::top_gate_bus {row topgate} {
+# column, which the bus gets when the gate net has no column. A gate net
+# left out of up keeps that pad alone, so the pad grows away from the row
+# to the least metal1 area.
+proc domlay::mos::top_gate_bus {row topgate up} {
     set type [dict get $row type]
     set w [dict get $row w]
     set nets [dict get $row nets]
@@ -178,11 +186,33 @@ proc domlay::mos::top_gate_bus {row topgate} {
         if {[llength $own]} {
             set own [domlay::geometry::move $own 0 $y1]
             lappend shapes {*}$own
-            dict lappend anchors $topgate [layer_box $own $m1]
+            set pad [layer_box $own $m1]
+            dict lappend anchors $topgate $pad
+            if {$topgate ni $up} {
+                lassign $pad px1 py1 px2 py2
+                set length [least_length m1.min_area [expr {$py2 - $py1}]]
+                lappend shapes [domlay::geometry::rect $m1 $px1 $py1 [expr {max($px2, $px1 + $length)}] $py2]
+            }
         }
         lappend shapes [domlay::geometry::rect $poly $x1 $busbottom $x2 $top]
     }
     return [dict create shapes $shapes top $top anchors $anchors]
+}
+
+# the least length of a line of this width that meets an area rule
+proc domlay::mos::least_length {key width} {
+    set area [domlay::area_steps $key]
+    return [expr {($area + $width - 1) / $width}]
+}
+
+# A track that spans x1 to x2 grows about its middle to the least metal2 area.
+proc domlay::mos::track_span {x1 x2 width} {
+    set short [expr {[least_length m2.min_area $width] - ($x2 - $x1)}]
+    if {$short > 0} {
+        set x1 [expr {$x1 - $short / 2}]
+        set x2 [expr {$x2 + $short - $short / 2}]
+    }
+    return [list $x1 $x2]
 }
 
 # A poly contact to metal1 past the last column, at height 0, clear of that
@@ -274,7 +304,7 @@ proc domlay::mos::source_bus {row down bus} {
     set nets [dict get $row nets]
     set stacks [dict get $row stacks]
     set m1 [domlay::rule layer.m1]
-    set m1space [domlay::steps m1.space]
+    set m1space [domlay::metal_space m1 $bus]
     set shapes {}
     set labels {}
     set lowest {}
@@ -292,12 +322,34 @@ proc domlay::mos::source_bus {row down bus} {
         set x2 [lindex [layer_box [lindex $stacks [lindex $columns end]] $m1] 2]
         lappend shapes [domlay::geometry::rect $m1 $x1 $busbottom $x2 $bustop]
         lappend labels [domlay::geometry::label $down $m1 $x1 $busbottom $x2 $bustop]
+        set straps {}
         foreach c $columns {
             lassign [layer_box [lindex $stacks $c] $m1] sx1 - sx2 sy2
             lappend shapes [domlay::geometry::rect $m1 $sx1 $busbottom $sx2 $sy2]
+            lappend straps [list $sx1 $sx2]
         }
+        lappend shapes {*}[halo_joins $straps $bustop $bus]
     }
     return [dict create shapes $shapes labels $labels]
+}
+
+# Straps that leave a wide bus closer than the halo space are joined over
+# the halo length above it, so that the metal attached to the bus is one
+# piece there.
+proc domlay::mos::halo_joins {straps bustop bus} {
+    if {[domlay::rule m1.halo_length] eq "" || $bus < [domlay::steps m1.wide_width]} {
+        return {}
+    }
+    set m1 [domlay::rule layer.m1]
+    set space [domlay::steps m1.halo_space]
+    set top [expr {$bustop + [domlay::steps m1.halo_length]}]
+    set joins {}
+    foreach left [lrange $straps 0 end-1] right [lrange $straps 1 end] {
+        if {[lindex $right 0] - [lindex $left 1] < $space} {
+            lappend joins [domlay::geometry::rect $m1 [lindex $left 1] $bustop [lindex $right 0] $top]
+        }
+    }
+    return $joins
 }
 
 # The drain and gate tracks on metal2 above everything drawn up to top.
@@ -315,6 +367,7 @@ proc domlay::mos::tracks {row up anchors top bus} {
     set viam1 [domlay::steps via1.m1_enclosure]
     set viam2 [domlay::steps via1.m2_enclosure]
     set m2space [domlay::steps m2.space]
+    set trackspace [domlay::metal_space m2 $bus]
     if {[llength $up] && $bus < $viasize + 2 * $viam2} {
         error "domlay::mos: bus [domlay::format_um $bus] um is too narrow for a via\
                ([domlay::rulename via1.size] and [domlay::rulename via1.m2_enclosure] on $domlay::kit)"
@@ -349,6 +402,9 @@ proc domlay::mos::tracks {row up anchors top bus} {
         }
     }
     # every track spans all the columns it serves and those of the others
+    if {[llength $up]} {
+        lassign [track_span $tx1 $tx2 $bus] tx1 tx2
+    }
     set track [expr {$ceiling + $m2space}]
     foreach net $up {
         set vy1 [expr {$track + ($bus - $viasize) / 2}]
@@ -365,7 +421,7 @@ proc domlay::mos::tracks {row up anchors top bus} {
         }
         lappend extra [domlay::geometry::rect $m2 $tx1 $track $tx2 [expr {$track + $bus}]]
         lappend labels [domlay::geometry::label $net $m2 $tx1 $track $tx2 [expr {$track + $bus}]]
-        set track [expr {$track + $bus + $m2space}]
+        set track [expr {$track + $bus + $trackspace}]
     }
     return [dict create shapes [concat $shapes $extra] labels $labels]
 }
@@ -419,7 +475,8 @@ proc domlay::mos::ringed {parameters nets gates up topgate ports} {
     dict with parameters {}
     set array [array $type [domlay::snap $w] [domlay::snap $l] $nets $gates S $up $topgate S [domlay::snap $bus]]
     set shapes [dict get $array shapes]
-    set inner [domlay::geometry::grow [domlay::geometry::bbox $shapes] [domlay::guard::clearance $guard]]
+    set clearance [domlay::guard::clearance $guard [domlay::snap $bus]]
+    set inner [domlay::geometry::grow [domlay::geometry::bbox $shapes] $clearance]
     set ring [domlay::guard::geometry [list type $type width $guard net B] $inner]
     return [dict create shapes [concat [dict get $ring shapes] $shapes] \
                 labels [concat [dict get $array labels] [dict get $ring labels]] \
