@@ -79,6 +79,83 @@ def test_perpendicular_bars_have_no_mutual_inductance():
     assert greenhouse.inductance(bar(0, 0, 50e-6, 0), bar(70e-6, -20e-6, 70e-6, 20e-6)) == pytest.approx(0, abs=1e-20)
 
 
+def column(x, y, bottom, top, width=2e-6, thickness=1.9e-6):
+    return np.array([[x, y, bottom, x, y, top, width, thickness]])
+
+
+# The via column of tcoil_1x1's tap landing on SG13G2 rises from the middle
+# of TopMetal1 at 7.43 um to the middle of TopMetal2 at 12.73 um, so
+# l = 5.3 um, through a cut area of 2.0 by 1.9 um. The model takes Grover's
+# formula for two parallel filaments at the section's geometric mean
+# distance g = 0.2235 (w + t):
+#   g = 0.2235 * 3.9 um = 0.87165 um, l / g = 6.080422
+#   asinh(l / g) = ln(6.080422 + sqrt(1 + 6.080422^2)) = ln(6.080422 + 6.162105) = 2.504916
+#   sqrt(l^2 + g^2) = sqrt(28.09 + 0.759774) um = 5.371199 um
+#   L = (mu0 / 2 pi) [l asinh(l / g) - sqrt(l^2 + g^2) + g]
+#     = 2e-7 H/m * (13.276053 - 5.371199 + 0.871650) um = 2e-13 H * 8.776505 = 1.75530 pH.
+# Grover's long-bar formula, (mu0 l / 2 pi) [ln(2l / (w + t)) + 0.50049 + (w + t) / 3l]
+# = 2e-7 * 5.3e-6 * (0.999877 + 0.50049 + 0.245283) H = 1.8504 pH, holds for l >> w + t only.
+def test_via_column_by_hand():
+    assert greenhouse.inductance(column(0, 0, 7.43e-6, 12.73e-6)) == pytest.approx(1.75530e-12, rel=1e-5, abs=0)
+    assert greenhouse.inductance(column(0, 0, 12.73e-6, 7.43e-6)) == pytest.approx(1.75530e-12, rel=1e-5, abs=0)
+
+
+# Two columns 5.3 um tall with square sections of 2 um, 10 um apart. A
+# square spreads equally along x and y, so the geometric mean distance of
+# two of them is their centre distance d, and
+#   M = 2e-7 H/m [l asinh(l / d) - sqrt(l^2 + d^2) + d]
+#     = 2e-7 H/m (5.3 * 0.507882 - 11.317685 + 10) um = 2e-13 H * 1.374092 = 0.274818 pH.
+def test_parallel_columns_against_the_filament_formula():
+    first = column(0, 0, 7.43e-6, 12.73e-6, 2e-6, 2e-6)
+    second = column(6e-6, 8e-6, 7.43e-6, 12.73e-6, 2e-6, 2e-6)
+    assert greenhouse.inductance(first, second) == pytest.approx(0.274818e-12, rel=1e-5, abs=0)
+    assert greenhouse.inductance(first, second[:, [0, 1, 5, 3, 4, 2, 6, 7]]) == pytest.approx(-0.274818e-12, rel=1e-5, abs=0)
+
+
+# A column that two paths share, as the T-coil's tap landing is, counts
+# with its own inductance, negative where they pass it in opposite senses.
+def test_shared_column_in_opposite_senses():
+    up, down = column(0, 0, 7.43e-6, 12.73e-6), column(0, 0, 12.73e-6, 7.43e-6)
+    own = greenhouse.inductance(up)
+    assert greenhouse.inductance(up, up.copy()) == pytest.approx(own, rel=1e-12, abs=0)
+    assert greenhouse.inductance(up, down) == pytest.approx(-own, rel=1e-12, abs=0)
+    assert greenhouse.inductance(down, up) == pytest.approx(-own, rel=1e-12, abs=0)
+    assert greenhouse.inductance(np.vstack([up, down])) == pytest.approx(0, abs=1e-24)
+
+
+def test_columns_and_planar_bars_do_not_couple():
+    assert greenhouse.inductance(bar(0, 0, 50e-6, 0), column(20e-6, 5e-6, 0, 5e-6)) == 0
+    assert greenhouse.inductance(np.vstack([bar(0, 0, 50e-6, 0), column(20e-6, 5e-6, 0, 5e-6)])) == pytest.approx(
+        greenhouse.inductance(bar(0, 0, 50e-6, 0)) + greenhouse.inductance(column(20e-6, 5e-6, 0, 5e-6)), rel=1e-12, abs=0)
+
+
+def upright(bars):
+    return bars[np.hypot(bars[:, 3] - bars[:, 0], bars[:, 4] - bars[:, 1]) == 0]
+
+
+# tcoil_1x1 changes layer at the landings of A's port lead, of the junction,
+# of the tap lead and of B's two ends. The tap lead's column is in both
+# paths, rising in Lp and falling in Ls, and takes its own inductance off M.
+def test_tcoil_columns(tables):
+    values = record.table(tables["sg13g2"])
+    found = record.load(ROOT / "build" / "sg13g2" / "tcoil_1x1.json")
+    first, second = builder.paths(found, values)
+
+    def columns(bars):
+        return [(round(x * 1e6, 3), round(y * 1e6, 3), round(bottom * 1e6, 3), round(top * 1e6, 3), round(width * 1e6, 3),
+                 round(thickness * 1e6, 3)) for x, y, bottom, _, _, top, width, thickness in upright(bars)]
+    assert columns(first) == [(2.0, -25.84, 7.43, 12.73, 2.0, 1.9), (-2.0, -21.89, 12.73, 7.43, 2.0, 2.0),
+                              (-2.0, -25.84, 7.43, 12.73, 2.0, 1.9)]
+    assert columns(second) == [(-2.0, -25.84, 12.73, 7.43, 2.0, 1.9), (6.0, -21.89, 7.43, 12.73, 2.0, 2.0),
+                               (-6.0, -25.84, 12.73, 7.43, 2.0, 1.9)]
+    planar = [bars[np.hypot(bars[:, 3] - bars[:, 0], bars[:, 4] - bars[:, 1]) > 0] for bars in (first, second)]
+    model = builder.build(found, values)
+    shared = greenhouse.inductance(upright(first)[2:], upright(second)[:1])
+    assert shared == pytest.approx(-1.75530e-12, rel=1e-5, abs=0)
+    assert model.m == pytest.approx(greenhouse.inductance(*planar) + greenhouse.inductance(upright(first), upright(second)),
+                                    rel=1e-12, abs=0)
+
+
 def test_coupling_sign_follows_the_current():
     lower, upper = octagon(50e-6), octagon(50e-6, height=5e-6)
     aiding = greenhouse.inductance(lower, upper)
@@ -121,13 +198,15 @@ def test_t_networks_in_both_forms(tables):
     assert tcoil.m > 0
 
 
-# The tap's lead is in both of the T-coil's paths, once in each sense, so it
-# drops out of Lp + Ls + 2M, which is then the path from A to B alone.
+# The tap's lead and its via column are in both of the T-coil's paths, once
+# in each sense, so they drop out of Lp + Ls + 2M, which is then the path
+# from A to B alone, with the columns that path passes.
 def test_tcoil_end_to_end_is_the_path_from_a_to_b(tables):
     values = record.table(tables["sg13g2"])
     found = record.load(ROOT / "build" / "sg13g2" / "tcoil_2x2.json")
     model = builder.build(found, values)
-    path = np.vstack([record.bars(found["chains"]["A"], values), record.bars(found["chains"]["B"], values)])
+    path = builder.path_bars(found, found["chains"]["A"] + found["chains"]["B"], values)
+    assert len(upright(path)) == 8
     assert model.summary()["end_to_end_h"] == pytest.approx(greenhouse.inductance(path), rel=1e-9, abs=0)
 
 
@@ -245,6 +324,12 @@ def test_landing_with_the_least_cut_area_is_taken(tmp_path, tables):
     def change(data):
         data["vias"][0]["cut"] = [120, 100120, 1300, 101880]
     assert model_of(tmp_path, tables, change).returncode == 0
+
+
+def test_change_of_layer_outside_every_landing_is_refused(tmp_path, tables):
+    def change(data):
+        data["vias"][0]["pad"] = [0, 97000, 2000, 99000]
+    assert refused(model_of(tmp_path, tables, change), "change of layer", "0 landings")
 
 
 def test_rule_table_without_a_value_is_refused(tmp_path, tables):

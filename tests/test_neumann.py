@@ -72,6 +72,82 @@ def test_filament_steps(distance):
     assert neumann.mutual(first, second) == pytest.approx(grover_parallel(100, distance), rel=1e-3, abs=0)
 
 
+def column(x, y, bottom, top, width, thickness):
+    return np.array([[x * UM, y * UM, bottom * UM, x * UM, y * UM, top * UM, width * UM, thickness * UM]])
+
+
+def filament_pair(length, distance):
+    """The double integral of ds dt / r over two parallel filaments of equal length side by side, in metres."""
+    return 2 * (length * np.arcsinh(length / distance) - np.sqrt(length ** 2 + distance ** 2) + distance)
+
+
+# The partial self-inductance of a straight bar is 1e-7 H/m times the mean of
+# the filament pair integral over all pairs of points of its section. With
+# u and v the offsets of the two points along w and t, the mean is
+#   (4 / w^2 t^2) int_0^w int_0^t (w - u)(t - v) F(sqrt(u^2 + v^2)) dv du,
+# taken here in polar coordinates about the corner, on the two triangles
+# either side of the diagonal, by Gauss-Legendre of 200 points a direction.
+def section_integral(length, width, thickness, order=200):
+    points, weights = np.polynomial.legendre.leggauss(order)
+    points, weights = (points + 1) / 2, weights / 2
+    total = 0.0
+    for along, across in ((width, thickness), (thickness, width)):
+        top = math.atan(across / along)
+        for angle, weight in zip(points * top, weights * top):
+            radius = points * along / math.cos(angle)
+            total += weight * np.sum(weights * along / math.cos(angle) * radius * (along - radius * math.cos(angle))
+                                     * (across - radius * math.sin(angle)) * filament_pair(length, radius))
+    return 1e-7 * 4 * total / (width * thickness) ** 2 * UM
+
+
+def test_section_integral_on_a_long_bar():
+    assert section_integral(100, 2, 3) == pytest.approx(84.0011e-12, rel=1e-4, abs=0)
+
+
+# The via column of tcoil_1x1's tap landing on SG13G2, 5.3 um tall through a
+# cut area of 2.0 by 1.9 um, is 1.75530 pH by the hand calculation of
+# tests/test_coil_model.py (the filament formula at the section's geometric
+# mean distance). The integral over the section gives 1.7795 pH, and the
+# wide SKY130 landing of coil_4x5_w10p995 (10.75 by 10.755 um, 1.5575 um
+# tall) 0.0613 pH, where the filament formula gives 0.0500 pH.
+def test_via_column():
+    assert section_integral(5.3, 2.0, 1.9) == pytest.approx(1.7795e-12, rel=1e-4, abs=0)
+    found = neumann.inductance(column(0, 0, 7.43, 12.73, 2.0, 1.9))
+    assert found == pytest.approx(1.75530e-12, rel=0.025, abs=0)
+    assert found == pytest.approx(1.7795e-12, rel=0.01, abs=0)
+    assert neumann.inductance(column(0, 0, 12.73, 7.43, 2.0, 1.9)) == pytest.approx(found, rel=1e-9, abs=0)
+
+
+def test_wide_via_column():
+    assert section_integral(1.5575, 10.75, 10.755) == pytest.approx(0.0613e-12, rel=1e-3, abs=0)
+    assert neumann.inductance(column(0, 0, 4.4436, 6.0011, 10.75, 10.755)) == pytest.approx(0.0613e-12, rel=0.02, abs=0)
+
+
+# Two columns 5.3 um tall, of 0.5 um square sections, 10 um apart. By
+# Grover's formula for two parallel filaments
+#   M = 2e-7 H/m [l asinh(l / d) - sqrt(l^2 + d^2) + d]
+#     = 2e-7 H/m (5.3 * 0.507882 - 11.317685 + 10) um = 2e-13 H * 1.374092 = 0.274818 pH.
+def test_parallel_columns():
+    assert 1e-7 * filament_pair(5.3, 10) * UM == pytest.approx(0.274818e-12, rel=1e-5, abs=0)
+    first, second = column(0, 0, 7.43, 12.73, 0.5, 0.5), column(6, 8, 7.43, 12.73, 0.5, 0.5)
+    assert neumann.mutual(first, second) == pytest.approx(0.274818e-12, rel=0.01, abs=0)
+    assert neumann.mutual(first, neumann.reverse(second)) == pytest.approx(-0.274818e-12, rel=0.01, abs=0)
+
+
+# A column that two paths pass in opposite senses, as the T-coil's tap
+# landing is, counts against their mutual inductance with its own.
+def test_shared_column_in_opposite_senses():
+    up = column(0, 0, 7.43, 12.73, 2.0, 1.9)
+    own = neumann.inductance(up)
+    assert neumann.mutual(up, neumann.reverse(up)) == pytest.approx(-own, rel=1e-9, abs=0)
+    assert neumann.mutual(neumann.reverse(up), up) == pytest.approx(-own, rel=1e-9, abs=0)
+
+
+def test_columns_and_planar_bars_do_not_couple():
+    assert neumann.mutual(bar(0, 0, 100, 0, 2, 3, z=6), column(40, 5, 0, 6, 2, 2)) == 0
+    assert neumann.mutual(column(40, 5, 0, 6, 2, 2), bar(40, 0, 40, 100, 2, 3, z=6)) == 0
+
+
 def test_perpendicular_bars():
     assert neumann.mutual(bar(0, 0, 100, 0, 2, 3), bar(100, 0, 100, 50, 2, 3)) == 0
     assert neumann.mutual(bar(0, 0, 100, 0, 2, 3), bar(40, -30, 40, 30, 2, 3, z=-4)) == 0
@@ -124,7 +200,9 @@ def test_reverse():
     (bar(0, 0, 100, 0, 2, 3)[0], neumann.NotBars, "shape"),
     ([["0", "0", "0", "1e-4", "0", "0", "2e-6", "x"]], neumann.NotBars, "not an array of numbers"),
     ([[0, 0, 0, 1e-4, 0]], neumann.NotBars, "shape"),
-    (bar(0, 0, 100, 0, 2, 3, z=1) + [0, 0, 0, 0, 0, 1e-10, 0, 0], neumann.NotHorizontal, "horizontal"),
+    (bar(0, 0, 100, 0, 2, 3, z=1) + [0, 0, 0, 0, 0, 1e-10, 0, 0], neumann.Tilted, "horizontal or vertical"),
+    (column(0, 0, 0, 5, 2, 2) + [0, 0, 0, 1e-14, 0, 0, 0, 0], neumann.Tilted, "horizontal or vertical"),
+    (column(0, 0, 0, 5, 2, 2) + [0, 0, 0, 0, 1e-14, 0, 0, 0], neumann.Tilted, "horizontal or vertical"),
 ])
 def test_refusals(bars, refusal, words):
     with pytest.raises(refusal, match=words):
@@ -135,7 +213,7 @@ def test_refusals(bars, refusal, words):
 
 def test_refusals_are_value_errors_of_their_own():
     classes = [neumann.NoBars, neumann.ZeroLength, neumann.ZeroSection, neumann.NotFinite, neumann.NotBars,
-               neumann.NotHorizontal, neumann.BadSetting, neumann.NotCoil]
+               neumann.Tilted, neumann.BadSetting, neumann.NotCoil, neumann.NoLanding]
     assert len(set(classes)) == len(classes)
     assert all(issubclass(refusal, ValueError) for refusal in classes)
 
@@ -146,6 +224,8 @@ def test_refusals_are_value_errors_of_their_own():
     bar(0, 0, 100, 0, 0.001, 3),
     bar(0, 0, 100, 0, 2, 0.001),
     bar(0, 0, 100, 0, 2, 3, z=1) + [0, 0, 0, 0, 0, 1e-15, 0, 0],
+    column(0, 0, 0, 5, 2, 2) + [0, 0, 0, 4e-15, 0, 0, 0, 0],
+    column(0, 0, 0, 5, 2, 2) + [0, 0, 0, 0, 4e-15, 0, 0, 0],
 ])
 def test_limits(bars):
     assert 0 < neumann.inductance(bars) < 1e-9
@@ -185,6 +265,37 @@ def test_tcoil_paths():
     assert found["M"] == pytest.approx(neumann.mutual(half, other) - neumann.inductance(tap), rel=1e-6, abs=0)
     assert found["end_to_end"] == pytest.approx(found["Lp"] + found["Ls"] + 2 * found["M"], rel=1e-6, abs=0)
     assert found["end_to_end"] == pytest.approx(neumann.inductance(np.concatenate([half, other])), rel=1e-9, abs=0)
+
+
+# The same T-coil with a tap lead that drops to the underpass 30 um from the
+# junction, through a landing with a cut area of 1 um square. Lp passes the
+# column down and Ls, which runs the lead the other way, passes it up.
+TAP = {"A": [segment((0, 0), (100000, 0), "A")],
+       "B": [segment((100000, 0), (200000, 0), "B")],
+       "CT": [segment((100000, 0), (100000, -30000), "CT"),
+              segment((100000, -30000), (100000, -50000), "CT", layer="underpass")]}
+LANDING = {"pad": [99000, -31000, 101000, -29000], "cut": [99500, -30500, 100500, -29500]}
+
+
+def test_tcoil_tap_column():
+    found = neumann.coil({"mode": "tcoil", "chains": TAP, "vias": [LANDING]}, VALUES)
+    half, other = bar(0, 0, 100, 0, 2, 3, z=6), bar(100, 0, 200, 0, 2, 3, z=6)
+    tap = np.concatenate([bar(100, 0, 100, -30, 2, 3, z=6), bar(100, -30, 100, -50, 2, 1, z=4)])
+    down = column(100, -30, 6, 4, 1, 1)
+    assert found["Lp"] == pytest.approx(neumann.inductance(half) + neumann.inductance(tap) + neumann.inductance(down),
+                                        rel=1e-6, abs=0)
+    assert found["Ls"] == pytest.approx(neumann.inductance(neumann.reverse(tap)) + neumann.inductance(down)
+                                        + neumann.inductance(other), rel=1e-6, abs=0)
+    # the quadrature of a path and of its reverse differ by some parts in 1e6
+    assert found["M"] == pytest.approx(neumann.mutual(half, other) - neumann.inductance(tap) - neumann.inductance(down),
+                                       rel=1e-4, abs=0)
+    assert found["end_to_end"] == pytest.approx(neumann.inductance(np.concatenate([half, other])), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("vias, count", [([], 0), ([LANDING, LANDING], 2)])
+def test_change_of_layer_needs_one_landing(vias, count):
+    with pytest.raises(neumann.NoLanding, match=f"{count} landings"):
+        neumann.coil({"mode": "tcoil", "chains": TAP, "vias": vias}, VALUES)
 
 
 def test_transformer_paths():

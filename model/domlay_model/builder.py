@@ -89,12 +89,42 @@ def reversed_bars(bars):
     return bars[::-1][:, [3, 4, 5, 0, 1, 2, 6, 7]]
 
 
+# The via column of a change of layer stands at the centre of its landing's
+# cut area, with that area as its section, from the middle of one layer to
+# the middle of the other. The cuts carry the current between the layers.
+def _column(record, before, after, values):
+    point = after["start"]
+    landings = [via for via in record["vias"]
+                if via["pad"][0] <= point[0] <= via["pad"][2] and via["pad"][1] <= point[1] <= via["pad"][3]]
+    if len(landings) != 1:
+        raise records.Unusable(f"the change of layer at {point} lies in {len(landings)} landings, not one")
+    left, bottom, right, top = landings[0]["cut"]
+    x, y = (left + right) / 2 * 1e-9, (bottom + top) / 2 * 1e-9
+    return (x, y, values[f"coil.{before['layer']}_height_um"] * 1e-6, x, y, values[f"coil.{after['layer']}_height_um"] * 1e-6,
+            (right - left) * 1e-9, (top - bottom) * 1e-9)
+
+
+def path_bars(record, segments, values):
+    """A path of segments as bars, with a vertical bar wherever it changes layer."""
+    rows = []
+    for before, segment in zip([None] + segments, segments):
+        if before is not None and before["layer"] != segment["layer"]:
+            rows.append(_column(record, before, segment, values))
+        rows.extend(records.bars([segment], values).tolist())
+    return np.array(rows, dtype=float).reshape(-1, 8)
+
+
+def _turned(chain):
+    return [dict(segment, start=segment["end"], end=segment["start"]) for segment in reversed(chain)]
+
+
 def paths(record, values):
     """The two current paths of the model, as bars: P and S, or A to the tap port and the tap port to B."""
-    chains = {name: records.bars(chain, values) for name, chain in record["chains"].items()}
+    chains = record["chains"]
     if record["mode"] == "transformer":
-        return chains["P"], chains["S"]
-    return np.vstack([chains["A"], chains["CT"]]), np.vstack([reversed_bars(chains["CT"]), chains["B"]])
+        return path_bars(record, chains["P"], values), path_bars(record, chains["S"], values)
+    return (path_bars(record, chains["A"] + chains["CT"], values),
+            path_bars(record, _turned(chains["CT"]) + chains["B"], values))
 
 
 def build(record, values):

@@ -83,6 +83,48 @@ def mutual_matrix(first, second):
     return np.where(same, own, np.where(turned, -own, matrix))
 
 
+# Greenhouse's strip distance generalised to two rectangular sections at a
+# centre offset (dx, dy), to second order in their sizes. The term vanishes
+# for squares, whose spread is the same along x and y.
+def _section_gmd(dx, dy, first, second):
+    spread_x = (first[:, 6][:, None] ** 2 + second[:, 6][None, :] ** 2) / 12
+    spread_y = (first[:, 7][:, None] ** 2 + second[:, 7][None, :] ** 2) / 12
+    squared = np.maximum(dx * dx + dy * dy, 1e-300)
+    return np.sqrt(squared) * np.exp((spread_x - spread_y) * (dy * dy - dx * dx) / (2 * squared * squared))
+
+
+def column_matrix(first, second):
+    """Partial mutual inductance in henry of every vertical bar of one array with every one of the other."""
+    first, second = first * 1e6, second * 1e6
+    dx = second[:, 0][None, :] - first[:, 0][:, None]
+    dy = second[:, 1][None, :] - first[:, 1][:, None]
+    low_a, high_a = (function(first[:, [2, 5]], axis=1)[:, None] for function in (np.min, np.max))
+    low_b, high_b = (function(second[:, [2, 5]], axis=1)[None, :] for function in (np.min, np.max))
+    sense = np.sign(first[:, 5] - first[:, 2])[:, None] * np.sign(second[:, 5] - second[:, 2])[None, :]
+    # A column met again, as the T-coil's tap landing is in both of its
+    # paths, takes the filament formula at its own mean distance. Grover's
+    # long-bar formula is far above that on a landing as wide as it is tall.
+    size = (first[:, 6][:, None] + first[:, 7][:, None] + second[:, 6][None, :] + second[:, 7][None, :]) / 2
+    with np.errstate(divide="ignore", invalid="ignore"):
+        apart = np.where(np.hypot(dx, dy) < 1e-3, 0.2235 * size, _section_gmd(dx, dy, first, second))
+        integral = _parallel_integral(low_a, high_a, low_b, high_b, apart)
+    return MU0_OVER_4PI * 1e-6 * sense * integral
+
+
+def _upright(bars):
+    return np.hypot(bars[:, 3] - bars[:, 0], bars[:, 4] - bars[:, 1]) < 1e-12
+
+
 def inductance(first, second=None):
-    """Partial inductance of one path (self) or of two paths (mutual), the sum over every pair of bars."""
-    return float(mutual_matrix(first, first if second is None else second).sum())
+    """Partial inductance of one path (self) or of two paths (mutual), the sum over every pair of bars.
+
+    A vertical bar is a via column, from x0 y0 z0 to x0 y0 z1, with its width along x and its thickness
+    along y. It is perpendicular to every planar bar and couples with the other columns only."""
+    second = first if second is None else second
+    upright_a, upright_b = _upright(first), _upright(second)
+    total = 0.0
+    if (~upright_a).any() and (~upright_b).any():
+        total += mutual_matrix(first[~upright_a], second[~upright_b]).sum()
+    if upright_a.any() and upright_b.any():
+        total += column_matrix(first[upright_a], second[upright_b]).sum()
+    return float(total)

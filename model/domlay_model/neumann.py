@@ -49,7 +49,7 @@ class ZeroSection(Unusable):
     pass
 
 
-class NotHorizontal(Unusable):
+class Tilted(Unusable):
     pass
 
 
@@ -58,6 +58,10 @@ class BadSetting(Unusable):
 
 
 class NotCoil(Unusable):
+    pass
+
+
+class NoLanding(Unusable):
     pass
 
 
@@ -83,11 +87,13 @@ def _checked(bars, name):
         index = np.flatnonzero(thin)[0]
         raise ZeroSection(f"bar {index} of {name} has width {bars[index, 6]} m and thickness {bars[index, 7]} m, "
                           f"and both must be above zero")
-    tilted = np.abs(bars[:, 5] - bars[:, 2]) > 1e-9 * length
+    flat = np.abs(bars[:, 5] - bars[:, 2]) <= 1e-9 * length
+    upright = np.hypot(bars[:, 3] - bars[:, 0], bars[:, 4] - bars[:, 1]) <= 1e-9 * length
+    tilted = ~(flat | upright)
     if tilted.any():
         index = np.flatnonzero(tilted)[0]
-        raise NotHorizontal(f"bar {index} of {name} runs from z {bars[index, 2]} m to z {bars[index, 5]} m, "
-                            f"and a bar must be horizontal")
+        raise Tilted(f"bar {index} of {name} runs from {bars[index, 0:3].tolist()} m to {bars[index, 3:6].tolist()} m, "
+                     f"and a bar must be horizontal or vertical")
     return bars
 
 
@@ -215,25 +221,32 @@ def _offsets(along, across):
     return np.stack(np.meshgrid(width, height, indexing="ij"), axis=-1).reshape(-1, 2)
 
 
+# A horizontal bar has its width across it in the plane and its thickness
+# along z. A vertical bar, a via column, has its width along x and its
+# thickness along y.
 def _frames(bars):
     start = bars[:, 0:3]
     axis = bars[:, 3:6] - start
     length = np.linalg.norm(axis, axis=1)
     direction = axis / length[:, None]
+    upright = np.abs(direction[:, 2]) > 0.5
     sideways = np.stack([-direction[:, 1], direction[:, 0], np.zeros(len(bars))], axis=1)
+    sideways[upright] = [1.0, 0.0, 0.0]
     sideways /= np.linalg.norm(sideways, axis=1)[:, None]
-    return start, direction, length, sideways
+    through = np.where(upright[:, None], [0.0, 1.0, 0.0], [0.0, 0.0, 1.0])
+    return start, direction, length, (sideways, through)
 
 
-def _filaments(bars, index, start, sideways, grid):
+def _filaments(bars, index, start, section, grid):
+    sideways, through = section
     width = grid[None, :, 0, None] * bars[index, None, 6, None] * sideways[index, None]
-    height = grid[None, :, 1, None] * bars[index, None, 7, None] * np.array([0.0, 0.0, 1.0])
+    height = grid[None, :, 1, None] * bars[index, None, 7, None] * through[index, None]
     return start[index, None] + width + height
 
 
 def _sum(bars_a, bars_b, first, second, factor, filaments, order):
-    start_a, direction_a, length_a, sideways_a = _frames(bars_a)
-    start_b, direction_b, length_b, sideways_b = _frames(bars_b)
+    start_a, direction_a, length_a, section_a = _frames(bars_a)
+    start_b, direction_b, length_b, section_b = _frames(bars_b)
     cosine = _dot(direction_a[first], direction_b[second])
     # perpendicular bars add nothing
     keep = np.abs(cosine) > 1e-12
@@ -267,9 +280,9 @@ def _sum(bars_a, bars_b, first, second, factor, filaments, order):
         grid_a, grid_b = _offsets(*shape[:2]), _offsets(*shape[2:])
         each = len(grid_a) * len(grid_b)
         layout = (np.count_nonzero(chosen), len(grid_a), len(grid_b), 3)
-        filament_a = np.broadcast_to(_filaments(bars_a, first[chosen], start_a, sideways_a, grid_a)[:, :, None],
+        filament_a = np.broadcast_to(_filaments(bars_a, first[chosen], start_a, section_a, grid_a)[:, :, None],
                                      layout).reshape(-1, 3)
-        filament_b = np.broadcast_to(_filaments(bars_b, second[chosen], start_b, sideways_b, grid_b)[:, None, :],
+        filament_b = np.broadcast_to(_filaments(bars_b, second[chosen], start_b, section_b, grid_b)[:, None, :],
                                      layout).reshape(-1, 3)
         share = np.repeat(factor[chosen] * cosine[chosen] / each, each)
         bar_a, bar_b = np.repeat(first[chosen], each), np.repeat(second[chosen], each)
@@ -308,8 +321,33 @@ def reverse(bars):
     return bars[::-1][:, [3, 4, 5, 0, 1, 2, 6, 7]]
 
 
+# Where a path changes layer its current rises or falls through the via
+# cuts of the landing there. Each such column is a vertical bar at the
+# centre of the landing's cut area, from the middle of the layer the path
+# leaves to the middle of the layer it enters.
+def _columns(record, values, legs):
+    travelled = []
+    for segments, backwards in legs:
+        for segment in (segments[::-1] if backwards else segments):
+            travelled.append((segment["layer"], segment["start"] if backwards else segment["end"]))
+    rows = []
+    for (leaving, point), (entering, _) in zip(travelled, travelled[1:]):
+        if leaving == entering:
+            continue
+        cuts = [via["cut"] for via in record.get("vias", [])
+                if via["pad"][0] <= point[0] <= via["pad"][2] and via["pad"][1] <= point[1] <= via["pad"][3]]
+        if len(cuts) != 1:
+            raise NoLanding(f"the path changes from {leaving} to {entering} at {list(point)} nm, "
+                            f"where {len(cuts)} landings lie, not one")
+        x0, y0, x1, y1 = (value * 1e-9 for value in cuts[0])
+        centre = [(x0 + x1) / 2, (y0 + y1) / 2]
+        rows.append([*centre, values[f"coil.{leaving}_height_um"] * 1e-6,
+                     *centre, values[f"coil.{entering}_height_um"] * 1e-6, x1 - x0, y1 - y0])
+    return np.array(rows, dtype=float).reshape(-1, 8)
+
+
 def coil(record, values, filaments=FILAMENTS, order=ORDER):
-    """Lp, Ls and M in henry of a transformer, and end_to_end too for a T-coil."""
+    """Lp, Ls and M in henry of a transformer, and end_to_end too for a T-coil, with the via columns."""
     chains = record.get("chains") if isinstance(record, dict) else None
     mode = record.get("mode") if isinstance(record, dict) else None
     names = {"transformer": ["P", "S"], "tcoil": ["A", "B", "CT"]}.get(mode)
@@ -317,13 +355,17 @@ def coil(record, values, filaments=FILAMENTS, order=ORDER):
         raise NotCoil(f"the geometry is not a loaded record of a transformer or a T-coil: mode {mode!r}, "
                       f"windings {sorted(chains) if isinstance(chains, dict) else None}")
     bars = {name: chain_bars(chains[name], values) for name in names}
+
+    def path(*legs):
+        planar = [reverse(bars[name]) if backwards else bars[name] for name, backwards in legs]
+        return np.concatenate(planar + [_columns(record, values, [(chains[name], backwards) for name, backwards in legs])])
+
     if mode == "transformer":
-        first, second = bars["P"], bars["S"]
+        first, second = path(("P", False)), path(("S", False))
     else:
-        first = np.concatenate([bars["A"], bars["CT"]])
-        second = np.concatenate([reverse(bars["CT"]), bars["B"]])
+        first, second = path(("A", False), ("CT", False)), path(("CT", True), ("B", False))
     result = {"Lp": inductance(first, filaments, order), "Ls": inductance(second, filaments, order),
               "M": mutual(first, second, filaments, order)}
     if mode == "tcoil":
-        result["end_to_end"] = inductance(np.concatenate([bars["A"], bars["B"]]), filaments, order)
+        result["end_to_end"] = inductance(path(("A", False), ("B", False)), filaments, order)
     return result
