@@ -79,9 +79,9 @@ inductor is at its first node.
 The transformer's two paths are the chains P and S of the record. In a
 T-coil the halves A and B meet the tap's lead CT at the junction, so Lp is
 the path from A through the junction and up the lead to the tap port, and
-Ls the path down the lead and on through B. The lead lies in both paths, once
-in each sense, and drops out of Lp + Ls + 2M, which is therefore the
-inductance of A and B alone.
+Ls the path down the lead and on through B. The lead and its via column lie
+in both paths, once in each sense, and drop out of Lp + Ls + 2M, which is
+therefore the inductance of A and B alone.
 
 .. list-table:: T-network
    :header-rows: 1
@@ -114,6 +114,68 @@ mean distance of two strips, or at the bar's own mean distance of
 bars on the two layers, take Grover's closed form for two straight filaments
 in any position, and perpendicular bars give zero. A bar that appears in both
 paths, as the tap's lead does, counts with its own inductance.
+
+Where a path changes layer, its current passes through the via cuts of the
+landing there. Each change is a via column in the path, a vertical bar from
+the middle of the layer that the path leaves to the middle of the layer it
+enters, up or down as the path runs. It stands at the centre of the
+landing's cut area and takes that area as its section, because the cuts
+carry the current between the layers and the pad beyond them carries none.
+At the T-coil's junction the column belongs to A, as its landing does for
+the resistance. A column is perpendicular to every planar bar and has no
+mutual inductance with them.
+
+.. list-table:: Via columns of the gallery
+   :header-rows: 1
+
+   * - Kit
+     - Height
+     - Section
+   * - SKY130
+     - 1.56 um, metal4 to metal5
+     - 1.18 to 10.76 um a side
+   * - SG13G2
+     - 5.30 um, TopMetal1 to TopMetal2
+     - 1.9 to 6.0 um a side
+
+Grover's bar formula needs l >> w + t, and a column is about as tall as it
+is wide, or shorter. Its own inductance is therefore that of two filaments
+of its length at its section's mean distance of 0.2235 (w + t). Two columns
+take two filaments at the geometric mean distance of their sections, which
+is the centre distance corrected to second order in the spread of each
+section along x and along y. The correction vanishes for square sections. A
+column that both paths pass, as the T-coil's tap landing is, counts with its
+own inductance, negative in M because the paths pass it in opposite senses.
+
+.. list-table:: A column's own inductance
+   :header-rows: 1
+
+   * - Landing
+     - Integral over the section
+     - Model
+     - Grover's bar formula
+   * - tcoil_1x1 of SG13G2, 2.0 by 1.9 um, 5.3 um tall
+     - 1.780 pH
+     - 1.755 pH (-1.4 %)
+     - 1.850 pH (+4.0 %)
+   * - coil_4x5_w10p995 of SKY130, 10.75 by 10.755 um, 1.5575 um tall
+     - 0.0613 pH
+     - 0.0500 pH (-18 %)
+     - 0.988 pH (16 times)
+
+The integral is the quadrature of ``tests/test_neumann.py`` and the model's
+figure that of ``greenhouse.inductance``, both at commit d169944. Grover's
+bar formula is worked by hand.
+
+On SKY130 the columns add at most 0.5 % to Lp and Ls and move M by at most
+0.11 %. On SG13G2 they add 0.5 to 2.5 % to Lp and Ls of the larger coils,
+and move M by less than 0.6 %. On tcoil_1x1 they add 7.7 % to Lp and 7.4 %
+to Ls, and take M from 28.62 to 26.81 pH, mostly by the tap column's own
+1.76 pH. These figures compare the inductance_h figures that
+``python3 -m domlay_model build ... --json`` writes for every gallery coil
+at commit e27ac89, before the columns, with the same at commit d169944. ``tests/test_coil_model.py`` holds a column and
+two parallel columns against hand calculations, the sign of a shared
+column, and the columns that tcoil_1x1's paths pass.
 
 Resistance
 ----------
@@ -152,9 +214,12 @@ CI run at commit 66e8d63).
 Neumann check
 -------------
 
-``domlay_model.neumann`` shares no code with the sum above. It splits each
-bar into a grid of filaments across its width and thickness and integrates
-the Neumann double line integral over every pair of filaments by composite
+``domlay_model.neumann`` shares no code with the sum above. It finds the
+via columns of each path with its own code, by the definition of the
+Inductance section, and takes a column as a vertical bar with its width
+along x and its thickness along y. A change of layer outside every landing,
+or inside two, stops it. It splits each bar into a grid of filaments across
+its width and thickness and integrates the Neumann double line integral over every pair of filaments by composite
 Gauss-Legendre quadrature, with panels graded towards the point where two
 filaments come closest. Where a bar meets itself the two grids differ by one
 row and one column, so that no two filaments coincide. Bars within two
@@ -162,12 +227,15 @@ cross-section sizes of each other take 8 filaments, within eight sizes 4,
 and farther bars one. On a bar of 100 by 2 by 3 um it is 0.22 % above the
 exact value, and on two filaments at 45 degrees 0.33 % below Grover's
 formula, computed at commit 66e8d63 on the cases of
-``tests/test_neumann.py``, which hold them within 1 %.
+``tests/test_neumann.py``, which hold them within 1 %. On the two columns
+of the table above it is 0.47 % and 1.06 % above the integral over the
+section, at commit d169944.
 
 ``tests/test_coil_agreement.py`` requires the two within 10 % on Lp, Ls and
 M, with the same sign of M, on every gallery coil of both kits, and on the
 T-coil's inductance from A to B with the tap open. The table below gives the
-figures. Lp, Ls and k by Neumann stand beside the model's.
+figures. Lp, Ls and k by Neumann stand beside the model's. With the via
+columns the two differ by at most 4.0 %, on Lp of SG13G2's tcoil_1x1.
 
 On the largest gallery coil, coil_4x5_w10p995 of SKY130 with 138 bars, the
 Greenhouse sum of Lp, Ls and M took 0.015 to 0.022 s of processor time and
@@ -249,7 +317,7 @@ Gallery figures
 ---------------
 
 The tables are printed by ``PYTHONPATH=build/python python3
-doc/model_table.py KIT`` at commit 66e8d63. R is given for P1 to P2 and S1
+doc/model_table.py KIT`` at commit d169944, with the via columns. R is given for P1 to P2 and S1
 to S2, or A to CT and CT to B, C and the self-resonance for each winding.
 
 SKY130
@@ -268,25 +336,25 @@ SKY130
      - Self-resonance (GHz)
    * - coil_1x1
      - 0.100
-     - 0.115
-     - 0.521
-     - 0.098, 0.114, 0.527
+     - 0.116
+     - 0.520
+     - 0.099, 0.114, 0.525
      - 3.15, 3.28
      - 19.1, 20.7
-     - 115.4, 103.1
+     - 115.1, 102.9
    * - coil_1x2_w4p105
      - 0.248
      - 0.672
      - 0.593
-     - 0.246, 0.667, 0.598
+     - 0.247, 0.668, 0.597
      - 2.81, 5.78
      - 46.0, 80.4
-     - 47.1, 21.7
+     - 47.1, 21.6
    * - coil_1x2_w4p715
      - 0.498
-     - 1.384
+     - 1.385
      - 0.611
-     - 0.496, 1.379, 0.614
+     - 0.496, 1.380, 0.613
      - 4.07, 8.22
      - 72.9, 137.2
      - 26.4, 11.5
@@ -294,58 +362,58 @@ SKY130
      - 0.535
      - 1.418
      - 0.557
-     - 0.532, 1.410, 0.561
+     - 0.533, 1.410, 0.561
      - 2.65, 5.32
      - 105.5, 197.4
      - 21.2, 9.5
    * - coil_2x2
-     - 0.514
-     - 0.575
-     - 0.733
-     - 0.511, 0.572, 0.735
+     - 0.515
+     - 0.576
+     - 0.732
+     - 0.512, 0.573, 0.734
      - 8.75, 9.22
      - 69.8, 73.6
-     - 26.6, 24.5
+     - 26.5, 24.4
    * - coil_2x3
-     - 0.576
-     - 1.074
-     - 0.774
-     - 0.573, 1.069, 0.776
+     - 0.577
+     - 1.075
+     - 0.773
+     - 0.574, 1.070, 0.775
      - 9.40, 13.96
      - 84.0, 106.9
-     - 22.9, 14.9
+     - 22.9, 14.8
    * - coil_2x3_w4p105
      - 1.768
-     - 3.239
+     - 3.240
      - 0.718
-     - 1.764, 3.233, 0.720
+     - 1.765, 3.234, 0.719
      - 11.25, 16.95
      - 159.2, 233.8
      - 9.5, 5.8
    * - coil_3x4_w4p415
-     - 2.226
-     - 3.394
-     - 0.781
-     - 2.219, 3.384, 0.783
+     - 2.227
+     - 3.395
+     - 0.780
+     - 2.220, 3.385, 0.783
      - 12.08, 16.24
      - 203.8, 260.3
      - 7.5, 5.4
    * - coil_4x5_w10p995
-     - 4.323
-     - 5.867
+     - 4.324
+     - 5.868
      - 0.772
-     - 4.304, 5.843, 0.777
+     - 4.305, 5.844, 0.777
      - 9.51, 11.94
      - 557.0, 675.9
      - 3.2, 2.5
    * - tcoil_2x2
-     - 0.420
-     - 0.487
-     - 0.709
-     - 0.417, 0.484, 0.713
+     - 0.421
+     - 0.489
+     - 0.706
+     - 0.418, 0.486, 0.710
      - 8.26, 8.90
      - 60.2, 64.4
-     - 31.7, 28.4
+     - 31.6, 28.4
 
 SG13G2
 ~~~~~~
@@ -362,53 +430,53 @@ SG13G2
      - C (fF)
      - Self-resonance (GHz)
    * - coil_2x2
-     - 0.298
-     - 0.357
-     - 0.728
-     - 0.292, 0.351, 0.729
+     - 0.304
+     - 0.364
+     - 0.720
+     - 0.298, 0.358, 0.720
      - 6.47, 6.67
      - 38.9, 42.2
-     - 46.7, 41.0
+     - 46.3, 40.7
    * - coil_2x3
-     - 0.357
-     - 0.657
-     - 0.766
-     - 0.352, 0.647, 0.766
+     - 0.364
+     - 0.665
+     - 0.757
+     - 0.358, 0.656, 0.757
      - 6.73, 10.06
      - 47.4, 60.6
-     - 38.7, 25.2
+     - 38.3, 25.1
    * - tcoil_1x1
-     - 0.056
-     - 0.074
-     - 0.446
-     - 0.053, 0.071, 0.455
+     - 0.060
+     - 0.079
+     - 0.389
+     - 0.058, 0.077, 0.393
      - 4.00, 4.13
      - 10.1, 12.0
-     - 212.3, 169.0
+     - 204.6, 163.1
    * - tcoil_2x2
-     - 0.301
-     - 0.367
-     - 0.717
-     - 0.295, 0.361, 0.719
+     - 0.308
+     - 0.376
+     - 0.697
+     - 0.302, 0.370, 0.698
      - 7.61, 7.88
      - 38.8, 42.4
-     - 46.6, 40.3
+     - 46.1, 39.9
    * - tcoil_2x2_w6
-     - 0.823
-     - 1.013
-     - 0.652
-     - 0.814, 1.005, 0.658
+     - 0.828
+     - 1.019
+     - 0.647
+     - 0.819, 1.010, 0.653
      - 3.39, 3.64
      - 86.4, 98.2
-     - 18.9, 16.0
+     - 18.8, 15.9
    * - tcoil_3x3_w4
-     - 1.387
-     - 1.639
-     - 0.782
-     - 1.375, 1.627, 0.786
+     - 1.395
+     - 1.648
+     - 0.777
+     - 1.384, 1.636, 0.781
      - 6.96, 7.32
      - 123.4, 133.8
-     - 12.2, 10.7
+     - 12.1, 10.7
 
 Tests
 -----
@@ -427,7 +495,9 @@ Tests
        the subcircuit in ngspice, the via cuts against the layout, the two
        lines against Magic, and refused inputs
    * - ``tests/test_neumann.py``
-     - The Neumann module against Grover's formulas, and its refusals
+     - The Neumann module against Grover's formulas and against the integral
+       over a column's section, the via columns of a T-coil's tap lead, and
+       its refusals
    * - ``tests/test_coil_agreement.py``
      - Greenhouse against Neumann on every gallery coil, and the coupling
        sign test that catches the fault coupling_sign_flipped
