@@ -104,7 +104,38 @@ proc domlay::coil::landings {w s full phi} {
         lset landing 2 [expr {max([lindex $landing 2], $phi + 2 * $dw + 2 * $ds - 2 * $pitch)}]
         lappend landing [expr {max(3 * $pitch - $phi - $dw - $ds, $phi + 2 * $dw + 2 * $ds - 3 * $pitch)}]
     }
+    # Where the underpass strips are large metal, each bar of a strip is
+    # made at least that wide along its short edge, so that the large part
+    # covers the whole bar and leaves no sliver beside the diagonal.
+    set large [large_width $w]
+    if {$large} {
+        set strips [list 0 2 $phi]
+        if {$full} {
+            lappend strips 1 3 [expr {$phi + $dw + $ds - $pitch}]
+        }
+        foreach {from to offset} $strips {
+            lset landing $from [expr {max([lindex $landing $from], $offset + $large - [land])}]
+            lset landing $to [expr {max([lindex $landing $to],
+                                        $large - [land] - ($offset + $dw - 2 * $pitch - $w))}]
+        }
+    }
     return $landing
+}
+
+# SKY130's met4.5a holds metal4 within 0.4 um of large metal4, the part
+# that a square wider than 3 um covers, 0.4 um from other such metal4, and
+# Magic's deck applies it across a 45-degree edge of one shape too. At a
+# strip's bar, where the diagonal leaves the short edge, a square then
+# stops short of that edge in a band of W (about 3.25 to 3.45 um), and the
+# sliver beside the edge lies less than 0.4 um from the diagonal across a
+# corner of the large part. The width is 0 where the strip is narrower than
+# the rule's width or the kit has no such rule.
+proc domlay::coil::large_width {w} {
+    if {[domlay::rule coil.underpass_large_width] eq ""} {
+        return 0
+    }
+    set large [domlay::steps coil.underpass_large_width]
+    return [expr {$w >= $large ? $large : 0}]
 }
 
 # phi is chosen so that the widest landing, less the growth of the sides

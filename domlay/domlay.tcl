@@ -63,6 +63,8 @@ proc domlay::use {kit {path ""}} {
     set domlay::kit $kit
     set rules $table
     set rulenames $names
+    # the coil's windows depend on the table
+    unset -nocomplain coil::windows
     return $kit
 }
 

@@ -177,3 +177,6 @@ key coil.via_cut_space_nm 1060
 # every side, though the rule needs a parallel run of more than 50 um.
 key coil.wide_width 5005 TM2.bR
 key coil.wide_space 5000 TM2.bR
+
+# TopMetal1 has no rule for metal near large TopMetal1.
+key coil.underpass_large_width ""

@@ -149,3 +149,7 @@ key coil.via_cut_space_nm 800
 # metal5 has no wide-metal spacing rule
 key coil.wide_width ""
 key coil.wide_space ""
+
+# Metal4 that a square wider than 3 um covers is large metal4, and metal4
+# within 0.4 um of it keeps 0.4 um from other such metal4 (met4.5a).
+key coil.underpass_large_width 3005 met4.5a
