@@ -111,6 +111,28 @@ checks: $(foreach kit,$(KITS),build/$(kit)/layouts.done) python
 	    $(PYTHON) checks/ihp_wide_space.py build/sg13g2/$$cell.gds || status=1; \
 	done; exit $$status)
 
+# The coil sweep draws the cells of domlay::sweep_grid for each kit and runs
+# signoff's drc on them, and fails when any cell fails. The SG13G2 coils get
+# their inductor layers as in the gallery.
+coil_sweep: $(foreach kit,$(KITS),build/coil_sweep/$(kit)/layouts.done)
+	@status=0; for kit in $(KITS); do \
+	    echo "signoff build/coil_sweep/$$kit/sweep.toml"; \
+	    time signoff run build/coil_sweep/$$kit/sweep.toml --only drc || status=1; \
+	done; exit $$status
+
+build/coil_sweep/%/layouts.done: $(SOURCES) domlay/inductor.py | python
+	@test -f $(MAGICRC_$*) || (echo "no Magic start-up file for $* under PDK_ROOT=$(PDK_ROOT)"; exit 1)
+	@rm -rf build/coil_sweep/$* && mkdir -p build/coil_sweep/$*
+	@echo "coil sweep $*"
+	@$(MAGIC) -rcfile $(MAGICRC_$*) domlay/build.tcl sweep $* build/coil_sweep/$* < /dev/null \
+	    > build/coil_sweep/$*.log 2>&1 || (cat build/coil_sweep/$*.log; exit 1)
+	@grep -q "^built " build/coil_sweep/$*.log || (cat build/coil_sweep/$*.log; exit 1)
+	@grep "^refused " build/coil_sweep/$*.log || true
+	@for record in build/coil_sweep/$*/*.json; do \
+	    $(PYTHON) domlay/inductor.py $${record%.json}.gds $$record || exit 1; \
+	done
+	@touch $@
+
 signoff: all
 	@status=0; $(foreach config,$(CONFIGS),$(call signoff_runs,$(config),$(VARIANTS_$(basename $(notdir $(config)))))) exit $$status
 
@@ -119,4 +141,4 @@ test: all unit trends checks signoff
 clean:
 	rm -rf build
 
-.PHONY: all python unit trends checks signoff test clean
+.PHONY: all python unit trends checks coil_sweep signoff test clean

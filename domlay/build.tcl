@@ -12,6 +12,7 @@ if {[catch {
         layouts {domlay::write_layouts $kit $folder}
         table {domlay::write_table $kit $folder}
         trends {domlay::write_trends $kit $folder}
+        sweep {domlay::write_sweep $kit $folder}
         default {error "build.tcl: unknown target '$what'"}
     }
 } message]} {

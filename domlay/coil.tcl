@@ -49,6 +49,11 @@ proc domlay::coil::check {parameters} {
                winding wider than [domlay::format_um [expr {[domlay::steps coil.wide_width] - 1}]] um needs\
                ([domlay::rulename coil.wide_space] on $domlay::kit)"
     }
+    if {[domlay::rule coil.slit_width] ne "" && [domlay::snap $w] >= [domlay::steps coil.slit_width]} {
+        error "domlay::coil: w $w um is not below [domlay::format_um [domlay::steps coil.slit_width]] um, the\
+               widest coil metal without slits ([domlay::rulename coil.slit_width] on $domlay::kit), and the\
+               generator draws no slits"
+    }
     if {[domlay::snap $w] < [land]} {
         error "domlay::coil: w $w um is below [domlay::format_um [land]] um, the landing that a via\
                needs ([domlay::rulename coil.via_size] and [domlay::rulename coil.via_enclosure] on $domlay::kit)"

@@ -224,6 +224,60 @@ proc domlay::write_trends {kit folder} {
     close $channel
 }
 
+# Coils across the widths at which a kit's deck changes its rules for the
+# coil metals: on SKY130 the band of met4.5a, W 3.0 to 3.5 um, as a 3:4
+# transformer at S 2 um and a 2:2 T-coil at S 4.03 um. SG13G2 draws the
+# same set, whose TopMetal1 has no such rule, and the same T-coil at S 5 um
+# across the 30 um from which the generator refuses a winding, as both coil
+# metals would need slits (Slt.c). A refused point is printed and skipped.
+proc domlay::sweep_grid {kit} {
+    set points {}
+    for {set step 0} {$step <= 10} {incr step} {
+        set w [format %.2f [expr {3.0 + 0.05 * $step}]]
+        set name [string map {. p} $w]
+        lappend points [list sweep_3x4_w$name [list mode transformer np 3 ns 4 w $w s 2.0 din 120]]
+        lappend points [list sweep_t2x2_w$name [list mode tcoil np 2 ns 2 w $w s 4.03 din 90]]
+    }
+    if {$kit eq "sg13g2"} {
+        foreach w {29.9 29.95 29.995 30.0 30.005} {
+            lappend points [list sweep_t2x2_w[string map {. p} $w] [list mode tcoil np 2 ns 2 w $w s 5.0 din 200]]
+        }
+    }
+    return $points
+}
+
+# Layouts, schematics and records of the sweep, and a signoff configuration
+# that lists them for drc.
+proc domlay::write_sweep {kit folder} {
+    use $kit
+    file mkdir $folder
+    set names {}
+    set cells {}
+    foreach point [sweep_grid $kit] {
+        lassign $point name parameters
+        if {[catch {coil::check $parameters} message]} {
+            puts "refused $name: $message"
+            continue
+        }
+        coil::draw $name $parameters
+        gds write [file join $folder $name.gds]
+        foreach {suffix text} [list spice [coil::netlist $name $parameters] json [coil::record $name $parameters]] {
+            set channel [open [file join $folder $name.$suffix] w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+        lappend names "    \"$name\","
+        set ports [expr {[dict get $parameters mode] eq "tcoil" ? "A B CT" : "P1 P2 S1 S2"}]
+        lappend cells "\[\[cell\]\]\nname = \"$name\"\nports = \"$ports\"\n"
+    }
+    set channel [open [file join $folder sweep.toml] w]
+    puts $channel "include = \"signoff/domlay_$kit.limits.toml\"\nname = \"coil_sweep_$kit\"\n"
+    puts $channel "\[library\]\ncells = \[\n[join $names \n]\n\]"
+    puts $channel "layout = \"$folder/{cell}.gds\"\nschematic = \"$folder/{cell}.spice\"\n"
+    puts -nonewline $channel [join $cells \n]
+    close $channel
+}
+
 proc domlay::write_layouts {kit folder} {
     use $kit
     file mkdir $folder

@@ -153,3 +153,6 @@ key coil.wide_space ""
 # Metal4 that a square wider than 3 um covers is large metal4, and metal4
 # within 0.4 um of it keeps 0.4 um from other such metal4 (met4.5a).
 key coil.underpass_large_width 3005 met4.5a
+
+# metal4 and metal5 need no slits
+key coil.slit_width ""
