@@ -26,6 +26,7 @@ cell coil_3x4_w4p415 coil {mode transformer np 3 ns 4 w 4.415 s 3.780 din 105.63
 cell coil_1x2_w8p585 coil {mode transformer np 1 ns 2 w 8.585 s 7.420 din 164.620}
 cell coil_2x3_w4p105 coil {mode transformer np 2 ns 3 w 4.105 s 5.855 din 170.140}
 cell coil_1x2_w4p105 coil {mode transformer np 1 ns 2 w 4.105 s 3.0 din 80}
+cell tcoil_2x2_w3p355 coil {mode tcoil np 2 ns 2 w 3.355 s 4.03 din 90}
 cell ccpair_n_one_row ccpair {type n w 4.0 l 2.0 fingers 8 rows 1 dummies 2}
 cell ccpair_p_one_row ccpair {type p w 4.0 l 2.0 fingers 8 rows 1 dummies 2}
 cell ccpair_n_two_rows ccpair {type n w 4.0 l 2.0 fingers 8 rows 2 dummies 2}
