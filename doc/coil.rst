@@ -110,8 +110,8 @@ Parameters
 The generator refuses every other input with a message that names the
 limit: a turn ratio outside N_S = N_P or N_P + 1, an odd total in T-coil mode,
 a width or spacing below the kit's rule, on SG13G2 a spacing below the 5 um
-of TM2.bR for a width above 5 um, and an opening below the least opening
-described below.
+of TM2.bR for a width above 5 um and a width of 30 um or more (see Wide
+metal below), and an opening below the least opening described below.
 
 Grid and symmetry
 -----------------
@@ -138,7 +138,8 @@ landing whose cut area is an odd number of steps wide would then come out
 one step off its mirror image. This happened on the primary's lead under the
 last ring of a coil with an odd total and an odd W in steps. The generator
 therefore takes one step off such a cut area on the side away from the axis.
-The SKY130 gallery holds six such coils, all with an odd total, and
+The SKY130 gallery holds six such coils with an odd total, and
+tcoil_2x2_w3p355 with an odd W and an even total, and
 ``tests/test_coil_geometry.py`` draws a 2:2 transformer and a T-coil of odd
 W, so that both parities of the ring count are compared with their mirror
 image.
@@ -188,6 +189,161 @@ two or three rings the leads of the inner ring do. Of the thesis's grid
 W 10 um is drawn, W 15 um is refused at D_in 120 um, and W 20 um is refused
 at all three openings, because its landings and strips keep the full width W
 where the thesis's crossings narrow to W / sqrt 2.
+
+Wide metal
+----------
+
+Large metal4 on SKY130
+~~~~~~~~~~~~~~~~~~~~~~
+
+Rule met4.5a of the drc section of the sky130A Magic technology file holds
+metal4 that lies within 0.4 um of large metal4, and is not large itself, 0.4
+um from other such metal4. Large metal4 is what remains of metal4 after a
+shrink by 1.5 um and a grow by 1.5 um (the layer m4_huge of the file's drc
+output style), that is every part that a square wider than 3 um covers. The
+deck applies the rule, in its full style only, to two pieces of one shape as
+well.
+
+Inside a crossing window each underpass strip is a bar of width W on its
+first ring, a 45-degree diagonal, and a bar of width W on its last ring. Each
+bar is a trapezoid whose short edge runs from the end of its landing to
+where the diagonal begins. Where that edge is shorter than 3 um, the large
+part of the bar stops short of it and leaves a sliver along it, and it
+meets the diagonal's edge along a run of h in each axis, with h = W + L - 6
+um for a short edge L. The sliver and the metal beside the diagonal are then
+1.414 h apart across that corner of the large part, which fails met4.5a
+where this is less than 0.4 um. With the landings that the spacing alone
+gives, L is about the 1.42 um landing plus 0.414 W, so the band is W from
+3.24 to 3.44 um on every coil whose landings take that value. Below it no
+large part forms in the bar, and above it the sliver lies far enough from
+the diagonal.
+
+.. list-table:: Short edge and gap of the window strips before the fix, from the generator of commit e27ac89
+   :header-rows: 1
+
+   * - Coil
+     - W (um)
+     - L (um)
+     - 1.414 h (um)
+     - met4.5a at e27ac89
+   * - 3:4 transformer, S 2 um, D_in 120 um
+     - 3.25
+     - 2.77
+     - 0.028
+     - 10 errors
+   * - 3:4 transformer, S 2 um, D_in 120 um
+     - 3.3
+     - 2.79
+     - 0.127
+     - 10 errors
+   * - 3:4 transformer, S 2 um, D_in 120 um
+     - 3.45
+     - 2.85
+     - 0.424
+     - passes
+   * - 2:2 T-coil, S 4.03 um, D_in 90 um
+     - 3.2
+     - 2.75
+     - none, as h < 0
+     - passes
+   * - 2:2 T-coil, S 4.03 um, D_in 90 um
+     - 3.355
+     - 2.81
+     - 0.233
+     - 3 errors
+   * - 4:4 T-coil, S 4.03 um, D_in 66.82 um
+     - 3.355
+     - 2.81
+     - 0.233
+     - 11 errors
+
+The drc column is from ``signoff run build/met4trial/trial.toml --only drc
+-v`` on the three coils of the issue and the transformer at W 3.45 um, drawn
+by the generator of commit e27ac89 into ``build/met4trial`` with a
+configuration that lists them and was not kept, and for W 3.25 and 3.2 um
+from the sweep on that generator below. The same run on the four coils drawn
+at commit 05a81f4 passes. A Magic script, not kept, that ran the deck's full
+style on the 2:2 T-coil's GDS alone and listed the large metal4 marked two
+corners, each with a box of 47 by 47 grid steps beside the large part, about
+1.414 h. In signoff's run, where the cell is placed elsewhere, Magic marked a
+third corner that the run on the cell alone passed, because its check of
+45-degree shapes depends on how it splits them into tiles.
+
+Where W is at least coil.underpass_large_width (3.005 um, met4.5a), the
+generator moves each landing of a window out until every bar's short edge is
+at least that width. The large part then covers the bar's whole width, and
+the metal within 0.4 um of it at each end of a strip is one piece. The least
+opening grows with the landings, from 32.44 to 32.97 um for the 3:4
+transformer at W 3.3 um and S 2 um, and from 42.51 to 42.99 um for the 2:2
+T-coil at W 3.355 um and S 4.03 um. No coil narrower than 3.005 um changes,
+and the records of every gallery coil of both kits are the same as at commit
+e27ac89, because the wider ones have short edges above 3.005 um already.
+SG13G2's table leaves the key empty, as TopMetal1 has no such rule.
+
+``tests/test_coil_large_metal.py`` finds every bar's short edge on the
+underpass of the drawn geometry, as a horizontal edge that ends at a convex
+corner of 135 degrees. It holds each at least 3.005 um on three coils of the
+band, one of which has a short edge of exactly 3.005 um, and at W 3.005 um,
+and at 2.665 um at W 3.0 um, one grid step below the rule. A SKY130 table
+with the key left empty leaves them at 2.79 um on the 3:4 transformer at W
+3.3 um, and a table without the key is refused with the key's name.
+
+Slits on SG13G2
+~~~~~~~~~~~~~~~
+
+The SG13G2 deck that signoff runs, the kit's KLayout deck, has no rule on
+metal near wide TopMetal1. Its rules for TopMetal1 are TM1.a and TM1.b, the
+density rules, and Slt.c.TM1 (and Slt.c.TM2 on TopMetal2) of its extra rules,
+under which metal wider than 30 um needs slits. The deck finds such metal as
+what survives a shrink by 15 um. The generator draws no slits, which the
+kit's LVS deck would also measure as the coil's spacing, and it refuses a W
+of 30 um or more from coil.slit_width, naming Slt.c.TM1 and Slt.c.TM2. A W
+of exactly 30 um fails too, at 18 places on TopMetal2, most of them at the
+diagonals, which the grid draws a fraction of a step wider than W, and at
+two corners of a crossing window on TopMetal1. W 29.995 um passes. SKY130's
+table leaves the key empty.
+
+Coil sweep
+~~~~~~~~~~
+
+``make coil_sweep`` draws the coils of ``domlay::sweep_grid`` for each kit
+into ``build/coil_sweep/KIT`` with their schematics and records, adds the
+inductor layers to the SG13G2 coils as ``make`` does, writes a signoff
+configuration ``sweep.toml`` that lists them, and runs ``signoff run
+build/coil_sweep/KIT/sweep.toml --only drc`` on each. It fails when any cell
+fails drc, and prints each point that the generator refuses. Its points are
+W from 3.0 to 3.5 um in steps of 0.05 um, as a 3:4 transformer at S 2 um and
+D_in 120 um and as a 2:2 T-coil at S 4.03 um and D_in 90 um, on both kits.
+SG13G2 adds the 2:2 T-coil at S 5 um and D_in 200 um with W of 29.9, 29.95,
+29.995, 30 and 30.005 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``make coil_sweep`` at commit ba38ea0
+     - drc passes on 22 of 22 SKY130 cells and 25 of 25 SG13G2 cells. W 30
+       and 30.005 um are refused on SG13G2.
+   * - The same, SKY130 only, on a copy with ``domlay/coil.tcl`` of commit
+       e27ac89
+     - drc passes on 14 of 22 cells. W 3.25, 3.3, 3.35 and 3.4 um fail
+       met4.5a in both series.
+   * - The same, SG13G2 only, on a copy of commit ba38ea0 with
+       coil.slit_width left empty
+     - W 30 and 30.005 um fail Slt.c.TM1 and Slt.c.TM2, and the other 25
+       cells pass
+
+The T-coil tcoil_2x2_w3p355 of the SKY130 gallery lies in the band. At
+commit aa11bbd, ``signoff run build/met4trial/gallery.toml --only
+drc,lvs,pex,spec -v``, with a configuration that lists it alone and was not
+kept, passed drc, lvs (22 devices and 3 ports) and pex (163.6 fF of wiring).
+Its spec check failed, because that configuration had no mirror and pair
+benches and the coil bench, given no cells, looks for every gallery coil.
+The coil bench run by hand on that run's netlist with the cell named gave
+rdc_err_pct 0.83 for A to CT and 0.86 for CT to B (7.74 and 8.51 ohm in the
+netlist), and cap_err_pct 22.9 (135.2 fF in the netlist, 104.2 fF in the
+model). The three coil checks pass on it.
 
 LVS recognition
 ---------------
@@ -881,10 +1037,16 @@ Gallery
      - 1:2
      - 4.105, 3.0, 80
      - 116.63 by 141.89
+   * - tcoil_2x2_w3p355
+     - tcoil
+     - 2:2
+     - 3.355, 4.03, 90
+     - 141.02 by 160.57
 
 The outer size is the octagon's width across the flats by the height with
-the leads, read from the GDS that ``make`` wrote at commit f61c9b8, and for
-tcoil_2x2, whose leads changed, at commit 9328298.
+the leads, read from the GDS that ``make`` wrote at commit f61c9b8, for
+tcoil_2x2, whose leads changed, at commit 9328298, and for tcoil_2x2_w3p355
+at commit aa11bbd.
 The SG13G2 sizes are from the same commit.
 
 .. list-table:: SG13G2 gallery coils, in ``signoff/domlay_sg13g2.toml``
@@ -936,7 +1098,8 @@ The SG13G2 sizes are from the same commit.
 drc and pex pass on all six. tcoil_2x2_w6 is wider than the 5 um of TM2.bR,
 which the generator then holds with an S of at least 5 um, and the project's
 wide-metal spacing check measures it under the marker. The six
-coils named by their width have an odd W in grid steps and an odd total.
+transformers of SKY130 named by their width have an odd W in grid steps and
+an odd total.
 Their cut areas came out one step off their mirror image before the
 landings were trimmed, as described under Grid and symmetry.
 

@@ -88,6 +88,12 @@ Kits
    * - Coil winding, underpass and via
      - metal5, metal4, via4
      - TopMetal2, TopMetal1, TopVia2
+   * - Large underpass width of the coil (``coil.underpass_large_width``, um)
+     - 3.005 (met4.5a)
+     - none
+   * - Coil width that needs slits (``coil.slit_width``, um)
+     - none
+     - 30 (Slt.c.TM1 and Slt.c.TM2)
 
 SG13G2 has no local interconnect, and its contacts land on Metal1. Its table
 gives metal1 as ``layer.li`` and stacks that hold only metal1, so the
@@ -96,7 +102,8 @@ Every column of a row is contacted over the whole finger width, so the least
 W that the SG13G2 table gives is a contact with its Activ enclosure on both
 sides (Cnt.a and Cnt.c), above the 0.15 um that Act.a and the models allow.
 TopMetal1 has no wide-metal rule, so its wide spacing in the coil keys is
-the ordinary one.
+the ordinary one. The coil page describes how the generator uses the large
+underpass width and the slit width.
 
 Magic reads coordinates in the units in force, and the SG13G2 start-up file
 sets them to microns. ``domlay::paint::cell`` sets internal units before it

@@ -30,6 +30,8 @@ On a fresh machine these two commands do all the set-up.
 | `make` | Builds every layout (GDS) and schematic of the gallery of each kit into `build/`, the project's own extraction of each SG13G2 coil and each kit's rule table as JSON, and installs the Python packages and the model builder into `build/python` |
 | `make test` | Builds, runs the unit tests, prints the trend report (`doc/trends.rst`), runs the coil checks and the SG13G2 LU.b and wide-metal spacing checks of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
 
+`make coil_sweep` draws coils across the widths at which the kits' decks change their rules for the coil metals and runs signoff's drc on them, as `doc/coil.rst` describes. It is not part of `make test`.
+
 `make test` takes its Python packages from `requirements.txt`, which pins each of them to one version. When python3 lacks any package of the list or has another version of it, `make test` empties `build/python` and installs the whole list there from PyPI with `pip install --target`, so it needs neither root nor a writable HOME. The tests and checks then run with `build/python` first on `PYTHONPATH`. The list is for Python 3.11 or newer.
 
 | Package | Use |
