@@ -111,7 +111,7 @@ checks: $(foreach kit,$(KITS),build/$(kit)/layouts.done) python
 	    $(PYTHON) checks/ihp_wide_space.py build/sg13g2/$$cell.gds || status=1; \
 	done; exit $$status)
 
-# The coil sweep draws the cells of domlay::sweep_grid for each kit and runs
+# The coil sweep draws the cells of gallery/KIT_sweep.tcl for each kit and runs
 # signoff's drc on them, and fails when any cell fails. The SG13G2 coils get
 # their inductor layers as in the gallery.
 coil_sweep: $(foreach kit,$(KITS),build/coil_sweep/$(kit)/layouts.done)
@@ -120,7 +120,7 @@ coil_sweep: $(foreach kit,$(KITS),build/coil_sweep/$(kit)/layouts.done)
 	    time signoff run build/coil_sweep/$$kit/sweep.toml --only drc || status=1; \
 	done; exit $$status
 
-build/coil_sweep/%/layouts.done: $(SOURCES) domlay/inductor.py | python
+build/coil_sweep/%/layouts.done: gallery/%_sweep.tcl $(SOURCES) domlay/inductor.py | python
 	@test -f $(MAGICRC_$*) || (echo "no Magic start-up file for $* under PDK_ROOT=$(PDK_ROOT)"; exit 1)
 	@rm -rf build/coil_sweep/$* && mkdir -p build/coil_sweep/$*
 	@echo "coil sweep $*"

@@ -306,7 +306,7 @@ table leaves the key empty.
 Coil sweep
 ~~~~~~~~~~
 
-``make coil_sweep`` draws the coils of ``domlay::sweep_grid`` for each kit
+``make coil_sweep`` draws the coils of ``gallery/KIT_sweep.tcl`` for each kit
 into ``build/coil_sweep/KIT`` with their schematics and records, adds the
 inductor layers to the SG13G2 coils as ``make`` does, writes a signoff
 configuration ``sweep.toml`` that lists them, and runs ``signoff run

@@ -127,14 +127,14 @@ proc domlay::coil::landings {w s full phi} {
     return $landing
 }
 
-# SKY130's met4.5a holds metal4 within 0.4 um of large metal4, the part
-# that a square wider than 3 um covers, 0.4 um from other such metal4, and
-# Magic's deck applies it across a 45-degree edge of one shape too. At a
-# strip's bar, where the diagonal leaves the short edge, a square then
-# stops short of that edge in a band of W (about 3.25 to 3.45 um), and the
-# sliver beside the edge lies less than 0.4 um from the diagonal across a
-# corner of the large part. The width is 0 where the strip is narrower than
-# the rule's width or the kit has no such rule.
+# Large underpass metal is the part that a square of the rule's width
+# covers, and the rule keeps metal near it that is not large itself apart
+# from other such metal, within one shape too, as the Magic deck of the kit
+# that has it checks. Where a bar's short edge is shorter than that width, a
+# square stops short of the edge, and for W a little above the width the
+# sliver left along the edge lies too near the diagonal across a corner of
+# the large part. The width is 0 where the strip is narrower than the rule's
+# width or the table has no such rule.
 proc domlay::coil::large_width {w} {
     if {[domlay::rule coil.underpass_large_width] eq ""} {
         return 0

@@ -127,11 +127,14 @@ foreach part {geometry netlist mos guard mirror ccpair coil paint} {
 }
 unset part
 
-proc domlay::gallery {kit} {
+# A kit's gallery, or with a part named its file gallery/KIT_PART.tcl, such
+# as the coil sweep.
+proc domlay::gallery {kit {part ""}} {
     variable root
-    set path [file join [file dirname $root] gallery $kit.tcl]
+    set file [expr {$part eq "" ? $kit : "${kit}_$part"}]
+    set path [file join [file dirname $root] gallery $file.tcl]
     if {![file readable $path]} {
-        error "domlay: kit '$kit' has no gallery"
+        error "domlay: kit '$kit' has no gallery[expr {$part eq "" ? "" : " $part"}]"
     }
     set channel [open $path]
     set text [read $channel]
@@ -224,37 +227,19 @@ proc domlay::write_trends {kit folder} {
     close $channel
 }
 
-# Coils across the widths at which a kit's deck changes its rules for the
-# coil metals: on SKY130 the band of met4.5a, W 3.0 to 3.5 um, as a 3:4
-# transformer at S 2 um and a 2:2 T-coil at S 4.03 um. SG13G2 draws the
-# same set, whose TopMetal1 has no such rule, and the same T-coil at S 5 um
-# across the 30 um from which the generator refuses a winding, as both coil
-# metals would need slits (Slt.c). A refused point is printed and skipped.
-proc domlay::sweep_grid {kit} {
-    set points {}
-    for {set step 0} {$step <= 10} {incr step} {
-        set w [format %.2f [expr {3.0 + 0.05 * $step}]]
-        set name [string map {. p} $w]
-        lappend points [list sweep_3x4_w$name [list mode transformer np 3 ns 4 w $w s 2.0 din 120]]
-        lappend points [list sweep_t2x2_w$name [list mode tcoil np 2 ns 2 w $w s 4.03 din 90]]
-    }
-    if {$kit eq "sg13g2"} {
-        foreach w {29.9 29.95 29.995 30.0 30.005} {
-            lappend points [list sweep_t2x2_w[string map {. p} $w] [list mode tcoil np 2 ns 2 w $w s 5.0 din 200]]
-        }
-    }
-    return $points
-}
-
-# Layouts, schematics and records of the sweep, and a signoff configuration
-# that lists them for drc.
+# Layouts, schematics and records of the coil sweep, and a signoff
+# configuration that lists them for drc. A refused point is printed and
+# skipped.
 proc domlay::write_sweep {kit folder} {
     use $kit
     file mkdir $folder
     set names {}
     set cells {}
-    foreach point [sweep_grid $kit] {
-        lassign $point name parameters
+    foreach entry [gallery $kit sweep] {
+        lassign $entry name generator parameters
+        if {$generator ne "coil"} {
+            error "domlay: the sweep of kit '$kit' holds $name, which is no coil"
+        }
         if {[catch {coil::check $parameters} message]} {
             puts "refused $name: $message"
             continue

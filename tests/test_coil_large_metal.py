@@ -137,12 +137,27 @@ def test_sky130_has_no_slit_rule(tcl):
 
 def test_sweep_covers_the_band_at_both_spacings(tcl):
     result = tcl("""domlay::use sky130
-foreach point [domlay::sweep_grid sky130] {
-    lassign $point name parameters
+foreach entry [domlay::gallery sky130 sweep] {
+    lassign $entry name generator parameters
     domlay::coil::check $parameters
-    puts "[dict get $parameters w] [dict get $parameters s]"
+    puts "$generator [dict get $parameters w] [dict get $parameters s]"
 }""")
     accepted(result)
-    points = [tuple(map(float, line.split())) for line in result.stdout.splitlines()]
+    points = [(kind, float(w), float(s)) for kind, w, s in map(str.split, result.stdout.splitlines())]
     widths = [round(3.0 + 0.05 * step, 2) for step in range(11)]
-    assert sorted(points) == sorted((w, s) for w in widths for s in (2.0, 4.03))
+    assert sorted(points) == sorted(("coil", w, s) for w in widths for s in (2.0, 4.03))
+
+
+def test_sg13g2_sweep_crosses_the_slit_width(tcl):
+    result = tcl("""domlay::use sg13g2
+foreach entry [domlay::gallery sg13g2 sweep] {
+    lassign $entry name generator parameters
+    puts "[dict get $parameters w] [catch {domlay::coil::check $parameters}]"
+}""")
+    accepted(result)
+    refusals = dict(line.split() for line in result.stdout.splitlines() if float(line.split()[0]) > 29)
+    assert refusals == {"29.9": "0", "29.95": "0", "29.995": "0", "30.0": "1", "30.005": "1"}
+
+
+def test_kit_without_a_sweep_is_refused(tcl):
+    refused(tcl("domlay::use sky130; domlay::gallery nokit sweep"), "'nokit' has no gallery sweep")
