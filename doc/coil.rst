@@ -322,17 +322,28 @@ SG13G2 adds the 2:2 T-coil at S 5 um and D_in 200 um with W of 29.9, 29.95,
 
    * - Run
      - Result
-   * - ``make coil_sweep`` at commit ba38ea0
+   * - ``make coil_sweep`` at commit b2e4366
      - drc passes on 22 of 22 SKY130 cells and 25 of 25 SG13G2 cells. W 30
        and 30.005 um are refused on SG13G2.
-   * - The same, SKY130 only, on a copy with ``domlay/coil.tcl`` of commit
-       e27ac89
+   * - The same, SKY130 only, on a copy of commit ba38ea0 with
+       ``domlay/coil.tcl`` of commit e27ac89
      - drc passes on 14 of 22 cells. W 3.25, 3.3, 3.35 and 3.4 um fail
        met4.5a in both series.
-   * - The same, SG13G2 only, on a copy of commit ba38ea0 with
-       coil.slit_width left empty
+   * - The same, SG13G2 only, on a copy of commit 4bda509 with
+       coil.slit_width left empty, where the sweep was still listed in
+       ``domlay/domlay.tcl``
      - W 30 and 30.005 um fail Slt.c.TM1 and Slt.c.TM2, and the other 25
        cells pass
+   * - ``signoff run build/met4wide/wide.toml --only drc`` at commit cec53aa,
+       on 180 SKY130 coils drawn at their least opening by a script that
+       was not kept: 1:1, 1:2 and 2:3 transformers and 2:2 and 3:3 T-coils,
+       at S 1.6, 2.5, 3 and 5 um and W 3.005, 3.1, 3.24, 3.3, 3.44, 3.6,
+       3.8, 4 and 4.25 um
+     - drc passes on 180 of 180 cells
+   * - The same coils drawn by the generator of commit e27ac89
+     - drc passes on 148 of 180 cells. Every coil with a crossing window,
+       all but the 1:1 transformer, fails met4.5a at W 3.24 and 3.3 um at
+       all four spacings.
 
 The T-coil tcoil_2x2_w3p355 of the SKY130 gallery lies in the band. At
 commit aa11bbd, ``signoff run build/met4trial/gallery.toml --only
