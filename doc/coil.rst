@@ -354,7 +354,11 @@ benches and the coil bench, given no cells, looks for every gallery coil.
 The coil bench run by hand on that run's netlist with the cell named gave
 rdc_err_pct 0.83 for A to CT and 0.86 for CT to B (7.74 and 8.51 ohm in the
 netlist), and cap_err_pct 22.9 (135.2 fF in the netlist, 104.2 fF in the
-model). The three coil checks pass on it.
+model). The three coil checks pass on it. The whole configuration, ``signoff
+run signoff/domlay_sky130.toml -D polarity=n`` at commit b2e4366, passed
+drc, lvs and pex on all 34 cells and the six faults, gave the same three
+figures for this coil, and ended SIGNOFF OPEN on the rows of
+signoff/pending.
 
 LVS recognition
 ---------------
