@@ -183,7 +183,7 @@ key coil.underpass_large_width ""
 
 # TopMetal1 and TopMetal2 wider than 30 um need slits. The kit's KLayout
 # deck finds the wider part as what survives a shrink by 15 um, so a
-# winding of 30 um fails, mostly on its diagonals, which are drawn a fraction of a
-# grid step wider than W. The slits would also make the LVS deck measure
-# the coil's spacing across them, so the generator draws none.
+# winding of 30 um fails, mostly on its diagonals, which are drawn a
+# fraction of a grid step wider than W. The slits would also make the LVS
+# deck measure the coil's spacing across them, so the generator draws none.
 key coil.slit_width 30000 Slt.c.TM1+Slt.c.TM2
