@@ -49,6 +49,11 @@ proc domlay::coil::check {parameters} {
                winding wider than [domlay::format_um [expr {[domlay::steps coil.wide_width] - 1}]] um needs\
                ([domlay::rulename coil.wide_space] on $domlay::kit)"
     }
+    if {[domlay::rule coil.slit_width] ne "" && [domlay::snap $w] >= [domlay::steps coil.slit_width]} {
+        error "domlay::coil: w $w um is not below [domlay::format_um [domlay::steps coil.slit_width]] um, the\
+               widest coil metal without slits ([domlay::rulename coil.slit_width] on $domlay::kit), and the\
+               generator draws no slits"
+    }
     if {[domlay::snap $w] < [land]} {
         error "domlay::coil: w $w um is below [domlay::format_um [land]] um, the landing that a via\
                needs ([domlay::rulename coil.via_size] and [domlay::rulename coil.via_enclosure] on $domlay::kit)"
@@ -104,7 +109,38 @@ proc domlay::coil::landings {w s full phi} {
         lset landing 2 [expr {max([lindex $landing 2], $phi + 2 * $dw + 2 * $ds - 2 * $pitch)}]
         lappend landing [expr {max(3 * $pitch - $phi - $dw - $ds, $phi + 2 * $dw + 2 * $ds - 3 * $pitch)}]
     }
+    # Where the underpass strips are large metal, each bar of a strip is
+    # made at least that wide along its short edge, so that the large part
+    # covers the whole bar and leaves no sliver beside the diagonal.
+    set large [large_width $w]
+    if {$large} {
+        set strips [list 0 2 $phi]
+        if {$full} {
+            lappend strips 1 3 [expr {$phi + $dw + $ds - $pitch}]
+        }
+        foreach {from to offset} $strips {
+            lset landing $from [expr {max([lindex $landing $from], $offset + $large - [land])}]
+            lset landing $to [expr {max([lindex $landing $to],
+                                        $large - [land] - ($offset + $dw - 2 * $pitch - $w))}]
+        }
+    }
     return $landing
+}
+
+# Large underpass metal is the part that a square of the rule's width
+# covers, and the rule keeps metal near it that is not large itself apart
+# from other such metal, within one shape too, as the Magic deck of the kit
+# that has it checks. Where a bar's short edge is shorter than that width, a
+# square stops short of the edge, and for W a little above the width the
+# sliver left along the edge lies too near the diagonal across a corner of
+# the large part. The width is 0 where the strip is narrower than the rule's
+# width or the table has no such rule.
+proc domlay::coil::large_width {w} {
+    if {[domlay::rule coil.underpass_large_width] eq ""} {
+        return 0
+    }
+    set large [domlay::steps coil.underpass_large_width]
+    return [expr {$w >= $large ? $large : 0}]
 }
 
 # phi is chosen so that the widest landing, less the growth of the sides

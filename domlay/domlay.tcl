@@ -63,6 +63,8 @@ proc domlay::use {kit {path ""}} {
     set domlay::kit $kit
     set rules $table
     set rulenames $names
+    # the coil's windows depend on the table
+    unset -nocomplain coil::windows
     return $kit
 }
 
@@ -149,11 +151,14 @@ foreach part {geometry netlist mos guard mirror ccpair coil paint} {
 }
 unset part
 
-proc domlay::gallery {kit} {
+# A kit's gallery, or with a part named its file gallery/KIT_PART.tcl, such
+# as the coil sweep.
+proc domlay::gallery {kit {part ""}} {
     variable root
-    set path [file join [file dirname $root] gallery $kit.tcl]
+    set file [expr {$part eq "" ? $kit : "${kit}_$part"}]
+    set path [file join [file dirname $root] gallery $file.tcl]
     if {![file readable $path]} {
-        error "domlay: kit '$kit' has no gallery"
+        error "domlay: kit '$kit' has no gallery[expr {$part eq "" ? "" : " $part"}]"
     }
     set channel [open $path]
     set text [read $channel]
@@ -243,6 +248,42 @@ proc domlay::write_trends {kit folder} {
     }
     set channel [open $manifest w]
     puts $channel "\{\"kit\": \"$kit\", \"points\": \[\n[join $entries ",\n"]\n\]\}"
+    close $channel
+}
+
+# Layouts, schematics and records of the coil sweep, and a signoff
+# configuration that lists them for drc. A refused point is printed and
+# skipped.
+proc domlay::write_sweep {kit folder} {
+    use $kit
+    file mkdir $folder
+    set names {}
+    set cells {}
+    foreach entry [gallery $kit sweep] {
+        lassign $entry name generator parameters
+        if {$generator ne "coil"} {
+            error "domlay: the sweep of kit '$kit' holds $name, which is no coil"
+        }
+        if {[catch {coil::check $parameters} message]} {
+            puts "refused $name: $message"
+            continue
+        }
+        coil::draw $name $parameters
+        gds write [file join $folder $name.gds]
+        foreach {suffix text} [list spice [coil::netlist $name $parameters] json [coil::record $name $parameters]] {
+            set channel [open [file join $folder $name.$suffix] w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+        lappend names "    \"$name\","
+        set ports [expr {[dict get $parameters mode] eq "tcoil" ? "A B CT" : "P1 P2 S1 S2"}]
+        lappend cells "\[\[cell\]\]\nname = \"$name\"\nports = \"$ports\"\n"
+    }
+    set channel [open [file join $folder sweep.toml] w]
+    puts $channel "include = \"signoff/domlay_$kit.limits.toml\"\nname = \"coil_sweep_$kit\"\n"
+    puts $channel "\[library\]\ncells = \[\n[join $names \n]\n\]"
+    puts $channel "layout = \"$folder/{cell}.gds\"\nschematic = \"$folder/{cell}.spice\"\n"
+    puts -nonewline $channel [join $cells \n]
     close $channel
 }
 

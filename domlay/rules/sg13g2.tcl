@@ -192,3 +192,13 @@ key coil.via_cut_space_nm 1060
 # every side, though the rule needs a parallel run of more than 50 um.
 key coil.wide_width 5005 TM2.bR
 key coil.wide_space 5000 TM2.bR
+
+# TopMetal1 has no rule for metal near large TopMetal1.
+key coil.underpass_large_width ""
+
+# TopMetal1 and TopMetal2 wider than 30 um need slits. The kit's KLayout
+# deck finds the wider part as what survives a shrink by 15 um, so a
+# winding of 30 um fails, mostly on its diagonals, which are drawn a
+# fraction of a grid step wider than W. The slits would also make the LVS
+# deck measure the coil's spacing across them, so the generator draws none.
+key coil.slit_width 30000 Slt.c.TM1+Slt.c.TM2
