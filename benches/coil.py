@@ -413,7 +413,7 @@ def model(cell, record_path, rules, folder, mode):
         pairs = [f"{first}-{second}" for first, second in MEASURED[mode]]
         names = ("substrate", "between") if mode == "transformer" else ("substrate",)
         resistance = {pair: float(summary["resistance_ohm"][pair]) for pair in pairs}
-        farads = {name: float(summary["capacitance_f"][name]) for name in names}
+        farads = {name: float(summary["magic_capacitance_f"][name]) for name in names}
     except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise Unusable(f"the model builder's {out} lacks a figure: {error!r}") from None
     for name, value in {**resistance, **farads}.items():

@@ -168,7 +168,7 @@ def test_made_up_netlist_gives_the_hand_values(tmp_path):
     p, s = 4 + 2.220239, 4 + 2.288403
     substrate, between = 31e-15, 352e-15
     model = {"coil_1x1": {"resistance_ohm": {"P1-P2": p * 1.1005, "S1-S2": s * 0.95},
-                          "capacitance_f": {"substrate": substrate * 1.2505, "between": between * 0.5}}}
+                          "magic_capacitance_f": {"substrate": substrate * 1.2505, "between": between * 0.5}}}
     result = run(tmp_path, "sky130", ["coil_1x1"], netlist, model=model)
     found = figures(result)
     assert readable(result, "coil_1x1", "P1-P2") == pytest.approx(p, abs=1e-3)
@@ -193,7 +193,7 @@ def test_sg13g2_resistance_is_the_sum_of_the_netlists_resistors(cell, tmp_path):
     else:
         pairs = {"P1-P2": ohms["P1"] + ohms["P2"] + 1e-3, "S1-S2": ohms["S1"] + ohms["S2"] + 1e-3}
         farads = {"substrate": 1e-14, "between": 1e-14}
-    model = {cell: {"resistance_ohm": pairs, "capacitance_f": farads}}
+    model = {cell: {"resistance_ohm": pairs, "magic_capacitance_f": farads}}
     found = figures(run(tmp_path, "sg13g2", [cell], netlist, inductors(), model))
     assert len(found["rdc_err_pct"]) == 2
     assert max(found["rdc_err_pct"]) < 1e-4
@@ -211,7 +211,7 @@ def test_sg13g2_capacitance_is_the_sum_of_the_netlists_capacitors(tmp_path):
             elif windings == {"P", "S"}:
                 between += float(words[3])
     model = {"coil_2x2": {"resistance_ohm": {"P1-P2": 6.0, "S1-S2": 6.0},
-                          "capacitance_f": {"substrate": substrate, "between": between}}}
+                          "magic_capacitance_f": {"substrate": substrate, "between": between}}}
     found = figures(run(tmp_path, "sg13g2", ["coil_2x2"], netlist, inductors(), model))
     assert substrate > 0 and between > 0
     assert max(found["cap_err_pct"]) < 1e-3
@@ -373,7 +373,7 @@ def test_failing_model_builder_cannot_run(tmp_path):
 def test_model_without_a_figure_cannot_run(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(MADE_UP)
-    model = {"coil_1x1": {"resistance_ohm": {"P1-P2": 6.0, "S1-S2": 6.0}, "capacitance_f": {"substrate": 3e-14}}}
+    model = {"coil_1x1": {"resistance_ohm": {"P1-P2": 6.0, "S1-S2": 6.0}, "magic_capacitance_f": {"substrate": 3e-14}}}
     result = run(tmp_path, "sky130", ["coil_1x1"], netlist, model=model)
     assert unusable(result) and "lacks a figure" in result.stderr
 

@@ -274,9 +274,10 @@ def magic_capacitance(kit, folder, rules, polygons):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("lines")
-    metal = layout.layer(*map(int, rules["coil.winding_gds"].split("/")))
-    text = layout.layer(*map(int, rules["coil.winding_label_gds"].split("/")))
-    for name, points, label in polygons:
+    for name, points, label, *layer in polygons:
+        layer = layer[0] if layer else "winding"
+        metal = layout.layer(*map(int, rules[f"coil.{layer}_gds"].split("/")))
+        text = layout.layer(*map(int, rules[f"coil.{layer}_label_gds"].split("/")))
         cell.shapes(metal).insert(db.Polygon([db.Point(*point) for point in points]))
         cell.shapes(text).insert(db.Text(name, db.Trans(db.Vector(*label))))
     layout.write(str(folder / "lines.gds"))
@@ -309,17 +310,7 @@ def test_lines_against_magic(kit, tmp_path, tables):
     assert model.capacitance()["substrate"] + ends == pytest.approx(substrate, rel=0.002, abs=0)
 
 
-# The same two lines turned by 45 degrees, 2.001 um wide and 1.598 um apart
-# across their run. Magic handles no sidewall coupling or fringe shielding on
-# a 45-degree edge, and extracts each line as if it were alone, so this case
-# fails, and with it coil_cap on the octagons (doc/model.rst).
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="Magic extracts no coupling between 45-degree edges")
-@pytest.mark.parametrize("kit", KITS)
-def test_diagonal_lines_against_magic(kit, tmp_path, tables):
-    values = record.table(tables[kit])
-    polygons = [(name, [(left, 0), (left + 2830, 0), (left + 72830, 70000), (left + 70000, 70000)], (left + 36415, 35000))
-                for name, left in (("P", 0), ("S", 5090))]
-    between, substrate = magic_capacitance(kit, tmp_path, json.loads(tables[kit].read_text()), polygons)
+def diagonal_record(tmp_path):
     data = json.loads((CASES / "lines.json").read_text())
     for segment, left in zip(data["segments"], (0, 5090)):
         segment.update(start=[left + 1415, 0], end=[left + 71415, 70000], width_nm=2001.112)
@@ -327,7 +318,103 @@ def test_diagonal_lines_against_magic(kit, tmp_path, tables):
         port["box"] = [x - 1415, y - 1000, x + 1415, y + 1000]
     path = tmp_path / "diagonal.json"
     path.write_text(json.dumps(data))
-    model = builder.build(record.load(path), values)
+    return record.load(path)
+
+
+# The same two lines turned by 45 degrees, 2.001 um wide and 1.598 um apart
+# across their run. Magic handles no sidewall coupling or fringe shielding on
+# a 45-degree edge and extracts each line as if it were alone, which is the
+# model's Magic share. Its 2.83 um end faces are horizontal.
+@pytest.mark.parametrize("kit", KITS)
+def test_diagonal_lines_against_magic(kit, tmp_path, tables):
+    values = record.table(tables[kit])
+    polygons = [(name, [(left, 0), (left + 2830, 0), (left + 72830, 70000), (left + 70000, 70000)], (left + 36415, 35000))
+                for name, left in (("P", 0), ("S", 5090))]
+    between, substrate = magic_capacitance(kit, tmp_path, json.loads(tables[kit].read_text()), polygons)
+    model = builder.build(diagonal_record(tmp_path), values)
     ends = 4 * 2.83 * values["coil.winding_fringe_af_um"] * 1e-18
-    assert model.capacitance()["between"] == pytest.approx(between, rel=0.02, abs=0)
-    assert model.capacitance()["substrate"] + ends == pytest.approx(substrate, rel=0.02, abs=0)
+    assert between == 0
+    assert model.magic_capacitance()["between"] == 0
+    assert model.magic_capacitance()["substrate"] + ends == pytest.approx(substrate, rel=0.002, abs=0)
+    assert model.capacitance()["between"] > 0
+
+
+# The diagonal lines by hand on SKY130. Each runs L = 70 um x sqrt 2 = 98.995 um
+# at 2.001112 um. Their centre lines lie 5.09 um / sqrt 2 = 3.599 um apart
+# across the run and as far along it, so they face each other over
+# L - 3.599 um = 95.396 um at a gap g = 3.599 um - 2.001112 um = 1.598 um. The
+# whole model couples them there by 155 aF um / (g + 0.5 um) for each um and
+# leaves each facing edge (2 / pi) atan(0.02 * 6.32 g) of its fringe of
+# 38.85 aF/um. The Magic share keeps both edges' whole fringe and no
+# coupling, so the shares differ by exactly that pair's coupling and
+# shielding.
+def test_magic_share_of_the_diagonal_lines_by_hand(tmp_path, tables):
+    model = builder.build(diagonal_record(tmp_path), record.table(tables["sky130"]))
+    run, apart = 70 * math.sqrt(2), 5.09 / math.sqrt(2)
+    facing, gap = run - apart, apart - 2.001112
+    assert (run, facing, gap) == pytest.approx((98.995, 95.396, 1.598), abs=1e-3)
+    coupling = 155 * facing / (gap + 0.5)
+    shielding = 2 * 38.85 * facing * (1 - 2 / math.pi * math.atan(0.02 * 6.32 * gap))
+    assert coupling == pytest.approx(7047.6, abs=0.1) and shielding == pytest.approx(6471.7, abs=0.1)
+    line = 6.32 * run * 2.001112 + 2 * 38.85 * run
+    assert model.magic_capacitance() == pytest.approx({"substrate": 2 * line * 1e-18, "between": 0}, rel=1e-9, abs=0)
+    assert model.diagonal_capacitance() == pytest.approx({"substrate": -shielding * 1e-18, "between": coupling * 1e-18},
+                                                         rel=1e-9, abs=0)
+    summary = model.summary()
+    assert summary["capacitance_f"] == pytest.approx(
+        {name: summary["magic_capacitance_f"][name] + summary["diagonal_capacitance_f"][name] for name in ("substrate", "between")},
+        rel=1e-12, abs=0)
+
+
+CROSSING = [("P", [(-30000, -1000), (30000, -1000), (30000, 1000), (-30000, 1000)], (-15000, 0), "winding"),
+            ("S", [(-1000, -30000), (1000, -30000), (1000, 30000), (-1000, 30000)], (0, -15000), "underpass")]
+
+
+# A metal5 line 60 um long and 2 um wide over a metal4 line of the other
+# winding, at a right angle, on SKY130 by hand. They couple by the 4 um2 of
+# overlap at 68.33 aF/um2, and by the fringe of each line's two edges onto
+# the other line beyond them, 82.82 aF/um from metal5 and 46.98 aF/um from
+# metal4 over the 2 um of the other line's width, spread as Magic spreads it
+# to its 8 um halo, (2 / pi) atan(0.02 * 68.33 * 8) = 0.94193. The metal5
+# line loses the overlap's area capacitance and, over those 2 um of each
+# edge, (2 / pi) atan(0.02 * 6.32 * 8) = 0.50354 of its fringe.
+def test_crossing_by_hand(tables):
+    model = builder.build(record.load(CASES / "crossing.json"), record.table(tables["sky130"]))
+    spread, shielded = 2 / math.pi * math.atan(0.02 * 68.33 * 8), 2 / math.pi * math.atan(0.02 * 6.32 * 8)
+    assert (spread, shielded) == pytest.approx((0.94193, 0.50354), abs=1e-5)
+    between = 68.33 * 4 + 2 * 2 * (82.82 + 46.98) * spread
+    upper = 6.32 * (120 - 4) + 38.85 * (120 - 2 * 2 * shielded)
+    lower = 8.42 * 120 + 36.68 * 120
+    assert between == pytest.approx(762.37, abs=0.01)
+    assert model.capacitance() == pytest.approx({"substrate": (upper + lower) * 1e-18, "between": between * 1e-18},
+                                                rel=1e-9, abs=0)
+    assert model.magic_capacitance() == model.capacitance()
+
+
+# The same crossing against Magic, which also counts the four 2 um end faces.
+@pytest.mark.parametrize("kit", KITS)
+def test_crossing_against_magic(kit, tmp_path, tables):
+    values = record.table(tables[kit])
+    between, substrate = magic_capacitance(kit, tmp_path, json.loads(tables[kit].read_text()), CROSSING)
+    model = builder.build(record.load(CASES / "crossing.json"), values)
+    ends = 2 * 2.0 * (values["coil.winding_fringe_af_um"] + values["coil.underpass_fringe_af_um"]) * 1e-18
+    assert model.magic_capacitance()["between"] == pytest.approx(between, rel=0.002, abs=0)
+    assert model.magic_capacitance()["substrate"] + ends == pytest.approx(substrate, rel=0.002, abs=0)
+
+
+# The crossing turned by 45 degrees, so that both lines are diagonal. Magic
+# stores each line as triangles and takes the overlap of two of its tiles as
+# the overlap of their bounding rectangles, which holds about four times the
+# crossing's 4 um2. The model's Magic share keeps the crossing's true area,
+# so this case fails, and with it coil_cap on the widest SKY130 coil, whose
+# windows cross 11 um lines at 45 degrees (doc/model.rst).
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="Magic overstates the overlap of two 45-degree lines")
+@pytest.mark.parametrize("kit", KITS)
+def test_diagonal_crossing_against_magic(kit, tmp_path, tables):
+    values = record.table(tables[kit])
+    polygons = [("P", [(-21707, -20293), (-20293, -21707), (21707, 20293), (20293, 21707)], (-10000, -10000), "winding"),
+                ("S", [(-21707, 20293), (-20293, 21707), (21707, -20293), (20293, -21707)], (-10000, 10000), "underpass")]
+    between, _substrate = magic_capacitance(kit, tmp_path, json.loads(tables[kit].read_text()), polygons)
+    model = builder.build(record.load(CASES / "diagonal_crossing.json"), values)
+    assert model.magic_capacitance()["between"] == pytest.approx(values["coil.crossing_area_af_um2"] * 4 * 1e-18, rel=1e-3, abs=0)
+    assert model.magic_capacitance()["between"] == pytest.approx(between, rel=0.02, abs=0)

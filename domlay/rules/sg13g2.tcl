@@ -167,6 +167,12 @@ key coil.underpass_fringe_af_um 37.383
 key coil.underpass_sidewall_af 162.172
 key coil.underpass_sidewall_offset_um 0.343
 key coil.crossing_area_af_um2 12.965
+# Fringe from an edge of one coil layer onto the other layer's metal beyond
+# it, in aF per um of edge, from that extract section's defaultsideoverlap
+# rules of allm7 onto allm6 and of allm6 onto allm7. It spreads over the
+# distance from the edge by the crossing value.
+key coil.winding_fringe_underpass_af_um 44.735
+key coil.underpass_fringe_winding_af_um 33.071
 key coil.sidewall_halo_um 8
 key coil.via_cut_border_nm 500
 key coil.via_cut_size_nm 900

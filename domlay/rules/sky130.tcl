@@ -141,6 +141,12 @@ key coil.underpass_fringe_af_um 36.68
 key coil.underpass_sidewall_af 94.0
 key coil.underpass_sidewall_offset_um 0.57
 key coil.crossing_area_af_um2 68.33
+# Fringe from an edge of one coil layer onto the other layer's metal beyond
+# it, in aF per um of edge, from that extract section's defaultsideoverlap
+# rules of allm5 onto allm4 and of allm4 onto allm5. It spreads over the
+# distance from the edge by the crossing value.
+key coil.winding_fringe_underpass_af_um 82.82
+key coil.underpass_fringe_winding_af_um 46.98
 key coil.sidewall_halo_um 8
 key coil.via_cut_border_nm 190
 key coil.via_cut_size_nm 800

@@ -19,6 +19,8 @@ class Model:
     substrate: dict
     between: dict
     lengths: dict
+    magic_substrate: dict
+    magic_between: dict
 
     @property
     def k(self):
@@ -32,11 +34,20 @@ class Model:
     def windings(self):
         return ("P", "S") if self.mode == "transformer" else ("A", "B")
 
-    def capacitance(self):
-        found = {"substrate": sum(self.substrate.values())}
+    def capacitance(self, substrate=None, between=None):
+        substrate = self.substrate if substrate is None else substrate
+        between = self.between if between is None else between
+        found = {"substrate": sum(substrate.values())}
         if self.mode == "transformer":
-            found["between"] = self.between.get(("P", "S"), 0.0)
+            found["between"] = between.get(("P", "S"), 0.0)
         return found
+
+    def magic_capacitance(self):
+        return self.capacitance(self.magic_substrate, self.magic_between)
+
+    def diagonal_capacitance(self):
+        magic = self.magic_capacitance()
+        return {name: value - magic[name] for name, value in self.capacitance().items()}
 
     def total_capacitance(self, winding):
         return self.substrate.get(winding, 0.0) + sum(value for pair, value in self.between.items() if winding in pair)
@@ -51,6 +62,8 @@ class Model:
                  "t_network_h": self.t_network(),
                  "resistance_ohm": self.ports, "branch_resistance_ohm": self.resistance,
                  "capacitance_f": self.capacitance(),
+                 "magic_capacitance_f": self.magic_capacitance(),
+                 "diagonal_capacitance_f": self.diagonal_capacitance(),
                  "winding_capacitance_f": {winding: self.total_capacitance(winding) for winding in self.windings()},
                  "self_resonance_hz": self.self_resonance(),
                  "length_m": self.lengths}
@@ -79,6 +92,9 @@ class Model:
             rows.append(("A to B, tap open", f"{summary['end_to_end_h'] * 1e9:.4f} nH"))
         rows += [(f"R {pair}", f"{value:.4f} ohm") for pair, value in self.ports.items()]
         rows += [(f"C {name}", f"{value * 1e15:.3f} fF") for name, value in summary["capacitance_f"].items()]
+        rows += [(f"C {name}, Magic's share", f"{value * 1e15:.3f} fF") for name, value in summary["magic_capacitance_f"].items()]
+        rows += [(f"C {name}, 45-degree share", f"{value * 1e15:.3f} fF")
+                 for name, value in summary["diagonal_capacitance_f"].items()]
         rows += [(f"C of {name}", f"{value * 1e15:.3f} fF") for name, value in summary["winding_capacitance_f"].items()]
         rows += [(f"self-resonance of {name}", f"{value / 1e9:.3f} GHz") for name, value in summary["self_resonance_hz"].items()]
         width = max(len(name) for name, _ in rows)
@@ -101,8 +117,9 @@ def build(record, values):
     primary, secondary = paths(record, values)
     branch, ports = electrical.resistances(record, values)
     substrate, between = electrical.capacitances(record, values)
+    magic_substrate, magic_between = electrical.capacitances(record, values, magic=True)
     lengths = {name: sum(math.dist(segment["start"], segment["end"]) for segment in chain) * 1e-9
                for name, chain in record["chains"].items()}
     return Model(record["cell"], record.get("kit", ""), record["mode"],
                  greenhouse.inductance(primary), greenhouse.inductance(secondary), greenhouse.inductance(primary, secondary),
-                 branch, ports, substrate, between, lengths)
+                 branch, ports, substrate, between, lengths, magic_substrate, magic_between)

@@ -74,8 +74,20 @@ def _subtract(intervals, low, high):
     return left
 
 
-def capacitances(record, values):
-    """Capacitance in farad of each winding to the substrate, and between each pair of windings."""
+def _manhattan(unit):
+    return min(abs(unit[0]), abs(unit[1])) < 1e-9
+
+
+def _spread(multiplier, distance):
+    return 2 / math.pi * math.atan(multiplier * distance)
+
+
+def capacitances(record, values, magic=False):
+    """Capacitance in farad of each winding to the substrate, and between each pair of windings.
+
+    With magic, an edge that is neither horizontal nor vertical neither couples to nor shields its
+    neighbours, as in Magic's extraction, which skips every non-Manhattan edge in that search.
+    """
     bars = _bars(record)
     start = np.array([[bar[2], bar[3]] for bar in bars])
     end = np.array([[bar[4], bar[5]] for bar in bars])
@@ -84,7 +96,7 @@ def capacitances(record, values):
     normal = np.stack([-unit[:, 1], unit[:, 0]], axis=1)
     width = np.array([bar[6] for bar in bars])
     halo = values["coil.sidewall_halo_um"]
-    substrate, between = {}, {}
+    substrate, between, shields = {}, {}, {}
 
     def add(table, key, farads):
         table[key] = table.get(key, 0.0) + farads
@@ -93,6 +105,9 @@ def capacitances(record, values):
         area, fringe = values[f"coil.{layer}_area_af_um2"], values[f"coil.{layer}_fringe_af_um"]
         sidewall, offset = values[f"coil.{layer}_sidewall_af"], values[f"coil.{layer}_sidewall_offset_um"]
         add(substrate, winding, area * length[index] * width[index] * 1e-18)
+        if magic and not _manhattan(unit[index]):
+            add(substrate, winding, 2 * fringe * length[index] * 1e-18)
+            continue
         same = [other for other in range(len(bars)) if other != index and bars[other][1] == layer
                 and abs(abs(np.dot(unit[index], unit[other])) - 1) < 1e-9]
         for side in (1, -1):
@@ -106,18 +121,29 @@ def capacitances(record, values):
                 low, high = max(ends[0], 0.0), min(ends[1], length[index])
                 if high > low:
                     facing.append((gap, low, high, other))
+            shields[(index, side)] = facing
             open_edge = [(0.0, length[index])]
             for gap, low, high, other in sorted(facing):
                 covered = sum(min(end_, high) - max(start_, low) for start_, end_ in open_edge if min(end_, high) > max(start_, low))
                 if covered <= 0:
                     continue
                 open_edge = _subtract(open_edge, low, high)
-                kept = 2 / math.pi * math.atan(FRINGE_SPREAD * area * gap)
+                kept = _spread(FRINGE_SPREAD * area, gap)
                 add(substrate, winding, fringe * covered * kept * 1e-18)
                 if bars[other][0] != winding:
                     # each facing edge carries half, so that a pair counts once
                     add(between, tuple(sorted((winding, bars[other][0]))), sidewall * covered / (gap + offset) / 2 * 1e-18)
             add(substrate, winding, fringe * sum(end_ - start_ for start_, end_ in open_edge) * 1e-18)
+
+    # An edge's fringe reaches the other layer's bar beyond it, out to the halo or to the nearest
+    # bar beside the edge on its own layer, whichever is nearer. This is the fringe that Magic
+    # extracts by the sideoverlap rules of its technology file.
+    def beyond(edge, other, side, at, across):
+        facing = [gap for gap, low, high, _other in shields.get((edge, side), []) if low <= at <= high]
+        outward = np.dot(unit[other], side * normal[edge])
+        run = length[other] - across if outward > 0 else across
+        return min([halo, (run + width[other] / 2) * abs(outward) - width[edge] / 2] + facing)
+
     crossing = values["coil.crossing_area_af_um2"]
     for upper, (winding, layer, *_rest) in enumerate(bars):
         if layer != "winding":
@@ -130,8 +156,24 @@ def capacitances(record, values):
                 continue
             matrix = np.array([unit[upper], -unit[lower]]).T
             along = np.linalg.solve(matrix, start[lower] - start[upper])
-            if 0 < along[0] < length[upper] and 0 < along[1] < length[lower]:
-                overlap = width[upper] * width[lower] / sine
-                add(substrate, winding, -values["coil.winding_area_af_um2"] * overlap * 1e-18)
-                add(between, tuple(sorted((winding, other[0]))), crossing * overlap * 1e-18)
+            if not (0 < along[0] < length[upper] and 0 < along[1] < length[lower]):
+                continue
+            pair = tuple(sorted((winding, other[0])))
+            overlap = width[upper] * width[lower] / sine
+            add(substrate, winding, -values["coil.winding_area_af_um2"] * overlap * 1e-18)
+            add(between, pair, crossing * overlap * 1e-18)
+            for edge, bar, at, across in ((upper, lower, along[0], along[1]), (lower, upper, along[1], along[0])):
+                if magic and not _manhattan(unit[edge]):
+                    continue
+                edge_layer, bar_layer = bars[edge][1], bars[bar][1]
+                onto = values[f"coil.{edge_layer}_fringe_{bar_layer}_af_um"]
+                run = width[bar] / sine
+                for side in (1, -1):
+                    reach = beyond(edge, bar, side, at, across)
+                    if reach <= 0:
+                        continue
+                    add(between, pair, onto * _spread(FRINGE_SPREAD * crossing, reach) * run * 1e-18)
+                    if edge_layer == "winding":
+                        add(substrate, winding, -values["coil.winding_fringe_af_um"]
+                            * _spread(FRINGE_SPREAD * values["coil.winding_area_af_um2"], reach) * run * 1e-18)
     return substrate, between

@@ -13,7 +13,7 @@ NUMBERS = ("coil.winding_thickness_um", "coil.underpass_thickness_um", "coil.win
            "coil.winding_area_af_um2", "coil.winding_fringe_af_um", "coil.winding_sidewall_af",
            "coil.winding_sidewall_offset_um", "coil.underpass_area_af_um2", "coil.underpass_fringe_af_um",
            "coil.underpass_sidewall_af", "coil.underpass_sidewall_offset_um", "coil.crossing_area_af_um2",
-           "coil.sidewall_halo_um")
+           "coil.winding_fringe_underpass_af_um", "coil.underpass_fringe_winding_af_um", "coil.sidewall_halo_um")
 
 
 class Unusable(Exception):
