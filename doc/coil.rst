@@ -802,8 +802,10 @@ netlist's value, the model's value and the error, then
 capacitance, with N = 100 |model - netlist| / netlist. The model's values
 come from ``python3 -m domlay_model build build/KIT/CELL.json
 build/KIT/rules.json --json OUT.json``, its keys resistance_ohm and
-capacitance_f. The deck, the ngspice log and each model JSON stay in
-``$SIGNOFF_DIR``.
+magic_capacitance_f. The capacitance is thus the model's share that Magic
+extracts, with Magic's conventions on 45-degree edges, so that the netlist's
+Magic extraction is held to like (``doc/model.rst``). The deck, the ngspice
+log and each model JSON stay in ``$SIGNOFF_DIR``.
 
 The bench exits with 2 and the reason on stderr when a variable or file is
 missing, the kit is unknown, the netlist lacks a listed coil or has a line

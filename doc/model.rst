@@ -6,7 +6,8 @@ The package ``domlay_model`` (``model/domlay_model``) models a coil of
 the self-inductance of the two windings, Lp and Ls, their mutual inductance M
 and coupling k = M / sqrt(Lp Ls), the T-network, the DC resistance between
 the ports that each winding joins, the capacitance to the substrate and
-between the windings, and the self-resonant frequency of each winding. The
+between the windings with the share of it that Magic extracts, and the
+self-resonant frequency of each winding. The
 model that a simulation takes is exactly two inductors and one coupling. The
 package needs numpy and the standard library only.
 
@@ -60,6 +61,13 @@ command with exit 2 and a message that names the fault.
      - Each winding's chain, for a T-coil A, B and the tap's lead CT
    * - capacitance_f
      - substrate, the whole coil to the substrate, and between, P to S
+   * - magic_capacitance_f
+     - The same figures with Magic's conventions on 45-degree edges, the
+       share that Magic extracts
+   * - diagonal_capacitance_f
+     - capacitance_f less magic_capacitance_f, the coupling on 45-degree
+       edges (between) and the fringe that those edges shield (substrate,
+       negative)
    * - winding_capacitance_f
      - Each winding's capacitance to the substrate and to the other winding
    * - self_resonance_hz
@@ -138,16 +146,60 @@ shields its fringe, and the two couple by the sidewall value over the gap
 plus the offset. The edge then keeps (2 / pi) atan(0.02 C_a g) of its
 fringe, with C_a the area capacitance in aF/um2 and g the gap in um, which
 is how Magic's extractor spreads fringe capacitance. A sidewall between two
-windings adds to their capacitance between. Where the winding layer of one
-winding crosses the underpass of the other, the overlap W1 W2 / sin(angle)
-takes the crossing value instead of the area capacitance. The chains' end
-faces, the landings' pads beyond the bars and the fringe from an edge of one
-layer onto the other layer are left out.
+windings adds to their capacitance between.
 
-On two parallel lines 100 um long, 2 um wide and 1.6 um apart, the model
-agrees with Magic's extraction within 0.2 % on both kits, once Magic's
-fringe of the four end faces is added (``test_lines_against_magic``, in the
-CI run at commit 66e8d63).
+Where the winding layer of one winding crosses the underpass of the other,
+the overlap W1 W2 / sin(angle) takes the crossing value instead of the area
+capacitance. Each of the two edges of either bar also reaches the other bar
+beyond it, over the other bar's width along the edge (W / sin(angle)), by
+coil.winding_fringe_underpass_af_um from a winding edge and
+coil.underpass_fringe_winding_af_um from an underpass edge. That fringe
+spreads as (2 / pi) atan(0.02 C_x d), with C_x the crossing value and d the
+distance that the other bar reaches beyond the edge, up to the halo or to
+the nearest bar beside the edge on its own layer. A winding edge loses
+(2 / pi) atan(0.02 C_a d) of its fringe to the substrate over that length.
+These are Magic's sideoverlap rules. The fringe of the chains' end faces at
+the ports, 0.16 to 1.5 % of the capacitance to the substrate of a gallery
+coil, and the area of the landings' pads beyond the bars, 0.27 to 0.63 %,
+are left out. Both were computed at commit cc5ec94 from the gallery records
+and the table's values.
+
+Magic's share
+~~~~~~~~~~~~~
+
+Magic's extraction skips every edge that is neither horizontal nor vertical
+when it looks for coupling and shielding. The model therefore reports a
+second set of figures, magic_capacitance_f, in which a 45-degree bar has its
+area and the whole fringe of both edges to the substrate, couples to no
+bar beside it, shields none, and sends no fringe to the other layer. The
+rest, diagonal_capacitance_f, is the coupling on 45-degree edges that
+Magic leaves out, and the fringe to the substrate that those edges shield.
+capacitance_f is the whole model, and the self-resonance takes it. The coil
+bench compares magic_capacitance_f with the extraction.
+
+.. list-table:: Small structures extracted by Magic against the model (``tests/test_coil_model.py``)
+   :header-rows: 1
+
+   * - Case
+     - Figure compared
+     - Agreement
+   * - Two parallel lines 100 um long, 2 um wide and 1.6 um apart
+     - Whole model, with Magic's fringe of the four end faces added
+     - Within 0.2 %
+   * - The same lines at 45 degrees, 1.598 um apart
+     - Magic's share, with the end faces added
+     - Within 0.2 %, and no capacitance between them in either
+   * - A winding-layer line over an underpass line of the other winding at
+       a right angle, 60 um long and 2 um wide
+     - Magic's share, equal to the whole model, with the end faces added
+     - Within 0.2 %
+   * - The same crossing at 45 degrees
+     - Magic's share between the windings
+     - Not met, Magic gives 3.8 times the overlap (see below)
+
+The diagonal lines and the crossing are also computed by hand in that file.
+On the diagonal lines the two shares differ by exactly the pair's sidewall
+coupling and the shielding of its two facing edges.
 
 Neumann check
 -------------

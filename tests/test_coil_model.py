@@ -402,6 +402,32 @@ def test_crossing_against_magic(kit, tmp_path, tables):
     assert model.magic_capacitance()["substrate"] + ends == pytest.approx(substrate, rel=0.002, abs=0)
 
 
+# Two lines 2 um wide and 1.6 um apart that turn by 45 degrees together, as
+# two rings of an octagon do at a corner. The drawn corners are mitred, so
+# the outer line's inner edge and the inner line's outer edge run past the
+# centre lines' corners, and Magic couples the two horizontal edges over the
+# shorter of them, 40.414 um, not over the centre lines' common 40 um. Magic
+# also counts the fringe of the four 2 um end faces. The capacitance to the
+# substrate agrees within 0.3 %.
+@pytest.mark.parametrize("kit", KITS)
+def test_bend_against_magic(kit, tmp_path, tables):
+    import klayout.db as db
+    values = record.table(tables[kit])
+    data = json.loads((CASES / "bend.json").read_text())
+    polygons = []
+    for name in ("P", "S"):
+        points = [data["segments"][0 if name == "P" else 2]["start"]] + [segment["end"] for segment in data["segments"] if segment["winding"] == name]
+        outline = db.Path([db.Point(*point) for point in points], 2000).polygon()
+        polygons.append((name, [(point.x, point.y) for point in outline.each_point_hull()], (points[0][0] + 20000, points[0][1])))
+    between, substrate = magic_capacitance(kit, tmp_path, json.loads(tables[kit].read_text()), polygons)
+    model = builder.build(record.load(CASES / "bend.json"), values)
+    ends = 4 * 2.0 * values["coil.winding_fringe_af_um"] * 1e-18
+    assert model.magic_capacitance()["between"] == pytest.approx(between, rel=0.002, abs=0)
+    assert model.magic_capacitance()["substrate"] + ends == pytest.approx(substrate, rel=0.005, abs=0)
+    horizontal = values["coil.winding_sidewall_af"] * 40.414 / (1.6 + values["coil.winding_sidewall_offset_um"]) * 1e-18
+    assert model.magic_capacitance()["between"] == pytest.approx(horizontal, rel=1e-4, abs=0)
+
+
 # The crossing turned by 45 degrees, so that both lines are diagonal. Magic
 # stores each line as triangles and takes the overlap of two of its tiles as
 # the overlap of their bounding rectangles, which holds about four times the

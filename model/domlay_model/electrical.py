@@ -61,6 +61,31 @@ def _bars(record):
     return rows
 
 
+# Where a chain turns on one layer, the edge on the outside of the turn runs
+# past the centre line's corner by (W / 2) tan(turn / 2), and the edge on the
+# inside stops as far short of it, as the drawn octagon is mitred. Each bar
+# gets those two lengths at its start and its end for its left (+1) and
+# right (-1) edge.
+def _edges(record):
+    found = []
+    for chain in record["chains"].values():
+        for position, segment in enumerate(chain):
+            edges = {1: [0.0, 0.0], -1: [0.0, 0.0]}
+            for end, other in ((0, position - 1), (1, position + 1)):
+                if not 0 <= other < len(chain) or chain[other]["layer"] != segment["layer"]:
+                    continue
+                before, after = (chain[other], segment) if end == 0 else (segment, chain[other])
+                if before["end"] != after["start"]:
+                    continue
+                (x0, y0), (x1, y1), (x2, y2) = before["start"], before["end"], after["end"]
+                turn = math.atan2((x1 - x0) * (y2 - y1) - (y1 - y0) * (x2 - x1), (x1 - x0) * (x2 - x1) + (y1 - y0) * (y2 - y1))
+                run = segment["width"] / 2000 * math.tan(abs(turn) / 2)
+                edges[1][end] = -run if turn > 0 else run
+                edges[-1][end] = -edges[1][end]
+            found.append(edges)
+    return found
+
+
 def _subtract(intervals, low, high):
     left = []
     for start, end in intervals:
@@ -95,6 +120,7 @@ def capacitances(record, values, magic=False):
     unit = (end - start) / length[:, None]
     normal = np.stack([-unit[:, 1], unit[:, 0]], axis=1)
     width = np.array([bar[6] for bar in bars])
+    edges = _edges(record)
     halo = values["coil.sidewall_halo_um"]
     substrate, between, shields = {}, {}, {}
 
@@ -106,23 +132,26 @@ def capacitances(record, values, magic=False):
         sidewall, offset = values[f"coil.{layer}_sidewall_af"], values[f"coil.{layer}_sidewall_offset_um"]
         add(substrate, winding, area * length[index] * width[index] * 1e-18)
         if magic and not _manhattan(unit[index]):
-            add(substrate, winding, 2 * fringe * length[index] * 1e-18)
+            add(substrate, winding, fringe * sum(length[index] + sum(edges[index][side]) for side in (1, -1)) * 1e-18)
             continue
         same = [other for other in range(len(bars)) if other != index and bars[other][1] == layer
                 and abs(abs(np.dot(unit[index], unit[other])) - 1) < 1e-9]
         for side in (1, -1):
+            first, last = -edges[index][side][0], length[index] + edges[index][side][1]
             facing = []
             for other in same:
                 across = side * np.dot(start[other] - start[index], normal[index])
                 gap = across - (width[index] + width[other]) / 2
                 if not 0 < gap < halo:
                     continue
-                ends = sorted(np.dot(point - start[index], unit[index]) for point in (start[other], end[other]))
-                low, high = max(ends[0], 0.0), min(ends[1], length[index])
+                towards = -side * round(np.dot(unit[other], unit[index]))
+                points = (start[other] - edges[other][towards][0] * unit[other], end[other] + edges[other][towards][1] * unit[other])
+                ends = sorted(np.dot(point - start[index], unit[index]) for point in points)
+                low, high = max(ends[0], first), min(ends[1], last)
                 if high > low:
                     facing.append((gap, low, high, other))
             shields[(index, side)] = facing
-            open_edge = [(0.0, length[index])]
+            open_edge = [(first, last)]
             for gap, low, high, other in sorted(facing):
                 covered = sum(min(end_, high) - max(start_, low) for start_, end_ in open_edge if min(end_, high) > max(start_, low))
                 if covered <= 0:
