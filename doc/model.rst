@@ -189,6 +189,10 @@ bench compares magic_capacitance_f with the extraction.
    * - The same lines at 45 degrees, 1.598 um apart
      - Magic's share, with the end faces added
      - Within 0.2 %, and no capacitance between them in either
+   * - Two lines 2 um wide and 1.6 um apart that turn by 45 degrees
+       together, with mitred corners
+     - Magic's share, with the end faces added
+     - Within 0.2 % between them and 0.3 % to the substrate
    * - A winding-layer line over an underpass line of the other winding at
        a right angle, 60 um long and 2 um wide
      - Magic's share, equal to the whole model, with the end faces added
@@ -197,9 +201,13 @@ bench compares magic_capacitance_f with the extraction.
      - Magic's share between the windings
      - Not met, Magic gives 3.8 times the overlap (see below)
 
-The diagonal lines and the crossing are also computed by hand in that file.
-On the diagonal lines the two shares differ by exactly the pair's sidewall
-coupling and the shielding of its two facing edges.
+At a corner the edge on the outside of the turn runs past the centre
+line's corner by (W / 2) tan(turn / 2), and the edge on the inside stops as
+far short of it, so a facing pair of edges couples over the overlap of the
+drawn edges, as Magic couples it. The diagonal lines and the crossing are
+also computed by hand in that file. On the diagonal lines the two shares
+differ by exactly the pair's sidewall coupling and the shielding of its two
+facing edges.
 
 Neumann check
 -------------
@@ -231,12 +239,13 @@ Comparison with the extraction
 ------------------------------
 
 The coil bench (``benches/coil.py``, described in the coil page) compares the
-model's resistance and capacitance with the netlist that signoff simulates:
-signoff's own extraction on SKY130, and the project's own extraction of
-``domlay/coil_extract.py`` on SG13G2. The rows coil_rdc (10 %) and coil_cap
-(25 %) hold the worst error of every figure of every gallery coil.
+model's resistance and Magic's share of its capacitance with the netlist
+that signoff simulates: signoff's own extraction on SKY130, and the
+project's own extraction of ``domlay/coil_extract.py`` on SG13G2. Both are
+Magic's. The rows coil_rdc (10 %) and coil_cap (25 %) hold the worst error
+of every figure of every gallery coil.
 
-.. list-table:: Worst errors from ``signoff run signoff/domlay_KIT.toml -D polarity=n`` at commit 66e8d63
+.. list-table:: Worst errors from ``signoff run signoff/domlay_KIT.toml -D polarity=n --only pex,spec`` at commit 40d0d7a
    :header-rows: 1
 
    * - Kit
@@ -245,63 +254,78 @@ signoff's own extraction on SKY130, and the project's own extraction of
      - Capacitance between the windings
    * - SKY130
      - 1.50 % (coil_1x2_w8p585)
-     - 37.8 % (coil_2x3)
-     - 92.0 % (coil_2x3)
+     - 3.29 % (coil_1x1)
+     - 35.0 % (coil_4x5_w10p995)
    * - SG13G2
      - 0.83 % (tcoil_2x2_w6)
-     - 40.7 % (coil_2x3)
-     - 101 % (coil_2x3)
+     - 3.60 % (coil_2x2)
+     - 9.65 % (coil_2x3)
 
 coil_rdc is met on both kits. On SKY130 about 60 % of each winding's
 resistance in that comparison is the remainder that the bench adds at the
 table's sheet resistance, so the row holds the model to the kit's metal
 resistor models only on the marked sides.
 
-coil_cap is not met. Magic extracts neither sidewall coupling nor fringe
-shielding on a 45-degree edge (its coupling code skips non-Manhattan
-boundaries). Two parallel metal5 lines at 45 degrees and 1.6 um apart come
-out as two lone lines, with no capacitance between them and the whole fringe
-of both facing edges to the substrate (``test_diagonal_lines_against_magic``,
-a listed miss in ``tests/misses``). Half of every octagon's sides are such
-edges, so the extraction puts too much capacitance to the substrate and too
-little between the windings, where the model couples and shields them. Three
-runs on the code of commit 66e8d63, with the netlists of its CI run, narrow
-it down.
+coil_cap is met on SG13G2 and not on SKY130, where every coil but
+coil_4x5_w10p995 meets it, the next worst being coil_3x4_w4p415 at 14.0 %
+between the windings. The model's Magic share of the capacitance to the
+substrate lies 0.7 to 3.6 % below the extraction on every coil, which is
+about the fringe of the end faces and the area of the landings' pads that
+the model leaves out.
 
-.. list-table:: coil_cap attempts
+The rest of coil_4x5_w10p995 is Magic's treatment of the four 45-degree
+crossings of 11 um lines in its windows. Magic stores a 45-degree line as
+triangles, and takes the overlap of two tiles on the two layers as the
+overlap of their bounding rectangles, even where a tile is a triangle
+(``test_diagonal_crossing_against_magic``, a listed miss in
+``tests/misses``, gives 3.8 times the true overlap on one crossing of 2 um
+lines). On coil_4x5_w10p995, Magic's tiles of the two windings, saved from
+Magic after reading the coil's two metal layers and via from its GDS,
+overlap by 1863 um2 of tile rectangles where the metal overlaps by 967 um2.
+The difference, 61.2 fF at 68.33 aF/um2, is most of the 68.9 fF by which
+the model's Magic share lies below the netlist's 197.0 fF. That sum over
+tiles was made with a script outside the project on the code of commit
+40d0d7a. The remaining 7.7 fF was not traced further. The tiles that Magic
+makes of a 45-degree line depend on the whole polygon, with its stubs,
+pads and neighbours, so the model does not copy them, and the row stays
+open in ``signoff/pending``.
+
+.. list-table:: coil_cap attempts on SKY130 and SG13G2
    :header-rows: 1
 
    * - Run
      - Worst substrate error
      - Worst between error
-   * - The model as built
+   * - The whole model, ``signoff run ... -D polarity=n`` at commit 66e8d63
      - 37.8 % SKY130, 40.7 % SG13G2
      - 92.0 % SKY130, 101 % SG13G2
-   * - A copy of the model that treats the 45-degree edges as Magic does,
-       without coupling or shielding, run through the bench on the same
-       netlists. The copy skips the search for facing bars on every bar
-       that is neither horizontal nor vertical.
-     - 0.94 % SKY130, 1.24 % SG13G2
-     - 39.6 % SKY130 (coil_4x5_w10p995), 16.1 % SG13G2
-   * - Two parallel Manhattan lines against Magic
-     - within 0.2 %
-     - within 0.2 %
+   * - Magic's share, in which a 45-degree bar neither couples nor shields,
+       by the bench on the netlists of ``signoff run ... -D polarity=n
+       --only pex,spec`` at commit e27ac89 (the copy of the model of issue 6
+       gave the same)
+     - 0.94 % SKY130 (coil_1x1), 1.24 % SG13G2 (tcoil_2x2_w6)
+     - 39.6 % SKY130 (coil_4x5_w10p995), 16.1 % SG13G2 (coil_2x3)
+   * - With the fringe between the layers at a crossing, commit cc5ec94,
+       by the bench on the same netlists
+     - 1.02 % SKY130 (coil_1x2_w8p585), 1.29 % SG13G2 (tcoil_2x2_w6)
+     - 36.9 % SKY130 (coil_4x5_w10p995), 14.7 % SG13G2 (coil_2x2)
+   * - With the facing edges at their drawn length at the mitred corners,
+       ``signoff run ... -D polarity=n --only pex,spec`` at commit 40d0d7a
+     - 3.29 % SKY130 (coil_1x1), 3.60 % SG13G2 (coil_2x2)
+     - 35.0 % SKY130 (coil_4x5_w10p995), 9.65 % SG13G2 (coil_2x3)
 
-With the 45-degree edges taken out of the model as Magic takes them out, the
-substrate figures agree within 1.3 % on every coil of both kits, so that
-difference is wholly Magic's treatment of those edges. The copy is not the
-model, because the coupling it leaves out is real. The capacitance between
-the windings then still reads 10 to 40 % low against Magic, most on the wide
-coil_4x5_w10p995. The cause of that remainder was not traced. One part the
-model leaves out is the fringe from an edge of one layer onto the metal of
-the other, which Magic extracts by the sideoverlap rules of its technology
-file. The row stays open in ``signoff/pending``.
+The last step lowers the substrate figures by about 2 %, because the
+model's centre-line lengths had made up for the end faces and pads that it
+leaves out. On the winding layer alone, extracted by Magic without the
+underpass with the same script outside the project, the model's Magic share
+between the windings went from 5.4 % to 1.9 % below Magic's on SKY130
+coil_2x3, and from 7.5 % to 0.9 % below on coil_4x5_w10p995.
 
 Gallery figures
 ---------------
 
 The tables are printed by ``PYTHONPATH=build/python python3
-doc/model_table.py KIT`` at commit 66e8d63. R is given for P1 to P2 and S1
+doc/model_table.py KIT`` at commit 40d0d7a. R is given for P1 to P2 and S1
 to S2, or A to CT and CT to B, C and the self-resonance for each winding.
 
 SKY130
@@ -324,71 +348,71 @@ SKY130
      - 0.521
      - 0.098, 0.114, 0.527
      - 3.15, 3.28
-     - 19.1, 20.7
-     - 115.4, 103.1
+     - 19.4, 21.1
+     - 114.3, 102.1
    * - coil_1x2_w4p105
      - 0.248
      - 0.672
      - 0.593
      - 0.246, 0.667, 0.598
      - 2.81, 5.78
-     - 46.0, 80.4
-     - 47.1, 21.7
+     - 48.4, 82.4
+     - 46.0, 21.4
    * - coil_1x2_w4p715
      - 0.498
      - 1.384
      - 0.611
      - 0.496, 1.379, 0.614
      - 4.07, 8.22
-     - 72.9, 137.2
-     - 26.4, 11.5
+     - 75.3, 139.1
+     - 26.0, 11.5
    * - coil_1x2_w8p585
      - 0.535
      - 1.418
      - 0.557
      - 0.532, 1.410, 0.561
      - 2.65, 5.32
-     - 105.5, 197.4
-     - 21.2, 9.5
+     - 109.6, 200.7
+     - 20.8, 9.4
    * - coil_2x2
      - 0.514
      - 0.575
      - 0.733
      - 0.511, 0.572, 0.735
      - 8.75, 9.22
-     - 69.8, 73.6
-     - 26.6, 24.5
+     - 71.6, 75.5
+     - 26.2, 24.2
    * - coil_2x3
      - 0.576
      - 1.074
      - 0.774
      - 0.573, 1.069, 0.776
      - 9.40, 13.96
-     - 84.0, 106.9
-     - 22.9, 14.9
+     - 86.8, 109.6
+     - 22.5, 14.7
    * - coil_2x3_w4p105
      - 1.768
      - 3.239
      - 0.718
      - 1.764, 3.233, 0.720
      - 11.25, 16.95
-     - 159.2, 233.8
-     - 9.5, 5.8
+     - 163.1, 237.2
+     - 9.4, 5.7
    * - coil_3x4_w4p415
      - 2.226
      - 3.394
      - 0.781
      - 2.219, 3.384, 0.783
      - 12.08, 16.24
-     - 203.8, 260.3
-     - 7.5, 5.4
+     - 210.6, 266.7
+     - 7.4, 5.3
    * - coil_4x5_w10p995
      - 4.323
      - 5.867
      - 0.772
      - 4.304, 5.843, 0.777
      - 9.51, 11.94
-     - 557.0, 675.9
+     - 577.3, 695.2
      - 3.2, 2.5
    * - tcoil_2x2
      - 0.420
@@ -396,8 +420,8 @@ SKY130
      - 0.709
      - 0.417, 0.484, 0.713
      - 8.26, 8.90
-     - 60.2, 64.4
-     - 31.7, 28.4
+     - 62.4, 66.7
+     - 31.1, 27.9
 
 SG13G2
 ~~~~~~
@@ -419,48 +443,48 @@ SG13G2
      - 0.728
      - 0.292, 0.351, 0.729
      - 6.47, 6.67
-     - 38.9, 42.2
-     - 46.7, 41.0
+     - 39.9, 43.2
+     - 46.1, 40.5
    * - coil_2x3
      - 0.357
      - 0.657
      - 0.766
      - 0.352, 0.647, 0.766
      - 6.73, 10.06
-     - 47.4, 60.6
-     - 38.7, 25.2
+     - 48.9, 62.0
+     - 38.1, 24.9
    * - tcoil_1x1
      - 0.056
      - 0.074
      - 0.446
      - 0.053, 0.071, 0.455
      - 4.00, 4.13
-     - 10.1, 12.0
-     - 212.3, 169.0
+     - 10.5, 12.4
+     - 208.6, 166.0
    * - tcoil_2x2
      - 0.301
      - 0.367
      - 0.717
      - 0.295, 0.361, 0.719
      - 7.61, 7.88
-     - 38.8, 42.4
-     - 46.6, 40.3
+     - 39.9, 43.6
+     - 46.0, 39.8
    * - tcoil_2x2_w6
      - 0.823
      - 1.013
      - 0.652
      - 0.814, 1.005, 0.658
      - 3.39, 3.64
-     - 86.4, 98.2
-     - 18.9, 16.0
+     - 88.5, 100.6
+     - 18.6, 15.8
    * - tcoil_3x3_w4
      - 1.387
      - 1.639
      - 0.782
      - 1.375, 1.627, 0.786
      - 6.96, 7.32
-     - 123.4, 133.8
-     - 12.2, 10.7
+     - 126.4, 137.0
+     - 12.0, 10.6
 
 Tests
 -----
@@ -473,11 +497,13 @@ Tests
    * - ``tests/test_coil_model.py``
      - Hand calculations of a straight bar, a bar cut in two, an octagonal
        ring against a circular loop of the same perimeter (within 3 %), the
-       resistance and capacitance of a two-line case, the self-resonance and
-       both T-networks. Inclined and skew bars against a midpoint sum,
+       resistance and capacitance of a two-line case, the two shares of the
+       diagonal lines, the crossing, the self-resonance and both
+       T-networks. Inclined and skew bars against a midpoint sum,
        perpendicular bars, the coupling sign, the T-coil's path from A to B,
-       the subcircuit in ngspice, the via cuts against the layout, the two
-       lines against Magic, and refused inputs
+       the subcircuit in ngspice, the via cuts against the layout, the
+       small structures of the capacitance section against Magic, and
+       refused inputs
    * - ``tests/test_neumann.py``
      - The Neumann module against Grover's formulas, and its refusals
    * - ``tests/test_coil_agreement.py``
@@ -485,7 +511,8 @@ Tests
        sign test that catches the fault coupling_sign_flipped
    * - ``tests/test_coil_bench.py``
      - The coil bench, with a factor of 2 planted in a capacitance value of
-       a copied rule table, which fails coil_cap
+       a copied rule table, which fails coil_cap. The bench reads Magic's
+       share
 
 The fault coupling_sign_flipped (``tests/faults/coupling_sign_flipped.patch``)
 flips the sign of M in the builder. Both domlay configurations plant it and

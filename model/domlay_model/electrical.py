@@ -111,7 +111,8 @@ def capacitances(record, values, magic=False):
     """Capacitance in farad of each winding to the substrate, and between each pair of windings.
 
     With magic, an edge that is neither horizontal nor vertical neither couples to nor shields its
-    neighbours, as in Magic's extraction, which skips every non-Manhattan edge in that search.
+    neighbours and sends no fringe to the other layer, as in Magic's extraction, which skips every
+    non-Manhattan edge in those searches.
     """
     bars = _bars(record)
     start = np.array([[bar[2], bar[3]] for bar in bars])
