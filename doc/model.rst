@@ -161,8 +161,9 @@ the nearest bar beside the edge on its own layer. A winding edge loses
 These are Magic's sideoverlap rules. The fringe of the chains' end faces at
 the ports, 0.16 to 1.5 % of the capacitance to the substrate of a gallery
 coil, and the area of the landings' pads beyond the bars, 0.27 to 0.63 %,
-are left out. Both were computed at commit cc5ec94 from the gallery records
-and the table's values.
+are left out. Both shares were computed from the gallery records and the
+table's values on the code of commit cc5ec94, with a script outside the
+project.
 
 Magic's share
 ~~~~~~~~~~~~~
@@ -177,7 +178,7 @@ Magic leaves out, and the fringe to the substrate that those edges shield.
 capacitance_f is the whole model, and the self-resonance takes it. The coil
 bench compares magic_capacitance_f with the extraction.
 
-.. list-table:: Small structures extracted by Magic against the model (``tests/test_coil_model.py``)
+.. list-table:: Small structures extracted by Magic against the model (``tests/test_coil_model.py``, passed in the test run at commit 5305db4)
    :header-rows: 1
 
    * - Case
