@@ -6,7 +6,8 @@ The package ``domlay_model`` (``model/domlay_model``) models a coil of
 the self-inductance of the two windings, Lp and Ls, their mutual inductance M
 and coupling k = M / sqrt(Lp Ls), the T-network, the DC resistance between
 the ports that each winding joins, the capacitance to the substrate and
-between the windings, and the self-resonant frequency of each winding. The
+between the windings with the share of it that Magic extracts, and the
+self-resonant frequency of each winding. The
 model that a simulation takes is exactly two inductors and one coupling. The
 package needs numpy and the standard library only.
 
@@ -60,6 +61,13 @@ command with exit 2 and a message that names the fault.
      - Each winding's chain, for a T-coil A, B and the tap's lead CT
    * - capacitance_f
      - substrate, the whole coil to the substrate, and between, P to S
+   * - magic_capacitance_f
+     - The same figures with Magic's conventions on 45-degree edges, the
+       share that Magic extracts
+   * - diagonal_capacitance_f
+     - capacitance_f less magic_capacitance_f, the coupling on 45-degree
+       edges (between) and the fringe that those edges shield (substrate,
+       negative)
    * - winding_capacitance_f
      - Each winding's capacitance to the substrate and to the other winding
    * - self_resonance_hz
@@ -200,16 +208,69 @@ shields its fringe, and the two couple by the sidewall value over the gap
 plus the offset. The edge then keeps (2 / pi) atan(0.02 C_a g) of its
 fringe, with C_a the area capacitance in aF/um2 and g the gap in um, which
 is how Magic's extractor spreads fringe capacitance. A sidewall between two
-windings adds to their capacitance between. Where the winding layer of one
-winding crosses the underpass of the other, the overlap W1 W2 / sin(angle)
-takes the crossing value instead of the area capacitance. The chains' end
-faces, the landings' pads beyond the bars and the fringe from an edge of one
-layer onto the other layer are left out.
+windings adds to their capacitance between.
 
-On two parallel lines 100 um long, 2 um wide and 1.6 um apart, the model
-agrees with Magic's extraction within 0.2 % on both kits, once Magic's
-fringe of the four end faces is added (``test_lines_against_magic``, in the
-CI run at commit 66e8d63).
+Where the winding layer of one winding crosses the underpass of the other,
+the overlap W1 W2 / sin(angle) takes the crossing value instead of the area
+capacitance. Each of the two edges of either bar also reaches the other bar
+beyond it, over the other bar's width along the edge (W / sin(angle)), by
+coil.winding_fringe_underpass_af_um from a winding edge and
+coil.underpass_fringe_winding_af_um from an underpass edge. That fringe
+spreads as (2 / pi) atan(0.02 C_x d), with C_x the crossing value and d the
+distance that the other bar reaches beyond the edge, up to the halo or to
+the nearest bar beside the edge on its own layer. A winding edge loses
+(2 / pi) atan(0.02 C_a d) of its fringe to the substrate over that length.
+These are Magic's sideoverlap rules. The fringe of the chains' end faces at
+the ports, 0.16 to 1.5 % of the capacitance to the substrate of a gallery
+coil, and the area of the landings' pads beyond the bars, 0.27 to 0.63 %,
+are left out. Both shares were computed from the gallery records and the
+table's values on the code of commit cc5ec94, with a script outside the
+project.
+
+Magic's share
+~~~~~~~~~~~~~
+
+Magic's extraction skips every edge that is neither horizontal nor vertical
+when it looks for coupling and shielding. The model therefore reports a
+second set of figures, magic_capacitance_f, in which a 45-degree bar has its
+area and the whole fringe of both edges to the substrate, couples to no
+bar beside it, shields none, and sends no fringe to the other layer. The
+rest, diagonal_capacitance_f, is the coupling on 45-degree edges that
+Magic leaves out, and the fringe to the substrate that those edges shield.
+capacitance_f is the whole model, and the self-resonance takes it. The coil
+bench compares magic_capacitance_f with the extraction.
+
+.. list-table:: Small structures extracted by Magic against the model (``tests/test_coil_model.py``, passed in the test run at commit 5305db4)
+   :header-rows: 1
+
+   * - Case
+     - Figure compared
+     - Agreement
+   * - Two parallel lines 100 um long, 2 um wide and 1.6 um apart
+     - Whole model, with Magic's fringe of the four end faces added
+     - Within 0.2 %
+   * - The same lines at 45 degrees, 1.598 um apart
+     - Magic's share, with the end faces added
+     - Within 0.2 %, and no capacitance between them in either
+   * - Two lines 2 um wide and 1.6 um apart that turn by 45 degrees
+       together, with mitred corners
+     - Magic's share, with the end faces added
+     - Within 0.2 % between them and 0.3 % to the substrate
+   * - A winding-layer line over an underpass line of the other winding at
+       a right angle, 60 um long and 2 um wide
+     - Magic's share, equal to the whole model, with the end faces added
+     - Within 0.2 %
+   * - The same crossing at 45 degrees
+     - Magic's share between the windings
+     - Not met, Magic gives 3.8 times the overlap (see below)
+
+At a corner the edge on the outside of the turn runs past the centre
+line's corner by (W / 2) tan(turn / 2), and the edge on the inside stops as
+far short of it, so a facing pair of edges couples over the overlap of the
+drawn edges, as Magic couples it. The diagonal lines and the crossing are
+also computed by hand in that file. On the diagonal lines the two shares
+differ by exactly the pair's sidewall coupling and the shielding of its two
+facing edges.
 
 Neumann check
 -------------
@@ -247,12 +308,13 @@ Comparison with the extraction
 ------------------------------
 
 The coil bench (``benches/coil.py``, described in the coil page) compares the
-model's resistance and capacitance with the netlist that signoff simulates:
-signoff's own extraction on SKY130, and the project's own extraction of
-``domlay/coil_extract.py`` on SG13G2. The rows coil_rdc (10 %) and coil_cap
-(25 %) hold the worst error of every figure of every gallery coil.
+model's resistance and Magic's share of its capacitance with the netlist
+that signoff simulates: signoff's own extraction on SKY130, and the
+project's own extraction of ``domlay/coil_extract.py`` on SG13G2. Both are
+Magic's. The rows coil_rdc (10 %) and coil_cap (25 %) hold the worst error
+of every figure of every gallery coil.
 
-.. list-table:: Worst errors from ``signoff run signoff/domlay_KIT.toml -D polarity=n`` at commit 66e8d63
+.. list-table:: Worst errors from ``signoff run signoff/domlay_KIT.toml -D polarity=n --only pex,spec`` at commit 40d0d7a
    :header-rows: 1
 
    * - Kit
@@ -261,57 +323,72 @@ signoff's own extraction on SKY130, and the project's own extraction of
      - Capacitance between the windings
    * - SKY130
      - 1.50 % (coil_1x2_w8p585)
-     - 37.8 % (coil_2x3)
-     - 92.0 % (coil_2x3)
+     - 3.29 % (coil_1x1)
+     - 35.0 % (coil_4x5_w10p995)
    * - SG13G2
      - 0.83 % (tcoil_2x2_w6)
-     - 40.7 % (coil_2x3)
-     - 101 % (coil_2x3)
+     - 3.60 % (coil_2x2)
+     - 9.65 % (coil_2x3)
 
 coil_rdc is met on both kits. On SKY130 about 60 % of each winding's
 resistance in that comparison is the remainder that the bench adds at the
 table's sheet resistance, so the row holds the model to the kit's metal
 resistor models only on the marked sides.
 
-coil_cap is not met. Magic extracts neither sidewall coupling nor fringe
-shielding on a 45-degree edge (its coupling code skips non-Manhattan
-boundaries). Two parallel metal5 lines at 45 degrees and 1.6 um apart come
-out as two lone lines, with no capacitance between them and the whole fringe
-of both facing edges to the substrate (``test_diagonal_lines_against_magic``,
-a listed miss in ``tests/misses``). Half of every octagon's sides are such
-edges, so the extraction puts too much capacitance to the substrate and too
-little between the windings, where the model couples and shields them. Three
-runs on the code of commit 66e8d63, with the netlists of its CI run, narrow
-it down.
+coil_cap is met on SG13G2 and not on SKY130, where every coil but
+coil_4x5_w10p995 meets it, the next worst being coil_3x4_w4p415 at 14.0 %
+between the windings. The model's Magic share of the capacitance to the
+substrate lies 0.7 to 3.6 % below the extraction on every coil, which is
+about the fringe of the end faces and the area of the landings' pads that
+the model leaves out.
 
-.. list-table:: coil_cap attempts
+The rest of coil_4x5_w10p995 is Magic's treatment of the four 45-degree
+crossings of 11 um lines in its windows. Magic stores a 45-degree line as
+triangles, and takes the overlap of two tiles on the two layers as the
+overlap of their bounding rectangles, even where a tile is a triangle
+(``test_diagonal_crossing_against_magic``, a listed miss in
+``tests/misses``, gives 3.8 times the true overlap on one crossing of 2 um
+lines). On coil_4x5_w10p995, Magic's tiles of the two windings, saved from
+Magic after reading the coil's two metal layers and via from its GDS,
+overlap by 1863 um2 of tile rectangles where the metal overlaps by 967 um2.
+The difference, 61.2 fF at 68.33 aF/um2, is most of the 68.9 fF by which
+the model's Magic share lies below the netlist's 197.0 fF. That sum over
+tiles was made with a script outside the project on the code of commit
+40d0d7a. The remaining 7.7 fF was not traced further. The tiles that Magic
+makes of a 45-degree line depend on the whole polygon, with its stubs,
+pads and neighbours, so the model does not copy them, and the row stays
+open in ``signoff/pending``.
+
+.. list-table:: coil_cap attempts on SKY130 and SG13G2
    :header-rows: 1
 
    * - Run
      - Worst substrate error
      - Worst between error
-   * - The model as built
+   * - The whole model, ``signoff run ... -D polarity=n`` at commit 66e8d63
      - 37.8 % SKY130, 40.7 % SG13G2
      - 92.0 % SKY130, 101 % SG13G2
-   * - A copy of the model that treats the 45-degree edges as Magic does,
-       without coupling or shielding, run through the bench on the same
-       netlists. The copy skips the search for facing bars on every bar
-       that is neither horizontal nor vertical.
-     - 0.94 % SKY130, 1.24 % SG13G2
-     - 39.6 % SKY130 (coil_4x5_w10p995), 16.1 % SG13G2
-   * - Two parallel Manhattan lines against Magic
-     - within 0.2 %
-     - within 0.2 %
+   * - Magic's share, in which a 45-degree bar neither couples nor shields,
+       by the bench on the netlists of ``signoff run ... -D polarity=n
+       --only pex,spec`` at commit e27ac89 (the copy of the model of issue 6
+       gave the same)
+     - 0.94 % SKY130 (coil_1x1), 1.24 % SG13G2 (tcoil_2x2_w6)
+     - 39.6 % SKY130 (coil_4x5_w10p995), 16.1 % SG13G2 (coil_2x3)
+   * - With the fringe between the layers at a crossing, commit cc5ec94,
+       by the bench on the same netlists
+     - 1.02 % SKY130 (coil_1x2_w8p585), 1.29 % SG13G2 (tcoil_2x2_w6)
+     - 36.9 % SKY130 (coil_4x5_w10p995), 14.7 % SG13G2 (coil_2x2)
+   * - With the facing edges at their drawn length at the mitred corners,
+       ``signoff run ... -D polarity=n --only pex,spec`` at commit 40d0d7a
+     - 3.29 % SKY130 (coil_1x1), 3.60 % SG13G2 (coil_2x2)
+     - 35.0 % SKY130 (coil_4x5_w10p995), 9.65 % SG13G2 (coil_2x3)
 
-With the 45-degree edges taken out of the model as Magic takes them out, the
-substrate figures agree within 1.3 % on every coil of both kits, so that
-difference is wholly Magic's treatment of those edges. The copy is not the
-model, because the coupling it leaves out is real. The capacitance between
-the windings then still reads 10 to 40 % low against Magic, most on the wide
-coil_4x5_w10p995. The cause of that remainder was not traced. One part the
-model leaves out is the fringe from an edge of one layer onto the metal of
-the other, which Magic extracts by the sideoverlap rules of its technology
-file. The row stays open in ``signoff/pending``.
+The last step lowers the substrate figures by about 2 %, because the
+model's centre-line lengths had made up for the end faces and pads that it
+leaves out. On the winding layer alone, extracted by Magic without the
+underpass with the same script outside the project, the model's Magic share
+between the windings went from 5.4 % to 1.9 % below Magic's on SKY130
+coil_2x3, and from 7.5 % to 0.9 % below on coil_4x5_w10p995.
 
 Gallery figures
 ---------------
@@ -356,16 +433,16 @@ SKY130
      - 0.611
      - 0.496, 1.380, 0.613
      - 4.07, 8.22
-     - 72.9, 137.2
-     - 26.4, 11.5
+     - 75.3, 139.1
+     - 26.0, 11.5
    * - coil_1x2_w8p585
      - 0.535
      - 1.418
      - 0.557
      - 0.533, 1.410, 0.561
      - 2.65, 5.32
-     - 105.5, 197.4
-     - 21.2, 9.5
+     - 109.6, 200.7
+     - 20.8, 9.4
    * - coil_2x2
      - 0.515
      - 0.576
@@ -388,23 +465,23 @@ SKY130
      - 0.718
      - 1.765, 3.234, 0.719
      - 11.25, 16.95
-     - 159.2, 233.8
-     - 9.5, 5.8
+     - 163.1, 237.2
+     - 9.4, 5.7
    * - coil_3x4_w4p415
      - 2.227
      - 3.395
      - 0.780
      - 2.220, 3.385, 0.783
      - 12.08, 16.24
-     - 203.8, 260.3
-     - 7.5, 5.4
+     - 210.6, 266.7
+     - 7.4, 5.3
    * - coil_4x5_w10p995
      - 4.324
      - 5.868
      - 0.772
      - 4.305, 5.844, 0.777
      - 9.51, 11.94
-     - 557.0, 675.9
+     - 577.3, 695.2
      - 3.2, 2.5
    * - tcoil_2x2
      - 0.421
@@ -489,11 +566,13 @@ Tests
    * - ``tests/test_coil_model.py``
      - Hand calculations of a straight bar, a bar cut in two, an octagonal
        ring against a circular loop of the same perimeter (within 3 %), the
-       resistance and capacitance of a two-line case, the self-resonance and
-       both T-networks. Inclined and skew bars against a midpoint sum,
+       resistance and capacitance of a two-line case, the two shares of the
+       diagonal lines, the crossing, the self-resonance and both
+       T-networks. Inclined and skew bars against a midpoint sum,
        perpendicular bars, the coupling sign, the T-coil's path from A to B,
-       the subcircuit in ngspice, the via cuts against the layout, the two
-       lines against Magic, and refused inputs
+       the subcircuit in ngspice, the via cuts against the layout, the
+       small structures of the capacitance section against Magic, and
+       refused inputs
    * - ``tests/test_neumann.py``
      - The Neumann module against Grover's formulas and against the integral
        over a column's section, the via columns of a T-coil's tap lead, and
@@ -503,7 +582,8 @@ Tests
        sign test that catches the fault coupling_sign_flipped
    * - ``tests/test_coil_bench.py``
      - The coil bench, with a factor of 2 planted in a capacitance value of
-       a copied rule table, which fails coil_cap
+       a copied rule table, which fails coil_cap. The bench reads Magic's
+       share
 
 The fault coupling_sign_flipped (``tests/faults/coupling_sign_flipped.patch``)
 flips the sign of M in the builder. Both domlay configurations plant it and
