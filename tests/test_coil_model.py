@@ -85,31 +85,36 @@ def column(x, y, bottom, top, width=2e-6, thickness=1.9e-6):
 
 # The via column of tcoil_1x1's tap landing on SG13G2 rises from the middle
 # of TopMetal1 at 7.43 um to the middle of TopMetal2 at 12.73 um, so
-# l = 5.3 um, through a cut area of 2.0 by 1.9 um. The model takes Grover's
-# formula for two parallel filaments at the section's geometric mean
-# distance g = 0.2235 (w + t):
-#   g = 0.2235 * 3.9 um = 0.87165 um, l / g = 6.080422
-#   asinh(l / g) = ln(6.080422 + sqrt(1 + 6.080422^2)) = ln(6.080422 + 6.162105) = 2.504916
-#   sqrt(l^2 + g^2) = sqrt(28.09 + 0.759774) um = 5.371199 um
+# l = 5.3 um, through a cut area of w = 2.0 by t = 1.9 um. The model takes
+# Grover's formula for two parallel filaments at the section's own geometric
+# mean distance g, which is Grover's formula for a rectangle:
+#   ln g = ln sqrt(w^2 + t^2) - (w^2 / 12 t^2) ln(1 + t^2 / w^2) - (t^2 / 12 w^2) ln(1 + w^2 / t^2)
+#          + (2w / 3t) atan(t / w) + (2t / 3w) atan(w / t) - 25 / 12
+#        = 1.014732 - 0.092336 * 0.643169 - 0.075208 * 0.745755 + 0.701754 * 0.759763 + 0.633333 * 0.811034 - 2.083333
+#        = -0.137255, g = 0.871748 um, l / g = 6.079739
+#   asinh(l / g) = 2.504805, sqrt(l^2 + g^2) = sqrt(28.09 + 0.759944) um = 5.371214 um
 #   L = (mu0 / 2 pi) [l asinh(l / g) - sqrt(l^2 + g^2) + g]
-#     = 2e-7 H/m * (13.276053 - 5.371199 + 0.871650) um = 2e-13 H * 8.776505 = 1.75530 pH.
+#     = 2e-7 H/m * (13.275466 - 5.371214 + 0.871748) um = 2e-13 H * 8.776000 = 1.75520 pH.
 # Grover's long-bar formula, (mu0 l / 2 pi) [ln(2l / (w + t)) + 0.50049 + (w + t) / 3l]
 # = 2e-7 * 5.3e-6 * (0.999877 + 0.50049 + 0.245283) H = 1.8504 pH, holds for l >> w + t only.
 def test_via_column_by_hand():
-    assert greenhouse.inductance(column(0, 0, 7.43e-6, 12.73e-6)) == pytest.approx(1.75530e-12, rel=1e-5, abs=0)
-    assert greenhouse.inductance(column(0, 0, 12.73e-6, 7.43e-6)) == pytest.approx(1.75530e-12, rel=1e-5, abs=0)
+    assert greenhouse.inductance(column(0, 0, 7.43e-6, 12.73e-6)) == pytest.approx(1.75520e-12, rel=1e-5, abs=0)
+    assert greenhouse.inductance(column(0, 0, 12.73e-6, 7.43e-6)) == pytest.approx(1.75520e-12, rel=1e-5, abs=0)
 
 
-# Two columns 5.3 um tall with square sections of 2 um, 10 um apart. A
-# square spreads equally along x and y, so the geometric mean distance of
-# two of them is their centre distance d, and
-#   M = 2e-7 H/m [l asinh(l / d) - sqrt(l^2 + d^2) + d]
-#     = 2e-7 H/m (5.3 * 0.507882 - 11.317685 + 10) um = 2e-13 H * 1.374092 = 0.274818 pH.
+# Two columns 5.3 um tall with square sections of a = 2 um, at a centre
+# distance d = 10 um and an angle theta = atan(8 / 6) to x. A square spreads
+# equally along x and y, so the geometric mean distance of two of them is d
+# to second order. The fourth order term of the mean of ln r is
+# a^4 cos(4 theta) / 120 d^4, with cos(4 theta) = 2 (-0.28)^2 - 1 = -0.8432, and
+#   g = 10 um * exp(-16 * 0.8432 / 1.2e6) = 10 um * exp(-1.1243e-5) = 9.999888 um
+#   M = 2e-7 H/m [l asinh(l / g) - sqrt(l^2 + g^2) + g]
+#     = 2e-7 H/m (5.3 * 0.507888 - 11.317586 + 9.999888) um = 2e-13 H * 1.374106 = 0.274821 pH.
 def test_parallel_columns_against_the_filament_formula():
     first = column(0, 0, 7.43e-6, 12.73e-6, 2e-6, 2e-6)
     second = column(6e-6, 8e-6, 7.43e-6, 12.73e-6, 2e-6, 2e-6)
-    assert greenhouse.inductance(first, second) == pytest.approx(0.274818e-12, rel=1e-5, abs=0)
-    assert greenhouse.inductance(first, second[:, [0, 1, 5, 3, 4, 2, 6, 7]]) == pytest.approx(-0.274818e-12, rel=1e-5, abs=0)
+    assert greenhouse.inductance(first, second) == pytest.approx(0.274821e-12, rel=1e-6, abs=0)
+    assert greenhouse.inductance(first, second[:, [0, 1, 5, 3, 4, 2, 6, 7]]) == pytest.approx(-0.274821e-12, rel=1e-6, abs=0)
 
 
 # A column that two paths share, as the T-coil's tap landing is, counts
@@ -151,7 +156,7 @@ def test_tcoil_columns(tables):
     planar = [bars[np.hypot(bars[:, 3] - bars[:, 0], bars[:, 4] - bars[:, 1]) > 0] for bars in (first, second)]
     model = builder.build(found, values)
     shared = greenhouse.inductance(upright(first)[2:], upright(second)[:1])
-    assert shared == pytest.approx(-1.75530e-12, rel=1e-5, abs=0)
+    assert shared == pytest.approx(-1.75520e-12, rel=1e-5, abs=0)
     assert model.m == pytest.approx(greenhouse.inductance(*planar) + greenhouse.inductance(upright(first), upright(second)),
                                     rel=1e-12, abs=0)
 

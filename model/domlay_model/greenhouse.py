@@ -16,12 +16,49 @@ def _geometry(bars):
     return start, (end - start) / length[:, None], length
 
 
-# Greenhouse's geometric mean distance of two equal side-by-side strips at a
-# centre distance d. Where the strips overlap, the bar's own GMD stands in.
-def _gmd(distance, width, size):
-    ratio = np.maximum(distance / width, 1.0) ** 2
-    series = 1 / (12 * ratio) + 1 / (60 * ratio ** 2) + 1 / (168 * ratio ** 3) + 1 / (360 * ratio ** 4) + 1 / (660 * ratio ** 5)
-    return np.where(distance < width, np.maximum(distance, 0.2235 * size), distance * np.exp(-series))
+# Past this many section sizes the closed form below loses digits to
+# cancellation, and its expansion to second order is exact to 1e-7.
+FAR = 20.0
+
+
+# A fourth antiderivative of ln r, with d4F / dx2 dy2 = ln sqrt(x^2 + y^2),
+# even in x and in y.
+def _antiderivative(x, y):
+    x, y = np.abs(x), np.abs(y)
+    squared = x * x + y * y
+    log = np.log(np.where(squared > 0, squared, 1.0))
+    return ((6 * x * x * y * y - x ** 4 - y ** 4) * log / 48
+            + (x ** 3 * y * np.arctan2(y, x) + x * y ** 3 * np.arctan2(x, y)) / 6 - 25 / 48 * x * x * y * y)
+
+
+def section_gmd(across, up, width_a, thickness_a, width_b, thickness_b):
+    """Geometric mean distance of two rectangular sections, width along across and thickness along up.
+
+    The second section's centre lies at (across, up) from the first's. The sections may touch or overlap,
+    and a section against itself gives its own mean distance. Any consistent unit."""
+    values = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in
+                                   (across, up, width_a, thickness_a, width_b, thickness_b)))
+    shape = values[0].shape
+    across, up, width_a, thickness_a, width_b, thickness_b = (value.ravel() for value in values)
+    sizes = np.stack([width_a, thickness_a, width_b, thickness_b])
+    if not (np.isfinite(sizes).all() and (sizes > 0).all() and np.isfinite(across).all() and np.isfinite(up).all()):
+        raise ValueError("a section needs a finite width and thickness above zero at a finite offset")
+    squared = across * across + up * up
+    size = sizes.max(axis=0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        spread = (width_a ** 2 + width_b ** 2 - thickness_a ** 2 - thickness_b ** 2) / 12
+        found = np.log(squared) / 2 + spread * (up * up - across * across) / (2 * squared * squared)
+    near = squared <= (FAR * size) ** 2
+    if near.any():
+        across, up = across[near], up[near]
+        width_a, thickness_a, width_b, thickness_b = sizes[:, near]
+        sign = np.array([1.0, 1.0, -1.0, -1.0])
+        x = across + np.stack([width_a + width_b, -width_a - width_b, width_b - width_a, width_a - width_b]) / 2
+        y = up + np.stack([thickness_a + thickness_b, -thickness_a - thickness_b, thickness_b - thickness_a,
+                           thickness_a - thickness_b]) / 2
+        summed = np.tensordot(np.outer(sign, sign), _antiderivative(x[:, None], y[None, :]), axes=2)
+        found[near] = summed / (width_a * thickness_a * width_b * thickness_b)
+    return np.exp(found).reshape(shape)
 
 
 def _parallel_integral(s0, s1, u0, u1, distance):
@@ -55,14 +92,14 @@ def mutual_matrix(first, second):
     offset = start_b - start_a
     along = np.sum(offset * unit_a, axis=-1)
     across = offset - along[..., None] * unit_a
-    distance = np.linalg.norm(across, axis=-1)
-    width = (first[:, 6][:, None] + second[:, 6][None, :]) / 2 * 1e6
-    size = (first[:, 6][:, None] + first[:, 7][:, None] + second[:, 6][None, :] + second[:, 7][None, :]) / 2 * 1e6
     parallel = np.abs(cosine) > PARALLEL
     with np.errstate(divide="ignore", invalid="ignore"):
         low = np.where(cosine > 0, along, along - length_b)
         high = np.where(cosine > 0, along + length_b, along)
-        gmd = _gmd(distance, width, size)
+        gmd = np.ones(cosine.shape)
+        sections = np.broadcast_arrays(first[:, 6:7] * 1e6, first[:, 7:8] * 1e6, second[None, :, 6] * 1e6, second[None, :, 7] * 1e6)
+        gmd[parallel] = section_gmd(np.hypot(across[..., 0], across[..., 1])[parallel], across[..., 2][parallel],
+                                    *(section[parallel] for section in sections))
         side = np.sign(cosine) * _parallel_integral(0.0, length_a, low, high, gmd)
         denominator = np.where(parallel, 1.0, 1 - cosine * cosine)
         from_b = np.sum(offset * unit_b, axis=-1)
@@ -83,16 +120,6 @@ def mutual_matrix(first, second):
     return np.where(same, own, np.where(turned, -own, matrix))
 
 
-# Greenhouse's strip distance generalised to two rectangular sections at a
-# centre offset (dx, dy), to second order in their sizes. The term vanishes
-# for squares, whose spread is the same along x and y.
-def _section_gmd(dx, dy, first, second):
-    spread_x = (first[:, 6][:, None] ** 2 + second[:, 6][None, :] ** 2) / 12
-    spread_y = (first[:, 7][:, None] ** 2 + second[:, 7][None, :] ** 2) / 12
-    squared = np.maximum(dx * dx + dy * dy, 1e-300)
-    return np.sqrt(squared) * np.exp((spread_x - spread_y) * (dy * dy - dx * dx) / (2 * squared * squared))
-
-
 def column_matrix(first, second):
     """Partial mutual inductance in henry of every vertical bar of one array with every one of the other."""
     first, second = first * 1e6, second * 1e6
@@ -102,12 +129,10 @@ def column_matrix(first, second):
     low_b, high_b = (function(second[:, [2, 5]], axis=1)[None, :] for function in (np.min, np.max))
     sense = np.sign(first[:, 5] - first[:, 2])[:, None] * np.sign(second[:, 5] - second[:, 2])[None, :]
     # A column met again, as the T-coil's tap landing is in both of its
-    # paths, takes the filament formula at its own mean distance. Grover's
-    # long-bar formula is far above that on a landing as wide as it is tall.
-    size = (first[:, 6][:, None] + first[:, 7][:, None] + second[:, 6][None, :] + second[:, 7][None, :]) / 2
-    with np.errstate(divide="ignore", invalid="ignore"):
-        apart = np.where(np.hypot(dx, dy) < 1e-3, 0.2235 * size, _section_gmd(dx, dy, first, second))
-        integral = _parallel_integral(low_a, high_a, low_b, high_b, apart)
+    # paths, takes the filament formula at its section's own mean distance.
+    # Grover's long-bar formula is far above that on a landing as wide as it is tall.
+    apart = section_gmd(dx, dy, first[:, 6][:, None], first[:, 7][:, None], second[:, 6][None, :], second[:, 7][None, :])
+    integral = _parallel_integral(low_a, high_a, low_b, high_b, apart)
     return MU0_OVER_4PI * 1e-6 * sense * integral
 
 
