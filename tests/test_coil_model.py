@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from domlay_model import builder, electrical, greenhouse, record
+from domlay_model import builder, electrical, greenhouse, neumann, record
+from test_neumann import section_integral
 
 CASES = ROOT / "tests" / "cases" / "model"
 KITS = ["sky130", "sg13g2"]
@@ -32,12 +33,23 @@ def octagon(apothem, width=2e-6, thickness=3e-6, height=0.0, turn=1):
     return bars if turn > 0 else builder.reversed_bars(bars)
 
 
-def test_straight_bar_against_grover():
-    # l = 100 um, w = 2 um, t = 3 um:
-    # L = (mu0 / 2 pi) l [ln(2l / (w + t)) + 0.50049 + (w + t) / 3l]
-    #   = 2e-7 * 1e-4 * [ln(40) + 0.50049 + 5 / 300]
-    #   = 2e-11 * [3.688879 + 0.50049 + 0.016667] = 2e-11 * 4.206036 = 84.12 pH
-    assert greenhouse.inductance(bar(0, 0, 100e-6, 0)) == pytest.approx(84.12e-12, rel=1e-4, abs=0)
+# For l >> w + t the self-inductance of a rectangular bar is
+#   L = (mu0 l / 2 pi) [ln(2l / (w + t)) + 0.5 + 0.2235 (w + t) / l].
+# With l = 100 um, w = 2 um, t = 3 um
+#   L = 2e-7 H/m * 100e-6 m * (ln 40 + 0.5 + 0.011175) = 2e-11 H * 4.200054 = 84.0011 pH.
+# Grover's bar formula with 0.50049 and (w + t) / 3l, which the sum took
+# before, gives 84.12 pH.
+def test_straight_bar_by_hand():
+    assert greenhouse.inductance(bar(0, 0, 100e-6, 0)) == pytest.approx(84.0011e-12, rel=1e-4, abs=0)
+
+
+# The short bars of tcoil_1x1 on SG13G2, its tap column, the wide SKY130
+# landing and a long thin bar, against the integral over the section.
+@pytest.mark.parametrize("length, width, thickness", [(3.76, 2, 3), (11.5, 2, 3), (5.3, 2, 1.9), (1.5575, 10.75, 10.755),
+                                                       (1000, 1, 1.26)])
+def test_bar_against_the_section_integral(length, width, thickness):
+    found = greenhouse.self_inductance(length * 1e-6, width * 1e-6, thickness * 1e-6)
+    assert found == pytest.approx(section_integral(length, width, thickness), rel=1e-6, abs=0)
 
 
 def test_bar_cut_in_two_keeps_its_inductance():
@@ -57,12 +69,14 @@ def test_octagonal_ring_against_a_circular_loop():
     assert ring < 260.7e-12
 
 
+# Bars of 10 nm section, which the sum takes as filaments even where they
+# meet at a corner.
 @pytest.mark.parametrize("first, second", [
     (bar(0, 0, 50e-6, 0), bar(60e-6, 5e-6, 90e-6, 35e-6)),
     (bar(0, 0, 50e-6, 0), bar(10e-6, 20e-6, 40e-6, -10e-6, height=3e-6)),
     (bar(0, 0, 50e-6, 0), bar(-20e-6, 10e-6, 10e-6, 40e-6, height=5e-6)),
-    (bar(0, 0, 50e-6, 0), bar(50e-6, 0, 80e-6, 30e-6)),
-    (bar(0, 0, 50e-6, 0), bar(80e-6, 30e-6, 50e-6, 0)),
+    (bar(0, 0, 50e-6, 0, 1e-8, 1e-8), bar(50e-6, 0, 80e-6, 30e-6, 1e-8, 1e-8)),
+    (bar(0, 0, 50e-6, 0, 1e-8, 1e-8), bar(80e-6, 30e-6, 50e-6, 0, 1e-8, 1e-8)),
 ])
 def test_inclined_pairs_against_a_midpoint_sum(first, second):
     count = 4000
@@ -73,6 +87,23 @@ def test_inclined_pairs_against_a_midpoint_sum(first, second):
     distance = np.linalg.norm(points_a[:, None, :] - points_b[None, :, :], axis=2)
     expected = 1e-7 * along * np.sum(1 / distance)
     assert greenhouse.inductance(first, second) == pytest.approx(expected, rel=0.002, abs=0)
+
+
+# Angled bars within NEAR section sizes of each other are summed as 3 by 3
+# filaments. A corner of 2 by 3 um bars at 45 degrees takes 1.9 % less than
+# the centre filaments, and a bar 6 um past the end of another (two sizes)
+# is the edge of that treatment.
+@pytest.mark.parametrize("first, second", [
+    (bar(0, 0, 50e-6, 0), bar(50e-6, 0, 80e-6, 30e-6)),
+    (bar(0, 0, 50e-6, 0), bar(80e-6, 30e-6, 50e-6, 0)),
+    (bar(5.76e-6, -13.89e-6, 13.89e-6, -5.76e-6), bar(13.89e-6, -5.76e-6, 13.89e-6, 5.76e-6)),
+    (bar(0, 0, 50e-6, 0), bar(10e-6, 20e-6, 40e-6, -10e-6, height=5.3e-6, thickness=2e-6)),
+    (bar(0, 0, 50e-6, 0), bar(55.99e-6, 0, 85.99e-6, 30e-6)),
+    (bar(0, 0, 50e-6, 0), bar(56.01e-6, 0, 86.01e-6, 30e-6)),
+])
+def test_angled_bars_against_neumann(first, second):
+    assert greenhouse.inductance(first, second) == pytest.approx(neumann.mutual(first, second), rel=3e-3, abs=0)
+    assert greenhouse.inductance(second, first) == pytest.approx(greenhouse.inductance(first, second), rel=1e-12, abs=0)
 
 
 def test_perpendicular_bars_have_no_mutual_inductance():
@@ -86,20 +117,13 @@ def column(x, y, bottom, top, width=2e-6, thickness=1.9e-6):
 # The via column of tcoil_1x1's tap landing on SG13G2 rises from the middle
 # of TopMetal1 at 7.43 um to the middle of TopMetal2 at 12.73 um, so
 # l = 5.3 um, through a cut area of w = 2.0 by t = 1.9 um. The model takes
-# Grover's formula for two parallel filaments at the section's own geometric
-# mean distance g, which is Grover's formula for a rectangle:
-#   ln g = ln sqrt(w^2 + t^2) - (w^2 / 12 t^2) ln(1 + t^2 / w^2) - (t^2 / 12 w^2) ln(1 + w^2 / t^2)
-#          + (2w / 3t) atan(t / w) + (2t / 3w) atan(w / t) - 25 / 12
-#        = 1.014732 - 0.092336 * 0.643169 - 0.075208 * 0.745755 + 0.701754 * 0.759763 + 0.633333 * 0.811034 - 2.083333
-#        = -0.137255, g = 0.871748 um, l / g = 6.079739
-#   asinh(l / g) = 2.504805, sqrt(l^2 + g^2) = sqrt(28.09 + 0.759944) um = 5.371214 um
-#   L = (mu0 / 2 pi) [l asinh(l / g) - sqrt(l^2 + g^2) + g]
-#     = 2e-7 H/m * (13.275466 - 5.371214 + 0.871748) um = 2e-13 H * 8.776000 = 1.75520 pH.
-# Grover's long-bar formula, (mu0 l / 2 pi) [ln(2l / (w + t)) + 0.50049 + (w + t) / 3l]
+# the exact self-inductance of a bar, the integral over the section,
+# 1.7795 pH. Grover's long-bar formula,
+# (mu0 l / 2 pi) [ln(2l / (w + t)) + 0.50049 + (w + t) / 3l]
 # = 2e-7 * 5.3e-6 * (0.999877 + 0.50049 + 0.245283) H = 1.8504 pH, holds for l >> w + t only.
-def test_via_column_by_hand():
-    assert greenhouse.inductance(column(0, 0, 7.43e-6, 12.73e-6)) == pytest.approx(1.75520e-12, rel=1e-5, abs=0)
-    assert greenhouse.inductance(column(0, 0, 12.73e-6, 7.43e-6)) == pytest.approx(1.75520e-12, rel=1e-5, abs=0)
+def test_via_column_against_the_section_integral():
+    assert greenhouse.inductance(column(0, 0, 7.43e-6, 12.73e-6)) == pytest.approx(1.7795e-12, rel=1e-4, abs=0)
+    assert greenhouse.inductance(column(0, 0, 12.73e-6, 7.43e-6)) == pytest.approx(1.7795e-12, rel=1e-4, abs=0)
 
 
 # Two columns 5.3 um tall with square sections of a = 2 um, at a centre
@@ -156,7 +180,7 @@ def test_tcoil_columns(tables):
     planar = [bars[np.hypot(bars[:, 3] - bars[:, 0], bars[:, 4] - bars[:, 1]) > 0] for bars in (first, second)]
     model = builder.build(found, values)
     shared = greenhouse.inductance(upright(first)[2:], upright(second)[:1])
-    assert shared == pytest.approx(-1.75520e-12, rel=1e-5, abs=0)
+    assert shared == pytest.approx(-1.7795e-12, rel=1e-4, abs=0)
     assert model.m == pytest.approx(greenhouse.inductance(*planar) + greenhouse.inductance(upright(first), upright(second)),
                                     rel=1e-12, abs=0)
 

@@ -105,15 +105,15 @@ def test_section_integral_on_a_long_bar():
 
 
 # The via column of tcoil_1x1's tap landing on SG13G2, 5.3 um tall through a
-# cut area of 2.0 by 1.9 um, is 1.75520 pH by the hand calculation of
-# tests/test_coil_model.py (the filament formula at the section's geometric
-# mean distance). The integral over the section gives 1.7795 pH, and the
+# cut area of 2.0 by 1.9 um, is 1.75530 pH by the filament formula at the
+# section's geometric mean distance 0.2235 (w + t), worked by hand at
+# commit d169944. The integral over the section gives 1.7795 pH, and the
 # wide SKY130 landing of coil_4x5_w10p995 (10.75 by 10.755 um, 1.5575 um
 # tall) 0.0613 pH, where the filament formula gives 0.0500 pH.
 def test_via_column():
     assert section_integral(5.3, 2.0, 1.9) == pytest.approx(1.7795e-12, rel=1e-4, abs=0)
     found = neumann.inductance(column(0, 0, 7.43, 12.73, 2.0, 1.9))
-    assert found == pytest.approx(1.75520e-12, rel=0.025, abs=0)
+    assert found == pytest.approx(1.75530e-12, rel=0.025, abs=0)
     assert found == pytest.approx(1.7795e-12, rel=0.01, abs=0)
     assert neumann.inductance(column(0, 0, 12.73, 7.43, 2.0, 1.9)) == pytest.approx(found, rel=1e-9, abs=0)
 
