@@ -106,14 +106,70 @@ Inductance
 Every centre-line segment of the record is a straight bar of its width and
 the thickness of its layer, at the height of the middle of that layer. The
 inductance of a path is the sum over every pair of its bars (Greenhouse's
-method). A bar's own inductance is Grover's
-L = (mu0 l / 2 pi) [ln(2l / (w + t)) + 0.50049 + (w + t) / 3l]. Two parallel
-bars take the mutual inductance of two filaments at Greenhouse's geometric
-mean distance of two strips, or at the bar's own mean distance of
-0.2235 (w + t) where they lie on one line. Bars at 45 and 135 degrees, and
-bars on the two layers, take Grover's closed form for two straight filaments
-in any position, and perpendicular bars give zero. A bar that appears in both
-paths, as the tap's lead does, counts with its own inductance.
+method). A bar's own inductance is the exact partial self-inductance of a
+rectangular bar at uniform current, by the closed form of Hoer and Love's
+Exact inductance equations for rectangular conductors, which holds at any
+length. A bar that appears in both paths, as the tap's lead does, counts
+with its own inductance.
+
+Two parallel bars take the mutual inductance of two filaments at the
+geometric mean distance of their rectangular sections, each with its own
+width and thickness, at their centre offset across the bars and in height.
+The distance is the exact closed form for two rectangles of Grover's
+Inductance Calculations (the chapter on geometric mean distances), and holds
+for sections side by side, stacked, diagonal, touching or overlapping. Two
+pieces of one straight line take the section's own mean distance, and an
+underpass below a winding bar takes its offset in height. Beyond 20 section
+sizes the sum takes the expansion of the mean distance to second order, which
+is within 1e-7 there, because the closed form loses digits to cancellation.
+
+Bars at 45 and 135 degrees, and bars that cross on the two layers, take
+Grover's closed form for two straight filaments in any position. Where two
+such bars come within two section sizes of each other, as at every corner of
+a winding, each is taken as 3 by 3 filaments at the Gauss-Legendre points of
+its section. Perpendicular bars give zero.
+
+.. list-table:: Pairs of bars against the Neumann check
+   :header-rows: 1
+
+   * - Case
+     - Neumann
+     - Sum before
+     - Sum
+   * - Two bars 100 um long, 2 by 3 um, side by side at a 4 um pitch
+     - 58.597 pH
+     - 59.455 pH (+1.46 %)
+     - 58.545 pH (-0.09 %)
+   * - The same, 1.26 um thick
+     - 59.244 pH
+     - 59.455 pH (+0.36 %)
+     - 59.277 pH (+0.06 %)
+   * - A 2 by 3 um bar 5.3 um above a 2 by 2 um bar, 100 um long
+     - 53.796 pH
+     - 53.890 pH (+0.17 %)
+     - 53.795 pH (0.00 %)
+   * - The corner of two 11.5 um bars of 2 by 3 um at 135 degrees
+     - 1.108 pH
+     - 1.194 pH (+7.75 %)
+     - 1.108 pH (+0.03 %)
+   * - A bar 3.76 um long, 2 by 3 um, its own inductance
+     - 0.9222 pH
+     - 1.0166 pH (+10.2 %)
+     - 0.9170 pH (-0.56 %)
+
+The sum before is ``greenhouse.inductance`` at commit 93734f8, with Greenhouse's
+distance of two thin strips, Grover's long-bar formula
+L = (mu0 l / 2 pi) [ln(2l / (w + t)) + 0.50049 + (w + t) / 3l] for a bar's
+own inductance and single filaments at every corner. The sum and the check
+are ``greenhouse.inductance`` and ``neumann.mutual`` at commit 6c14b89. The
+exact inductance of the 3.76 um bar, the integral over its section, is
+0.9170 pH, so there the check is 0.57 % high.
+
+Against commit 93734f8 these changes lower Lp by 0.35 to 1.56 % and Ls by
+0.31 to 1.39 % on SKY130, and move M by -0.53 to +0.04 %. On SG13G2, with
+its 3 um TopMetal2, they lower Lp by 0.98 to 4.11 %, Ls by 0.86 to 3.44 %
+and M by 0.21 to 2.63 %, most on tcoil_1x1. The figures compare
+``builder.build`` on every gallery coil at the two commits.
 
 Where a path changes layer, its current passes through the via cuts of the
 landing there. Each change is a via column in the path, a vertical bar from
@@ -138,14 +194,13 @@ mutual inductance with them.
      - 5.30 um, TopMetal1 to TopMetal2
      - 1.9 to 6.0 um a side
 
-Grover's bar formula needs l >> w + t, and a column is about as tall as it
-is wide, or shorter. Its own inductance is therefore that of two filaments
-of its length at its section's mean distance of 0.2235 (w + t). Two columns
-take two filaments at the geometric mean distance of their sections, which
-is the centre distance corrected to second order in the spread of each
-section along x and along y. The correction vanishes for square sections. A
-column that both paths pass, as the T-coil's tap landing is, counts with its
-own inductance, negative in M because the paths pass it in opposite senses.
+A column's own inductance is the exact self-inductance of a bar, as for a
+planar bar. Grover's long-bar formula would not do, because a column is
+about as tall as it is wide, or shorter. Two columns take two filaments at
+the geometric mean distance of their sections, by the same closed form as
+parallel planar bars. A column that both paths pass, as the T-coil's tap
+landing is, counts with its own inductance, negative in M because the paths
+pass it in opposite senses.
 
 .. list-table:: A column's own inductance
    :header-rows: 1
@@ -153,19 +208,24 @@ own inductance, negative in M because the paths pass it in opposite senses.
    * - Landing
      - Integral over the section
      - Model
+     - Model before
      - Grover's bar formula
    * - tcoil_1x1 of SG13G2, 2.0 by 1.9 um, 5.3 um tall
-     - 1.780 pH
+     - 1.7795 pH
+     - 1.7795 pH
      - 1.755 pH (-1.4 %)
      - 1.850 pH (+4.0 %)
    * - coil_4x5_w10p995 of SKY130, 10.75 by 10.755 um, 1.5575 um tall
      - 0.0613 pH
+     - 0.0613 pH
      - 0.0500 pH (-18 %)
      - 0.988 pH (16 times)
 
-The integral is the quadrature of ``tests/test_neumann.py`` and the model's
-figure that of ``greenhouse.inductance``, both at commit d169944. Grover's
-bar formula is worked by hand.
+The integral is the quadrature of ``tests/test_neumann.py`` at commit
+d169944. The model's figure is that of ``greenhouse.inductance`` at commit
+6c14b89, within 1e-8 of the integral, and the model before took two
+filaments at the section's mean distance of 0.2235 (w + t), at commit
+d169944. Grover's bar formula is worked by hand.
 
 On SKY130 the columns add at most 0.5 % to Lp and Ls and move M by at most
 0.11 %. On SG13G2 they add 0.5 to 2.5 % to Lp and Ls of the larger coils,
@@ -173,9 +233,10 @@ and move M by less than 0.6 %. On tcoil_1x1 they add 7.7 % to Lp and 7.4 %
 to Ls, and take M from 28.62 to 26.81 pH, mostly by the tap column's own
 1.76 pH. These figures compare the inductance_h figures that
 ``python3 -m domlay_model build ... --json`` writes for every gallery coil
-at commit e27ac89, before the columns, with the same at commit d169944. ``tests/test_coil_model.py`` holds a column and
-two parallel columns against hand calculations, the sign of a shared
-column, and the columns that tcoil_1x1's paths pass.
+at commit e27ac89, before the columns, with the same at commit d169944. ``tests/test_coil_model.py`` holds a column
+against the integral over its section, two parallel columns against a hand
+calculation, the sign of a shared column, and the columns that tcoil_1x1's
+paths pass.
 
 Resistance
 ----------
@@ -234,14 +295,23 @@ section, at commit d169944.
 ``tests/test_coil_agreement.py`` requires the two within 10 % on Lp, Ls and
 M, with the same sign of M, on every gallery coil of both kits, and on the
 T-coil's inductance from A to B with the tap open. The table below gives the
-figures. Lp, Ls and k by Neumann stand beside the model's. With the via
-columns the two differ by at most 4.0 %, on Lp of SG13G2's tcoil_1x1.
+figures. Lp, Ls and k by Neumann stand beside the model's. With the exact
+sections of commit 6c14b89 the sum lies 0.07 to 0.32 % below the check on
+every figure, and differs most on SG13G2's tcoil_1x1, by -0.28 % on Lp,
+-0.29 % on Ls and -0.32 % on M. At commit 93734f8, with Greenhouse's strip
+distance, Grover's long-bar formula and single filaments at the corners, it
+was up to 4.0 % above on Lp, 3.3 % on Ls and 2.4 % on M, all on that coil.
 
 On the largest gallery coil, coil_4x5_w10p995 of SKY130 with 138 bars, the
 Greenhouse sum of Lp, Ls and M took 0.015 to 0.022 s of processor time and
 the Neumann check 15.8 to 16.5 s, a ratio of 750 to 1060, in three runs at
 commit 66e8d63 on one core with OPENBLAS_NUM_THREADS=1. The first run's sum
-is the slowest, because it includes numpy's first calls.
+is the slowest, because it includes numpy's first calls. At commit 6c14b89
+the three calls of ``greenhouse.inductance`` for Lp, Ls and M on the paths
+of ``builder.paths`` took 0.088 to 0.099 s of processor time in three runs
+on one core, against 0.022 to 0.025 s at commit 93734f8 by the same measure.
+Most of the increase is the 3 by 3 filaments of the angled bars near each
+other.
 
 Comparison with the extraction
 ------------------------------
@@ -317,7 +387,7 @@ Gallery figures
 ---------------
 
 The tables are printed by ``PYTHONPATH=build/python python3
-doc/model_table.py KIT`` at commit d169944, with the via columns. R is given for P1 to P2 and S1
+doc/model_table.py KIT`` at commit 6c14b89, with the exact sections. R is given for P1 to P2 and S1
 to S2, or A to CT and CT to B, C and the self-resonance for each winding.
 
 SKY130
@@ -335,85 +405,85 @@ SKY130
      - C (fF)
      - Self-resonance (GHz)
    * - coil_1x1
-     - 0.100
-     - 0.116
-     - 0.520
+     - 0.099
+     - 0.114
+     - 0.525
      - 0.099, 0.114, 0.525
      - 3.15, 3.28
      - 19.1, 20.7
-     - 115.1, 102.9
+     - 116.0, 103.6
    * - coil_1x2_w4p105
-     - 0.248
-     - 0.672
-     - 0.593
+     - 0.246
+     - 0.666
+     - 0.597
      - 0.247, 0.668, 0.597
      - 2.81, 5.78
      - 46.0, 80.4
-     - 47.1, 21.6
+     - 47.3, 21.7
    * - coil_1x2_w4p715
-     - 0.498
-     - 1.385
-     - 0.611
+     - 0.495
+     - 1.378
+     - 0.614
      - 0.496, 1.380, 0.613
      - 4.07, 8.22
      - 72.9, 137.2
-     - 26.4, 11.5
+     - 26.5, 11.6
    * - coil_1x2_w8p585
-     - 0.535
-     - 1.418
-     - 0.557
+     - 0.532
+     - 1.408
+     - 0.561
      - 0.533, 1.410, 0.561
      - 2.65, 5.32
      - 105.5, 197.4
-     - 21.2, 9.5
+     - 21.3, 9.5
    * - coil_2x2
-     - 0.515
-     - 0.576
-     - 0.732
+     - 0.511
+     - 0.572
+     - 0.734
      - 0.512, 0.573, 0.734
      - 8.75, 9.22
      - 69.8, 73.6
-     - 26.5, 24.4
+     - 26.6, 24.5
    * - coil_2x3
-     - 0.577
-     - 1.075
-     - 0.773
+     - 0.573
+     - 1.069
+     - 0.775
      - 0.574, 1.070, 0.775
      - 9.40, 13.96
      - 84.0, 106.9
-     - 22.9, 14.8
+     - 22.9, 14.9
    * - coil_2x3_w4p105
-     - 1.768
-     - 3.240
-     - 0.718
+     - 1.762
+     - 3.230
+     - 0.720
      - 1.765, 3.234, 0.719
      - 11.25, 16.95
      - 159.2, 233.8
      - 9.5, 5.8
    * - coil_3x4_w4p415
-     - 2.227
-     - 3.395
-     - 0.780
+     - 2.217
+     - 3.381
+     - 0.783
      - 2.220, 3.385, 0.783
      - 12.08, 16.24
      - 203.8, 260.3
      - 7.5, 5.4
    * - coil_4x5_w10p995
-     - 4.324
-     - 5.868
-     - 0.772
+     - 4.298
+     - 5.835
+     - 0.777
      - 4.305, 5.844, 0.777
      - 9.51, 11.94
      - 557.0, 675.9
-     - 3.2, 2.5
+     - 3.3, 2.5
    * - tcoil_2x2
-     - 0.421
-     - 0.489
-     - 0.706
+     - 0.417
+     - 0.485
+     - 0.710
      - 0.418, 0.486, 0.710
      - 8.26, 8.90
      - 60.2, 64.4
-     - 31.6, 28.4
+     - 31.8, 28.5
 
 SG13G2
 ~~~~~~
@@ -430,53 +500,53 @@ SG13G2
      - C (fF)
      - Self-resonance (GHz)
    * - coil_2x2
-     - 0.304
-     - 0.364
+     - 0.297
+     - 0.357
      - 0.720
      - 0.298, 0.358, 0.720
      - 6.47, 6.67
      - 38.9, 42.2
-     - 46.3, 40.7
+     - 46.8, 41.0
    * - coil_2x3
-     - 0.364
-     - 0.665
+     - 0.357
+     - 0.655
      - 0.757
      - 0.358, 0.656, 0.757
      - 6.73, 10.06
      - 47.4, 60.6
-     - 38.3, 25.1
+     - 38.7, 25.3
    * - tcoil_1x1
-     - 0.060
-     - 0.079
-     - 0.389
+     - 0.057
+     - 0.077
+     - 0.393
      - 0.058, 0.077, 0.393
      - 4.00, 4.13
      - 10.1, 12.0
-     - 204.6, 163.1
+     - 208.9, 166.0
    * - tcoil_2x2
-     - 0.308
-     - 0.376
-     - 0.697
+     - 0.302
+     - 0.369
+     - 0.698
      - 0.302, 0.370, 0.698
      - 7.61, 7.88
      - 38.8, 42.4
-     - 46.1, 39.9
+     - 46.5, 40.2
    * - tcoil_2x2_w6
-     - 0.828
-     - 1.019
-     - 0.647
+     - 0.818
+     - 1.008
+     - 0.653
      - 0.819, 1.010, 0.653
      - 3.39, 3.64
      - 86.4, 98.2
-     - 18.8, 15.9
+     - 18.9, 16.0
    * - tcoil_3x3_w4
-     - 1.395
-     - 1.648
-     - 0.777
+     - 1.382
+     - 1.634
+     - 0.781
      - 1.384, 1.636, 0.781
      - 6.96, 7.32
      - 123.4, 133.8
-     - 12.1, 10.7
+     - 12.2, 10.8
 
 Tests
 -----
@@ -488,12 +558,22 @@ Tests
      - What it holds
    * - ``tests/test_coil_model.py``
      - Hand calculations of a straight bar, a bar cut in two, an octagonal
-       ring against a circular loop of the same perimeter (within 3 %), the
-       resistance and capacitance of a two-line case, the self-resonance and
-       both T-networks. Inclined and skew bars against a midpoint sum,
-       perpendicular bars, the coupling sign, the T-coil's path from A to B,
-       the subcircuit in ngspice, the via cuts against the layout, the two
-       lines against Magic, and refused inputs
+       ring against a circular loop of the same perimeter (within 3 %), two
+       parallel columns, the resistance and capacitance of a two-line case,
+       the self-resonance and both T-networks. Short bars and a via column
+       against the integral over the section, inclined and skew filaments
+       against a midpoint sum, angled bars near each other against the
+       Neumann check either side of two section sizes, perpendicular bars,
+       the coupling sign, the T-coil's path from A to B, the subcircuit in
+       ngspice, the via cuts against the layout, the two lines against
+       Magic, and refused inputs
+   * - ``tests/test_section_gmd.py``
+     - The geometric mean distance of two rectangles against a quadrature of
+       ln r over both sections (side by side, stacked, diagonal and
+       touching, within 0.1 %, in both orders), the thin strips' limit
+       against Greenhouse's series, a rectangle's own distance by hand,
+       either side of the change to the expansion at 20 sizes, refused
+       sections, and parallel bars against the Neumann check within 0.3 %
    * - ``tests/test_neumann.py``
      - The Neumann module against Grover's formulas and against the integral
        over a column's section, the via columns of a T-coil's tap lead, and
