@@ -32,14 +32,16 @@ def _bar_antiderivative(x, y, z):
             + (xx * zz / 4 - xx * xx / 24 - zz * zz / 24) * _asinh_term(y, x, z)
             + (xx * yy / 4 - xx * xx / 24 - yy * yy / 24) * _asinh_term(z, x, y)
             + (xx * xx + yy * yy + zz * zz - 3 * xx * yy - 3 * yy * zz - 3 * xx * zz) * rho / 60
-            - x * y * z * (zz * _atan_term(x, y, z, rho) + yy * _atan_term(x, z, y, rho) + xx * _atan_term(y, z, x, rho)) / 6)
+            - x * y * z * (zz * _atan_term(x, y, z, rho) + yy * _atan_term(x, z, y, rho)
+                           + xx * _atan_term(y, z, x, rho)) / 6)
 
 
 def self_inductance(length, width, thickness):
     """Exact partial self-inductance of a straight rectangular bar at uniform current, lengths in metres.
 
     The sum loses digits on long thin bars, 2e-7 of the result on a bar 1000 um long and 1 um wide."""
-    length, width, thickness = np.broadcast_arrays(*(np.asarray(value, dtype=float) * 1e6 for value in (length, width, thickness)))
+    length, width, thickness = np.broadcast_arrays(*(np.asarray(value, dtype=float) * 1e6
+                                                     for value in (length, width, thickness)))
     total = np.zeros(length.shape)
     for x, sign_x in ((length, 1), (0 * length, -1)):
         for y, sign_y in ((width, 1), (0 * width, -1)):
@@ -194,9 +196,9 @@ def mutual_matrix(first, second):
         row, column = row[near], column[near]
         points_a, weights = _section_points(unit_a[row], width_a[row], thickness_a[row])
         points_b, _ = _section_points(unit_b[column], width_b[column], thickness_b[column])
-        grid = _angled_integral((start_a[row, None] + points_a)[:, :, None], unit_a[row, None, None], length_a[row, None, None],
-                                (start_b[column, None] + points_b)[:, None], unit_b[column, None, None],
-                                length_b[column, None, None])
+        grid = _angled_integral((start_a[row, None] + points_a)[:, :, None], unit_a[row, None, None],
+                                length_a[row, None, None], (start_b[column, None] + points_b)[:, None],
+                                unit_b[column, None, None], length_b[column, None, None])
         matrix[row, column] = np.einsum("pij,i,j->p", grid, weights, weights)
     matrix *= MU0_OVER_4PI * 1e-6
 
