@@ -105,9 +105,9 @@ def test_section_integral_on_a_long_bar():
 
 
 # The via column of tcoil_1x1's tap landing on SG13G2, 5.3 um tall through a
-# cut area of 2.0 by 1.9 um, is 1.75530 pH by the hand calculation of
-# tests/test_coil_model.py (the filament formula at the section's geometric
-# mean distance). The integral over the section gives 1.7795 pH, and the
+# cut area of 2.0 by 1.9 um, is 1.75530 pH by the filament formula at the
+# section's geometric mean distance 0.2235 (w + t), worked by hand at
+# commit d169944. The integral over the section gives 1.7795 pH, and the
 # wide SKY130 landing of coil_4x5_w10p995 (10.75 by 10.755 um, 1.5575 um
 # tall) 0.0613 pH, where the filament formula gives 0.0500 pH.
 def test_via_column():
