@@ -122,8 +122,9 @@ the thesis never fails it.
 Results
 -------
 
-The figures below are from ``make trends`` in the CI run at commit 66e8d63.
-Its step took 11.0 s for both kits, one kit after the other.
+The figures below are from ``taskset -c 4,5 make trends``, run after
+``make -s all`` at commit b5e3f93. Its step took 36.625 s for both kits, one
+kit after the other.
 
 Both kits build every point at W 10 um and refuse the same 24 others, because
 the opening is below the least opening at which the innermost crossing still
@@ -169,70 +170,70 @@ SKY130:
      - RBW, D_in 150
    * - 7
      - 3:4
-     - 0.7003
-     - 0.7094
-     - 0.7176
-     - 3.024
-     - 4.469
-     - 6.18
-     - 1.427
-     - 1.445
-     - 1.461
+     - 0.7042
+     - 0.7130
+     - 0.7210
+     - 3.007
+     - 4.445
+     - 6.31
+     - 1.435
+     - 1.452
+     - 1.468
    * - 8
      - 4:4
-     - 0.7300
-     - 0.7373
-     - 0.7439
-     - 4.487
-     - 5.521
-     - 5.05
-     - 1.467
-     - 1.480
-     - 1.493
+     - 0.7336
+     - 0.7406
+     - 0.7470
+     - 4.463
+     - 5.497
+     - 5.16
+     - 1.474
+     - 1.487
+     - 1.499
    * - 9
      - 4:5
-     - 0.7512
-     - 0.7580
-     - 0.7643
-     - 5.539
-     - 7.508
-     - 4.34
-     - 1.516
-     - 1.529
-     - 1.541
+     - 0.7543
+     - 0.7610
+     - 0.7671
+     - 5.515
+     - 7.478
+     - 4.43
+     - 1.522
+     - 1.535
+     - 1.547
    * - 10
      - 5:5
-     - 0.7717
-     - 0.7773
-     - 0.7825
-     - 7.526
-     - 9.070
-     - 3.70
-     - 1.548
-     - 1.559
-     - 1.568
+     - 0.7746
+     - 0.7800
+     - 0.7851
+     - 7.496
+     - 9.039
+     - 3.77
+     - 1.554
+     - 1.564
+     - 1.574
    * - 11
      - 5:6
-     - 0.7870
-     - 0.7923
-     - 0.7972
-     - 9.086
-     - 11.660
-     - 3.24
-     - 1.581
-     - 1.592
-     - 1.602
+     - 0.7896
+     - 0.7948
+     - 0.7996
+     - 9.055
+     - 11.623
+     - 3.29
+     - 1.587
+     - 1.597
+     - 1.606
    * - 12
      - 6:6
-     - 0.8021
-     - 0.8066
-     - 0.8107
-     - 11.677
-     - 13.822
-     - 2.83
-     - 1.607
-     - 1.616
-     - 1.624
+     - 0.8045
+     - 0.8088
+     - 0.8129
+     - 11.641
+     - 13.784
+     - 2.88
+     - 1.612
+     - 1.620
+     - 1.628
 
 SG13G2:
 
@@ -252,70 +253,70 @@ SG13G2:
      - RBW, D_in 150
    * - 7
      - 3:4
-     - 0.7159
-     - 0.7248
-     - 0.7329
-     - 2.954
-     - 4.373
-     - 6.75
-     - 1.457
-     - 1.475
-     - 1.490
+     - 0.7199
+     - 0.7285
+     - 0.7363
+     - 2.936
+     - 4.349
+     - 6.90
+     - 1.465
+     - 1.481
+     - 1.497
    * - 8
      - 4:4
-     - 0.7451
-     - 0.7521
-     - 0.7585
-     - 4.390
-     - 5.411
-     - 5.52
-     - 1.497
-     - 1.510
-     - 1.522
+     - 0.7487
+     - 0.7554
+     - 0.7616
+     - 4.366
+     - 5.386
+     - 5.65
+     - 1.504
+     - 1.516
+     - 1.528
    * - 9
      - 4:5
-     - 0.7655
-     - 0.7721
-     - 0.7782
-     - 5.429
-     - 7.370
-     - 4.74
-     - 1.543
-     - 1.556
-     - 1.568
+     - 0.7686
+     - 0.7751
+     - 0.7810
+     - 5.405
+     - 7.338
+     - 4.84
+     - 1.549
+     - 1.562
+     - 1.574
    * - 10
      - 5:5
-     - 0.7855
-     - 0.7908
-     - 0.7958
-     - 7.386
-     - 8.913
-     - 4.05
-     - 1.575
-     - 1.585
-     - 1.595
+     - 0.7883
+     - 0.7935
+     - 0.7983
+     - 7.355
+     - 8.881
+     - 4.13
+     - 1.581
+     - 1.591
+     - 1.600
    * - 11
      - 5:6
-     - 0.8001
-     - 0.8052
-     - 0.8100
-     - 8.930
-     - 11.470
-     - 3.54
-     - 1.607
-     - 1.617
-     - 1.627
+     - 0.8027
+     - 0.8076
+     - 0.8122
+     - 8.898
+     - 11.432
+     - 3.60
+     - 1.612
+     - 1.622
+     - 1.631
    * - 12
      - 6:6
-     - 0.8147
-     - 0.8190
-     - 0.8229
-     - 11.487
-     - 13.611
-     - 3.10
-     - 1.632
-     - 1.641
-     - 1.648
+     - 0.8171
+     - 0.8211
+     - 0.8250
+     - 11.449
+     - 13.571
+     - 3.16
+     - 1.637
+     - 1.645
+     - 1.652
 
 The thesis's values for the same rows are these.
 
@@ -370,30 +371,30 @@ kit.
      - SKY130
      - SG13G2
    * - Slope (nH/mm)
-     - 2.011
-     - 1.990
+     - 2.006
+     - 1.984
    * - Intercept (nH)
-     - -2.625
-     - -2.643
+     - -2.630
+     - -2.647
    * - RMS residual (nH)
-     - 0.486
-     - 0.466
+     - 0.488
+     - 0.470
    * - Largest residual (nH), at trend_6x6_w10_din150
-     - +1.023
-     - +0.986
+     - +1.028
+     - +0.993
 
 Agreement with the thesis
 -------------------------
 
 Coupling agrees in direction. On both kits k rises at every step of NT, and
 at W 10 um it rises with D_in at every NT. The rise is not straight, because
-the step from one NT to the next shrinks, from 0.030 between NT 7 and 8 to
+the step from one NT to the next shrinks, from 0.029 between NT 7 and 8 to
 0.015 between NT 11 and 12 at W 10 um and D_in 120 um on SKY130. From NT 7 to
-NT 12 k rises by 12.3 % to 14.5 % in the columns that the report prints on
+NT 12 k rises by 12.0 % to 14.3 % in the columns that the report prints on
 both kits, which is more than the thesis's less than 10 %. The effect of W
 can't be seen at D_in 120 um, where W 15 and 20 um are refused. At D_in 150
 um W 15 um gives a larger k than W 10 um at every NT on SKY130. On SG13G2 it
-gives a smaller one at NT 7 (0.7300) and a larger one from NT 8 on.
+gives a smaller one at NT 7 (0.7351) and a larger one from NT 8 on.
 
 Within each width Lp rises with the primary's length, as in figure 4.10. One
 line does not fit both widths. Every W 10 um point lies above the line and
@@ -403,7 +404,7 @@ smaller Lp, and in each such pair the longer primary is the one of W 15 um.
 
 The bandwidth of equation 2.54 falls at every step of NT on both kits, as
 table 4.4 does, where NT 8 and NT 9 are nearly equal. At 50 ohm the model's
-bandwidth is 1.9 to 3.9 times below the thesis's on the two kits. The two are
+bandwidth is 1.9 to 3.8 times below the thesis's on the two kits. The two are
 different measures, and only their direction is compared.
 
 The relative bandwidth does not agree. Equation 2.56 rises at every step of
