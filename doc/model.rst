@@ -363,16 +363,19 @@ every figure, and differs most on SG13G2's tcoil_1x1, by -0.28 % on Lp,
 distance, Grover's long-bar formula and single filaments at the corners, it
 was up to 4.0 % above on Lp, 3.3 % on Ls and 2.4 % on M, all on that coil.
 
-On the largest gallery coil, coil_4x5_w10p995 of SKY130 with 138 bars, the
-Greenhouse sum of Lp, Ls and M took 0.015 to 0.022 s of processor time and
-the Neumann check 15.8 to 16.5 s, a ratio of 750 to 1060, in three runs at
-commit 66e8d63 on one core with OPENBLAS_NUM_THREADS=1. The first run's sum
-is the slowest, because it includes numpy's first calls. At commit 6c14b89
-the three calls of ``greenhouse.inductance`` for Lp, Ls and M on the paths
-of ``builder.paths`` took 0.088 to 0.099 s of processor time in three runs
-on one core, against 0.022 to 0.025 s at commit 93734f8 by the same measure.
-Most of the increase is the 3 by 3 filaments of the angled bars near each
-other.
+On the largest gallery coil, coil_4x5_w10p995 of SKY130 with 138 bars and
+18 via columns, the three calls of ``greenhouse.inductance`` for Lp, Ls and M
+on the paths of ``builder.paths`` took 0.062 to 0.074 s of processor time and
+``neumann.coil`` 25.1 to 26.4 s, a ratio of 340 to 420, in three runs in one
+process at commit b5e3f93 on one core with OPENBLAS_NUM_THREADS=1. The first
+run's sum is the slowest, because it includes numpy's first calls. The three
+calls took 0.088 to 0.099 s in three runs on one core at commit 6c14b89,
+whose sum is the same code, so the two ranges show how far the time varies
+between runs. At commit 93734f8 they took 0.022 to 0.025 s, and most of the
+increase since is the 3 by 3 filaments of the angled bars near each other.
+At commit 66e8d63, before the via columns, the sum took 0.015 to 0.022 s and
+the Neumann check 15.8 to 16.5 s in three runs on one core with
+OPENBLAS_NUM_THREADS=1.
 
 Comparison with the extraction
 ------------------------------
@@ -464,8 +467,10 @@ Gallery figures
 ---------------
 
 The tables are printed by ``PYTHONPATH=build/python python3
-doc/model_table.py KIT`` at commit 6c14b89, with the exact sections. R is given for P1 to P2 and S1
-to S2, or A to CT and CT to B, C and the self-resonance for each winding.
+doc/model_table.py KIT`` after ``make -s all`` at commit b5e3f93. R is given
+for P1 to P2 and S1 to S2, or A to CT and CT to B, C and the self-resonance
+for each winding. C is the whole model's capacitance of the winding, which
+the self-resonance takes.
 
 SKY130
 ~~~~~~
@@ -487,16 +492,16 @@ SKY130
      - 0.525
      - 0.099, 0.114, 0.525
      - 3.15, 3.28
-     - 19.1, 20.7
-     - 116.0, 103.6
+     - 19.4, 21.1
+     - 115.0, 102.5
    * - coil_1x2_w4p105
      - 0.246
      - 0.666
      - 0.597
      - 0.247, 0.668, 0.597
      - 2.81, 5.78
-     - 46.0, 80.4
-     - 47.3, 21.7
+     - 48.4, 82.4
+     - 46.1, 21.5
    * - coil_1x2_w4p715
      - 0.495
      - 1.378
@@ -504,7 +509,7 @@ SKY130
      - 0.496, 1.380, 0.613
      - 4.07, 8.22
      - 75.3, 139.1
-     - 26.0, 11.5
+     - 26.1, 11.5
    * - coil_1x2_w8p585
      - 0.532
      - 1.408
@@ -512,23 +517,23 @@ SKY130
      - 0.533, 1.410, 0.561
      - 2.65, 5.32
      - 109.6, 200.7
-     - 20.8, 9.4
+     - 20.9, 9.5
    * - coil_2x2
      - 0.511
      - 0.572
      - 0.734
      - 0.512, 0.573, 0.734
      - 8.75, 9.22
-     - 69.8, 73.6
-     - 26.6, 24.5
+     - 71.6, 75.5
+     - 26.3, 24.2
    * - coil_2x3
      - 0.573
      - 1.069
      - 0.775
      - 0.574, 1.070, 0.775
      - 9.40, 13.96
-     - 84.0, 106.9
-     - 22.9, 14.9
+     - 86.8, 109.6
+     - 22.6, 14.7
    * - coil_2x3_w4p105
      - 1.762
      - 3.230
@@ -559,8 +564,16 @@ SKY130
      - 0.710
      - 0.418, 0.486, 0.710
      - 8.26, 8.90
-     - 60.2, 64.4
-     - 31.8, 28.5
+     - 62.4, 66.7
+     - 31.2, 28.0
+   * - tcoil_2x2_w3p355
+     - 0.787
+     - 0.926
+     - 0.650
+     - 0.788, 0.928, 0.650
+     - 7.80, 8.59
+     - 86.6, 95.9
+     - 19.3, 16.9
 
 SG13G2
 ~~~~~~
@@ -582,48 +595,48 @@ SG13G2
      - 0.720
      - 0.298, 0.358, 0.720
      - 6.47, 6.67
-     - 38.9, 42.2
-     - 46.8, 41.0
+     - 39.9, 43.2
+     - 46.2, 40.5
    * - coil_2x3
      - 0.357
      - 0.655
      - 0.757
      - 0.358, 0.656, 0.757
      - 6.73, 10.06
-     - 47.4, 60.6
-     - 38.7, 25.3
+     - 48.9, 62.0
+     - 38.1, 25.0
    * - tcoil_1x1
      - 0.057
      - 0.077
      - 0.393
      - 0.058, 0.077, 0.393
      - 4.00, 4.13
-     - 10.1, 12.0
-     - 208.9, 166.0
+     - 10.5, 12.4
+     - 205.2, 163.0
    * - tcoil_2x2
      - 0.302
      - 0.369
      - 0.698
      - 0.302, 0.370, 0.698
      - 7.61, 7.88
-     - 38.8, 42.4
-     - 46.5, 40.2
+     - 39.9, 43.6
+     - 45.9, 39.7
    * - tcoil_2x2_w6
      - 0.818
      - 1.008
      - 0.653
      - 0.819, 1.010, 0.653
      - 3.39, 3.64
-     - 86.4, 98.2
-     - 18.9, 16.0
+     - 88.5, 100.6
+     - 18.7, 15.8
    * - tcoil_3x3_w4
      - 1.382
      - 1.634
      - 0.781
      - 1.384, 1.636, 0.781
      - 6.96, 7.32
-     - 123.4, 133.8
-     - 12.2, 10.8
+     - 126.4, 137.0
+     - 12.0, 10.6
 
 Tests
 -----
