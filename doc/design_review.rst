@@ -157,11 +157,10 @@ that part and its row in ``signoff/pending``.
        capacitance of the uncut coil (Octagonal interleaved coil, Extraction
        on SG13G2). Magic finds no resistance on the coil, so the leads'
        resistance outside the marker is not in it. spec:coil_rdc passes on
-       SG13G2 with a worst error of 0.83 %. spec:coil_cap runs and is not
-       met, because Magic extracts no coupling between 45-degree edges
-       (Coil model builder, Comparison with the extraction), and stays
-       open as ``domlay_sg13g2:spec:coil_cap``. A factor of 2 planted in
-       the winding layer's fringe of a copied table fails a capacitance
+       SG13G2 with a worst error of 0.83 %. spec:coil_cap compares the
+       model's share of the capacitance that Magic extracts since issue 21
+       (finding 23), and is met on SG13G2 at 9.65 %. A factor of 2 planted
+       in the winding layer's fringe of a copied table fails a capacitance
        figure that meets coil_cap (``tests/test_coil_bench.py``).
    * - 10
      - Snapping each chamfer on its own put 44 of 99 diagonal gaps of the
@@ -175,8 +174,7 @@ that part and its row in ``signoff/pending``.
        for RF Electronics, section 4.4, is a guide only.
      - ``tests/test_coil_geometry.py``, which measures every diagonal width
        and gap of each drawn gallery coil, DRC of the SKY130 gallery, and
-       the trend report, which prints rejected points. The trend report is
-       not built yet, pending ``domlay:model:trends``.
+       the trend report of ``make trends``, which prints rejected points.
    * - 11
      - In T-coil mode the coil can't be mirror-exact, and no winding has an
        inner end, because the mirror swaps each winding's two ends.
@@ -185,17 +183,21 @@ that part and its row in ``signoff/pending``.
        the one recorded asymmetric region. The symmetry check mirrors
        everything else, and the model includes the lead.
      - ``checks/coil_symmetry.py`` on tcoil_2x2 in ``make checks``, and the
-       coil_asymmetric fault in domlay_sky130. The model's lead is not built
-       yet, pending ``domlay:model:builder``.
+       coil_asymmetric fault in domlay_sky130. The model counts the lead in
+       both paths, tested on the T-coil's path from A to B in
+       ``tests/test_coil_model.py``.
    * - 12
      - In transformer mode each winding is a chain of equal resistors, so an
        exchange of P1 with P2 leaves the netlist unchanged and passes LVS.
      - serious
      - The coil check compares each port label with the geometry record.
-       The LVS case is kept as a listed miss.
+       A marked section at each winding's first port makes the exchange
+       visible to LVS.
      - ``checks/coil_ports.py``, whose test rejects an exchange of P1 and P2,
-       and the LVS case ``tests/test_coil_lvs.py``, listed in
-       ``tests/misses``.
+       and the LVS case ``tests/test_coil_lvs.py``, which passes since the
+       ports became polar (Octagonal interleaved coil, LVS recognition). The
+       ports_swapped fault is caught by lvs on SKY130 and by the port check
+       on SG13G2.
 
 Second round
 ------------

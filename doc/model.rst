@@ -387,7 +387,7 @@ project's own extraction of ``domlay/coil_extract.py`` on SG13G2. Both are
 Magic's. The rows coil_rdc (10 %) and coil_cap (25 %) hold the worst error
 of every figure of every gallery coil.
 
-.. list-table:: Worst errors from ``signoff run signoff/domlay_KIT.toml -D polarity=n --only pex,spec`` at commit 40d0d7a
+.. list-table:: Worst errors from ``signoff run signoff/domlay_KIT.toml -D polarity=n --only pex,spec`` at commits 40d0d7a and b5e3f93, which gave the same figures
    :header-rows: 1
 
    * - Kit
