@@ -90,7 +90,7 @@ trends: python $(foreach kit,$(KITS),build/$(kit)/rules.json)
 # The coil checks run on every coil of each kit's gallery, the LU.b check
 # of SG13G2 on every SG13G2 cell that draws transistors, and the wide-metal
 # spacing check on every SG13G2 cell.
-checks: $(foreach kit,$(KITS),build/$(kit)/layouts.done) python
+checks: $(foreach kit,$(KITS),build/$(kit)/layouts.done build/$(kit)/rules.json) python
 	@echo "coil checks"
 	@time (status=0; for kit in $(KITS); do \
 	    for cell in $$(awk '$$1 == "cell" && $$3 == "coil" {print $$2}' gallery/$$kit.tcl); do \
@@ -110,6 +110,26 @@ checks: $(foreach kit,$(KITS),build/$(kit)/layouts.done) python
 	for cell in $$cells; do \
 	    $(PYTHON) checks/ihp_wide_space.py build/sg13g2/$$cell.gds || status=1; \
 	done; exit $$status)
+	@echo "FastCap2 checks"
+	@time (status=0; $(foreach kit,$(KITS),$(call fastcap_run,$(kit),$(FASTCAP_$(kit)))) exit $$status)
+
+# The field solver check holds the model's capacitance to FastCap2 on one
+# transformer and one T-coil of each kit in the checks, and on every coil of
+# both galleries here.
+FASTCAP_sky130 = coil_1x1 tcoil_2x2
+FASTCAP_sg13g2 = coil_2x2 tcoil_1x1
+
+fastcap_run = mkdir -p build/$(1)/fastcap; pairs=""; \
+	for cell in $(2); do \
+	    $(PYTHON) -m domlay_model build build/$(1)/$$cell.json build/$(1)/rules.json \
+	        --json build/$(1)/fastcap/$$cell.json > /dev/null || status=1; \
+	    pairs="$$pairs build/$(1)/$$cell.json build/$(1)/fastcap/$$cell.json"; \
+	done; \
+	$(PYTHON) checks/coil_fastcap.py build/$(1)/rules.json $$pairs || status=1;
+
+fastcap: $(foreach kit,$(KITS),build/$(kit)/layouts.done build/$(kit)/rules.json) python
+	@echo "FastCap2 checks of every gallery coil"
+	@time (status=0; $(foreach kit,$(KITS),$(call fastcap_run,$(kit),$$(awk '$$1 == "cell" && $$3 == "coil" {print $$2}' gallery/$(kit).tcl))) exit $$status)
 
 signoff: all
 	@status=0; $(foreach config,$(CONFIGS),$(call signoff_runs,$(config),$(VARIANTS_$(basename $(notdir $(config)))))) exit $$status
@@ -119,4 +139,4 @@ test: all unit trends checks signoff
 clean:
 	rm -rf build
 
-.PHONY: all python unit trends checks signoff test clean
+.PHONY: all python unit trends checks fastcap signoff test clean

@@ -34,6 +34,7 @@ On a fresh machine these two commands do all the set-up.
 
 | Package | Use |
 |---|---|
+| fastcap2 | Solves the coil's capacitance with FastCap2's multipole method in the field solver check |
 | klayout | Reads the GDS in the coil, LU.b and wide-metal spacing checks and their tests, adds the inductor layers to the SG13G2 coils and cuts their leads for extraction, and counts the SKY130 coils' via cuts for the coil bench |
 | numpy | Computes the coil model builder's sums and integrals, and measures width and gap across the coil's diagonal edges in the coil geometry test |
 | packaging | Reads the requirements of each pinned package in the package list test, and is needed by pytest |
