@@ -341,7 +341,7 @@ def main(arguments=None):
             cell, mode, _, nets = conductors(record)
             coils.append((cell, mode, nets, model_figures(model, cell, mode)))
         print(f"coil_fastcap: relative permittivity {permittivity:.3f}, panels {rule.across} across a face "
-              f"and {rule.wall_rows} up a wall, graded to the edges, and {rule.across}/{rule.aspect} of the face's width long")
+              f"and {rule.wall_rows} up a wall, graded to the edges, and {rule.aspect}/{rule.across} of the face's width long")
         for cell, mode, nets, model in coils:
             start = time.process_time()
             grounded, count = solve(nets, layers, permittivity, rule)

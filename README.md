@@ -23,12 +23,13 @@ Each generator has `defaults`, `check`, `geometry`, `draw` and `netlist`, and th
 
 ## Build and test
 
-On a fresh machine these two commands do all the set-up.
+On a fresh machine the first two commands do all the set-up.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds every layout (GDS) and schematic of the gallery of each kit into `build/`, the project's own extraction of each SG13G2 coil and each kit's rule table as JSON, and installs the Python packages and the model builder into `build/python` |
-| `make test` | Builds, runs the unit tests, prints the trend report (`doc/trends.rst`), runs the coil checks and the SG13G2 LU.b and wide-metal spacing checks of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
+| `make test` | Builds, runs the unit tests, prints the trend report (`doc/trends.rst`), runs the coil checks, the SG13G2 LU.b and wide-metal spacing checks and the FastCap2 check of four coils of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
+| `make fastcap` | Holds the coil model's capacitance to FastCap2 on every gallery coil of both kits (`doc/model.rst`) |
 
 `make test` takes its Python packages from `requirements.txt`, which pins each of them to one version. When python3 lacks any package of the list or has another version of it, `make test` empties `build/python` and installs the whole list there from PyPI with `pip install --target`, so it needs neither root nor a writable HOME. The tests and checks then run with `build/python` first on `PYTHONPATH`. The list is for Python 3.11 or newer.
 
