@@ -33,6 +33,8 @@ PANELS = Rule(6, 3, 4)
 ITERATION_TOLERANCE = 1e-3
 EXPANSION_ORDER = 4
 ASYMMETRY = 0.01
+PER_CUBE = 4
+LEAST_DEPTH = 6
 
 EPSILON0 = 8.8541878128e-12
 LAYERS = ("winding", "underpass")
@@ -207,6 +209,15 @@ class Failed(Exception):
     pass
 
 
+# FastCap2's own choice of partitioning depth left the gallery's small
+# coils three to seven times slower than one level deeper, and a shallower
+# depth than its own was slower still. The depth is therefore set so that
+# the panels with their images average at most PER_CUBE to a cube of one
+# plane of the finest level, and never less than LEAST_DEPTH.
+def depth(count):
+    return max(LEAST_DEPTH, math.ceil(math.log(2 * count / PER_CUBE, 4)))
+
+
 # FastCap2 reports a solve that did not converge only in its printed output,
 # so the solver's standard output and error are taken at the file descriptor
 # while it runs, and read back.
@@ -233,6 +244,7 @@ def solve(nets, layers, permittivity, rule, tolerance=ITERATION_TOLERANCE):
         problem.add(surface, group="real", outside_perm=permittivity)
         problem.add(surface, group="image", outside_perm=permittivity, flipz=True)
     problem.skip_conductors = [f"{name}%image" for name in names]
+    problem.partitioning_depth = depth(count)
     with tempfile.TemporaryFile(mode="w+") as log:
         sys.stdout.flush()
         sys.stderr.flush()

@@ -83,7 +83,7 @@ def test_images_stand_for_the_ground_plane():
     _, _, _, nets = coil_fastcap.conductors(LINES)
     grounded, _ = coil_fastcap.solve(nets, layers, permittivity, coil_fastcap.PANELS)
     lifted = {name: layer for name, layer in layers.items()}
-    lifted["winding"] = (101.0, 102.0)
+    lifted["winding"] = (21.0, 22.0)
     far, _ = coil_fastcap.solve(nets, lifted, permittivity, coil_fastcap.PANELS)
     # far from the plane the lines keep their coupling and lose most of their capacitance to it
     assert -far["P", "S"] < -grounded["P", "S"] * 1.5
