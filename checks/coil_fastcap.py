@@ -40,7 +40,7 @@ EPSILON0 = 8.8541878128e-12
 LAYERS = ("winding", "underpass")
 TABLE_KEYS = tuple(f"coil.{layer}_{name}" for layer in LAYERS
                    for name in ("height_um", "thickness_um", "area_af_um2"))
-RECORD_KEYS = ("cell", "mode", "w_nm", "segments", "vias")
+RECORD_KEYS = ("cell", "mode", "segments", "vias")
 NETS = {"transformer": {"P": "P", "S": "S"}, "tcoil": {"A": "coil", "B": "coil", "CT": "coil"}}
 
 
@@ -90,14 +90,13 @@ def stack(path):
 
 
 def conductors(path):
-    """The record's cell, mode and wire width, and the drawn metal of each net as a region a layer, in nm."""
+    """The record's cell and mode, and the drawn metal of each net as a region a layer, in nm."""
     record = read_json(path, "geometry record")
     for key in RECORD_KEYS:
         if key not in record:
             raise Unusable(f"geometry record {path} has no key '{key}'")
     if record["mode"] not in NETS:
         raise Unusable(f"geometry record {path} has mode {record['mode']!r}, not transformer or tcoil")
-    width = positive(record["w_nm"], f"w_nm of {path}")
     net_of = NETS[record["mode"]]
     segments = segments_of(record)
     if not isinstance(record["vias"], list):
@@ -121,7 +120,7 @@ def conductors(path):
     for net in nets.values():
         for layer in LAYERS:
             net[layer].merge()
-    return record["cell"], record["mode"], width, nets
+    return record["cell"], record["mode"], nets
 
 
 def strips(low, high, size):
@@ -350,7 +349,7 @@ def main(arguments=None):
         layers, permittivity = stack(options.table)
         coils = []
         for record, model in zip(options.pairs[::2], options.pairs[1::2]):
-            cell, mode, _, nets = conductors(record)
+            cell, mode, nets = conductors(record)
             coils.append((cell, mode, nets, model_figures(model, cell, mode)))
         print(f"coil_fastcap: relative permittivity {permittivity:.3f}, panels {rule.across} across a face "
               f"and {rule.wall_rows} up a wall, graded to the edges, and {rule.aspect}/{rule.across} of the face's width long")

@@ -28,7 +28,7 @@ def run(*arguments):
 @pytest.fixture(scope="module")
 def solved():
     layers, permittivity = coil_fastcap.stack(TABLE)
-    _, mode, _, nets = coil_fastcap.conductors(LINES)
+    _, mode, nets = coil_fastcap.conductors(LINES)
     grounded, _ = coil_fastcap.solve(nets, layers, permittivity, coil_fastcap.PANELS)
     return coil_fastcap.solver_figures(grounded, mode)
 
@@ -80,7 +80,7 @@ def test_wide_plate_against_the_formulas():
 
 def test_images_stand_for_the_ground_plane():
     layers, permittivity = coil_fastcap.stack(TABLE)
-    _, _, _, nets = coil_fastcap.conductors(LINES)
+    _, _, nets = coil_fastcap.conductors(LINES)
     grounded, _ = coil_fastcap.solve(nets, layers, permittivity, coil_fastcap.PANELS)
     lifted = {name: layer for name, layer in layers.items()}
     lifted["winding"] = (21.0, 22.0)
@@ -92,7 +92,7 @@ def test_images_stand_for_the_ground_plane():
 
 def test_tcoil_is_one_conductor(solved):
     layers, permittivity = coil_fastcap.stack(TABLE)
-    _, mode, _, nets = coil_fastcap.conductors(TCOIL)
+    _, mode, nets = coil_fastcap.conductors(TCOIL)
     assert mode == "tcoil" and sorted(nets) == ["coil"]
     grounded, _ = coil_fastcap.solve(nets, layers, permittivity, coil_fastcap.PANELS)
     whole = solved["P to substrate"] + solved["S to substrate"]
@@ -214,7 +214,7 @@ def fake_solver(monkeypatch, matrix, printed=b"", error=None):
 
 def lines_nets():
     layers, permittivity = coil_fastcap.stack(TABLE)
-    return coil_fastcap.conductors(LINES)[3], layers, permittivity
+    return coil_fastcap.conductors(LINES)[2], layers, permittivity
 
 
 SYMMETRIC = [[3.0, -1.0, -0.5, -0.2], [-1.0, 0.0, -0.2, 0.0], [-0.5, -0.2, 3.0, -1.0], [-0.2, 0.0, -1.0, 0.0]]
