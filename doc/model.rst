@@ -245,6 +245,517 @@ model leaves out is the fringe from an edge of one layer onto the metal of
 the other, which Magic extracts by the sideoverlap rules of its technology
 file. The row stays open in ``signoff/pending``.
 
+Field solver check
+------------------
+
+``checks/coil_fastcap.py`` holds the model's capacitance to a field
+solver, FastCap2 (the ``fastcap2`` package, a Python port of the
+multipole-accelerated solver), within the 25 % of the coil_cap row. It
+builds the drawn metal of each coil from its geometry record, solves the
+capacitance matrix of its nets over the substrate, and compares it with
+the model builder's JSON output, which it reads at run time.
+
+.. code-block:: sh
+
+   PYTHONPATH=build/python python3 checks/coil_fastcap.py build/KIT/rules.json \
+       build/KIT/CELL.json MODEL.json [build/KIT/CELL2.json MODEL2.json ...] [--half-panels]
+
+MODEL.json is the output of ``python3 -m domlay_model build ... --json`` for
+the record before it. The check prints each figure with the model's value,
+FastCap2's and the error (model - FastCap2) / FastCap2, and names the worst
+figure of all the coils given. It exits with 0 when every figure is within
+25 %, with 1 when any is past it, and with 2 when it can't run. A missing or
+garbled rule table, record or model output, a model output of another cell,
+an error of the solver, a solver message of non-convergence, and a matrix
+whose two entries between a pair of nets differ by more than 1 % all stop
+it with 2.
+
+``make checks`` runs it on coil_1x1 and tcoil_2x2 of SKY130 and on coil_2x2
+and tcoil_1x1 of SG13G2, the smallest transformer and T-coil of each kit.
+``make fastcap`` runs it on every gallery coil of both kits. Both write the
+model's output to ``build/KIT/fastcap/CELL.json`` first.
+
+Conductors and figures
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each net's metal is the record's centre-line segments drawn as mitred
+paths of their width, as the record test renders them, with every
+landing's pad on both layers. A T-coil's tap lead is part of its net. The
+metal of each layer is merged and extruded between the bottom and top of
+the layer, from the middle height and thickness of the rule table
+(coil.winding_height_um, coil.winding_thickness_um and the two underpass
+keys). The via cuts are left out. The pads above and below a cut are one
+net, so the gap between them holds almost no field, and in a trial on
+coil_1x1 of SKY130 before the check was committed the cut boxes, drawn as
+solid vias, slowed the solve about forty times.
+
+A transformer has two nets, P and S. A T-coil's halves are joined at the
+junction, so the whole T-coil is one conductor. The model's winding
+figures of a T-coil, A and B, each hold the capacitance between the halves,
+which has no counterpart when the halves are one conductor, so only the
+whole T-coil's capacitance to the substrate is compared. The capacitance
+between the windings is held on the transformers, where the model computes
+it by the same code. With C the capacitance matrix of the nets over the
+grounded substrate, the figures are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Figure
+     - Model, from the JSON output
+     - FastCap2
+   * - transformer
+     - P to substrate
+     - winding_capacitance_f P minus capacitance_f between
+     - C_PP + C_PS
+   * - transformer
+     - S to substrate
+     - winding_capacitance_f S minus capacitance_f between
+     - C_SS + C_SP
+   * - transformer
+     - P to S
+     - capacitance_f between
+     - -(C_PS + C_SP) / 2
+   * - tcoil
+     - coil to substrate
+     - capacitance_f substrate, the sum of A, B and the tap lead
+     - C of the one net
+
+Ground and permittivity
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The substrate is a perfect conductor in the plane z = 0, from which the
+table's heights are measured. It is modelled by images. Each net is added a
+second time, mirrored in that plane, as a conductor of its own, and the
+images are left out of FastCap2's solve list, so there is one solve a net.
+An image stands at the opposite potential of its net, so the matrix over
+the ground plane is C_ab = M_ab - M_a'b, with M the solver's matrix and a'
+the image of net a. This is exact for a uniform dielectric and needs no
+finite plate.
+
+The dielectric is one uniform oxide. Its relative permittivity is the
+winding layer's area capacitance in the rule table times the height of that
+layer's bottom, over the permittivity of free space, computed at run time.
+The table takes its values from the extract section of each kit's Magic
+technology file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Area capacitance (aF/um2)
+     - Height of the bottom (um)
+     - Relative permittivity
+   * - SKY130, metal5
+     - 6.32
+     - 5.371
+     - 3.834
+   * - SG13G2, TopMetal2
+     - 3.233
+     - 11.23
+     - 4.100
+
+The underpass layers give 3.824 and 4.102 by the same rule, and the crossing
+values 3.897 and 4.100 over the gap between the layers. The nitride and
+passivation layers of the real stacks are left out.
+
+Panels and solver
+~~~~~~~~~~~~~~~~~
+
+Each top and bottom face is cut into trapezoids with horizontal parallel
+sides. A trapezoid's narrower side is divided into six strips, graded
+towards both edges as (1 - cos(pi k / 6)) / 2, and its longer side into
+panels no longer than three sixths of the narrower side. Each wall is
+divided into four rows graded the same way, and into panels no longer than
+three quarters of the layer's thickness. FastCap2 runs with expansion order
+4 and an iteration tolerance of 1e-3, ten times tighter than its default.
+In trials before the check was committed, at an earlier rule of three
+uniform strips, expansion order 2 left the matrix of coil_4x5_w10p995 of
+SKY130 6 % asymmetric and put the capacitance between the windings of
+coil_1x2_w8p585 17 % above order 6, while order 4 was within 0.3 % of
+order 6. The partitioning depth is the least at which the panels and their
+images average at most four to a cube of one plane of the finest level,
+and at least 6. FastCap2's own choice was two to seven times slower on the
+four coils of ``make checks``, and shallower depths slower still.
+
+On a plate 10 um wide and 1 um thick, 1 um over the ground plane in a
+permittivity of 1, solved at 40 and 80 um long so that the ends cancel,
+the check gives 121.6 aF/um at commit 251ef0a. That is 4.0 % below
+Sakurai and Tamaru's formula (Simple formulas for two- and three-dimensional
+capacitances, 126.6 aF/um) and 5.1 % above Yuan and Trick's (A simple
+formula for the estimation of the capacitance of two-dimensional
+interconnects in VLSI circuits, 115.7 aF/um).
+``test_wide_plate_against_the_formulas`` holds it within 6 % of each.
+
+Mesh check and times
+~~~~~~~~~~~~~~~~~~~~
+
+The option ``--half-panels`` solves with panels half as large each way,
+twelve strips across a face and eight rows up a wall. Two coils of SKY130, the
+smallest and the one nearest the limit, were solved again with it at
+commit 251ef0a, and are compared with the runs of the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - Figure
+     - FastCap2 (fF)
+     - With half panels (fF)
+     - Moved (%)
+   * - coil_1x1 of SKY130
+     - P to substrate
+     - 8.116
+     - 8.120
+     - +0.05
+   * -
+     - S to substrate
+     - 10.068
+     - 10.078
+     - +0.10
+   * -
+     - P to S
+     - 10.193
+     - 10.254
+     - +0.60
+   * - coil_1x2_w8p585 of SKY130
+     - P to substrate
+     - 77.273
+     - 77.274
+     - +0.00
+   * -
+     - S to substrate
+     - 166.394
+     - 166.493
+     - +0.06
+   * -
+     - P to S
+     - 44.044
+     - 44.947
+     - +2.05
+
+coil_1x1 took 6.7 s with 7236 panels and 32.6 s with 28272, and
+coil_1x2_w8p585 30.5 s with 26672 panels and 204.7 s with 105736.
+
+The capacitance between the windings of the wide coil still grows as the
+panels shrink, so the check's figure there is a little low, and the model's
+true error a little larger than the one printed. At an earlier rule of
+three uniform strips across a face and two rows up a wall, the same coil's
+capacitance between the windings moved by 4.1 % when the panels were
+halved, and the rule was made finer for that reason.
+
+The four solves of ``make checks`` took 35.8 s of processor time, 0.6
+core-minutes, and the step with its model runs 38.5 s, at commit 251ef0a,
+run as ``taskset -c 1 make -s checks`` with OPENBLAS_NUM_THREADS=1 on a
+machine shared with other work. The own layout checks took 44.5 s of the
+same run, so the two hold section 12's budget of 5 core-minutes with 1.4.
+
+Results
+~~~~~~~
+
+The tables give the gallery coils from ``checks/coil_fastcap.py`` at commit
+251ef0a, run on each kit's coils as ``make fastcap`` runs it, with the model
+outputs that ``make fastcap`` wrote and OPENBLAS_NUM_THREADS=1 on one core
+of a machine shared with other work. The solve times are processor time.
+coil_4x5_w10p995 of SKY130, 4 by 5 turns of 10.995 um lines, is missing:
+its solve in ``taskset -c 2 make -s fastcap`` at the same commit had not
+ended after 35 minutes, when this page was written.
+
+SKY130
+^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Figure
+     - Model (fF)
+     - FastCap2 (fF)
+     - Error (%)
+     - Panels
+     - Solve (s)
+   * - coil_1x1
+     - P to substrate
+     - 8.725
+     - 8.116
+     - +7.5
+     - 7236
+     - 6.7
+   * -
+     - S to substrate
+     - 10.337
+     - 10.068
+     - +2.7
+     -
+     -
+   * -
+     - P to S
+     - 10.368
+     - 10.193
+     - +1.7
+     -
+     -
+   * - coil_2x2
+     - P to substrate
+     - 20.103
+     - 18.882
+     - +6.5
+     - 20660
+     - 21.3
+   * -
+     - S to substrate
+     - 23.857
+     - 22.680
+     - +5.2
+     -
+     -
+   * -
+     - P to S
+     - 49.703
+     - 44.660
+     - +11.3
+     -
+     -
+   * - coil_2x3
+     - P to substrate
+     - 16.251
+     - 16.361
+     - -0.7
+     - 26788
+     - 23.1
+   * -
+     - S to substrate
+     - 39.194
+     - 34.120
+     - +14.9
+     -
+     -
+   * -
+     - P to S
+     - 67.738
+     - 61.824
+     - +9.6
+     -
+     -
+   * - tcoil_2x2
+     - coil to substrate
+     - 40.384
+     - 36.395
+     - +11.0
+     - 18676
+     - 11.0
+   * - coil_1x2_w4p715
+     - P to substrate
+     - 40.134
+     - 43.335
+     - -7.4
+     - 25520
+     - 30.2
+   * -
+     - S to substrate
+     - 104.451
+     - 102.147
+     - +2.3
+     -
+     -
+   * -
+     - P to S
+     - 32.744
+     - 39.149
+     - -16.4
+     -
+     -
+   * - coil_3x4_w4p415
+     - P to substrate
+     - 93.756
+     - 91.983
+     - +1.9
+     - 54948
+     - 92.2
+   * -
+     - S to substrate
+     - 150.233
+     - 141.555
+     - +6.1
+     -
+     -
+   * -
+     - P to S
+     - 110.089
+     - 125.210
+     - -12.1
+     -
+     -
+   * - coil_1x2_w8p585
+     - P to substrate
+     - 73.275
+     - 77.273
+     - -5.2
+     - 26672
+     - 30.5
+   * -
+     - S to substrate
+     - 165.201
+     - 166.394
+     - -0.7
+     -
+     -
+   * -
+     - P to S
+     - 32.191
+     - 44.044
+     - -26.9
+     -
+     -
+   * - coil_2x3_w4p105
+     - P to substrate
+     - 92.259
+     - 94.843
+     - -2.7
+     - 51800
+     - 61.2
+   * -
+     - S to substrate
+     - 166.813
+     - 161.758
+     - +3.1
+     -
+     -
+   * -
+     - P to S
+     - 66.954
+     - 76.845
+     - -12.9
+     -
+     -
+   * - coil_1x2_w4p105
+     - P to substrate
+     - 19.509
+     - 20.429
+     - -4.5
+     - 16104
+     - 16.7
+   * -
+     - S to substrate
+     - 53.893
+     - 50.399
+     - +6.9
+     -
+     -
+   * -
+     - P to S
+     - 26.508
+     - 31.280
+     - -15.3
+     -
+     -
+
+SG13G2
+^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Figure
+     - Model (fF)
+     - FastCap2 (fF)
+     - Error (%)
+     - Panels
+     - Solve (s)
+   * - tcoil_1x1
+     - coil to substrate
+     - 11.853
+     - 12.083
+     - -1.9
+     - 4504
+     - 2.2
+   * - tcoil_2x2
+     - coil to substrate
+     - 25.895
+     - 25.851
+     - +0.2
+     - 12472
+     - 9.2
+   * - tcoil_3x3_w4
+     - coil to substrate
+     - 92.318
+     - 94.561
+     - -2.4
+     - 24708
+     - 25.8
+   * - coil_2x2
+     - P to substrate
+     - 10.520
+     - 10.397
+     - +1.2
+     - 12216
+     - 16.4
+   * -
+     - S to substrate
+     - 13.787
+     - 15.061
+     - -8.5
+     -
+     -
+   * -
+     - P to S
+     - 28.366
+     - 50.779
+     - -44.1
+     -
+     -
+   * - coil_2x3
+     - P to substrate
+     - 9.487
+     - 9.586
+     - -1.0
+     - 15996
+     - 20.5
+   * -
+     - S to substrate
+     - 22.706
+     - 21.559
+     - +5.3
+     -
+     -
+   * -
+     - P to S
+     - 37.939
+     - 69.085
+     - -45.1
+     -
+     -
+   * - tcoil_2x2_w6
+     - coil to substrate
+     - 104.415
+     - 111.685
+     - -6.5
+     - 16256
+     - 11.5
+
+
+The model misses the row on three coils, each in the capacitance between
+the windings and each with the model low. The SG13G2 transformers coil_2x2
+and coil_2x3 are 44 % and 45 % low, and coil_2x2 is one of the four coils of
+``make checks``, which therefore fails. The wide SKY130 coil_1x2_w8p585 is
+27 % low. The other figures of both kits are within 17 %.
+
+On SG13G2 the model couples two TopMetal2 edges by the table's sidewall
+value, 227.323 aF over the gap plus 1.893 um for each um of run, which is
+58.4 aF/um at a gap of 2 um. The field between the two 3 um walls alone,
+as a parallel plate in the oxide of 4.100, is 54.4 aF/um at that gap, so
+the table's value holds almost nothing of the fringe between the tops and
+bottoms of the two lines that the solver adds. On SKY130 the same value
+for metal5 at 1.6 um is 73.8 aF/um against 26.7 aF/um of parallel plate,
+and the other SKY130 coils' capacitance between the windings is within
+17 %. The sidewall law falls with the
+gap faster than the fringe between wide lines does, which leaves
+coil_1x2_w8p585, with 8.585 um lines 7.42 um apart, low. The table's values
+come from the kits' Magic technology files, and the row is not changed
+here.
+
 Gallery figures
 ---------------
 
@@ -431,6 +942,12 @@ Tests
    * - ``tests/test_coil_agreement.py``
      - Greenhouse against Neumann on every gallery coil, and the coupling
        sign test that catches the fault coupling_sign_flipped
+   * - ``tests/test_coil_fastcap.py``
+     - The field solver check: a wide plate against Sakurai's and Yuan and
+       Trick's formulas, the images against a lifted pair, the T-coil as one
+       conductor, each figure just past 25 % high and low, the worst of two
+       coils in both orders, a solver error, a non-convergence message, an
+       asymmetric matrix and unusable inputs
    * - ``tests/test_coil_bench.py``
      - The coil bench, with a factor of 2 planted in a capacitance value of
        a copied rule table, which fails coil_cap
