@@ -461,9 +461,9 @@ of a machine shared with other work. The solve times are processor time.
 coil_4x5_w10p995 of SKY130, 4 by 5 turns of 10.995 um lines, is missing:
 its solve in ``taskset -c 2 make -s fastcap`` at the same commit had not
 ended after 50 minutes and was stopped, and a trial of the same solve at
-partitioning depth 7 had not ended after 14 minutes. At the earlier rule of
-three uniform strips it took 94 s with 22848 panels, and it passed with a
-worst error of -20.5 % between the windings.
+partitioning depth 7 had not ended after 14 minutes. In ``make fastcap`` at commit
+71aee99, with three uniform strips across a face, it took 63.6 s with 22848
+panels and passed, with a worst error of -20.5 % between the windings.
 
 SKY130
 ^^^^^^
