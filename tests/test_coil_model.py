@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from domlay_model import builder, electrical, greenhouse, neumann, record
+from domlay_model import builder, electrical, greenhouse, neumann, record, section
 from test_neumann import section_integral
 
 CASES = ROOT / "tests" / "cases" / "model"
@@ -200,14 +200,16 @@ def test_pair_case_by_hand(tables):
     assert model.ports["P1-P2"] == pytest.approx(50 * 0.029 + 5 * 0.047 + 0.380, rel=1e-6, abs=0)
     assert model.ports["S1-S2"] == pytest.approx(50 * 0.029, rel=1e-6, abs=0)
     # The metal5 lines face each other at 1.6 um over 100 um. Each facing edge keeps
-    # (2 / pi) atan(0.02 * 6.32 * 1.6) = 0.12704 of its fringe of 38.85 aF/um, the
-    # sidewall is 155 * 100 / (1.6 + 0.5) = 7381.0 aF, and the metal4 tail has
-    # 8.42 * 20 + 2 * 36.68 * 10 = 902.0 aF.
+    # (2 / pi) atan(0.02 * 6.32 * 1.6) = 0.12704 of its fringe of 38.85 aF/um, and the
+    # metal4 tail has 8.42 * 20 + 2 * 36.68 * 10 = 902.0 aF. Magic's share couples
+    # them by the sidewall rule, 155 * 100 / (1.6 + 0.5) = 7381.0 aF, and the whole
+    # model by the cross-section's 62.906 aF/um of tests/test_section.py.
     line = 6.32 * 200 + 38.85 * 100 * (1 + 2 / math.pi * math.atan(0.02 * 6.32 * 1.6))
     assert line == pytest.approx(1264 + 3885 + 493.56, abs=0.1)
     assert model.capacitance()["substrate"] == pytest.approx((2 * line + 902.0) * 1e-18, rel=1e-6, abs=0)
-    assert model.capacitance()["between"] == pytest.approx(155 * 100 / 2.1 * 1e-18, rel=1e-6, abs=0)
-    assert model.total_capacitance("S") == pytest.approx((line + 155 * 100 / 2.1) * 1e-18, rel=1e-6, abs=0)
+    assert model.magic_capacitance()["between"] == pytest.approx(155 * 100 / 2.1 * 1e-18, rel=1e-6, abs=0)
+    assert model.capacitance()["between"] == pytest.approx(6290.6 * 1e-18, rel=1e-4, abs=0)
+    assert model.total_capacitance("S") == pytest.approx((line + 6290.6) * 1e-18, rel=1e-4, abs=0)
 
 
 def test_self_resonance_by_hand(tables):
@@ -420,8 +422,8 @@ def test_lines_against_magic(kit, tmp_path, tables):
     between, substrate = magic_capacitance(kit, tmp_path, json.loads(tables[kit].read_text()), polygons)
     model = builder.build(record.load(CASES / "lines.json"), values)
     ends = 4 * 2.0 * values["coil.winding_fringe_af_um"] * 1e-18
-    assert model.capacitance()["between"] == pytest.approx(between, rel=0.002, abs=0)
-    assert model.capacitance()["substrate"] + ends == pytest.approx(substrate, rel=0.002, abs=0)
+    assert model.magic_capacitance()["between"] == pytest.approx(between, rel=0.002, abs=0)
+    assert model.magic_capacitance()["substrate"] + ends == pytest.approx(substrate, rel=0.002, abs=0)
 
 
 def diagonal_record(tmp_path):
@@ -457,7 +459,7 @@ def test_diagonal_lines_against_magic(kit, tmp_path, tables):
 # at 2.001112 um. Their centre lines lie 5.09 um / sqrt 2 = 3.599 um apart
 # across the run and as far along it, so they face each other over
 # L - 3.599 um = 95.396 um at a gap g = 3.599 um - 2.001112 um = 1.598 um. The
-# whole model couples them there by 155 aF um / (g + 0.5 um) for each um and
+# whole model couples them there by the cross-section's 62.966 aF/um and
 # leaves each facing edge (2 / pi) atan(0.02 * 6.32 g) of its fringe of
 # 38.85 aF/um. The Magic share keeps both edges' whole fringe and no
 # coupling, so the shares differ by exactly that pair's coupling and
@@ -467,13 +469,15 @@ def test_magic_share_of_the_diagonal_lines_by_hand(tmp_path, tables):
     run, apart = 70 * math.sqrt(2), 5.09 / math.sqrt(2)
     facing, gap = run - apart, apart - 2.001112
     assert (run, facing, gap) == pytest.approx((98.995, 95.396, 1.598), abs=1e-3)
-    coupling = 155 * facing / (gap + 0.5)
+    per_um = section.coupling(2.001112, 2.001112, 1.26, gap, 6.0011 - 0.63, section.permittivity(6.32, 6.0011 - 0.63))
+    coupling = per_um * facing
     shielding = 2 * 38.85 * facing * (1 - 2 / math.pi * math.atan(0.02 * 6.32 * gap))
-    assert coupling == pytest.approx(7047.6, abs=0.1) and shielding == pytest.approx(6471.7, abs=0.1)
+    assert per_um == pytest.approx(62.966, abs=0.001)
+    assert coupling == pytest.approx(6006.7, abs=0.1) and shielding == pytest.approx(6471.7, abs=0.1)
     line = 6.32 * run * 2.001112 + 2 * 38.85 * run
     assert model.magic_capacitance() == pytest.approx({"substrate": 2 * line * 1e-18, "between": 0}, rel=1e-9, abs=0)
     assert model.diagonal_capacitance() == pytest.approx({"substrate": -shielding * 1e-18, "between": coupling * 1e-18},
-                                                         rel=1e-9, abs=0)
+                                                         rel=1e-6, abs=0)
     summary = model.summary()
     assert summary["capacitance_f"] == pytest.approx(
         {name: summary["magic_capacitance_f"][name] + summary["diagonal_capacitance_f"][name] for name in ("substrate", "between")},

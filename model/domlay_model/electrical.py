@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from . import section
 from .record import Unusable
 
 # Magic's extractor spreads an edge's fringe capacitance over the distance
@@ -131,6 +132,9 @@ def capacitances(record, values, magic=False):
     for index, (winding, layer, *_rest) in enumerate(bars):
         area, fringe = values[f"coil.{layer}_area_af_um2"], values[f"coil.{layer}_fringe_af_um"]
         sidewall, offset = values[f"coil.{layer}_sidewall_af"], values[f"coil.{layer}_sidewall_offset_um"]
+        thickness = values[f"coil.{layer}_thickness_um"]
+        bottom = values[f"coil.{layer}_height_um"] - thickness / 2
+        relative = section.permittivity(area, bottom)
         add(substrate, winding, area * length[index] * width[index] * 1e-18)
         if magic and not _manhattan(unit[index]):
             add(substrate, winding, fringe * sum(length[index] + sum(edges[index][side]) for side in (1, -1)) * 1e-18)
@@ -161,8 +165,15 @@ def capacitances(record, values, magic=False):
                 kept = _spread(FRINGE_SPREAD * area, gap)
                 add(substrate, winding, fringe * covered * kept * 1e-18)
                 if bars[other][0] != winding:
+                    # Magic's sidewall rule is about half the field solve on
+                    # SG13G2's 3 um TopMetal2, so the whole model takes the
+                    # cross-section's own coupling and the Magic share the rule
+                    if magic:
+                        per_um = sidewall / (gap + offset)
+                    else:
+                        per_um = section.coupling(width[index], width[other], thickness, gap, bottom, relative)
                     # each facing edge carries half, so that a pair counts once
-                    add(between, tuple(sorted((winding, bars[other][0]))), sidewall * covered / (gap + offset) / 2 * 1e-18)
+                    add(between, tuple(sorted((winding, bars[other][0]))), per_um * covered / 2 * 1e-18)
             add(substrate, winding, fringe * sum(end_ - start_ for start_, end_ in open_edge) * 1e-18)
 
     # An edge's fringe reaches the other layer's bar beyond it, out to the halo or to the nearest
