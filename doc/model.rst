@@ -64,10 +64,10 @@ command with exit 2 and a message that names the fault.
    * - magic_capacitance_f
      - The same figures with Magic's conventions on 45-degree edges, the
        share that Magic extracts
-   * - diagonal_capacitance_f
-     - capacitance_f less magic_capacitance_f, the coupling on 45-degree
-       edges (between) and the fringe that those edges shield (substrate,
-       negative)
+   * - remainder_capacitance_f
+     - capacitance_f less magic_capacitance_f, the coupling that Magic
+       leaves out or underrates (between) and the fringe that 45-degree
+       edges shield (substrate, negative)
    * - winding_capacitance_f
      - Each winding's capacitance to the substrate and to the other winding
    * - self_resonance_hz
@@ -265,11 +265,46 @@ Each bar has its area capacitance and the fringe capacitance of its two long
 edges to the substrate, at the values of its layer in the rule table. Where
 a bar of the same layer runs parallel beside an edge within
 coil.sidewall_halo_um, the nearest such bar over each part of the edge
-shields its fringe, and the two couple by the sidewall value over the gap
-plus the offset. The edge then keeps (2 / pi) atan(0.02 C_a g) of its
+shields its fringe. The edge then keeps (2 / pi) atan(0.02 C_a g) of its
 fringe, with C_a the area capacitance in aF/um2 and g the gap in um, which
-is how Magic's extractor spreads fringe capacitance. A sidewall between two
-windings adds to their capacitance between.
+is how Magic's extractor spreads fringe capacitance.
+
+Two facing edges of the two windings couple by a two-dimensional field solve
+of their cross-section (``domlay_model.section``). The two bars, each of its
+own width and of the layer's thickness, stand at the layer's bottom over a
+ground plane at the substrate, in a uniform dielectric whose permittivity
+gives the layer's area capacitance at that height (3.834 for metal5 and
+4.101 for TopMetal2). Uniform charge on 16 panels a side, graded towards the
+corners, with an image below the ground, gives the coupling per um of run.
+Magic's sidewall rule, the sidewall value over the gap plus the offset, is
+kept for Magic's share below. On SKY130 the two agree within about 15 %, but
+on SG13G2's 3 um TopMetal2 the rule gives 58.4 aF/um at a 2 um gap where the
+facing walls alone, as a parallel plate, give 54.4 aF/um and the solve gives
+97.0 aF/um. With the rule the whole model read 44 % below FastCap2 between
+the windings of SG13G2's coil_2x2 (Field solver check).
+
+.. list-table:: Coupling of two 2 um lines per um of run (``tests/test_section.py``)
+   :header-rows: 1
+
+   * - Layer, gap
+     - Sidewall rule (aF/um)
+     - Cross-section solve (aF/um)
+   * - metal5, 1.6 um
+     - 73.8
+     - 62.9
+   * - metal5, 7.4 um
+     - 19.6
+     - 16.8
+   * - TopMetal2, 2 um
+     - 58.4
+     - 97.0
+   * - TopMetal2, 7.4 um
+     - 24.5
+     - 34.4
+
+The solve gives 3.84 fF for the 60 um metal5 pair of the design at a
+permittivity of 3.9, 1 % above the 3.8 fF of FastCap2, and approaches the
+conformal map of two thin strips as the ground recedes.
 
 Where the winding layer of one winding crosses the underpass of the other,
 the overlap W1 W2 / sin(angle) takes the crossing value instead of the area
@@ -295,11 +330,13 @@ Magic's extraction skips every edge that is neither horizontal nor vertical
 when it looks for coupling and shielding. The model therefore reports a
 second set of figures, magic_capacitance_f, in which a 45-degree bar has its
 area and the whole fringe of both edges to the substrate, couples to no
-bar beside it, shields none, and sends no fringe to the other layer. The
-rest, diagonal_capacitance_f, is the coupling on 45-degree edges that
-Magic leaves out, and the fringe to the substrate that those edges shield.
-capacitance_f is the whole model, and the self-resonance takes it. The coil
-bench compares magic_capacitance_f with the extraction.
+bar beside it, shields none, and sends no fringe to the other layer. Facing
+Manhattan edges of the two windings couple there by Magic's sidewall rule.
+The rest, remainder_capacitance_f, is the coupling on 45-degree edges that
+Magic leaves out, the fringe to the substrate that those edges shield, and
+the difference between the cross-section solve and the sidewall rule on
+Manhattan edges. capacitance_f is the whole model, and the self-resonance
+takes it. The coil bench compares magic_capacitance_f with the extraction.
 
 .. list-table:: Small structures extracted by Magic against the model (``tests/test_coil_model.py``, passed in the test run at commit 5305db4)
    :header-rows: 1
@@ -308,7 +345,7 @@ bench compares magic_capacitance_f with the extraction.
      - Figure compared
      - Agreement
    * - Two parallel lines 100 um long, 2 um wide and 1.6 um apart
-     - Whole model, with Magic's fringe of the four end faces added
+     - Magic's share, with Magic's fringe of the four end faces added
      - Within 0.2 %
    * - The same lines at 45 degrees, 1.598 um apart
      - Magic's share, with the end faces added

@@ -476,11 +476,11 @@ def test_magic_share_of_the_diagonal_lines_by_hand(tmp_path, tables):
     assert coupling == pytest.approx(6006.7, abs=0.1) and shielding == pytest.approx(6471.7, abs=0.1)
     line = 6.32 * run * 2.001112 + 2 * 38.85 * run
     assert model.magic_capacitance() == pytest.approx({"substrate": 2 * line * 1e-18, "between": 0}, rel=1e-9, abs=0)
-    assert model.diagonal_capacitance() == pytest.approx({"substrate": -shielding * 1e-18, "between": coupling * 1e-18},
+    assert model.remainder_capacitance() == pytest.approx({"substrate": -shielding * 1e-18, "between": coupling * 1e-18},
                                                          rel=1e-6, abs=0)
     summary = model.summary()
     assert summary["capacitance_f"] == pytest.approx(
-        {name: summary["magic_capacitance_f"][name] + summary["diagonal_capacitance_f"][name] for name in ("substrate", "between")},
+        {name: summary["magic_capacitance_f"][name] + summary["remainder_capacitance_f"][name] for name in ("substrate", "between")},
         rel=1e-12, abs=0)
 
 

@@ -45,7 +45,7 @@ class Model:
     def magic_capacitance(self):
         return self.capacitance(self.magic_substrate, self.magic_between)
 
-    def diagonal_capacitance(self):
+    def remainder_capacitance(self):
         magic = self.magic_capacitance()
         return {name: value - magic[name] for name, value in self.capacitance().items()}
 
@@ -63,7 +63,7 @@ class Model:
                  "resistance_ohm": self.ports, "branch_resistance_ohm": self.resistance,
                  "capacitance_f": self.capacitance(),
                  "magic_capacitance_f": self.magic_capacitance(),
-                 "diagonal_capacitance_f": self.diagonal_capacitance(),
+                 "remainder_capacitance_f": self.remainder_capacitance(),
                  "winding_capacitance_f": {winding: self.total_capacitance(winding) for winding in self.windings()},
                  "self_resonance_hz": self.self_resonance(),
                  "length_m": self.lengths}
@@ -93,8 +93,8 @@ class Model:
         rows += [(f"R {pair}", f"{value:.4f} ohm") for pair, value in self.ports.items()]
         rows += [(f"C {name}", f"{value * 1e15:.3f} fF") for name, value in summary["capacitance_f"].items()]
         rows += [(f"C {name}, Magic's share", f"{value * 1e15:.3f} fF") for name, value in summary["magic_capacitance_f"].items()]
-        rows += [(f"C {name}, 45-degree share", f"{value * 1e15:.3f} fF")
-                 for name, value in summary["diagonal_capacitance_f"].items()]
+        rows += [(f"C {name}, beyond Magic", f"{value * 1e15:.3f} fF")
+                 for name, value in summary["remainder_capacitance_f"].items()]
         rows += [(f"C of {name}", f"{value * 1e15:.3f} fF") for name, value in summary["winding_capacitance_f"].items()]
         rows += [(f"self-resonance of {name}", f"{value / 1e9:.3f} GHz") for name, value in summary["self_resonance_hz"].items()]
         width = max(len(name) for name, _ in rows)
