@@ -7,9 +7,10 @@ and the architecture was fixed for each without easing a requirement or a
 limit. Three cases read from the plan outside that review, in issue 9, then
 changed the TIA description and brought the zt_low rows and the two-point
 bw_low into the lock. A second round on the TIA read the changed description
-and the locked rows and found eight more faults, numbered 13 to 20. The two
-tables keep each finding with its fix and with the test or run that covers
-it. Severity is as the review gave it.
+and the locked rows and found eight more faults, numbered 13 to 20, and a
+third round on the coil in simulation found five more, numbered 21 to 25.
+The three tables keep each finding with its fix and with the test or run
+that covers it. Severity is as the review gave it.
 
 Issue 2 built the SKY130 rule table, the finger rows of ``domlay/mos.tcl``,
 the tie rings of ``domlay/guard.tcl``, the mirror of ``domlay/mirror.tcl``,
@@ -17,9 +18,12 @@ the SKY130 gallery, its sign-off configuration and the mirror benches. Issue
 3 built the coil of ``domlay/coil.tcl`` on SKY130 with its checks and faults,
 and issue 5 on SG13G2 with its connectivity check and own extraction. Issue
 6 built the coil model builder with its Neumann check, the coil bench and
-the trend report. Of the twelve findings of the first round, 7, 8 and 12 are
-covered now, and 4, 5, 6, 9, 10 and 11 in part. Findings 13 to 20 concern the TIA, which is not built, so none of
-them is covered yet. Where the covering part is not built yet, the row names
+the trend report. Issue 21 mended the model's capacitance and inductance,
+added the FastCap2 check, wide buses and the coil sweep. Of the twelve
+findings of the first round, 7, 8 and 12 are covered now, and 4, 5, 6, 9, 10
+and 11 in part. Findings 13 to 20 concern the TIA, which is not built, so
+none of them is covered yet. Of the third round, 23, 24 and 25 are covered,
+and 21 and 22 wait for the TIA. Where the covering part is not built yet, the row names
 that part and its row in ``signoff/pending``.
 
 .. list-table::
@@ -310,6 +314,98 @@ which signoff prints and does not gate, so it has no row in
      - The thd and ac benches. Not built yet, pending
        ``tia_sky130:spec:thd_low``, ``tia_sky130:spec:bw_low`` and the same
        rows of tia_sg13g2.
+
+Third round
+-----------
+
+One reviewer who had no part in the changes read the whole plan after the
+coil's tap moved, its transformer ports became polar, and Magic was found to
+extract no coupling on 45-degree edges. The findings are those of Design
+review of the domlay architecture, section Third round: the coil in
+simulation and its capacitance. Findings 21 and 22 concern the coil's
+capacitance in the TIA's benches, which issue 22 builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - After extraction only about half of the between-winding capacitance
+       reached the benches. On SG13G2 the bar joins a T-coil's halves into
+       one net, so Magic extracts none between them. On SKY130 an inductor
+       inserted at the port puts every plain-metal node of the chain at the
+       far end's voltage, so Magic's coupling sees almost no voltage.
+     - serious
+     - One placement rule for coil capacitance at every level. On SKY130
+       each inductor goes in at the chain node nearest the middle of its
+       winding, and on SG13G2 the bench adds the model's whole
+       between-winding capacitance. The T-coil study spans 0.5 to 1.5 times
+       the model's value.
+     - The bench test that each stitched netlist holds each capacitance
+       once, and the T-coil study, both in issue 22. Not built yet, pending
+       ``domlay:tia:sky130`` and ``domlay:tia:sg13g2``.
+   * - 22
+     - The T-coil's between-winding capacitance was put across A and B only.
+       With voltage linear along a 1:1 T-coil the energy-equivalent network
+       is about a sixth of the total across each of A-B, A-CT and CT-B.
+     - serious
+     - Each facing segment pair's capacitance goes to the nearer end of each
+       winding along its path, split at the middle.
+     - The same bench test, and a hand calculation of a 1:1 T-coil's three
+       capacitors in the model's tests, both in issue 22. Not built yet,
+       pending ``domlay:tia:sky130`` and ``domlay:tia:sg13g2``.
+   * - 23
+     - coil_cap, open under a 'tool:' row that nothing could close, would
+       have kept release 1 from ever being cut.
+     - serious
+     - The model reports the share that Magic extracts, by Magic's
+       conventions, and coil_cap compares that share. FastCap2 holds the
+       whole model.
+     - The coil bench compares the model's magic_capacitance_f with the
+       extraction. spec:coil_cap is met on SG13G2 at 9.65 % and stays open
+       on SKY130 at 34.98 % on coil_4x5_w10p995, where Magic also takes the
+       bounding rectangles of its 45-degree tiles as the overlap at the
+       crossings (``signoff run signoff/domlay_KIT.toml -D polarity=n --only
+       pex,spec`` at commit b5e3f93, Coil model builder, Comparison with the
+       extraction). ``checks/coil_fastcap.py`` holds the whole model to
+       FastCap2 on four coils in ``make checks`` and on every gallery coil
+       in ``make fastcap``, with its tests in
+       ``tests/test_coil_fastcap.py`` (Coil model builder, Field solver
+       check). It found the whole model 44 % low between SG13G2's windings
+       with Magic's sidewall rule, and the model now takes that coupling
+       from a cross-section solve (``tests/test_section.py``).
+   * - 24
+     - The ports_swapped fault had no row in the plan's fault table, and the
+       transformer's port marker would break a symmetry check that read it.
+     - minor
+     - ports_swapped is in the fault table. The port marker is the
+       transformer's only asymmetry and the symmetry check does not compare
+       it.
+     - The ports_swapped fault, caught by lvs in domlay_sky130 and by the
+       port check in domlay_sg13g2 (7 of 7 faults caught by ``signoff run
+       signoff/domlay_sg13g2.toml -D polarity=n --only lvs,faults`` at
+       commit 713bfbc). The symmetry check leaves out the port_marker layer
+       (Octagonal interleaved coil, Layout checks).
+   * - 25
+     - The model has no vertical via sections. The tap puts one in the path
+       that both halves share, where its inductance counts against M. On
+       SG13G2's tcoil_1x1 a field solve puts M 8 % below the model's.
+     - minor
+     - Via columns are vertical bars in the Greenhouse sum and the Neumann
+       check.
+     - Via columns in both, with a column's self-inductance against the
+       integral over its section in ``tests/test_coil_model.py`` and
+       ``tests/test_neumann.py``. The Greenhouse sum also takes the exact
+       mean distance of rectangular sections, Hoer and Love's self-inductance
+       of a bar and 3 by 3 filaments at corners, and agrees with the Neumann
+       check within 0.32 % on every gallery coil. SG13G2 tcoil_1x1's M went
+       from 28.62 to 26.10 pH, and its Lp from 55.59 to 57.42 pH (Coil model
+       builder, Inductance).
 
 Probes of the outside cases
 ---------------------------
