@@ -1018,7 +1018,7 @@ Gallery figures
 ---------------
 
 The tables are printed by ``PYTHONPATH=build/python python3
-doc/model_table.py KIT`` after ``make -s all`` at commit b5e3f93. R is given
+doc/model_table.py KIT`` after ``make -s all`` at commit c90d864. R is given
 for P1 to P2 and S1 to S2, or A to CT and CT to B, C and the self-resonance
 for each winding. C is the whole model's capacitance of the winding, which
 the self-resonance takes.
@@ -1043,88 +1043,100 @@ SKY130
      - 0.525
      - 0.099, 0.114, 0.525
      - 3.15, 3.28
-     - 19.4, 21.1
-     - 115.0, 102.5
+     - 17.9, 19.6
+     - 119.7, 106.4
    * - coil_1x2_w4p105
      - 0.246
      - 0.666
      - 0.597
      - 0.247, 0.668, 0.597
      - 2.81, 5.78
-     - 48.4, 82.4
-     - 46.1, 21.5
+     - 48.1, 82.2
+     - 46.3, 21.5
    * - coil_1x2_w4p715
      - 0.495
      - 1.378
      - 0.614
      - 0.496, 1.380, 0.613
      - 4.07, 8.22
-     - 75.3, 139.1
-     - 26.1, 11.5
+     - 76.9, 140.8
+     - 25.8, 11.4
    * - coil_1x2_w8p585
      - 0.532
      - 1.408
      - 0.561
      - 0.533, 1.410, 0.561
      - 2.65, 5.32
-     - 109.6, 200.7
-     - 20.9, 9.5
+     - 114.5, 205.6
+     - 20.4, 9.4
    * - coil_2x2
      - 0.511
      - 0.572
      - 0.734
      - 0.512, 0.573, 0.734
      - 8.75, 9.22
-     - 71.6, 75.5
-     - 26.3, 24.2
+     - 64.3, 68.2
+     - 27.8, 25.5
    * - coil_2x3
      - 0.573
      - 1.069
      - 0.775
      - 0.574, 1.070, 0.775
      - 9.40, 13.96
-     - 86.8, 109.6
-     - 22.6, 14.7
+     - 76.8, 99.6
+     - 24.0, 15.4
    * - coil_2x3_w4p105
      - 1.762
      - 3.230
      - 0.720
      - 1.765, 3.234, 0.719
      - 11.25, 16.95
-     - 163.1, 237.2
-     - 9.4, 5.7
+     - 164.8, 238.9
+     - 9.3, 5.7
    * - coil_3x4_w4p415
      - 2.217
      - 3.381
      - 0.783
      - 2.220, 3.385, 0.783
      - 12.08, 16.24
-     - 210.6, 266.7
-     - 7.4, 5.3
+     - 213.5, 269.6
+     - 7.3, 5.3
    * - coil_4x5_w10p995
      - 4.298
      - 5.835
      - 0.777
      - 4.305, 5.844, 0.777
      - 9.51, 11.94
-     - 577.3, 695.2
-     - 3.2, 2.5
+     - 615.1, 733.0
+     - 3.1, 2.4
    * - tcoil_2x2
      - 0.417
      - 0.485
      - 0.710
      - 0.418, 0.486, 0.710
      - 8.26, 8.90
-     - 62.4, 66.7
-     - 31.2, 28.0
+     - 56.1, 60.4
+     - 32.9, 29.4
    * - tcoil_2x2_w3p355
      - 0.787
      - 0.926
      - 0.650
      - 0.788, 0.928, 0.650
      - 7.80, 8.59
-     - 86.6, 95.9
-     - 19.3, 16.9
+     - 86.0, 95.3
+     - 19.4, 16.9
+
+coil_1x1: model 0.091 s, Neumann 4.3 s of processor time
+coil_1x2_w4p105: model 0.057 s, Neumann 6.8 s of processor time
+coil_1x2_w4p715: model 0.063 s, Neumann 7.6 s of processor time
+coil_1x2_w8p585: model 0.056 s, Neumann 7.1 s of processor time
+coil_2x2: model 0.082 s, Neumann 11.2 s of processor time
+coil_2x3: model 0.169 s, Neumann 15.9 s of processor time
+coil_2x3_w4p105: model 0.156 s, Neumann 15.0 s of processor time
+coil_3x4_w4p415: model 0.186 s, Neumann 23.6 s of processor time
+coil_4x5_w10p995: model 0.266 s, Neumann 27.4 s of processor time
+tcoil_2x2: model 0.090 s, Neumann 22.6 s of processor time
+tcoil_2x2_w3p355: model 0.088 s, Neumann 21.1 s of processor time
 
 SG13G2
 ~~~~~~
@@ -1146,48 +1158,55 @@ SG13G2
      - 0.720
      - 0.298, 0.358, 0.720
      - 6.47, 6.67
-     - 39.9, 43.2
-     - 46.2, 40.5
+     - 58.8, 62.2
+     - 38.0, 33.8
    * - coil_2x3
      - 0.357
      - 0.655
      - 0.757
      - 0.358, 0.656, 0.757
      - 6.73, 10.06
-     - 48.9, 62.0
-     - 38.1, 25.0
+     - 74.6, 87.7
+     - 30.8, 21.0
    * - tcoil_1x1
      - 0.057
      - 0.077
      - 0.393
      - 0.058, 0.077, 0.393
      - 4.00, 4.13
-     - 10.5, 12.4
-     - 205.2, 163.0
+     - 14.4, 16.3
+     - 175.3, 142.3
    * - tcoil_2x2
      - 0.302
      - 0.369
      - 0.698
      - 0.302, 0.370, 0.698
      - 7.61, 7.88
-     - 39.9, 43.6
-     - 45.9, 39.7
+     - 58.9, 62.6
+     - 37.8, 33.1
    * - tcoil_2x2_w6
      - 0.818
      - 1.008
      - 0.653
      - 0.819, 1.010, 0.653
      - 3.39, 3.64
-     - 88.5, 100.6
-     - 18.7, 15.8
+     - 117.3, 129.4
+     - 16.3, 13.9
    * - tcoil_3x3_w4
      - 1.382
      - 1.634
      - 0.781
      - 1.384, 1.636, 0.781
      - 6.96, 7.32
-     - 126.4, 137.0
-     - 12.0, 10.6
+     - 182.1, 192.7
+     - 10.0, 9.0
+
+coil_2x2: model 0.107 s, Neumann 8.3 s of processor time
+coil_2x3: model 0.104 s, Neumann 10.4 s of processor time
+tcoil_1x1: model 0.067 s, Neumann 9.4 s of processor time
+tcoil_2x2: model 0.080 s, Neumann 17.4 s of processor time
+tcoil_2x2_w6: model 0.089 s, Neumann 19.8 s of processor time
+tcoil_3x3_w4: model 0.144 s, Neumann 39.1 s of processor time
 
 Tests
 -----
@@ -1216,6 +1235,10 @@ Tests
        against Greenhouse's series, a rectangle's own distance by hand,
        either side of the change to the expansion at 20 sizes, refused
        sections, and parallel bars against the Neumann check within 0.3 %
+   * - ``tests/test_section.py``
+     - The cross-section solve against the parallel plate, the conformal map
+       of two thin strips and the 60 um metal5 pair of FastCap2, widths in
+       both orders, panel refinement, and refused sizes
    * - ``tests/test_neumann.py``
      - The Neumann module against Grover's formulas and against the integral
        over a column's section, the via columns of a T-coil's tap lead, and
