@@ -23,13 +23,18 @@ from gds_file import Unusable
 # the coil_cap row of the specification
 LIMIT_PCT = 25.0
 
-# Panels are graded across the narrower side of each face, six to a face
+# Panels are graded across the narrower side of each face, seven to a face
 # and four up each wall, and no longer than three times the face's width
-# over six along it. Each solve stops at a relative residual of 1e-3, ten
-# times tighter than FastCap2's default. Expansion order 2 left the matrix
-# up to 6 % asymmetric on the wide coils and order 4 within 0.2 %.
-Rule = collections.namedtuple("Rule", "across aspect wall_rows")
-PANELS = Rule(6, 3, 4)
+# over seven along it. Along a wall they double in length from the ends up
+# to the length of those on the faces of the layer's narrowest line. With
+# six to a face the solve of coil_4x5_w10p995 of SKY130 had not ended after
+# 13 minutes, for a cause not found, and with seven it took one minute. A
+# coil with more panels than the rule's most fails rather than run for hours.
+# Each solve stops at a relative residual of 1e-3, ten times tighter than
+# FastCap2's default. Expansion order 2 left the matrix up to 6 % asymmetric
+# on the wide coils and order 4 within 0.2 %.
+Rule = collections.namedtuple("Rule", "across aspect wall_rows most")
+PANELS = Rule(7, 3, 4, 60000)
 ITERATION_TOLERANCE = 1e-3
 EXPANSION_ORDER = 4
 ASYMMETRY = 0.01
@@ -90,7 +95,7 @@ def stack(path):
 
 
 def conductors(path):
-    """The record's cell and mode, and the drawn metal of each net as a region a layer, in nm."""
+    """The record's cell and mode, the drawn metal of each net as a region a layer, in nm, and the narrowest line of each layer in um."""
     record = read_json(path, "geometry record")
     for key in RECORD_KEYS:
         if key not in record:
@@ -120,7 +125,9 @@ def conductors(path):
     for net in nets.values():
         for layer in LAYERS:
             net[layer].merge()
-    return record["cell"], record["mode"], nets
+    widths = {layer: min(segment.width for segment in segments if segment.layer == layer) / 1000
+              for layer in LAYERS if any(segment.layer == layer for segment in segments)}
+    return record["cell"], record["mode"], nets, widths
 
 
 def strips(low, high, size):
@@ -177,14 +184,33 @@ def flat_panels(region, z, rule):
     return panels
 
 
-def wall_panels(region, bottom, top, rule):
+# Charge crowds to the corners of a wall, so its panels are shortest at
+# both ends and double in length towards the middle.
+def doubling(length, shortest, longest):
+    ramp = []
+    while shortest * 2 ** len(ramp) < longest:
+        ramp.append(shortest * 2 ** len(ramp))
+    if 2 * sum(ramp) >= length:
+        return strips(0.0, 1.0, shortest / length)
+    middle = length - 2 * sum(ramp)
+    count = max(1, math.ceil(middle / longest - 1e-9))
+    sizes = ramp + [middle / count] * count + ramp[::-1]
+    cuts = [0.0]
+    for size in sizes:
+        cuts.append(cuts[-1] + size / length)
+    cuts[-1] = 1.0
+    return cuts
+
+
+def wall_panels(region, bottom, top, width, rule):
     """Panels tiling the vertical faces of a region's outline between two heights, in um."""
     panels = []
     heights = [bottom + (top - bottom) * step for step in graded(rule.wall_rows)]
-    longest = (top - bottom) / rule.wall_rows * rule.aspect
+    shortest = (top - bottom) / rule.wall_rows * rule.aspect
+    longest = max(shortest, width / rule.across * rule.aspect)
     for edge in region.edges().each():
         (x0, y0), (x1, y1) = (edge.p1.x / 1000, edge.p1.y / 1000), (edge.p2.x / 1000, edge.p2.y / 1000)
-        along = strips(0.0, 1.0, longest / math.hypot(x1 - x0, y1 - y0))
+        along = doubling(math.hypot(x1 - x0, y1 - y0), shortest, longest)
         for a, b in zip(along, along[1:]):
             xa, ya, xb, yb = x0 + (x1 - x0) * a, y0 + (y1 - y0) * a, x0 + (x1 - x0) * b, y0 + (y1 - y0) * b
             for z0, z1 in zip(heights, heights[1:]):
@@ -195,12 +221,12 @@ def wall_panels(region, bottom, top, rule):
 # The via cuts are left out. The pads above and below them are one net, so
 # the gap between the pads holds almost no field, and the narrow faces of a
 # drawn cut slow the solve a hundredfold.
-def net_panels(net, layers, rule):
+def net_panels(net, layers, widths, rule):
     panels = []
     for layer in LAYERS:
         bottom, top = layers[layer]
         panels += flat_panels(net[layer], top, rule) + flat_panels(net[layer], bottom, rule)
-        panels += wall_panels(net[layer], bottom, top, rule)
+        panels += wall_panels(net[layer], bottom, top, widths.get(layer, 0.0), rule)
     return panels
 
 
@@ -220,17 +246,19 @@ def depth(count):
 # FastCap2 reports a solve that did not converge only in its printed output,
 # so the solver's standard output and error are taken at the file descriptor
 # while it runs, and read back.
-def solve(nets, layers, permittivity, rule, tolerance=ITERATION_TOLERANCE):
+def solve(nets, layers, widths, permittivity, rule, tolerance=ITERATION_TOLERANCE):
     """The capacitance matrix in farad of the nets over a grounded substrate, with the panel count."""
+    names = sorted(nets)
+    panels = {name: net_panels(nets[name], layers, widths, rule) for name in names}
+    count = sum(len(panels[name]) for name in names)
+    if count > rule.most:
+        raise Failed(f"the rule gives {count} panels, more than the {rule.most} that the check solves")
     problem = fastcap2.Problem(title="coil")
     problem.expansion_order = EXPANSION_ORDER
     problem.iter_tol = tolerance
-    names = sorted(nets)
-    count = 0
     for name in names:
         surface = fastcap2.Surface(name=name, title=name)
-        panels = net_panels(nets[name], layers, rule)
-        for panel in panels:
+        for panel in panels[name]:
             corners = [tuple(value * 1e-6 for value in corner) for corner in panel]
             if len(corners) == 4:
                 surface.add_quad(*corners)
@@ -238,7 +266,6 @@ def solve(nets, layers, permittivity, rule, tolerance=ITERATION_TOLERANCE):
                 # Surface.add_tri of fastcap2 2.1 hands a triangle to the
                 # quad method and fails, so the core's own method is called.
                 surface._add_tri(*corners)
-        count += len(panels)
         # the substrate is the plane z = 0, taken as the mirror image of each net
         problem.add(surface, group="real", outside_perm=permittivity)
         problem.add(surface, group="image", outside_perm=permittivity, flipz=True)
@@ -343,19 +370,21 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     if len(options.pairs) % 2:
         parser.error("records and model outputs come in pairs")
-    rule = Rule(PANELS.across * 2, PANELS.aspect, PANELS.wall_rows * 2) if options.half_panels else PANELS
+    rule = PANELS
+    if options.half_panels:
+        rule = Rule(PANELS.across * 2, PANELS.aspect, PANELS.wall_rows * 2, PANELS.most * 4)
     rows = []
     try:
         layers, permittivity = stack(options.table)
         coils = []
         for record, model in zip(options.pairs[::2], options.pairs[1::2]):
-            cell, mode, nets = conductors(record)
-            coils.append((cell, mode, nets, model_figures(model, cell, mode)))
+            cell, mode, nets, widths = conductors(record)
+            coils.append((cell, mode, nets, widths, model_figures(model, cell, mode)))
         print(f"coil_fastcap: relative permittivity {permittivity:.3f}, panels {rule.across} across a face "
               f"and {rule.wall_rows} up a wall, graded to the edges, and {rule.aspect}/{rule.across} of the face's width long")
-        for cell, mode, nets, model in coils:
+        for cell, mode, nets, widths, model in coils:
             start = time.process_time()
-            grounded, count = solve(nets, layers, permittivity, rule)
+            grounded, count = solve(nets, layers, widths, permittivity, rule)
             print(f"{cell}: {count} panels, solved in {time.process_time() - start:.1f} s")
             solver = solver_figures(grounded, mode)
             rows += [(cell, name, model[name], solver[name]) for name in model]
