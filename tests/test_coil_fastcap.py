@@ -28,8 +28,8 @@ def run(*arguments):
 @pytest.fixture(scope="module")
 def solved():
     layers, permittivity = coil_fastcap.stack(TABLE)
-    _, mode, nets = coil_fastcap.conductors(LINES)
-    grounded, _ = coil_fastcap.solve(nets, layers, permittivity, coil_fastcap.PANELS)
+    _, mode, nets, widths = coil_fastcap.conductors(LINES)
+    grounded, _ = coil_fastcap.solve(nets, layers, widths, permittivity, coil_fastcap.PANELS)
     return coil_fastcap.solver_figures(grounded, mode)
 
 
@@ -67,7 +67,7 @@ def test_wide_plate_against_the_formulas():
     found = []
     for length in (40, 80):
         nets = {"P": {"winding": db.Region(db.Box(0, 0, length * 1000, int(width * 1000))), "underpass": db.Region()}}
-        grounded, _ = coil_fastcap.solve(nets, layers, permittivity, coil_fastcap.PANELS)
+        grounded, _ = coil_fastcap.solve(nets, layers, {"winding": width}, permittivity, coil_fastcap.PANELS)
         found.append(grounded["P", "P"])
     per_um = (found[1] - found[0]) / 40
     sakurai = (1.15 * width / height + 2.80 * (thickness / height) ** 0.222) * EPSILON0
@@ -80,11 +80,11 @@ def test_wide_plate_against_the_formulas():
 
 def test_images_stand_for_the_ground_plane():
     layers, permittivity = coil_fastcap.stack(TABLE)
-    _, _, nets = coil_fastcap.conductors(LINES)
-    grounded, _ = coil_fastcap.solve(nets, layers, permittivity, coil_fastcap.PANELS)
+    _, _, nets, widths = coil_fastcap.conductors(LINES)
+    grounded, _ = coil_fastcap.solve(nets, layers, widths, permittivity, coil_fastcap.PANELS)
     lifted = {name: layer for name, layer in layers.items()}
     lifted["winding"] = (21.0, 22.0)
-    far, _ = coil_fastcap.solve(nets, lifted, permittivity, coil_fastcap.PANELS)
+    far, _ = coil_fastcap.solve(nets, lifted, widths, permittivity, coil_fastcap.PANELS)
     # far from the plane the lines keep their coupling and lose most of their capacitance to it
     assert -far["P", "S"] < -grounded["P", "S"] * 1.5
     assert far["P", "P"] + far["P", "S"] < (grounded["P", "P"] + grounded["P", "S"]) * 0.8
@@ -92,9 +92,9 @@ def test_images_stand_for_the_ground_plane():
 
 def test_tcoil_is_one_conductor(solved):
     layers, permittivity = coil_fastcap.stack(TABLE)
-    _, mode, nets = coil_fastcap.conductors(TCOIL)
+    _, mode, nets, widths = coil_fastcap.conductors(TCOIL)
     assert mode == "tcoil" and sorted(nets) == ["coil"]
-    grounded, _ = coil_fastcap.solve(nets, layers, permittivity, coil_fastcap.PANELS)
+    grounded, _ = coil_fastcap.solve(nets, layers, widths, permittivity, coil_fastcap.PANELS)
     whole = solved["P to substrate"] + solved["S to substrate"]
     assert coil_fastcap.solver_figures(grounded, mode)["coil to substrate"] == pytest.approx(whole, rel=1e-3, abs=0)
 
@@ -214,7 +214,8 @@ def fake_solver(monkeypatch, matrix, printed=b"", error=None):
 
 def lines_nets():
     layers, permittivity = coil_fastcap.stack(TABLE)
-    return coil_fastcap.conductors(LINES)[2], layers, permittivity
+    _, _, nets, widths = coil_fastcap.conductors(LINES)
+    return nets, layers, widths, permittivity
 
 
 SYMMETRIC = [[3.0, -1.0, -0.5, -0.2], [-1.0, 0.0, -0.2, 0.0], [-0.5, -0.2, 3.0, -1.0], [-0.2, 0.0, -1.0, 0.0]]
@@ -245,6 +246,34 @@ def test_asymmetric_solution_fails(monkeypatch):
         coil_fastcap.solve(*lines_nets(), coil_fastcap.PANELS)
 
 
+def test_wall_panels_double_from_the_ends():
+    cuts = coil_fastcap.doubling(100.0, 1.0, 5.0)
+    sizes = [round((b - a) * 100, 9) for a, b in zip(cuts, cuts[1:])]
+    assert sizes[:3] == [1.0, 2.0, 4.0] and sizes[-3:] == [4.0, 2.0, 1.0]
+    assert max(sizes) <= 5.0 and cuts[0] == 0.0 and cuts[-1] == 1.0
+    assert coil_fastcap.doubling(6.0, 1.0, 5.0) == pytest.approx([step / 6 for step in range(7)], abs=1e-12)
+
+
+@pytest.mark.parametrize("over, passes", [(0, True), (1, False)])
+def test_panel_count_limit(monkeypatch, over, passes):
+    nets, layers, widths, permittivity = lines_nets()
+    count = sum(len(coil_fastcap.net_panels(net, layers, widths, coil_fastcap.PANELS)) for net in nets.values())
+    rule = coil_fastcap.PANELS._replace(most=count - over)
+    fake_solver(monkeypatch, [[value * 1e-15 for value in row] for row in SYMMETRIC])
+    if passes:
+        assert coil_fastcap.solve(nets, layers, widths, permittivity, rule)[1] == count
+    else:
+        with pytest.raises(coil_fastcap.Failed, match=f"{count} panels, more than the {count - 1}"):
+            coil_fastcap.solve(nets, layers, widths, permittivity, rule)
+
+
 def test_solver_figure_at_or_below_zero_fails():
     with pytest.raises(coil_fastcap.Failed):
         coil_fastcap.judge([("lines", "P to S", 1e-15, 0.0)])
+
+
+def test_coil_past_the_limit_cannot_run(monkeypatch, tmp_path, solved, capsys):
+    monkeypatch.setattr(coil_fastcap, "PANELS", coil_fastcap.PANELS._replace(most=10))
+    assert coil_fastcap.main([str(TABLE), str(LINES), str(model(tmp_path / "model.json", "lines", solved, {}))]) == 2
+    captured = capsys.readouterr()
+    assert "more than the 10 that the check solves" in captured.err and "pass" not in captured.out
