@@ -619,26 +619,91 @@ Panels and solver
 ~~~~~~~~~~~~~~~~~
 
 Each top and bottom face is cut into trapezoids with horizontal parallel
-sides. A trapezoid's narrower side is divided into six strips, graded
-towards both edges as (1 - cos(pi k / 6)) / 2, and its longer side into
-panels no longer than three sixths of the narrower side. Each wall is
-divided into four rows graded the same way, and into panels no longer than
-three quarters of the layer's thickness. FastCap2 runs with expansion order
-4 and an iteration tolerance of 1e-3, ten times tighter than its default.
-In trials before the check was committed, at an earlier rule of three
-uniform strips, expansion order 2 left the matrix of coil_4x5_w10p995 of
-SKY130 6 % asymmetric and put the capacitance between the windings of
-coil_1x2_w8p585 17 % above order 6, while order 4 was within 0.3 % of
-order 6. The partitioning depth is the least at which the panels and their
-images average at most four to a cube of one plane of the finest level,
-and at least 6. FastCap2's own choice was two to seven times slower on the
-four coils of ``make checks``, and shallower depths slower still.
+sides. A trapezoid's narrower side is divided into seven strips, graded
+towards both edges as (1 - cos(pi k / 7)) / 2, and its longer side into
+panels no longer than three sevenths of the narrower side. Each wall is
+divided into four rows graded the same way. Along the wall the panels are
+shortest at both ends of each edge, three quarters of the layer's
+thickness long, and double in length towards the middle up to three
+sevenths of the layer's narrowest line, the length of the panels on that
+line's faces. The narrowest line is the least width_nm of the record's
+segments on the layer. The panel count of a coil therefore grows with the
+length of its lines over their width, and not with their length over the
+layer's thickness.
+
+A coil that the rule cuts into more than 60000 panels stops the check with
+2 and the message that it has more panels than the check solves, before
+FastCap2 starts. ``--half-panels`` allows four times as many. The largest coil of
+the galleries has 45382.
+
+FastCap2 runs with expansion order 4 and an iteration tolerance of 1e-3,
+ten times tighter than its default. In trials before the check was
+committed, at an earlier rule of three uniform strips, expansion order 2
+left the matrix of coil_4x5_w10p995 of SKY130 6 % asymmetric and put the
+capacitance between the windings of coil_1x2_w8p585 17 % above order 6,
+while order 4 was within 0.3 % of order 6. The partitioning depth is the
+least at which the panels and their images average at most four to a cube
+of one plane of the finest level, and at least 6. FastCap2's own choice
+was two to seven times slower on the four coils of ``make checks``, and
+shallower depths slower still.
+
+The earlier rule of six strips across a face, with wall panels no longer
+than three quarters of the thickness, cut coil_4x5_w10p995 of SKY130 into
+89612 panels, and its solve had not ended after 50 minutes. The trials in
+the table solved that coil alone with the present wall rule, applied to
+commit 4e1e63d, and those that had not ended were stopped by hand. Their
+cause was not found, so a change of the strip count needs the whole of
+``make fastcap`` run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strips across a face
+     - Rows up a wall
+     - Other change
+     - Panels
+     - Outcome
+   * - 6
+     - 4
+     - none
+     - 39100
+     - not ended after 13 min
+   * - 6
+     - 4
+     - depth 6, depth 7 or FastCap2's own
+     - 39100
+     - not ended after 1.6 to 2.5 min
+   * - 6
+     - 4
+     - panels twice as long along a face
+     -
+     - not ended after 3.7 min
+   * - 5
+     - 4
+     - none
+     -
+     - not ended after 1.6 min
+   * - 4
+     - 2
+     - none
+     -
+     - not ended after 2.5 min
+   * - 3
+     - 2
+     - none
+     - 11222
+     - 28.3 s
+   * - 7
+     - 4
+     - none
+     - 45026
+     - 62.1 s
 
 On a plate 10 um wide and 1 um thick, 1 um over the ground plane in a
 permittivity of 1, solved at 40 and 80 um long so that the ends cancel,
-the check gives 121.6 aF/um at commit 251ef0a. That is 4.0 % below
+the check gives 121.3 aF/um at commit 73aae15. That is 4.2 % below
 Sakurai and Tamaru's formula (Simple formulas for two- and three-dimensional
-capacitances, 126.6 aF/um) and 5.1 % above Yuan and Trick's (A simple
+capacitances, 126.6 aF/um) and 4.8 % above Yuan and Trick's (A simple
 formula for the estimation of the capacitance of two-dimensional
 interconnects in VLSI circuits, 115.7 aF/um).
 ``test_wide_plate_against_the_formulas`` holds it within 6 % of each.
@@ -647,9 +712,12 @@ Mesh check and times
 ~~~~~~~~~~~~~~~~~~~~
 
 The option ``--half-panels`` solves with panels half as large each way,
-twelve strips across a face and eight rows up a wall. Two coils of SKY130, the
-smallest and the one nearest the limit, were solved again with it at
-commit 251ef0a, and are compared with the runs of the results below.
+fourteen strips across a face and eight rows up a wall, with wall panels
+half as long. Three coils of SKY130 were solved again with it at commit
+73aae15, the smallest, coil_1x2_w8p585, whose capacitance between the
+windings moved most when the panels were halved under the earlier rules,
+and coil_4x5_w10p995, the largest. They are compared with the runs of the
+results below.
 
 .. list-table::
    :header-rows: 1
@@ -666,59 +734,76 @@ commit 251ef0a, and are compared with the runs of the results below.
      - +0.05
    * -
      - S to substrate
-     - 10.068
+     - 10.069
      - 10.078
-     - +0.10
+     - +0.09
    * -
      - P to S
-     - 10.193
-     - 10.254
-     - +0.60
+     - 10.201
+     - 10.255
+     - +0.53
    * - coil_1x2_w8p585 of SKY130
      - P to substrate
-     - 77.273
-     - 77.274
-     - +0.00
+     - 77.091
+     - 77.154
+     - +0.08
    * -
      - S to substrate
-     - 166.394
-     - 166.493
-     - +0.06
+     - 165.844
+     - 166.163
+     - +0.19
    * -
      - P to S
-     - 44.044
-     - 44.947
-     - +2.05
+     - 44.639
+     - 44.817
+     - +0.40
+   * - coil_4x5_w10p995 of SKY130
+     - P to substrate
+     - 352.831
+     - 353.228
+     - +0.11
+   * -
+     - S to substrate
+     - 467.656
+     - 468.247
+     - +0.13
+   * -
+     - P to S
+     - 259.375
+     - 266.556
+     - +2.77
 
-coil_1x1 took 6.7 s with 7236 panels and 32.6 s with 28272, and
-coil_1x2_w8p585 30.5 s with 26672 panels and 204.7 s with 105736.
+coil_1x1 took 6.7 s with 8472 panels and 38.9 s with 33412,
+coil_1x2_w8p585 14.0 s with 15144 panels and 98.4 s with 55744, and
+coil_4x5_w10p995 62.0 s with 45026 panels and 336.4 s with 164880, for
+which the process peaked at 9.8 GB of resident memory.
 
-The capacitance between the windings of the wide coil still grows as the
-panels shrink, so the check's figure there is a little low, and the model's
-true error a little larger than the one printed. At an earlier rule of
-three uniform strips across a face and two rows up a wall, the same coil's
-capacitance between the windings moved by 4.1 % when the panels were
-halved, and the rule was made finer for that reason.
+Under the earlier rule of six strips and short wall panels, at commit
+251ef0a, coil_1x1 gave 8.116, 10.068 and 10.193 fF and coil_1x2_w8p585
+77.273, 166.394 and 44.044 fF. The present rule moved the capacitance
+between the windings of coil_1x2_w8p585 up by 1.4 %, towards the figure
+with half panels, and no other figure of the two by more than 0.4 %. The
+capacitance between the windings still grows a little as the panels
+shrink, most on the largest coil, so the check's figure there is up to
+about 3 % low.
 
-The four solves of ``make checks`` took 35.8 s of processor time, 0.6
-core-minutes, and the step with its model runs 38.5 s, at commit 251ef0a,
-run as ``taskset -c 1 make -s checks`` with OPENBLAS_NUM_THREADS=1 on a
-machine shared with other work. The own layout checks took 44.5 s of the
-same run, so the two hold section 12's budget of 5 core-minutes with 1.4.
+The four solves of ``make checks`` took 34.4 s of processor time, 0.57
+core-minutes, at commit 73aae15. They were run as the two commands that
+``make checks`` runs after its model runs, under ``taskset -c 1`` with
+OPENBLAS_NUM_THREADS=1. ``make checks`` as a whole was not run at that
+commit. At commit 251ef0a the same four solves took 35.8 s.
 
 Results
 ~~~~~~~
 
-The tables give the gallery coils from ``checks/coil_fastcap.py`` at commit
-251ef0a, run on each kit's coils as ``make fastcap`` runs it, with the model
-outputs that ``make fastcap`` wrote and OPENBLAS_NUM_THREADS=1 on one core
-of a machine shared with other work. The solve times are processor time.
-coil_4x5_w10p995 of SKY130, 4 by 5 turns of 10.995 um lines, is missing:
-its solve in ``taskset -c 2 make -s fastcap`` at the same commit had not
-ended after 50 minutes and was stopped, and a trial of the same solve at
-partitioning depth 7 had not ended after 14 minutes. In ``make fastcap`` at commit
-71aee99, with three uniform strips across a face, it took 63.6 s with 22848
-panels and passed, with a worst error of -20.5 % between the windings.
+The tables give the gallery coils from ``taskset -c 1 make -s fastcap`` at
+commit 73aae15, which holds main at commit 467e831, with
+OPENBLAS_NUM_THREADS=1 on a machine shared with other work. The solve
+times are processor time. The run took 6 min 4 s, with 356.4 s of user and
+7.3 s of system processor time, and exited with 0. Its largest process
+peaked at 2.79 GB of resident memory. Its largest solves were
+coil_3x4_w4p415 with 45382 panels in 63.8 s and coil_4x5_w10p995 with
+45026 panels in 62.0 s.
 
 SKY130
 ^^^^^^
@@ -735,179 +820,207 @@ SKY130
      - Solve (s)
    * - coil_1x1
      - P to substrate
-     - 8.725
+     - 8.297
      - 8.116
-     - +7.5
-     - 7236
+     - +2.2
+     - 8472
      - 6.7
    * -
      - S to substrate
-     - 10.337
-     - 10.068
-     - +2.7
+     - 9.976
+     - 10.069
+     - -0.9
      -
      -
    * -
      - P to S
-     - 10.368
-     - 10.193
-     - +1.7
+     - 9.635
+     - 10.201
+     - -5.6
      -
      -
    * - coil_2x2
      - P to substrate
-     - 20.103
-     - 18.882
-     - +6.5
-     - 20660
-     - 21.3
+     - 19.051
+     - 18.880
+     - +0.9
+     - 24408
+     - 18.1
    * -
      - S to substrate
-     - 23.857
-     - 22.680
-     - +5.2
+     - 22.893
+     - 22.679
+     - +0.9
      -
      -
    * -
      - P to S
-     - 49.703
-     - 44.660
-     - +11.3
+     - 45.273
+     - 44.709
+     - +1.3
      -
      -
    * - coil_2x3
      - P to substrate
-     - 16.251
-     - 16.361
-     - -0.7
-     - 26788
-     - 23.1
+     - 15.237
+     - 16.358
+     - -6.8
+     - 31600
+     - 24.7
    * -
      - S to substrate
-     - 39.194
-     - 34.120
-     - +14.9
+     - 38.000
+     - 34.121
+     - +11.4
      -
      -
    * -
      - P to S
-     - 67.738
-     - 61.824
-     - +9.6
+     - 61.564
+     - 61.912
+     - -0.6
      -
      -
    * - tcoil_2x2
      - coil to substrate
-     - 40.384
-     - 36.395
-     - +11.0
-     - 18676
-     - 11.0
+     - 38.348
+     - 36.393
+     - +5.4
+     - 22080
+     - 10.9
    * - coil_1x2_w4p715
      - P to substrate
-     - 40.134
-     - 43.335
-     - -7.4
-     - 25520
-     - 30.2
+     - 39.233
+     - 43.306
+     - -9.4
+     - 20132
+     - 14.8
    * -
      - S to substrate
-     - 104.451
-     - 102.147
-     - +2.3
+     - 103.117
+     - 102.075
+     - +1.0
      -
      -
    * -
      - P to S
-     - 32.744
-     - 39.149
-     - -16.4
+     - 37.661
+     - 39.161
+     - -3.8
+     -
+     -
+   * - coil_4x5_w10p995
+     - P to substrate
+     - 356.014
+     - 352.831
+     - +0.9
+     - 45026
+     - 62.0
+   * -
+     - S to substrate
+     - 473.880
+     - 467.656
+     - +1.3
+     -
+     -
+   * -
+     - P to S
+     - 259.126
+     - 259.375
+     - -0.1
      -
      -
    * - coil_3x4_w4p415
      - P to substrate
-     - 93.756
-     - 91.983
-     - +1.9
-     - 54948
-     - 92.2
+     - 90.759
+     - 91.933
+     - -1.3
+     - 45382
+     - 63.8
    * -
      - S to substrate
-     - 150.233
-     - 141.555
-     - +6.1
+     - 146.804
+     - 141.451
+     - +3.8
      -
      -
    * -
      - P to S
-     - 110.089
-     - 125.210
-     - -12.1
+     - 122.769
+     - 125.290
+     - -2.0
      -
      -
    * - coil_1x2_w8p585
      - P to substrate
-     - 73.275
-     - 77.273
-     - -5.2
-     - 26672
-     - 30.5
+     - 71.951
+     - 77.091
+     - -6.7
+     - 15144
+     - 14.0
    * -
      - S to substrate
-     - 165.201
-     - 166.394
-     - -0.7
+     - 163.048
+     - 165.844
+     - -1.7
      -
      -
    * -
      - P to S
-     - 32.191
-     - 44.044
-     - -26.9
+     - 42.569
+     - 44.639
+     - -4.6
      -
      -
    * - coil_2x3_w4p105
      - P to substrate
-     - 92.259
-     - 94.843
-     - -2.7
-     - 51800
-     - 61.2
+     - 90.728
+     - 94.812
+     - -4.3
+     - 43664
+     - 41.3
    * -
      - S to substrate
-     - 166.813
-     - 161.758
-     - +3.1
+     - 164.877
+     - 161.669
+     - +2.0
      -
      -
    * -
      - P to S
-     - 66.954
-     - 76.845
-     - -12.9
+     - 74.069
+     - 76.756
+     - -3.5
      -
      -
    * - coil_1x2_w4p105
      - P to substrate
-     - 19.509
-     - 20.429
-     - -4.5
-     - 16104
-     - 16.7
+     - 18.573
+     - 20.415
+     - -9.0
+     - 14002
+     - 11.8
    * -
      - S to substrate
-     - 53.893
-     - 50.399
-     - +6.9
+     - 52.600
+     - 50.382
+     - +4.4
      -
      -
    * -
      - P to S
-     - 26.508
-     - 31.280
-     - -15.3
+     - 29.569
+     - 31.340
+     - -5.7
      -
      -
+   * - tcoil_2x2_w3p355
+     - coil to substrate
+     - 101.311
+     - 99.203
+     - +2.1
+     - 25228
+     - 14.1
 
 SG13G2
 ^^^^^^
@@ -924,95 +1037,79 @@ SG13G2
      - Solve (s)
    * - tcoil_1x1
      - coil to substrate
-     - 11.853
-     - 12.083
-     - -1.9
-     - 4504
-     - 2.2
+     - 11.205
+     - 12.086
+     - -7.3
+     - 5752
+     - 2.3
    * - tcoil_2x2
      - coil to substrate
-     - 25.895
-     - 25.851
-     - +0.2
-     - 12472
-     - 9.2
+     - 24.177
+     - 25.856
+     - -6.5
+     - 15610
+     - 8.8
    * - tcoil_3x3_w4
      - coil to substrate
-     - 92.318
-     - 94.561
-     - -2.4
-     - 24708
-     - 25.8
+     - 87.302
+     - 94.564
+     - -7.7
+     - 29620
+     - 19.0
    * - coil_2x2
      - P to substrate
-     - 10.520
-     - 10.397
-     - +1.2
-     - 12216
-     - 16.4
+     - 9.626
+     - 10.396
+     - -7.4
+     - 15280
+     - 13.3
    * -
      - S to substrate
-     - 13.787
-     - 15.061
-     - -8.5
+     - 12.973
+     - 15.065
+     - -13.9
      -
      -
    * -
      - P to S
-     - 28.366
-     - 50.779
-     - -44.1
+     - 49.217
+     - 50.832
+     - -3.2
      -
      -
    * - coil_2x3
      - P to substrate
-     - 9.487
-     - 9.586
-     - -1.0
-     - 15996
-     - 20.5
+     - 8.632
+     - 9.587
+     - -10.0
+     - 20040
+     - 17.9
    * -
      - S to substrate
-     - 22.706
-     - 21.559
-     - +5.3
+     - 21.722
+     - 21.562
+     - +0.7
      -
      -
    * -
      - P to S
-     - 37.939
-     - 69.085
-     - -45.1
+     - 65.942
+     - 69.165
+     - -4.7
      -
      -
    * - tcoil_2x2_w6
      - coil to substrate
-     - 104.415
-     - 111.685
-     - -6.5
-     - 16256
-     - 11.5
+     - 99.761
+     - 111.688
+     - -10.7
+     - 18262
+     - 11.2
 
-
-The model misses the row on three coils, each in the capacitance between
-the windings and each with the model low. The SG13G2 transformers coil_2x2
-and coil_2x3 are 44 % and 45 % low, and coil_2x2 is one of the four coils of
-``make checks``, which therefore fails. The wide SKY130 coil_1x2_w8p585 is
-27 % low. The other figures of both kits are within 17 %.
-
-On SG13G2 the model couples two TopMetal2 edges by the table's sidewall
-value, 227.323 aF over the gap plus 1.893 um for each um of run, which is
-58.4 aF/um at a gap of 2 um. The field between the two 3 um walls alone,
-as a parallel plate in the oxide of 4.100, is 54.4 aF/um at that gap, so
-the table's value holds almost nothing of the fringe between the tops and
-bottoms of the two lines that the solver adds. On SKY130 the same value
-for metal5 at 1.6 um is 73.8 aF/um against 26.7 aF/um of parallel plate,
-and the other SKY130 coils' capacitance between the windings is within
-17 %. The sidewall law falls with the
-gap faster than the fringe between wide lines does, which leaves
-coil_1x2_w8p585, with 8.585 um lines 7.42 um apart, low. The table's values
-come from the kits' Magic technology files, and the row is not changed
-here.
+Every figure of both kits is within the row. The worst is the capacitance
+of coil_2x2 of SG13G2 from S to the substrate, 13.9 % low, and the worst
+of SKY130 is that of coil_2x3 from S to the substrate, 11.4 % high. The
+capacitance between the windings is within 5.7 % on every transformer.
 
 Gallery figures
 ---------------
