@@ -1,6 +1,5 @@
 import argparse
 import collections
-import json
 import math
 import os
 import pathlib
@@ -17,7 +16,7 @@ except ImportError as error:
     sys.exit(2)
 
 from coil_connectivity import mitred_outline, paths_of, segments_of
-from coil_record import box
+from coil_record import box, read_json
 from gds_file import Unusable
 
 # the coil_cap row of the specification
@@ -47,19 +46,6 @@ TABLE_KEYS = tuple(f"coil.{layer}_{name}" for layer in LAYERS
                    for name in ("height_um", "thickness_um", "area_af_um2"))
 RECORD_KEYS = ("cell", "mode", "segments", "vias")
 NETS = {"transformer": {"P": "P", "S": "S"}, "tcoil": {"A": "coil", "B": "coil", "CT": "coil"}}
-
-
-def read_json(path, what):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise Unusable(f"no {what} {path}")
-    try:
-        found = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise Unusable(f"{what} {path} is not readable JSON: {error}")
-    if not isinstance(found, dict):
-        raise Unusable(f"{what} {path} is not a JSON object")
-    return found
 
 
 def positive(value, what):

@@ -71,17 +71,25 @@ def ports_of(record):
     return ports
 
 
+def read_json(path, what):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise Unusable(f"no {what} {path}")
+    try:
+        found = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise Unusable(f"{what} {path} is not readable JSON: {error}")
+    if not isinstance(found, dict):
+        raise Unusable(f"{what} {path} is not a JSON object")
+    return found
+
+
 def read(gds, record_path, keys):
     gds, record_path = pathlib.Path(gds), pathlib.Path(record_path)
     for path in (gds, record_path):
         if not path.is_file():
             raise Unusable(f"no file {path}")
-    try:
-        record = json.loads(record_path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise Unusable(f"record {record_path} is not readable JSON: {error}")
-    if not isinstance(record, dict):
-        raise Unusable(f"record {record_path} is not a JSON object")
+    record = read_json(record_path, "record")
     for key in keys:
         if key not in record:
             raise Unusable(f"record {record_path} has no key '{key}'")
