@@ -315,7 +315,8 @@ fails drc, and prints each point that the generator refuses. Its points are
 W from 3.0 to 3.5 um in steps of 0.05 um, as a 3:4 transformer at S 2 um and
 D_in 120 um and as a 2:2 T-coil at S 4.03 um and D_in 90 um, on both kits.
 SG13G2 adds the 2:2 T-coil at S 5 um and D_in 200 um with W of 29.9, 29.95,
-29.995, 30 and 30.005 um.
+29.995, 30 and 30.005 um. SKY130 adds the three coils of the parameter draw
+that found the band, r_coil_sky_10, x_w3p300 and t2_w3p355.
 
 .. list-table::
    :header-rows: 1
@@ -325,6 +326,9 @@ SG13G2 adds the 2:2 T-coil at S 5 um and D_in 200 um with W of 29.9, 29.95,
    * - ``make coil_sweep`` at commit b2e4366
      - drc passes on 22 of 22 SKY130 cells and 25 of 25 SG13G2 cells. W 30
        and 30.005 um are refused on SG13G2.
+   * - ``make coil_sweep`` with the three coils of the draw added, on the
+       commit that added them
+     - drc passes on 25 of 25 SKY130 cells and 25 of 25 SG13G2 cells
    * - The same, SKY130 only, on a copy of commit ba38ea0 with
        ``domlay/coil.tcl`` of commit e27ac89
      - drc passes on 14 of 22 cells. W 3.25, 3.3, 3.35 and 3.4 um fail
@@ -354,7 +358,10 @@ benches and the coil bench, given no cells, looks for every gallery coil.
 The coil bench run by hand on that run's netlist with the cell named gave
 rdc_err_pct 0.83 for A to CT and 0.86 for CT to B (7.74 and 8.51 ohm in the
 netlist), and cap_err_pct 22.9 (135.2 fF in the netlist, 104.2 fF in the
-model). The three coil checks pass on it. The whole configuration, ``signoff
+model). With the model's Magic share, which the bench compares since commit
+40d0d7a, the error is 1.23 % (133.54 fF in the model, ``signoff run
+signoff/domlay_sky130.toml -D polarity=n --only pex,spec`` at commit
+b5e3f93). The three coil checks pass on it. The whole configuration, ``signoff
 run signoff/domlay_sky130.toml -D polarity=n`` at commit b2e4366, passed
 drc, lvs and pex on all 34 cells and the six faults, gave the same three
 figures for this coil, and ended SIGNOFF OPEN on the rows of

@@ -6,3 +6,8 @@ for {set step 0} {$step <= 10} {incr step} {
     cell sweep_3x4_w$name coil [list mode transformer np 3 ns 4 w $w s 2.0 din 120]
     cell sweep_t2x2_w$name coil [list mode tcoil np 2 ns 2 w $w s 4.03 din 90]
 }
+
+# the three coils of the parameter draw that found the band
+cell r_coil_sky_10 coil {mode tcoil np 4 ns 4 w 3.355 s 4.030 din 66.820}
+cell x_w3p300 coil {mode transformer np 3 ns 4 w 3.300 s 2.000 din 120}
+cell t2_w3p355 coil {mode tcoil np 2 ns 2 w 3.355 s 4.030 din 90}

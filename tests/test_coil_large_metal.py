@@ -145,7 +145,8 @@ foreach entry [domlay::gallery sky130 sweep] {
     accepted(result)
     points = [(kind, float(w), float(s)) for kind, w, s in map(str.split, result.stdout.splitlines())]
     widths = [round(3.0 + 0.05 * step, 2) for step in range(11)]
-    assert sorted(points) == sorted(("coil", w, s) for w in widths for s in (2.0, 4.03))
+    found = [("coil", w, s) for w in widths for s in (2.0, 4.03)] + [("coil", 3.355, 4.03), ("coil", 3.3, 2.0), ("coil", 3.355, 4.03)]
+    assert sorted(points) == sorted(found)
 
 
 def test_sg13g2_sweep_crosses_the_slit_width(tcl):
