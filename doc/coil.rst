@@ -326,8 +326,8 @@ that found the band, r_coil_sky_10, x_w3p300 and t2_w3p355.
    * - ``make coil_sweep`` at commit b2e4366
      - drc passes on 22 of 22 SKY130 cells and 25 of 25 SG13G2 cells. W 30
        and 30.005 um are refused on SG13G2.
-   * - ``make coil_sweep`` with the three coils of the draw added, on the
-       commit that added them
+   * - ``make coil_sweep`` at commit 6ce08a8, with the three coils of the
+       draw added
      - drc passes on 25 of 25 SKY130 cells and 25 of 25 SG13G2 cells
    * - The same, SKY130 only, on a copy of commit ba38ea0 with
        ``domlay/coil.tcl`` of commit e27ac89

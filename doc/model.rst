@@ -338,7 +338,7 @@ the difference between the cross-section solve and the sidewall rule on
 Manhattan edges. capacitance_f is the whole model, and the self-resonance
 takes it. The coil bench compares magic_capacitance_f with the extraction.
 
-.. list-table:: Small structures extracted by Magic against the model (``tests/test_coil_model.py``, passed in the test run at commit 5305db4)
+.. list-table:: Small structures extracted by Magic against the model (``tests/test_coil_model.py``, passed in the CI run at commit 467e831)
    :header-rows: 1
 
    * - Case
