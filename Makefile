@@ -90,7 +90,7 @@ trends: python $(foreach kit,$(KITS),build/$(kit)/rules.json)
 # The coil checks run on every coil of each kit's gallery, the LU.b check
 # of SG13G2 on every SG13G2 cell that draws transistors, and the wide-metal
 # spacing check on every SG13G2 cell.
-checks: $(foreach kit,$(KITS),build/$(kit)/layouts.done build/$(kit)/rules.json) python
+checks: $(foreach kit,$(KITS),build/$(kit)/layouts.done build/$(kit)/rules.json) python guard_rings
 	@echo "coil checks"
 	@time (status=0; for kit in $(KITS); do \
 	    for cell in $$(awk '$$1 == "cell" && $$3 == "coil" {print $$2}' gallery/$$kit.tcl); do \
@@ -112,6 +112,15 @@ checks: $(foreach kit,$(KITS),build/$(kit)/layouts.done build/$(kit)/rules.json)
 	done; exit $$status)
 	@echo "FastCap2 checks"
 	@time (status=0; $(foreach kit,$(KITS),$(call fastcap_run,$(kit),$(FASTCAP_$(kit)))) exit $$status)
+
+# the guard ring check on every cell of each kit's gallery
+guard_rings: $(foreach kit,$(KITS),build/$(kit)/layouts.done build/$(kit)/rules.json) python
+	@echo "guard ring checks"
+	@time (status=0; for kit in $(KITS); do \
+	    cells=$$(awk '$$1 == "cell" {print "build/'$$kit'/" $$2 ".gds"}' gallery/$$kit.tcl); \
+	    test -n "$$cells" || { echo "gallery/$$kit.tcl lists no cell"; exit 1; }; \
+	    $(PYTHON) checks/guard_ring.py build/$$kit/rules.json $$cells || status=1; \
+	done; exit $$status)
 
 # The field solver check holds the model's capacitance to FastCap2 on one
 # transformer and one T-coil of each kit in the checks, and on every coil of
@@ -161,4 +170,4 @@ test: all unit trends checks signoff
 clean:
 	rm -rf build
 
-.PHONY: all python unit trends checks fastcap coil_sweep signoff test clean
+.PHONY: all python unit trends checks guard_rings fastcap coil_sweep signoff test clean

@@ -21,6 +21,22 @@ key layer.m1 metal1
 key layer.via1 via1
 key layer.m2 metal2
 
+# GDS layers that the guard ring check reads, from the cifoutput section of
+# the kit's Magic technology file. Diffusion and tap are both Activ, and the
+# check tells them apart by the gates on them. Magic writes the body of a
+# poly resistor (rppd, rhigh, rsil) as PolyRes without GatPoly, which it
+# writes only at the two ends, and the kit's KLayout LVS deck builds each of
+# these resistors from PolyRes. The wiring is Metal1 over the contacts.
+key check.diff_gds 1/0
+key check.tap_gds 1/0
+key check.poly_gds 5/0
+key check.nwell_gds 31/0
+key check.psd_gds 14/0
+key check.contact_gds 6/0
+key check.wiring_gds 8/0
+key check.resistor_gds {128/0}
+key check.mim_gds {36/0}
+
 # devices
 key mos.n.model sg13_lv_nmos
 key mos.p.model sg13_lv_pmos

@@ -15,6 +15,22 @@ key layer.m1 metal1
 key layer.via1 m2contact
 key layer.m2 metal2
 
+# GDS layers that the guard ring check reads, from the cifoutput section of
+# the sky130A Magic technology file. Magic writes the poly.res marker over
+# the body of every poly resistor, xhrpoly, uhrpoly and the generic one, and
+# the kit's KLayout LVS deck finds each of them as poly under that marker.
+# The wiring is the local interconnect over the contacts, and the MIM
+# layers are capm and capm2.
+key check.diff_gds 65/20
+key check.tap_gds 65/44
+key check.poly_gds 66/20
+key check.nwell_gds 64/20
+key check.psd_gds 94/20
+key check.contact_gds 66/44
+key check.wiring_gds 67/20
+key check.resistor_gds {66/13}
+key check.mim_gds {89/44 97/44}
+
 # devices
 key mos.n.model sky130_fd_pr__nfet_01v8
 key mos.p.model sky130_fd_pr__pfet_01v8
