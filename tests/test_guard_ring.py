@@ -367,12 +367,18 @@ def test_no_cell_is_a_usage_error(tables):
 
 # Devices that Magic paints from its own types, in grid steps, inside and
 # beside a ring that domlay::guard draws, as the resistor and capacitor
-# arrays will place them.
+# arrays will place them. On SKY130 Magic's xhrpoly is res_high_po and its
+# uhrpoly res_xhigh_po.
 DEVICES = {
-    "sky130": {"resistor": [("xhrpoly", 0, 0, 70, 400), ("xpc", 0, -400, 70, 0), ("xpc", 0, 400, 70, 800)],
-               "mim": [("mimcap", 0, 0, 400, 400)]},
-    "sg13g2": {"resistor": [("pres", 0, 0, 100, 400), ("poly", 0, -100, 100, 0), ("poly", 0, 400, 100, 500)],
-               "mim": [("mimcap", 0, 0, 400, 400)]},
+    "sky130": {
+        "res_high_po": ("poly resistor body", [("xhrpoly", 0, 0, 70, 400), ("xpc", 0, -400, 70, 0), ("xpc", 0, 400, 70, 800)]),
+        "res_xhigh_po": ("poly resistor body", [("uhrpoly", 0, 0, 70, 400), ("xpc", 0, -400, 70, 0), ("xpc", 0, 400, 70, 800)]),
+        "cap_mim_m3_1": ("MIM capacitor", [("mimcap", 0, 0, 400, 400)]),
+    },
+    "sg13g2": {
+        "rppd": ("poly resistor body", [("pres", 0, 0, 100, 400), ("poly", 0, -100, 100, 0), ("poly", 0, 400, 100, 500)]),
+        "cap_cmim": ("MIM capacitor", [("mimcap", 0, 0, 400, 400)]),
+    },
 }
 
 
@@ -399,14 +405,14 @@ quit -noprompt
 @pytest.mark.parametrize("kit", KITS)
 def test_devices_that_magic_writes(tables, tmp_path, kit):
     draws = []
-    for device, parts in DEVICES[kit].items():
+    for device, (_, parts) in DEVICES[kit].items():
         for place, offset in (("inside", 0), ("outside", 1200)):
             painted = " ".join(f"{{{layer} {x1 + offset} {y1} {x2 + offset} {y2}}}" for layer, x1, y1, x2, y2 in parts)
             draws.append(f"""set ring [domlay::guard::geometry {{type n}} {{-200 -600 600 1100}}]
 domlay::paint::cell {device}_{place} [dict create shapes [concat [dict get $ring shapes] [list {painted}]] labels {{}} ports {{}}]
 gds write {tmp_path}/{device}_{place}.gds""")
     magic(kit, tmp_path, draws)
-    for device, noun in (("resistor", "poly resistor body"), ("mim", "MIM capacitor")):
+    for device, (noun, _) in DEVICES[kit].items():
         passed(run(tables[kit], tmp_path / f"{device}_inside.gds"), f"{device}_inside", f"1 {noun}, each in")
         failed(run(tables[kit], tmp_path / f"{device}_outside.gds"), f"{device}_outside",
                f"1 {noun} in no closed p-substrate tie ring")
