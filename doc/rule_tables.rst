@@ -25,6 +25,10 @@ table can't run commands.
    * - layers
      - ``layer.poly``, ``layer.polycontact``, ``layer.li``, ``layer.m1``,
        ``layer.via1``, ``layer.m2``
+   * - check
+     - ``check.*_gds``: the GDS layers that the guard ring check reads
+       (``doc/guard.rst``), one layer each except ``check.resistor_gds``
+       and ``check.mim_gds``, which list every layer of their kind
    * - devices
      - ``mos.n.*`` and ``mos.p.*``: model, diffusion, contact, tap, tap
        contact and well layers, least W and L, poly contact spacing to

@@ -28,7 +28,7 @@ On a fresh machine the first two commands do all the set-up.
 | Command | What it does |
 |---|---|
 | `make` | Builds every layout (GDS) and schematic of the gallery of each kit into `build/`, the project's own extraction of each SG13G2 coil and each kit's rule table as JSON, and installs the Python packages and the model builder into `build/python` |
-| `make test` | Builds, runs the unit tests, prints the trend report (`doc/trends.rst`), runs the coil checks, the SG13G2 LU.b and wide-metal spacing checks and the FastCap2 check of four coils of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
+| `make test` | Builds, runs the unit tests, prints the trend report (`doc/trends.rst`), runs the guard ring check of every gallery cell (`make guard_rings`), the coil checks, the SG13G2 LU.b and wide-metal spacing checks and the FastCap2 check of four coils of `checks/`, then `signoff run` on every configuration in `signoff/`, whole |
 | `make fastcap` | Holds the coil model's capacitance to FastCap2 on every gallery coil of both kits (`doc/model.rst`) |
 
 `make coil_sweep` draws coils across the widths at which the kits' decks change their rules for the coil metals and runs signoff's drc on them, as `doc/coil.rst` describes. It is not part of `make test`.
@@ -38,7 +38,7 @@ On a fresh machine the first two commands do all the set-up.
 | Package | Use |
 |---|---|
 | fastcap2 | Solves the coil's capacitance with FastCap2's multipole method in the field solver check |
-| klayout | Reads the GDS in the coil, LU.b and wide-metal spacing checks and their tests, adds the inductor layers to the SG13G2 coils and cuts their leads for extraction, and counts the SKY130 coils' via cuts for the coil bench |
+| klayout | Reads the GDS in the guard ring, coil, LU.b and wide-metal spacing checks and their tests, adds the inductor layers to the SG13G2 coils and cuts their leads for extraction, and counts the SKY130 coils' via cuts for the coil bench |
 | numpy | Computes the coil model builder's sums and integrals, and measures width and gap across the coil's diagonal edges in the coil geometry test |
 | packaging | Reads the requirements of each pinned package in the package list test, and is needed by pytest |
 | pytest | Runs the tests |
