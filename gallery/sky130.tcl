@@ -33,3 +33,5 @@ cell ccpair_n_two_rows ccpair {type n w 4.0 l 2.0 fingers 8 rows 2 dummies 2}
 cell ccpair_p_two_rows ccpair {type p w 4.0 l 2.0 fingers 8 rows 2 dummies 2}
 cell ccpair_n_min ccpair {type n w 0.42 l 0.15 fingers 4 rows 1 dummies 1}
 cell mirror_n_1x3_bus_4p0 mirror {type n w 1.0 l 0.15 ratio 3 dummies 1 bus 4.0}
+cell carray_1x1 caparray {w 12.0 l 12.0 groups {4 4} rows 2 dummies 1}
+cell carray_1x2 caparray {w 12.0 l 12.0 groups {2 4} rows 2 dummies 1}

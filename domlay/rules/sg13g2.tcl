@@ -208,3 +208,53 @@ key coil.underpass_large_width ""
 # fraction of a grid step wider than W. The slits would also make the LVS
 # deck measure the coil's spacing across them, so the generator draws none.
 key coil.slit_width 30000 Slt.c.TM1+Slt.c.TM2
+
+# Capacitor arrays. The MIM capacitor is mimcap over a Metal5 bottom plate,
+# its top plate contacted by mimcc (Vmim) up to TopMetal1, from the types,
+# drc and extract sections of the kit's Magic technology files, the kit's
+# KLayout decks and the IHP SG13G2 Layout Rules. The model's subcircuit
+# takes w and l in metres, top plate first. Top plates are joined on
+# TopMetal2 buses through TopVia2, bottom plates on Metal4 buses through
+# Via4, and a dummy's top is shorted to its bottom through TopVia1. The
+# dummies' Metal4 bus descends to the guard ring's Metal1 through the vias
+# of the descent list, each with its size and the enclosure by the metals
+# above and below it. PWell:block (Magic's pblock) is never drawn, because
+# over a MIM it makes the KLayout LVS deck and Magic extract cap_rfcmim.
+key mim.name cap_cmim
+key mim.model cap_cmim
+key mim.size_suffix u
+key mim.layer mimcap
+key mim.contact mimcc
+key mim.bottom metal5
+key mim.top metal6
+key mim.top_bus metal7
+key mim.bottom_bus metal4
+key mim.top_via via6
+key mim.bottom_via via4
+key mim.short_via via5
+key mim.descent {{via3 metal3 200 45} {via2 metal2 200 45} {via1 metal1 200 45}} Vn.a+2*Mn.c+Vn.c1
+key mim.min_width 1140 MIM.a
+key mim.max_width ""
+key mim.min_area 1300000 MIM.f
+key mim.max_area 5625000000 MIM.g
+key mim.max_aspect ""
+key mim.bottom_enclosure 600 MIM.c
+# Magic's mimcc is drawn with the MIM.d enclosure of its cuts, so it covers
+# the whole mimcap. TopMetal1 covers the plate, because MIM.e keeps other
+# TopMetal1 edges 0.6 um from the MIM.
+key mim.contact_enclosure 0
+key mim.top_enclosure 600 MIM.e
+key mim.space 2840 TM1.b+2*MIM.e
+key mim.short_space 600 MIM.c+MIM.d+M5.b
+key mim.top_space 1640 TM1.b
+key mim.top_via_size 1900 TV2.a+2*TV2.c
+key mim.top_via_enclosure 0 TV2.d-TV2.c
+key mim.top_bus_width 2000 TM2.a
+key mim.top_bus_space 2000 TM2.b
+key mim.bottom_via_size 200 V4.a+2*Mn.c
+key mim.bottom_via_enclosure 45 Mn.c1-Mn.c
+key mim.bottom_bus_width 500
+key mim.bottom_bus_space 240 Mn.e
+key mim.bottom_space 240 Mn.e
+key mim.short_via_size 620 TV1.a+2*TV1.c
+key mim.short_via_enclosure 320 TV1.d-TV1.c

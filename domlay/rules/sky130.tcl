@@ -178,3 +178,50 @@ key coil.underpass_large_width 3005 met4.5a
 
 # metal4 and metal5 need no slits
 key coil.slit_width ""
+
+# Capacitor arrays. The MIM capacitor is mimcap over a metal3 bottom plate,
+# its top plate contacted by mimcc up to metal4, from the types, drc and
+# extract sections of the sky130A Magic technology file and the kit's
+# KLayout deck. The model's subcircuit takes w and l in um, top plate first.
+# Top plates are joined on metal5 buses through via4, bottom plates on
+# metal2 buses through via2, and a dummy's top is shorted to its bottom
+# through via3. The dummies' metal2 bus descends to the guard ring's
+# metal1 through the vias of the descent list, each with its size and the
+# enclosure by the metals above and below it.
+key mim.name cap_mim_m3_1
+key mim.model sky130_fd_pr__cap_mim_m3_1
+key mim.size_suffix ""
+key mim.layer mimcap
+key mim.contact mimcc
+key mim.bottom metal3
+key mim.top metal4
+key mim.top_bus metal5
+key mim.bottom_bus metal2
+key mim.top_via via4
+key mim.bottom_via via2
+key mim.short_via via3
+key mim.descent {{via1 metal1 260 30}} via.1a+2*via.4a+via.5a
+key mim.min_width 1000 capm.1
+key mim.max_width 20000 capm.6
+key mim.min_area ""
+key mim.max_area ""
+key mim.max_aspect ""
+key mim.bottom_enclosure 140 capm.3
+key mim.contact_enclosure 80 capm.4-via3.4
+key mim.top_enclosure 0
+# Bottom plates of two units keep 1.2 um (capm.2b), and so a mimcap keeps
+# 1.34 um from the next unit's metal3, which Magic's full rules ask.
+key mim.space 1480 capm.2b+2*capm.3
+key mim.short_space 0 capm.5-capm.3
+key mim.top_space 400 met4.5b
+key mim.top_via_size 1180 via4.1+2*via4.4
+key mim.top_via_enclosure 120 met5.3-via4.4
+key mim.top_bus_width 1600 met5.1
+key mim.top_bus_space 1600 met5.2
+key mim.bottom_via_size 280 via2.1a+2*via2.4
+key mim.bottom_via_enclosure 45 via2.4a-via2.4
+key mim.bottom_bus_width 500
+key mim.bottom_bus_space 140 met2.2
+key mim.bottom_space 300 met3.2
+key mim.short_via_size 320 via3.1+2*via3.4
+key mim.short_via_enclosure 30 via3.5-via3.4
