@@ -1,5 +1,7 @@
 import collections
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -258,3 +260,19 @@ def test_guard_ring_is_a_substrate_tie(tcl):
     assert [shape for shape in found if shape[0] == "psubdiff"]
     assert not [shape for shape in found if shape[0] in ("nsubdiff", "nwell")]
     refused(tcl("domlay::use sky130; domlay::caparray::check {guard 0.2}"), "guard", "width 0.2")
+
+
+def test_guard_ring_removed_fault_takes_the_ring_away(tmp_path):
+    copy = tmp_path / "domlay"
+    shutil.copytree(ROOT / "domlay", copy)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "guard_ring_removed.patch")],
+                   cwd=tmp_path, check=True)
+    script = f"""source {copy / 'domlay.tcl'}
+domlay::use sky130
+foreach shape [dict get [domlay::caparray::geometry {{groups {{4 4}} rows 2}}] shapes] {{ puts [lindex $shape 0] }}"""
+    path = tmp_path / "run.tcl"
+    path.write_text(script)
+    result = subprocess.run(["tclsh", str(path)], capture_output=True, text=True, timeout=60)
+    accepted(result)
+    layers = set(result.stdout.split())
+    assert "mimcap" in layers and "psubdiff" not in layers and "psubdiffcont" not in layers
