@@ -110,6 +110,10 @@ Kits
    * - Coil width that needs slits (``coil.slit_width``, um)
      - none
      - 30 (Slt.c.TM1 and Slt.c.TM2)
+   * - MIM capacitor of the capacitor arrays (``mim.name``, ``mim.model``)
+     - cap_mim_m3_1, sky130_fd_pr__cap_mim_m3_1, on metal3 with its top on
+       metal4
+     - cap_cmim, on Metal5 with its top on TopMetal1
 
 SG13G2 has no local interconnect, and its contacts land on Metal1. Its table
 gives metal1 as ``layer.li`` and stacks that hold only metal1, so the
