@@ -249,7 +249,6 @@ proc domlay::caparray::geometry {parameters} {
         }
     }
     set array_right [expr {($columns - 1) * $pitch_x + $plate_width}]
-    set top_left [tcl::mathfunc::min {*}[lmap span [dict get $reach top] {lindex $span 0}]]
     set top_right [tcl::mathfunc::max {*}[lmap span [dict get $reach top] {lindex $span 1}]]
     set bottom_left [tcl::mathfunc::min {*}[lmap span [dict get $reach bottom] {lindex $span 0}]]
 
@@ -325,7 +324,6 @@ proc domlay::caparray::descent {x y} {
         lassign $step via lower size enclosure
         set size [expr {$size / $grid}]
         set enclosure [expr {$enclosure / $grid}]
-        set half [expr {$size / 2 + $enclosure}]
         set width [expr {$size + 2 * $enclosure}]
         set vx1 [expr {$x + $enclosure}]
         set vy1 [expr {$y - $size / 2}]
