@@ -242,7 +242,7 @@ Figures
 The figures below are from ``signoff run signoff/domlay_sky130.toml -D
 polarity=n --only drc,lvs,pex,spec`` and ``signoff run
 signoff/domlay_sg13g2.toml -D polarity=n --only drc,lvs,pex,spec`` at commit
-a412169 on 2026-12-25. Both cells pass drc, lvs and pex on both kits. The
+83a12c1 on 2026-12-25. Both cells pass drc, lvs and pex on both kits. The
 verdict of both runs is FAIL only because the locked pending list still
 holds the carray_ratio row, under which nothing fails now. The resistor
 array's rows stay open on their pending rows, and so do the SG13G2
