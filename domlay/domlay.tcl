@@ -146,7 +146,7 @@ proc domlay::format_um {steps} {
     return [string trimright [string trimright [format %.4f [um $steps]] 0] .]
 }
 
-foreach part {geometry netlist mos guard mirror ccpair coil paint} {
+foreach part {geometry netlist mos guard mirror ccpair resarray coil paint} {
     source [file join $domlay::root $part.tcl]
 }
 unset part

@@ -33,3 +33,6 @@ cell ccpair_n_two_rows ccpair {type n w 4.0 l 2.0 fingers 8 rows 2 dummies 2}
 cell ccpair_p_two_rows ccpair {type p w 4.0 l 2.0 fingers 8 rows 2 dummies 2}
 cell ccpair_n_min ccpair {type n w 0.42 l 0.15 fingers 4 rows 1 dummies 1}
 cell mirror_n_1x3_bus_4p0 mirror {type n w 1.0 l 0.15 ratio 3 dummies 1 bus 4.0}
+cell rarray_1x1 resarray {model res_xhigh_po w 5.73 l 3.2 groups {2 2} connect series}
+cell rarray_1x4 resarray {model res_xhigh_po w 5.73 l 3.2 groups {1 4} connect series}
+cell rarray_4x1_parallel resarray {model res_xhigh_po w 5.73 l 3.2 groups {1 4} connect {series parallel}}

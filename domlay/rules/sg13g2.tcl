@@ -102,6 +102,47 @@ key m2.min_area 144000 Mn.d
 key well.tap_enclosure 240 NW.e
 key tap.diff_space 210 Act.b
 
+# Resistor arrays. Each entry of res.entries is a poly resistor of the kit
+# under the name that the generator's model parameter takes: its model, or
+# a model for each width where the kit has only those, the Magic types of
+# its body, its ends and the contact in each end, and the stack from that
+# contact to metal1. Magic's salicide block ends with the body, so the
+# contact row keeps Rppd.c's 0.2 um, no more and no less, from the body,
+# and the cuts are squares (CntB.h1). The ring's tap keeps the EXTBlock that Magic
+# grows 0.18 um around the poly 0.31 um from its pSD, which reaches 0.03 um
+# past the tap. Sheet and end resistance are those of the kit's typical
+# models in mohm, with the end resistance of both ends as c0 + c1/w + c2/w2
+# for w in um, for the hand check of the resistor bench. Magic writes no
+# EXTBlock, so domlay/resblock.py adds it to the GDS around the poly of
+# every resistor that the marker shows, closing gaps narrower than EXTB.b.
+key res.prefix X
+key res.size_suffix u
+key res.entries pplus
+key res.default rppd
+key res.pplus.name rppd
+key res.pplus.model rppd
+key res.pplus.width_models ""
+key res.pplus.layer pres
+key res.pplus.w_min 500 Rppd.a
+key res.pplus.l_min 500 Rppd.e
+key res.pplus.length_delta 0
+key res.pplus.end_layer poly
+key res.pplus.end_length 430 Rppd.c+Cnt.a+Cnt.d
+key res.pplus.contact polycont
+key res.pplus.contact_space 200 Rppd.c
+key res.pplus.contact_length 160 Cnt.a
+key res.pplus.contact_inset 70 Cnt.d
+key res.pplus.stack {{metal1 50 50}} M1.c1
+key res.pplus.space 420 Sal.b
+key res.pplus.tap_space 520 Rppd.d+EXTB.c
+key res.pplus.marker_gds 128/0
+key res.pplus.poly_gds 5/0
+key res.pplus.block_gds 111/0
+key res.pplus.block_enclosure 180 Rppd.d
+key res.pplus.block_space 310 EXTB.b
+key res.pplus.sheet_mohm 260000
+key res.pplus.end_mohm {0 70000 0}
+
 # Widths that the generators take when a cell gives none. The bus is the
 # widest metal1 below the wide-metal width of M1.e, and the guard ring is
 # the least ring.

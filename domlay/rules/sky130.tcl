@@ -89,6 +89,44 @@ key m2.min_area 67600 met2.6
 key well.tap_enclosure 180 diff/tap.10
 key tap.diff_space 270 diff/tap.3
 
+# Resistor arrays. Each entry of res.entries is a poly resistor of the kit
+# under the name that the generator's model parameter takes: its model, or
+# a model for each width where the kit has only those, the Magic types of
+# its body, its ends and the contact in each end, and the stack from that
+# contact to metal1. The xpc end is its own contact and carries locali.
+# Magic extracts a res_xhigh_po 0.16 um longer than its drawn body, the
+# length delta here. Sheet and end resistance are those of the kit's typical
+# models in mohm, with the end resistance of both ends as c0 + c1/w + c2/w2
+# for w in um, for the hand check of the resistor bench. Magic writes
+# every layer of this resistor, so the implant block keys are empty.
+key res.prefix X
+key res.size_suffix ""
+key res.entries pplus
+key res.default res_xhigh_po
+key res.pplus.name res_xhigh_po
+key res.pplus.model ""
+key res.pplus.width_models {350 sky130_fd_pr__res_xhigh_po_0p35 690 sky130_fd_pr__res_xhigh_po_0p69 1410 sky130_fd_pr__res_xhigh_po_1p41 2850 sky130_fd_pr__res_xhigh_po_2p85 5730 sky130_fd_pr__res_xhigh_po_5p73} {the widths of the res_xhigh_po models}
+key res.pplus.layer uhrpoly
+key res.pplus.w_min 350 {P+ poly.1a}
+key res.pplus.l_min 500 {the least l of the kit's res_xhigh_po device}
+key res.pplus.length_delta 160
+key res.pplus.end_layer xpc
+key res.pplus.end_length 2160 licon.1c+li.5
+key res.pplus.contact xpc
+key res.pplus.contact_space 0
+key res.pplus.contact_length 2160 licon.1c+li.5
+key res.pplus.contact_inset 0
+key res.pplus.stack {{viali 0 0} {metal1 30 60}} met1.4+met1.5
+key res.pplus.space 480 poly.9
+key res.pplus.tap_space 480 poly.9
+key res.pplus.marker_gds 66/13
+key res.pplus.poly_gds 66/20
+key res.pplus.block_gds ""
+key res.pplus.block_enclosure ""
+key res.pplus.block_space ""
+key res.pplus.sheet_mohm 2000000
+key res.pplus.end_mohm {20576 331730 -46620}
+
 # Widths that the generators take when a cell gives none. The guard ring is
 # the least ring, and the bus is wider than a via1 with its metal2 enclosure.
 key default.bus 500
