@@ -30,8 +30,10 @@ build/%/rules.json: domlay/rules/%.tcl domlay/domlay.tcl domlay/build.tcl
 	@tclsh domlay/build.tcl table $* build/$* > /dev/null
 
 # Magic writes no inductor layers of SG13G2 but its own marker, so the coils'
-# markers, pins and texts are added to the GDS from the geometry record.
-build/%/layouts.done: gallery/%.tcl $(SOURCES) domlay/inductor.py | python
+# markers, pins and texts are added to the GDS from the geometry record. It
+# writes no EXTBlock over an rppd either, which resblock.py adds to every
+# resistor array from the rule table.
+build/%/layouts.done: gallery/%.tcl $(SOURCES) domlay/inductor.py domlay/resblock.py build/%/rules.json | python
 	@test -f $(MAGICRC_$*) || (echo "no Magic start-up file for $* under PDK_ROOT=$(PDK_ROOT)"; exit 1)
 	@mkdir -p build/$*
 	@echo "layouts $*"
@@ -40,6 +42,9 @@ build/%/layouts.done: gallery/%.tcl $(SOURCES) domlay/inductor.py | python
 	@grep -q "^built " build/$*/magic.log || (cat build/$*/magic.log; exit 1)
 	@for cell in $$(awk '$$1 == "cell" && $$3 == "coil" {print $$2}' gallery/$*.tcl); do \
 	    $(PYTHON) domlay/inductor.py build/$*/$$cell.gds build/$*/$$cell.json || exit 1; \
+	done
+	@for cell in $$(awk '$$1 == "cell" && $$3 == "resarray" {print $$2}' gallery/$*.tcl); do \
+	    $(PYTHON) domlay/resblock.py build/$*/$$cell.gds build/$*/rules.json || exit 1; \
 	done
 	@touch $@
 

@@ -31,6 +31,6 @@ cell tcoil_3x3_w4 coil {mode tcoil np 3 ns 3 w 4.0 s 3.0 din 80}
 cell coil_2x2 coil {mode transformer np 2 ns 2 w 2.0 s 2.0 din 40}
 cell coil_2x3 coil {mode transformer np 2 ns 3 w 2.0 s 2.0 din 40}
 cell tcoil_2x2_w6 coil {mode tcoil np 2 ns 2 w 6.0 s 5.0 din 100}
-cell rarray_1x1 resarray {model rppd w 2.0 l 9.0 groups {2 2} connect series}
-cell rarray_1x4 resarray {model rppd w 2.0 l 9.0 groups {1 4} connect series}
-cell rarray_4x1_parallel resarray {model rppd w 2.0 l 9.0 groups {1 4} connect {series parallel}}
+cell rarray_1x1 resarray {model rppd w 4.0 l 18.0 groups {2 2} connect series}
+cell rarray_1x4 resarray {model rppd w 4.0 l 18.0 groups {1 4} connect series}
+cell rarray_4x1_parallel resarray {model rppd w 4.0 l 18.0 groups {1 4} connect {series parallel}}

@@ -3,7 +3,7 @@ import pytest
 from conftest import ROOT, accepted, refused
 
 KITS = ["sky130", "sg13g2"]
-GENERATORS = ["mos", "guard", "mirror", "ccpair", "coil"]
+GENERATORS = ["mos", "guard", "mirror", "ccpair", "resarray", "coil"]
 ROWS = ["mos", "mirror", "ccpair"]
 
 def cases(generators):
