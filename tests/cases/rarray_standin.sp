@@ -3,6 +3,8 @@
 * 2010 / 2000 = 1.005 (+0.5 %) for rarray_1x1, 4010 / (4 x 1000) = 1.0025
 * (+0.25 %) for rarray_1x4, and (996 / 4) / (0.25 x 1000) = 0.996 (-0.4 %)
 * for rarray_4x1_parallel
+.param vdd=1.8
+
 .subckt rarray_1x1 A T1 B SUB
 r1 A n1 1000
 r2 n1 T1 1000
