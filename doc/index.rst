@@ -12,6 +12,7 @@ schematic from the same parameters.
    guard
    mirror
    ccpair
+   resarray
    coil
    model
    trends
