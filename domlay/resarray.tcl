@@ -258,8 +258,8 @@ proc domlay::resarray::geometry {parameters} {
     set index 0
     foreach unit $units {
         lassign $unit group top bottom
-        lassign [lindex $pads $index 0] bx1 - bx2 by2
-        lassign [lindex $pads $index 1] tx1 ty1 tx2 -
+        lassign [lindex $pads $index 0] - - - by2
+        lassign [lindex $pads $index 1] - ty1 - -
         set centre [expr {$index * $pitch + $width / 2}]
         set rx1 [expr {$centre - $riser / 2}]
         set rx2 [expr {$rx1 + $riser}]
