@@ -17,8 +17,8 @@ whose pairs are least placed so far, relative to its own count, and the
 units left over from odd counts take the middle. Groups of 1 and 4 units
 give ``2 2 1 2 2``, groups of 2 and 2 give ``1 2 2 1``, and groups of 3 and
 2 give ``1 2 1 2 1``. Only one group can have an odd count for the centroids
-to meet exactly. With more, the odd units sit side by side in the middle and
-their centroids lie up to half the pitch of the middle run apart.
+to meet exactly. With more, the odd units sit side by side in the middle in
+group order, and the centroids of those groups move off the middle.
 
 A series group runs along the row from its leftmost unit to its rightmost,
 and turns at every unit, so that each node inside the group joins two ends
@@ -162,7 +162,10 @@ resistor, so that the parallel array's second group (about 300 ohm) is near
 its low-range branch. On SKY130 the unit is res_xhigh_po at w 5.73 um and l
 3.2 um, 1194 ohm from the sheet and end resistance of the table. On SG13G2
 it is rppd at w 4.0 um and l 18.0 um, 1188 ohm by the table (1184 ohm from
-the model, which adds 12 nm to the width).
+the model, which adds 12 nm to the width). It has four times the area of a
+2.0 by 9.0 um unit of about the same resistance, because a trial with that
+unit (``signoff sim`` on the extracted netlists, with B at 0 V) missed the
+stretch mismatch row at -1.84 %.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +196,7 @@ Measurement
 
 ``benches/rarray.sp`` serves both kits, because the cell names are the same.
 It forces a DC current of 10 uA into A of each array and holds B at half the
-supply and SUB at 0 V. The ratio of an array is the voltage across group 2
+supply, near where a TIA's feedback resistor sits, and SUB at 0 V. The ratio of an array is the voltage across group 2
 over that across group 1, which is group 2's resistance over group 1's, and
 its error is that ratio over the drawn ratio, minus one, in percent. The
 deck prints the error's magnitude as ``ratio_err_pct`` once for each array,
