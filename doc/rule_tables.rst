@@ -45,6 +45,11 @@ table can't run commands.
        enclosure of the contact across and along a strap.
        ``stack.tap_row_space``: the space between two parallel contact rows
        of a tap, the larger spacing of the contact and its metal1 contact
+   * - resistor arrays
+     - ``res.entries`` (the resistors that the resistor array can draw),
+       ``res.default``, ``res.prefix`` and ``res.size_suffix``, and
+       ``res.ENTRY.*`` for each resistor, which the resistor array page
+       lists
    * - defaults
      - ``default.bus`` and ``default.guard``: the bus and guard ring widths
        that the finger row, mirror and pair take when a cell gives none, and
