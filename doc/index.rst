@@ -13,6 +13,7 @@ schematic from the same parameters.
    mirror
    ccpair
    caparray
+   resarray
    coil
    model
    trends

@@ -3,7 +3,7 @@ import pytest
 from conftest import ROOT, accepted, refused
 
 KITS = ["sky130", "sg13g2"]
-GENERATORS = ["mos", "guard", "mirror", "ccpair", "coil", "caparray"]
+GENERATORS = ["mos", "guard", "mirror", "ccpair", "resarray", "caparray", "coil"]
 ROWS = ["mos", "mirror", "ccpair"]
 
 def cases(generators):
