@@ -12,8 +12,8 @@ schematic from the same parameters.
    guard
    mirror
    ccpair
-   caparray
    resarray
+   caparray
    coil
    model
    trends
