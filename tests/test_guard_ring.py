@@ -423,7 +423,8 @@ def gallery(kit):
     for text in (ROOT / "gallery" / f"{kit}.tcl").read_text().splitlines():
         fields = text.split(maxsplit=3)
         if fields and fields[0] == "cell":
-            cells.append((fields[1], fields[2], fields[3].strip("{}")))
+            parameters = fields[3].strip()
+            cells.append((fields[1], fields[2], parameters[1:-1] if parameters.startswith("{") else parameters))
     return cells
 
 
