@@ -92,7 +92,7 @@ def joined(kit, a, b):
     return b[0] in joins.get(a[0], ()) or a[0] in joins.get(b[0], ())
 
 
-def nets(kit, found):
+def nets(kit, found, connected=joined):
     parent = list(range(len(found)))
 
     def root(index):
@@ -103,7 +103,7 @@ def nets(kit, found):
 
     for i, a in enumerate(found):
         for j in range(i + 1, len(found)):
-            if joined(kit, a, found[j]) and touching(a, found[j]):
+            if connected(kit, a, found[j]) and touching(a, found[j]):
                 parent[root(i)] = root(j)
     return [root(index) for index in range(len(found))]
 

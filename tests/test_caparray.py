@@ -5,7 +5,8 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, accepted, refused, shapes, touching
+from conftest import ROOT, accepted, refused, shapes
+from conftest import nets as shared_nets
 
 KITS = ["sky130", "sg13g2"]
 GALLERY = {"sky130": "w 12.0 l 12.0", "sg13g2": "w 14.0 l 14.0"}
@@ -47,28 +48,17 @@ def joined(kit, a, b):
 
 
 def nets(kit, found, labels):
-    parent = list(range(len(found)))
-
-    def root(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    for i, a in enumerate(found):
-        for j in range(i + 1, len(found)):
-            if joined(kit, a, found[j]) and (touching(a, found[j]) or overlapping(a, found[j])):
-                parent[root(i)] = root(j)
+    roots = shared_nets(kit, found, joined)
     names = {}
     for text, layer, *box in labels:
         for index, shape in enumerate(found):
             if shape[0] == layer and inside(box, shape[1:]):
-                assert names.get(root(index), text) == text, f"{text} shorted to {names[root(index)]}"
-                names[root(index)] = text
+                assert names.get(roots[index], text) == text, f"{text} shorted to {names[roots[index]]}"
+                names[roots[index]] = text
                 break
         else:
             raise AssertionError(f"label {text} lies on no {layer}")
-    return [names.get(root(index)) for index in range(len(found))]
+    return [names.get(root) for root in roots]
 
 
 def overlapping(a, b):
