@@ -243,10 +243,11 @@ The figures below are from ``signoff run signoff/domlay_sky130.toml -D
 polarity=n --only drc,lvs,pex,spec`` and ``signoff run
 signoff/domlay_sg13g2.toml -D polarity=n --only drc,lvs,pex,spec`` at commit
 83a12c1 on 2026-12-25. Both cells pass drc, lvs and pex on both kits. The
-verdict of both runs is FAIL only because the locked pending list still
-holds the carray_ratio row, under which nothing fails now. The resistor
-array's rows stay open on their pending rows, and so do the SG13G2
-transformers' lvs items.
+verdict of both runs was FAIL only because the pending list then still held
+the carray_ratio rows, under which nothing failed, and which have since
+been dropped. In CI at commit 9ca14a4, both kits and both polarity variants
+passed drc, lvs, pex and carray_ratio, and the carray_ratio_mc stretch row
+was met (SKY130 -0.099 to +0.144 %, SG13G2 -0.165 to +0.255 %).
 
 .. list-table::
    :header-rows: 1

@@ -221,8 +221,11 @@ The figures below are from ``signoff run signoff/domlay_sky130.toml -D
 polarity=n --only drc,lvs,pex,spec`` and the same for SG13G2, at commit
 c1b6eb6 on 2026-12-25, on the extracted netlists with parasitics = "c".
 drc, lvs and pex pass for the three arrays on both kits. Both runs ended
-FAIL because the pending rows of rarray_ratio have nothing failing under
-them any more. Every other row that failed is open on the pending list.
+FAIL only because the pending list then still held the rarray_ratio rows,
+under which nothing failed, and which have since been dropped. Every other
+row that failed is open on the pending list. In CI at commit 9ca14a4, both
+kits and both polarity variants passed drc, lvs, pex and rarray_ratio, with
+the same mismatch figures of the row as below.
 
 .. list-table:: Nominal ratio error magnitude (%), limit 0.2 %
    :header-rows: 1
