@@ -35,7 +35,7 @@ def add(gds, rules_path):
         if markers.is_empty():
             raise SystemExit(f"resblock.py: {gds} has no {rules[f'res.{entry}.name']} body on {rules[f'res.{entry}.marker_gds']}")
         # Magic writes the body on the marker alone and the ends on poly
-        poly = db.Region(cell.begin_shapes_rec(layer(layout, rules[f"res.{entry}.poly_gds"])))
+        poly = db.Region(cell.begin_shapes_rec(layer(layout, rules["check.poly_gds"])))
         bodies = (poly + markers).merged().interacting(markers)
         # a gap narrower than the least space is closed, as the grow and shrink of Magic's own block layers do
         region = bodies.sized(enclosure).sized(half).sized(-half)

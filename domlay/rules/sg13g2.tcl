@@ -152,7 +152,6 @@ key res.pplus.stack {{metal1 50 50}} M1.c1
 key res.pplus.space 420 Sal.b
 key res.pplus.tap_space 520 Rppd.d+EXTB.c
 key res.pplus.marker_gds 128/0
-key res.pplus.poly_gds 5/0
 key res.pplus.block_gds 111/0
 key res.pplus.block_enclosure 180 Rppd.d
 key res.pplus.block_space 310 EXTB.b

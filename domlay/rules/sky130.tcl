@@ -136,7 +136,6 @@ key res.pplus.stack {{viali 0 0} {metal1 30 60}} met1.4+met1.5
 key res.pplus.space 480 poly.9
 key res.pplus.tap_space 480 poly.9
 key res.pplus.marker_gds 66/13
-key res.pplus.poly_gds 66/20
 key res.pplus.block_gds ""
 key res.pplus.block_enclosure ""
 key res.pplus.block_space ""
