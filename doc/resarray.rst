@@ -24,18 +24,47 @@ A series group runs along the row from its leftmost unit to its rightmost,
 and turns at every unit, so that each node inside the group joins two ends
 on the same side of the row. A parallel group joins all its units from one
 side to the other. Each group starts on the side where the group before it
-ended. Every net of the units gets one horizontal metal2 track, above the
-row for the top ends and below it for the bottom ends, with the first track
-of each side nearest the row. Each unit rises from both pads on metal1
-through all the tracks of that side and meets its own track through one
-via1, so the metal1 of every unit is the same shape and only the height of
-its two vias differs. The dummies' risers run on to the ring, which ties
-both their ends to SUB. Every track is labelled with its net, and the ports
-are A, the taps, B and the ring's SUB.
+ended. Every net of the units gets one horizontal metal2 track, ``track``
+wide, above the row for the top ends and below it for the bottom ends, with
+the first track of each side nearest the row. Each unit rises from both
+pads on metal1, as wide as the pads, through all the tracks of that side,
+and meets its own track through a via1 array across the whole crossing. The
+metal1 of every unit is the same shape, and only the height of its two via
+arrays differs. The dummies' risers run on to the ring, which ties both
+their ends to SUB. Every track is labelled with its net at its middle, and
+the ports are A, the taps, B and the ring's SUB.
 
 The ring is ``domlay::guard`` of type n, the p-substrate tie, with the
 metal clearance of the other generators from the wiring, and the resistor's
 own space (``tap_space`` below) from the poly of the outer strips.
+
+Wiring resistance
+-----------------
+
+The ratio at the ports includes the wiring, so the wiring adds about the
+same resistance to every unit. Each unit has the same pads, risers and via
+arrays, so its ends differ only in the height of the track that they meet.
+A riser as wide as its pad makes that height matter little. One track
+further out adds 0.136 ohm to a riser on SKY130 and 0.090 ohm on SG13G2,
+about 0.01 % of a gallery unit. Every via array of a gallery array has the
+same number of cuts, 324 on SKY130 and 48 on SG13G2.
+
+What remains comes from the tracks, along which each group's current runs
+between its units. A series group's inner tracks are in series with it,
+and a parallel group's current spreads along both its tracks, so the
+group's resistance gains a few track sections. The track resistance
+between neighbouring units is the metal2 sheet resistance times the pitch
+over ``track``, 0.13 ohm for the gallery units of both kits. The error of a
+parallel group grows with this resistance over that of the group, so
+narrower tracks or units of lower resistance need a check of the ratio.
+
+The labels sit at the middle of each track, where the figures below hold.
+A connection at either end of the port tracks changes little. With the
+labels drawn at the left and then at the right end of every track, the
+largest error was 0.047 % on SKY130 and 0.044 % on SG13G2, in
+rarray_4x1_parallel at ff_cold, from ``signoff run
+signoff/domlay_KIT.toml --only drc,lvs,pex,spec`` on the layouts of commit
+MEND with only the label position changed.
 
 Kits
 ----
@@ -141,6 +170,10 @@ Parameters
    * - dummies
      - 1
      - Dummy units at each end, 0 or more
+   * - track
+     - 6.0 on SKY130, 3.0 on SG13G2 (``res.track``)
+     - Width of each metal2 track in um, at least a via1 with its metal
+       enclosure
    * - guard
      - 0.29 on SKY130, 0.30 on SG13G2 (``default.guard``)
      - Width of the guard ring in um
@@ -149,7 +182,8 @@ Parameters
 units or of a count that is not a whole number, a w or l below the kit's
 least value, a w that no width-specific model has, a connect word other
 than series or parallel, a connect list whose length is neither 1 nor that
-of the groups, an unknown model and a negative dummy count, and names the
+of the groups, an unknown model, a negative dummy count and a track
+narrower than a via1 with its metal enclosure, and names the
 parameter, the value, the rule and the kit. The schematic holds one
 subcircuit instance a unit, the dummies included, with w and l and SUB as
 the body terminal.
@@ -296,7 +330,7 @@ Special cases
 
 A series group of one unit and a parallel group of one unit are the same
 unit. A group of many units in parallel puts one track on each side across
-all of them.
+all of them, and its error grows with their length.
 
 The SKY130 mismatch row, a stretch row, can't be met with units of about
 1.2 kohm. The kit's res_xhigh_po model gives each unit a body mismatch of

@@ -53,7 +53,7 @@ table can't run commands.
      - ``res.entries`` (the resistors that the resistor array can draw),
        ``res.default``, ``res.prefix`` and ``res.size_suffix``, and
        ``res.ENTRY.*`` for each resistor, which the resistor array page
-       lists
+       lists, and ``res.track``, the width of the arrays' metal2 tracks
    * - defaults
      - ``default.bus`` and ``default.guard``: the bus and guard ring widths
        that the finger row, mirror and pair take when a cell gives none, and

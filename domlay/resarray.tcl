@@ -5,7 +5,7 @@ namespace eval domlay::resarray {}
 proc domlay::resarray::defaults {} {
     set model [domlay::rule res.default]
     return [list model $model w [domlay::um [least_width $model]] l 2.0 groups {1 1} connect series \
-                dummies 1 guard [domlay::um [domlay::steps default.guard]]]
+                dummies 1 track [domlay::um [domlay::steps res.track]] guard [domlay::um [domlay::steps default.guard]]]
 }
 
 # the table entry that holds a model
@@ -33,7 +33,7 @@ proc domlay::resarray::check {parameters} {
     set parameters [dict merge [defaults] $parameters]
     dict with parameters {}
     set key res.[entry $model]
-    foreach name {w l} {
+    foreach name {w l track} {
         if {![string is double -strict [set $name]]} {
             error "domlay::resarray: $name '[set $name]' is not a number"
         }
@@ -53,6 +53,11 @@ proc domlay::resarray::check {parameters} {
     if {[domlay::snap $l] * [domlay::rule grid.nm] < [domlay::rule $key.l_min]} {
         error "domlay::resarray: l $l um is below [expr {[domlay::rule $key.l_min] / 1000.0}] um\
                ([domlay::rulename $key.l_min] on $domlay::kit)"
+    }
+    set least [expr {[domlay::steps via1.size] + 2 * max([domlay::steps via1.m1_enclosure], [domlay::steps via1.m2_enclosure])}]
+    if {[domlay::snap $track] < $least} {
+        error "domlay::resarray: track $track um is below [domlay::um $least] um, a via1 with its metal enclosure\
+               ([domlay::rulename via1.size] and [domlay::rulename via1.m2_enclosure] on $domlay::kit)"
     }
     if {![llength $groups]} {
         error "domlay::resarray: groups '$groups' holds no group"
@@ -211,9 +216,10 @@ proc domlay::resarray::geometry {parameters} {
     set viasize [domlay::steps via1.size]
     set viam1 [domlay::steps via1.m1_enclosure]
     set viam2 [domlay::steps via1.m2_enclosure]
-    set bus [domlay::steps default.bus]
+    set track [domlay::snap $track]
     set riser [expr {$viasize + 2 * $viam1}]
-    set trackspace [domlay::metal_space m2 $bus]
+    set enclosure [expr {max($viam1, $viam2)}]
+    set trackspace [domlay::metal_space m2 $track]
 
     # strips
     set shapes {}
@@ -247,22 +253,21 @@ proc domlay::resarray::geometry {parameters} {
     set reach [dict create]
     foreach side {top bottom} {
         set count [llength [dict get $tracks $side]]
-        dict set reach $side [expr {$count * $bus + ($count - 1) * $trackspace}]
+        dict set reach $side [expr {$count * $track + ($count - 1) * $trackspace}]
     }
     set risertop [expr {$padtop + [dict get $reach top]}]
     set riserbottom [expr {$padbottom - [dict get $reach bottom]}]
 
-    # risers and vias, the same for every unit but the dummies
+    # Each riser is as wide as its pad and meets its own track through a via
+    # array across the whole crossing, so its resistance changes little with
+    # the track that it meets.
     set vias [dict create]
-    set labels {}
+    set spans [dict create]
     set index 0
     foreach unit $units {
         lassign $unit group top bottom
-        lassign [lindex $pads $index 0] - - - by2
+        lassign [lindex $pads $index 0] rx1 - rx2 by2
         lassign [lindex $pads $index 1] - ty1 - -
-        set centre [expr {$index * $pitch + $width / 2}]
-        set rx1 [expr {$centre - $riser / 2}]
-        set rx2 [expr {$rx1 + $riser}]
         incr index
         if {$group == 0} {
             continue
@@ -270,32 +275,35 @@ proc domlay::resarray::geometry {parameters} {
         lappend shapes [domlay::geometry::rect $m1 $rx1 $ty1 $rx2 $risertop] \
             [domlay::geometry::rect $m1 $rx1 $riserbottom $rx2 $by2]
         foreach side {top bottom} net [list $top $bottom] {
-            set track [lsearch -exact [dict get $tracks $side] $net]
-            set offset [expr {$track * ($bus + $trackspace)}]
+            set offset [expr {[lsearch -exact [dict get $tracks $side] $net] * ($track + $trackspace)}]
             if {$side eq "top"} {
                 set y1 [expr {$padtop + $offset}]
             } else {
-                set y1 [expr {$padbottom - $offset - $bus}]
+                set y1 [expr {$padbottom - $offset - $track}]
             }
-            set vy1 [expr {$y1 + ($bus - $viasize) / 2}]
-            set vx1 [expr {$rx1 + $viam1}]
-            lappend shapes [domlay::geometry::rect $via $vx1 $vy1 [expr {$vx1 + $viasize}] [expr {$vy1 + $viasize}]]
-            dict lappend vias $net [list $vx1 $y1]
+            lappend shapes [domlay::geometry::rect $via [expr {$rx1 + $enclosure}] [expr {$y1 + $enclosure}] \
+                                [expr {$rx2 - $enclosure}] [expr {$y1 + $track - $enclosure}]]
+            dict lappend spans $net $rx1 $rx2
+            dict set vias $net $y1
         }
     }
+
+    # each track labelled at its middle
+    set labels {}
     foreach net [dict keys $vias] {
-        set xs [lmap entry [dict get $vias $net] {lindex $entry 0}]
-        set y1 [lindex [dict get $vias $net] 0 1]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $viam2}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $viasize + $viam2}]
-        lassign [domlay::mos::track_span $x1 $x2 $bus] x1 x2
-        lappend shapes [domlay::geometry::rect $m2 $x1 $y1 $x2 [expr {$y1 + $bus}]]
-        lappend labels [domlay::geometry::label $net $m2 $x1 $y1 $x2 [expr {$y1 + $bus}]]
+        set y1 [dict get $vias $net]
+        set x1 [tcl::mathfunc::min {*}[dict get $spans $net]]
+        set x2 [tcl::mathfunc::max {*}[dict get $spans $net]]
+        lassign [domlay::mos::track_span $x1 $x2 $track] x1 x2
+        lappend shapes [domlay::geometry::rect $m2 $x1 $y1 $x2 [expr {$y1 + $track}]]
+        set middle [expr {($x1 + $x2) / 2}]
+        set height [expr {$y1 + $track / 2}]
+        lappend labels [domlay::geometry::label $net $m2 $middle $height $middle $height]
     }
 
     # The ring keeps the metal clearance from the wiring and the resistor's
     # own space from its poly, whichever is further on each side.
-    set widest [expr {max($bus, [lindex [lindex $pads 0 0] 2] - [lindex [lindex $pads 0 0] 0])}]
+    set widest [expr {max($track, [lindex [lindex $pads 0 0] 2] - [lindex [lindex $pads 0 0] 0])}]
     set clearance [domlay::guard::clearance $guard $widest]
     set wiring [domlay::geometry::grow [domlay::geometry::bbox $shapes [list $m1 $m2]] $clearance]
     set poly [domlay::geometry::grow $resistors [domlay::steps $key.tap_space]]

@@ -6,10 +6,9 @@ KITS = ["sky130", "sg13g2"]
 # the gallery unit of each kit
 UNIT = {"sky130": "model res_xhigh_po w 5.73 l 3.2", "sg13g2": "model rppd w 2.0 l 9.0"}
 BODY = {"sky130": "uhrpoly", "sg13g2": "pres"}
-# in 5 nm steps: poly.9 and Sal.b between strips, met1.2 and M1.b, met2.2 and Mn.b
+# in 5 nm steps: poly.9 and Sal.b between strips, met1.2 and M1.b
 STRIP_SPACE = {"sky130": 96, "sg13g2": 84}
 METAL1_SPACE = {"sky130": 28, "sg13g2": 36}
-METAL2_SPACE = {"sky130": 28, "sg13g2": 42}
 # Magic extracts a res_xhigh_po 0.16 um longer than its body
 BODY_LENGTH = {"sky130": 640 - 32, "sg13g2": 1800}
 
@@ -98,27 +97,58 @@ def test_units_are_identical_strips(tcl, kit, groups, connect):
     assert {shape[4] - shape[2] for shape in bodies} == {BODY_LENGTH[kit]}
 
 
-# Every unit has the same metal1 risers and two vias. The vias sit at its
-# own tracks, so only their heights differ.
+# Every unit rises from both pads on metal1 as wide as the pads, and meets
+# its own tracks through a via array across the riser. Only the heights of
+# the arrays differ from unit to unit.
 @pytest.mark.parametrize("kit", KITS)
-def test_every_unit_is_wired_alike(tcl, kit):
-    found = geometry(tcl, kit, f"{UNIT[kit]} groups {{1 4}} connect {{series parallel}}")
+@pytest.mark.parametrize("groups,connect", [("{1 4}", "{series parallel}"), ("{2 2}", "series")])
+def test_every_unit_is_wired_alike(tcl, kit, groups, connect):
+    found = geometry(tcl, kit, f"{UNIT[kit]} groups {groups} connect {connect}")
     pitch = found["pitch"]
-    body = [shape for shape in found["strips"][0] if shape[0] == BODY[kit]][0]
     via = {"sky130": "m2contact", "sg13g2": "via1"}[kit]
+    enclosure = {"sky130": 6, "sg13g2": 9}[kit]
     risers, vias = set(), set()
     for index, unit in enumerate(found["units"]):
         if unit[0] == 0:
             continue
-        x1, x2 = index * pitch + body[1], index * pitch + body[3]
+        pads = [shape for shape in found["strips"][index] if shape[0] == "metal1"]
+        x1, x2 = pads[0][1], pads[0][3]
+        assert {(pad[1], pad[3]) for pad in pads} == {(x1, x2)}
         own = [shape for shape in found["shapes"] if shape[0] in ("metal1", via)
                and x1 <= shape[1] and shape[3] <= x2 and shape not in found["strips"][index]]
-        risers.add(tuple(sorted((shape[1] - index * pitch, shape[2], shape[3] - index * pitch, shape[4])
-                                for shape in own if shape[0] == "metal1")))
+        metal = [shape for shape in own if shape[0] == "metal1"]
+        assert {(shape[1], shape[3]) for shape in metal} == {(x1, x2)}
+        risers.add(tuple(sorted((shape[2], shape[4]) for shape in metal)))
+        cuts = [shape for shape in own if shape[0] == via]
+        assert {(shape[1], shape[3]) for shape in cuts} == {(x1 + enclosure, x2 - enclosure)}
         vias.add(tuple(sorted((shape[1] - index * pitch, shape[3] - index * pitch, shape[4] - shape[2])
-                              for shape in own if shape[0] == via)))
+                              for shape in cuts)))
     assert len(risers) == 1 and len(next(iter(risers))) == 2
     assert len(vias) == 1 and len(next(iter(vias))) == 2
+
+
+# Each track is the table's track width, unless a cell gives its own, and
+# is labelled at its middle.
+@pytest.mark.parametrize("kit,track,steps", [("sky130", "", 1200), ("sg13g2", "", 600), ("sky130", "track 0.32", 64),
+                                             ("sg13g2", "track 1.0", 200)])
+def test_tracks_are_labelled_at_their_middle(tcl, kit, track, steps):
+    found = geometry(tcl, kit, f"{UNIT[kit]} groups {{1 2 3}} connect {{series parallel series}} {track}")
+    shapes = found["shapes"]
+    owner = nets(kit, shapes)
+    labelled = set()
+    for text, layer, x1, y1, x2, y2 in found["labels"]:
+        if text == "SUB":
+            continue
+        assert layer == "metal2" and (x1, y1) == (x2, y2), text
+        under = [index for index, shape in enumerate(shapes) if shape[0] == "metal2"
+                 and shape[1] <= x1 <= shape[3] and shape[2] <= y1 <= shape[4]]
+        assert len(under) == 1, text
+        shape = shapes[under[0]]
+        assert shape[4] - shape[2] == steps
+        assert abs((shape[1] + shape[3]) - 2 * x1) <= 1 and shape[2] + shape[4] == 2 * y1
+        labelled.add(owner[under[0]])
+    tracks = {owner[index] for index, shape in enumerate(shapes) if shape[0] == "metal2"}
+    assert tracks == labelled
 
 
 def label_nets(kit, found):
@@ -166,12 +196,13 @@ def test_every_port_is_labelled_on_metal(tcl, kit, groups, ports):
     label_nets(kit, found)
 
 
-@pytest.mark.parametrize("kit", KITS)
-def test_spacing_between_nets(tcl, kit):
-    found = geometry(tcl, kit, f"{UNIT[kit]} groups {{1 2 3}} connect {{series parallel series}}")
+@pytest.mark.parametrize("kit,track,metal2", [("sky130", "", 56), ("sg13g2", "", 48), ("sky130", "track 0.32", 28),
+                                              ("sg13g2", "track 0.29", 42)])
+def test_spacing_between_nets(tcl, kit, track, metal2):
+    found = geometry(tcl, kit, f"{UNIT[kit]} groups {{1 2 3}} connect {{series parallel series}} {track}")
     shapes = found["shapes"]
     assert least_space(kit, shapes, "metal1") >= METAL1_SPACE[kit]
-    assert least_space(kit, shapes, "metal2") >= METAL2_SPACE[kit]
+    assert least_space(kit, shapes, "metal2") >= metal2
     bodies = sorted((shape for shape in shapes if shape[0] == BODY[kit]), key=lambda shape: shape[1])
     assert {b[1] - a[3] for a, b in zip(bodies, bodies[1:])} == {STRIP_SPACE[kit]}
 
@@ -253,20 +284,23 @@ def test_netlist_joins_the_units_as_drawn(tcl, kit, groups, connect, ratios):
     ("sg13g2", "model res_xhigh_po", ["model 'res_xhigh_po'", "sg13g2", "rppd"]),
     ("sky130", "dummies -1", ["dummies '-1'"]),
     ("sg13g2", "guard 0.295", ["width 0.295", "Cnt.a", "sg13g2"]),
+    ("sky130", "track 0.315", ["track 0.315", "0.32 um", "via.1a+2*via.4a", "met2.5-met2.4", "sky130"]),
+    ("sg13g2", "track 0.285", ["track 0.285", "0.29 um", "V1.a+2*Mn.c", "Mn.c1-Mn.c", "sg13g2"]),
+    ("sky130", "track wide", ["track 'wide'", "not a number"]),
 ])
 def test_check_refuses_naming_value_rule_and_kit(tcl, kit, parameters, words):
     refused(tcl(f"domlay::use {kit}; domlay::resarray::check {{{parameters}}}"), *words)
 
 
-@pytest.mark.parametrize("kit,parameters", [("sky130", "w 0.35 l 0.5"), ("sg13g2", "w 0.5 l 0.5"),
+@pytest.mark.parametrize("kit,parameters", [("sky130", "w 0.35 l 0.5 track 0.32"), ("sg13g2", "w 0.5 l 0.5 track 0.29"),
                                             ("sky130", "w 5.73 l 3.2 groups {1 4} connect {series parallel}")])
 def test_check_accepts_the_least_unit(tcl, kit, parameters):
     accepted(tcl(f"domlay::use {kit}; domlay::resarray::check {{{parameters}}}"))
 
 
 def test_defaults_come_from_the_table(tcl):
-    for kit, model, width in [("sky130", "res_xhigh_po", "0.35"), ("sg13g2", "rppd", "0.5")]:
+    for kit, model, width, track in [("sky130", "res_xhigh_po", "0.35", "6.0"), ("sg13g2", "rppd", "0.5", "3.0")]:
         result = tcl(f"domlay::use {kit}; puts [dict get [domlay::resarray::defaults] model]; "
-                     f"puts [dict get [domlay::resarray::defaults] w]")
+                     f"puts [dict get [domlay::resarray::defaults] w]; puts [dict get [domlay::resarray::defaults] track]")
         accepted(result)
-        assert result.stdout.split() == [model, width]
+        assert result.stdout.split() == [model, width, track]

@@ -158,6 +158,13 @@ key res.pplus.block_space 310 EXTB.b
 key res.pplus.sheet_mohm 260000
 key res.pplus.end_mohm {0 70000 0}
 
+# The metal2 track of each net of a resistor array. The current of a group
+# runs along its tracks, and the ratio error grows with their resistance
+# between neighbouring units over the unit's. 3 um gives 0.088 ohm a square
+# times the pitch over the width, about 0.13 ohm, for the gallery's
+# 4 um units of 4.42 um pitch.
+key res.track 3000
+
 # Widths that the generators take when a cell gives none. The bus is the
 # widest metal1 below the wide-metal width of M1.e, and the guard ring is
 # the least ring.

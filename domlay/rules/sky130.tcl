@@ -142,6 +142,13 @@ key res.pplus.block_space ""
 key res.pplus.sheet_mohm 2000000
 key res.pplus.end_mohm {20576 331730 -46620}
 
+# The metal2 track of each net of a resistor array. The current of a group
+# runs along its tracks, and the ratio error grows with their resistance
+# between neighbouring units over the unit's. 6 um gives 0.125 ohm a square
+# times the pitch over the width, about 0.13 ohm, for the gallery's
+# 5.73 um units of 6.21 um pitch.
+key res.track 6000
+
 # Widths that the generators take when a cell gives none. The guard ring is
 # the least ring, and the bus is wider than a via1 with its metal2 enclosure.
 key default.bus 500

@@ -2,7 +2,7 @@
 
 domlay is a Magic Tcl library of analog layout primitives. It draws the same circuits on SKY130 (sky130A) and IHP SG13G2 from one source, and every number of a kit comes from that kit's rule table in `domlay/rules/`. Each generator draws one Magic cell and writes its schematic as a SPICE subcircuit from the same parameters. The design is described in `doc/`, and the reference page of each cell gives its ports, parameters and signed-off figures.
 
-This release carries the SKY130 and SG13G2 rule tables, NMOS and PMOS finger rows, p-substrate and n-well tie rings of any width with as many contact rows as fit, the current mirror with dummies inside its guard ring, the common-centroid pair in one row (ABBA) or two (ABBA over BAAB), the poly resistor array (res_xhigh_po on SKY130, rppd on SG13G2) in series and parallel groups with dummies and taps, the common-centroid MIM capacitor array (cap_mim_m3_1 on SKY130, cap_cmim on SG13G2) with a ring of dummy units, and the octagonal interleaved transformer and T-coil with their geometry record and own layout checks. The guard ring check of `checks/` holds every transistor, poly resistor and MIM capacitor of the gallery inside a closed, contacted tie ring of its type. The rows, rings, mirrors, pairs, arrays and coils are drawn on both kits and pass drc and pex there, and the arrays meet rarray_ratio and carray_ratio. They pass lvs too, but for the SG13G2 transformer, which the kit's LVS deck can't recognise and which stays open in `signoff/pending`. On SG13G2 the T-coil is the kit's inductor3, and signoff simulates the project's own extraction of each coil.
+This release carries the SKY130 and SG13G2 rule tables, NMOS and PMOS finger rows, p-substrate and n-well tie rings of any width with as many contact rows as fit, the current mirror with dummies inside its guard ring, the common-centroid pair in one row (ABBA) or two (ABBA over BAAB), the poly resistor array (res_xhigh_po on SKY130, rppd on SG13G2) in series and parallel groups with dummies and taps, the common-centroid MIM capacitor array (cap_mim_m3_1 on SKY130, cap_cmim on SG13G2) with a ring of dummy units, and the octagonal interleaved transformer and T-coil with their geometry record and own layout checks. The guard ring check of `checks/` holds every transistor, poly resistor and MIM capacitor of the gallery inside a closed, contacted tie ring of its type. The rows, rings, mirrors, pairs, arrays and coils are drawn on both kits and pass drc and pex there, and the arrays meet carray_ratio, and rarray_ratio on a netlist with their wiring resistance. They pass lvs too, but for the SG13G2 transformer, which the kit's LVS deck can't recognise and which stays open in `signoff/pending`. On SG13G2 the T-coil is the kit's inductor3, and signoff simulates the project's own extraction of each coil.
 
 The coil model builder, the Python package `domlay_model` in `model/`, gives each coil's inductances, coupling, T-network, resistance, capacitance and self-resonance from its geometry record and the kit's rule table, and writes the two inductors and one coupling that a simulation takes (`doc/model.rst`). Its winding resistance meets coil_rdc on both kits. It reports beside its whole capacitance the share that Magic extracts, which follows Magic's conventions on 45-degree edges, and the coil bench holds that share to the extraction. That share meets coil_cap on SG13G2. On SKY130 it misses the row on coil_4x5_w10p995 alone, whose 45-degree crossings Magic overstates, and the row stays open in `signoff/pending`.
 
