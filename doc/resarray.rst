@@ -45,9 +45,11 @@ The ratio at the ports includes the wiring, so the wiring adds about the
 same resistance to every unit. Each unit has the same pads, risers and via
 arrays, so its ends differ only in the height of the track that they meet.
 A riser as wide as its pad makes that height matter little. One track
-further out adds 0.136 ohm to a riser on SKY130 and 0.090 ohm on SG13G2,
-about 0.01 % of a gallery unit. Every via array of a gallery array has the
-same number of cuts, 324 on SKY130 and 48 on SG13G2.
+further out lengthens a gallery unit's riser by 6.28 um of metal1 5.79 um
+wide on SKY130, 0.136 ohm at Magic's 0.125 ohm a square, and by 3.24 um of
+3.96 um on SG13G2, 0.090 ohm at 0.110 ohm a square. Both are about 0.01 %
+of the unit. Every via array of a gallery array has the same number of
+cuts, 324 on SKY130 and 48 on SG13G2 in the GDS of commit 0f3d0ef.
 
 What remains comes from the tracks, along which each group's current runs
 between its units. A series group's inner tracks are in series with it,
@@ -64,7 +66,7 @@ labels drawn at the left and then at the right end of every track, the
 largest error was 0.047 % on SKY130 and 0.044 % on SG13G2, in
 rarray_4x1_parallel at ff_cold, from ``signoff run
 signoff/domlay_KIT.toml --only drc,lvs,pex,spec`` on the layouts of commit
-MEND with only the label position changed.
+0f3d0ef with only the label position changed.
 
 Kits
 ----
@@ -208,22 +210,22 @@ stretch mismatch row at -1.84 %.
      - groups
      - connect
      - Drawn ratio of group 2 to group 1
-     - Area on SKY130, SG13G2 (um2)
+     - Area on SKY130, SG13G2 (um2), at commit 0f3d0ef
    * - rarray_1x1
      - {2 2}
      - series
      - 1
-     - 455, 613
+     - 1534, 991
    * - rarray_1x4
      - {1 4}
      - series
      - 4
-     - 557, 727
+     - 2062, 1253
    * - rarray_4x1_parallel
      - {1 4}
      - series parallel
      - 1/4
-     - 471, 678
+     - 1217, 940
 
 Measurement
 -----------
@@ -241,9 +243,9 @@ once, the signed error of the largest magnitude of the three, and the
 mismatch row judges the worst array of each sample. Its spread is wider
 than that of any one array.
 
-At 10 uA no unit carries more than 12 mV. The nominal error grows in
-proportion to the current, so it comes from the models' dependence on
-voltage, and at 10 uA it lies far below the limit. On the SKY130 schematic
+At 10 uA no unit carries more than 12 mV. On the schematic the nominal
+error grows in proportion to the current, so it comes from the models'
+dependence on voltage, and at 10 uA it lies far below the limit. On the SKY130 schematic
 it is 0.00012, 0.0012 and 0.012 % for rarray_1x1 at 1, 10 and 100 uA, from
 ``signoff sim signoff/domlay_sky130.toml rarray --corner tt --schematic
 --samples 0 --at itest=1u,10u,100u`` at commit c1b6eb6.
@@ -253,15 +255,11 @@ Figures
 
 The figures below are from ``signoff run signoff/domlay_sky130.toml -D
 polarity=n --only drc,lvs,pex,spec`` and the same for SG13G2, at commit
-c1b6eb6 on 2026-12-25, on the extracted netlists with parasitics = "c".
-drc, lvs and pex pass for the three arrays on both kits. Both runs ended
-FAIL only because the pending list then still held the rarray_ratio rows,
-under which nothing failed, and which have since been dropped. Every other
-row that failed is open on the pending list. In CI at commit 9ca14a4, both
-kits and both polarity variants passed drc, lvs, pex and rarray_ratio, with
-the same mismatch figures of the row as below.
+0f3d0ef, on the extracted netlists with parasitics = "rc", which hold the
+resistance of the pads, risers, vias and tracks. drc, lvs and pex pass for
+the three arrays on both kits.
 
-.. list-table:: Nominal ratio error magnitude (%), limit 0.2 %
+.. list-table:: Nominal ratio error (%), limit 0.2 % in magnitude
    :header-rows: 1
 
    * - Kit
@@ -271,36 +269,39 @@ the same mismatch figures of the row as below.
      - rarray_4x1_parallel
    * - SKY130
      - tt
-     - 0.00118
-     - 0.00118
-     - 0.00009
+     - 0.0134
+     - 0.0156
+     - 0.0442
    * - SKY130
      - ss_hot
-     - 0.00135
-     - 0.00135
-     - 0.00012
+     - 0.0120
+     - 0.0140
+     - 0.0387
    * - SKY130
      - ff_cold
-     - 0.00100
-     - 0.00100
-     - 0.00007
+     - 0.0153
+     - 0.0180
+     - 0.0520
    * - SG13G2
      - tt
-     - 0.0000074
-     - 0.0000092
-     - 0.0000024
+     - 0.0082
+     - 0.0096
+     - 0.0363
    * - SG13G2
      - ss_hot
-     - 0.0000082
-     - 0.0000103
-     - 0.0000026
+     - 0.0074
+     - 0.0086
+     - 0.0327
    * - SG13G2
      - ff_cold
-     - 0.0000066
-     - 0.0000082
-     - 0.0000021
+     - 0.0092
+     - 0.0107
+     - 0.0406
 
-The errors are positive on SKY130 and negative on SG13G2.
+Every error is positive, so group 2 measures high against group 1, and
+the wiring sets them. On the schematics, without wiring, the largest is
+0.00135 % on SKY130 and 0.00001 % on SG13G2, from ``signoff sim
+signoff/domlay_KIT.toml rarray --schematic --samples 0`` at commit 0f3d0ef.
 
 .. list-table:: Mismatch, 40 samples at tt, mean minus and plus 3 sigma (%), stretch limit -1 to +1 %
    :header-rows: 1
@@ -311,15 +312,15 @@ The errors are positive on SKY130 and negative on SG13G2.
      - rarray_1x4
      - rarray_4x1_parallel
    * - SKY130
-     - -4.78, +4.54 (missed)
-     - -3.01, +2.72
-     - -3.68, +3.34
-     - -2.95, +3.10
+     - -4.72, +4.59 (missed)
+     - -2.99, +2.72
+     - -3.66, +3.35
+     - -2.90, +3.14
    * - SG13G2
-     - -0.90, +0.92 (met)
-     - -0.57, +0.60
-     - -0.69, +0.72
-     - -0.55, +0.44
+     - -0.87, +0.93 (met)
+     - -0.56, +0.61
+     - -0.67, +0.73
+     - -0.51, +0.47
 
 The columns of the three arrays are computed from the signed errors that
 the 40 sample runs of that signoff run printed, with the sample standard
