@@ -175,7 +175,7 @@ Parameters
    * - track
      - 6.0 on SKY130, 3.0 on SG13G2 (``res.track``)
      - Width of each metal2 track in um, at least a via1 with its metal
-       enclosure
+       enclosure and at most the widest metal2 line without slots
    * - guard
      - 0.29 on SKY130, 0.30 on SG13G2 (``default.guard``)
      - Width of the guard ring in um
@@ -184,8 +184,9 @@ Parameters
 units or of a count that is not a whole number, a w or l below the kit's
 least value, a w that no width-specific model has, a connect word other
 than series or parallel, a connect list whose length is neither 1 nor that
-of the groups, an unknown model, a negative dummy count and a track
-narrower than a via1 with its metal enclosure, and names the
+of the groups, an unknown model, a negative dummy count, and a track
+narrower than a via1 with its metal enclosure or wider than the kit's
+widest metal2 without slots (Slt.c on SG13G2), and names the
 parameter, the value, the rule and the kit. The schematic holds one
 subcircuit instance a unit, the dummies included, with w and l and SUB as
 the body terminal.

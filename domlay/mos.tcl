@@ -17,19 +17,19 @@ proc domlay::mos::check_size {generator type w l} {
 }
 
 # A bus of any width is drawn with the wide-metal spacing of its width on
-# metal1 and metal2. Only a bus wider than a line may be without slots is
-# refused, because the generators draw no slots.
-proc domlay::mos::check_bus {generator bus} {
+# its metals. Only a bus wider than a line may be without slots is refused,
+# because the generators draw no slots.
+proc domlay::mos::check_bus {generator bus {name bus} {metals {m1 m2}}} {
     if {![string is double -strict $bus] || $bus <= 0} {
-        error "domlay::$generator: bus '$bus' must be a width in um"
+        error "domlay::$generator: $name '$bus' must be a width in um"
     }
-    foreach metal {m1 m2} {
+    foreach metal $metals {
         if {[domlay::rule $metal.max_width] eq ""} {
             continue
         }
         set widest [domlay::steps $metal.max_width]
         if {[domlay::snap $bus] > $widest} {
-            error "domlay::$generator: bus $bus um is wider than [domlay::format_um $widest] um,\
+            error "domlay::$generator: $name $bus um is wider than [domlay::format_um $widest] um,\
                    the widest [domlay::rule layer.$metal] line without slots ([domlay::rulename $metal.max_width] on $domlay::kit)"
         }
     }

@@ -54,6 +54,7 @@ proc domlay::resarray::check {parameters} {
         error "domlay::resarray: l $l um is below [expr {[domlay::rule $key.l_min] / 1000.0}] um\
                ([domlay::rulename $key.l_min] on $domlay::kit)"
     }
+    domlay::mos::check_bus resarray $track track m2
     set least [expr {[domlay::steps via1.size] + 2 * max([domlay::steps via1.m1_enclosure], [domlay::steps via1.m2_enclosure])}]
     if {[domlay::snap $track] < $least} {
         error "domlay::resarray: track $track um is below [domlay::um $least] um, a via1 with its metal enclosure\
@@ -261,7 +262,7 @@ proc domlay::resarray::geometry {parameters} {
     # Each riser is as wide as its pad and meets its own track through a via
     # array across the whole crossing, so its resistance changes little with
     # the track that it meets.
-    set vias [dict create]
+    set heights [dict create]
     set spans [dict create]
     set index 0
     foreach unit $units {
@@ -284,14 +285,14 @@ proc domlay::resarray::geometry {parameters} {
             lappend shapes [domlay::geometry::rect $via [expr {$rx1 + $enclosure}] [expr {$y1 + $enclosure}] \
                                 [expr {$rx2 - $enclosure}] [expr {$y1 + $track - $enclosure}]]
             dict lappend spans $net $rx1 $rx2
-            dict set vias $net $y1
+            dict set heights $net $y1
         }
     }
 
     # each track labelled at its middle
     set labels {}
-    foreach net [dict keys $vias] {
-        set y1 [dict get $vias $net]
+    foreach net [dict keys $heights] {
+        set y1 [dict get $heights $net]
         set x1 [tcl::mathfunc::min {*}[dict get $spans $net]]
         set x2 [tcl::mathfunc::max {*}[dict get $spans $net]]
         lassign [domlay::mos::track_span $x1 $x2 $track] x1 x2

@@ -287,12 +287,14 @@ def test_netlist_joins_the_units_as_drawn(tcl, kit, groups, connect, ratios):
     ("sky130", "track 0.315", ["track 0.315", "0.32 um", "via.1a+2*via.4a", "met2.5-met2.4", "sky130"]),
     ("sg13g2", "track 0.285", ["track 0.285", "0.29 um", "V1.a+2*Mn.c", "Mn.c1-Mn.c", "sg13g2"]),
     ("sky130", "track wide", ["track 'wide'", "not a number"]),
+    ("sg13g2", "track 30.005", ["track 30.005", "30 um", "metal2", "Slt.c", "sg13g2"]),
 ])
 def test_check_refuses_naming_value_rule_and_kit(tcl, kit, parameters, words):
     refused(tcl(f"domlay::use {kit}; domlay::resarray::check {{{parameters}}}"), *words)
 
 
 @pytest.mark.parametrize("kit,parameters", [("sky130", "w 0.35 l 0.5 track 0.32"), ("sg13g2", "w 0.5 l 0.5 track 0.29"),
+                                            ("sg13g2", "w 0.5 l 0.5 track 30.0"),
                                             ("sky130", "w 5.73 l 3.2 groups {1 4} connect {series parallel}")])
 def test_check_accepts_the_least_unit(tcl, kit, parameters):
     accepted(tcl(f"domlay::use {kit}; domlay::resarray::check {{{parameters}}}"))
