@@ -49,7 +49,9 @@ further out lengthens a gallery unit's riser by 6.28 um of metal1 5.79 um
 wide on SKY130, 0.136 ohm at Magic's 0.125 ohm a square, and by 3.24 um of
 3.96 um on SG13G2, 0.090 ohm at 0.110 ohm a square. Both are about 0.01 %
 of the unit. Every via array of a gallery array has the same number of
-cuts, 324 on SKY130 and 48 on SG13G2 in the GDS of commit 0f3d0ef.
+cuts, 324 on SKY130 and 48 on SG13G2, counted with KLayout in the GDS
+that ``.ci/run`` drew at commit 9145033, whose layouts are those of
+0f3d0ef.
 
 What remains comes from the tracks, along which each group's current runs
 between its units. A series group's inner tracks are in series with it,
@@ -211,7 +213,8 @@ stretch mismatch row at -1.84 %.
      - groups
      - connect
      - Drawn ratio of group 2 to group 1
-     - Area on SKY130, SG13G2 (um2), at commit 0f3d0ef
+     - Area on SKY130, SG13G2 (um2), from the lvs report of the runs under
+       Figures
    * - rarray_1x1
      - {2 2}
      - series
